@@ -1,0 +1,70 @@
+# --------------------------------------------------------------------------
+# Makefile    netlists, layouts and tests of the 9 V boost pump
+# --------------------------------------------------------------------------
+
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+XSCHEMRC  := xschem/xschemrc
+
+BUILD     := build
+CELLS     := pump_stage
+NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
+
+export PDK_ROOT PDK
+
+.PHONY: all netlists layouts check install tools clean
+
+all: netlists layouts
+
+# --------------------------------------------------------------------------
+# Tools and kit
+# --------------------------------------------------------------------------
+
+tools:
+	@for tool in xschem ngspice magic netgen klayout; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "error: no kit at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+
+# --------------------------------------------------------------------------
+# Schematic netlists
+# --------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and runs
+# started together need the undo buffer in memory.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+# --------------------------------------------------------------------------
+# Layouts
+# --------------------------------------------------------------------------
+
+layouts: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: $(BUILD)/xschem/%.spice layout/%.py layout/*.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/$*.py --netlist $< --out $@
+
+# --------------------------------------------------------------------------
+# Tests
+# --------------------------------------------------------------------------
+
+install: $(BUILD)/.installed
+
+$(BUILD)/.installed: pyproject.toml
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -e ".[test]"
+	@touch $@
+
+check: install netlists
+	$(PYTHON) -m pytest tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,184 @@
+=====================================
+9 V boost charge pump design review
+=====================================
+
+1. Scope
+========
+
+This document tracks the findings of the design review of the architecture plan. For each
+finding it gives the failing case, the severity, the fix in the plan and the test or run that
+covers it. Numbers in parentheses in the fix column are sections of the architecture plan.
+The lock corners are the five corners of ``signoff/pump.limits.toml``. Each row states what
+its test asserts. Results are not part of this table.
+
+2. Tests and runs of the first slice
+====================================
+
+The first slice takes ``pump_stage`` through schematic, testbench, layout and sign-off. Its
+tests and runs are listed in the table below. Every other test or run named in this document
+is not yet written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Test or run
+     - What it asserts
+   * - ``tests/test_stage_bench.py::test_dickson_output``
+     - Three ``pump_stage`` instances at tt, 3.3 V, 20 uA load and 8 MHz, driven by
+       complementary clocks with 5 ns edges and no gap. The settled mean output matches a
+       hand calculation of the Dickson relation written out in the test.
+   * - ``tests/test_stage_bench.py::test_middle_nodes_start_at_share``
+     - Same testbench, with a resistor pair on each series middle node in place of the
+       bleeders. Every middle node starts within 0.2 V of its capacitive share.
+   * - ``tests/test_well_bias.py``
+     - Three stages with the fixed well ties of the plan, from rest with the clocks stopped
+       through the first boost cycles. The body-to-source voltage of every stage MOS stays
+       within its rating, scored with its sign.
+   * - ``tests/test_netlist.py``
+     - The schematic netlist reader refuses a missing or garbled netlist with a clear error.
+   * - ``tests/test_layout.py``
+     - The layout generator refuses bad input with a clear error.
+   * - ``signoff run signoff/pump.toml``, cell ``pump_stage``
+     - DRC, LVS with sizes and extraction of the stage layout. The NMOS pair sits in an
+       isolated p-well inside deep n-well, the deep n-well is tied to OUT, the PMOS pair has
+       its own n-well, and PW and NW are ports.
+
+3. Findings of the design review
+================================
+
+The twelve findings and their coverage are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 11 29 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - R1
+     - A linear frequency loop slow enough to be stable with the zero-load clock reacts far
+       too late to the load step, and VOUT falls by volts at every corner.
+     - high (vout_min)
+     - Window comparator beside the error amplifier pulls VCTRL to VSS when the tap falls
+       below VREF. The amplifier is compensated with a zero for the zero-load clock (5.3).
+     - Regulation testbench at the lock corners, and a zero-load run checked for a limit
+       cycle beyond the ripple row. Not yet written.
+   * - R2
+     - The tap stays below VREF for the whole boost, so the error amplifier winds up and the
+       core heads far past 9.4 V, overstressing the output MIM and a deep n-well.
+     - high (vout_boost_max, soa_boost)
+     - Upper comparator stops the clock and presets VCTRL just above VREF. A clamp limits the
+       lower swing of VCTRL during the boost (5.3).
+     - Boost testbench, vout_boost_max and soa_boost at the lock corners. Not yet written.
+   * - R3
+     - The series MIM middle nodes had no DC path but the simulator's shunt, so a run started
+       near regulation put all of VOUT across the upper output MIM.
+     - high (soa rows)
+     - Output pair middle node on the divider's VOUT/2 node, bleeders across each half of
+       the stage pairs, middle nodes started at their share, no ``rshunt`` (1.3, 3).
+     - ``test_middle_nodes_start_at_share``. The soa rows are not yet written.
+   * - R4
+     - Wells tied to the stage input or output are forward biased on every transfer, and an
+       SOA figure scored by magnitude hides it.
+     - high (soa rows)
+     - Wells tied one stage away, last-stage n-well switched by an auxiliary PMOS pair,
+       margins scored with their sign (1.2, 7).
+     - ``tests/test_well_bias.py`` and the ``pump_stage`` sign-off run. The SOA unit test
+       with a forward-biased body giving a negative margin and the soa rows at the lock
+       corners are not yet written.
+   * - R5
+     - The stage-1 refill from VDD lands in the same 50 ns window as the driver charge, and
+       at the fast cold corner with high capacitance the peak reaches its limit.
+     - high (boost_peak_current)
+     - Peak modelled and budgeted as driver charge plus refill, stage capacitor reduced to
+       2.5 pF, ff_cold_3v6 locked with high capacitance (3, 6).
+     - Boost testbench at ff_cold_3v6, and the ``cacboost`` peak against a second
+       simulation. Not yet written.
+   * - R6
+     - A gap with both phases low lets every stage PMOS conduct back from its output, raising
+       the input current and dipping VOUT on each gap. Slow edges lock neighbouring stages
+       and stall the boost.
+     - medium (efficiency, ripple, tool accuracy)
+     - Complementary phases crossing near mid-swing with fast edges and no gap. The peak is
+       held by the capacitance and f_boost, never by the edges (5.2).
+     - ``test_dickson_output`` asserts the Dickson relation with this clock. The regulation
+       testbench efficiency and ripple, and the ``cacboost`` validation with the block's
+       clock, are not yet written.
+   * - R7
+     - At ff_hot_3v6 with low capacitance and full load the ripple is several times its
+       budget, and its dip pulls VOUT toward vout_min.
+     - high (vout_min)
+     - No-gap clocking, ripple budget that counts the dip, interleaved half pumps as a
+       ``cacboost`` option (5.1, 6).
+     - Regulation testbench ripple and vout_min at ff_hot_3v6. Not yet written.
+   * - R8
+     - Above 10 MHz the peak model falls a third short of simulation, because it overstates
+       the driver charge and leaves out the refill.
+     - medium (validation acceptance)
+     - Window charge counted over floor(2 f x 50 ns) + 1 transitions, each with driver
+       charge and refill (8).
+     - ``cacboost validate`` pumps from 1 MHz to 16 MHz, and one window calculated by hand.
+       Not yet written.
+   * - R9
+     - With T7 shorting the damper resistor, C1 stays on VCTRL in run mode, and the extra
+       capacitance deepens the load-step undershoot below vout_min.
+     - high (vout_min)
+     - T7 in series with C1, opened at the end of the release phase, as in the paper (5.3).
+     - Regulation testbench after READY at the lock corners. Not yet written.
+   * - R10
+     - Deleting the block's outer guard ring leaves every well ring in place, so a rule that
+       checks only the rings around each well misses the planted fault.
+     - medium (fault not caught)
+     - Second rule asking for one closed p+ ring to VSS in the top cell around every well
+       and device (9, 11).
+     - Fault ``guard_ring_deleted``, and deck tests on a closed ring, a ring with a gap and
+       no ring. Not yet written.
+   * - R11
+     - Timer capacitors, resistors, MIM spacing and small capacitors fill the area budget
+       before any fix is added.
+     - medium (area)
+     - Timers at 100 nA or less or counting periods, and every part counted in the
+       ``cacboost`` area objective (5.5, 6).
+     - Area row, and the ``cacboost`` area against the drawn layout at one point. Not yet
+       written.
+   * - R12
+     - The efficiency budget came from ideal clock sources that return charge, and it lay
+       above the (N+1) bound.
+     - medium (wrong budget)
+     - Budget corrected to what the (N+1) bound and driver overhead allow (6).
+     - Efficiency row, and the (N+1) bound checked by hand at one point. Not yet written.
+
+4. Cases from the second review
+===============================
+
+The second review raised issue 6, whose two cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 52 10 16 12
+
+   * - Case
+     - Failing case
+     - Plan
+     - Test or run
+     - Status
+   * - Issue 6, case 1
+     - With EN low the stage-1 PMOS are off, so the stage-1 output is fed mainly through the
+       stage-2 p-well, which is tied to VDD, and that junction rests forward biased. When the
+       clocks start, nodes A and B of stage 2 rise above their n-well, which is tied to VOUT
+       and still held low by the output capacitor. The fixed ties are correct only near
+       regulation, so soa_boost cannot be met.
+     - 1.2, 15
+     - ``tests/test_well_bias.py``
+     - open
+   * - Issue 6, case 2
+     - The set-point samples run at zero load and the load step runs on the nominal pump
+       only. The low-side budget adds set-point spread, half the ripple and the undershoot,
+       but no testbench or row checks VOUT through the load step on a pump at the low end of its
+       mismatch spread.
+     - 3, 6
+     - None planned yet.
+     - open

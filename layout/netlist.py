@@ -1,0 +1,207 @@
+# --------------------------------------------------------------------------
+# netlist.py    reads device sizes from xschem SPICE netlists
+# --------------------------------------------------------------------------
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class NetlistError(ValueError):
+    """A schematic netlist that the layout generators cannot use."""
+
+
+# --------------------------------------------------------------------------
+# Kit devices and their least drawn sizes
+# --------------------------------------------------------------------------
+
+# Least channel width per finger is difftap.2 (0.42 um) and least thick-oxide
+# gate length is hvpoly.13 (0.5 um); MIM plates are at least capm.1 and
+# cap2m.1 wide (1.0 um), periphery rules of the kit.
+DEVICES = {
+    "sky130": {
+        "nfet_g5v0d10v5": {"terminals": ("d", "g", "s", "b"), "min_w": 0.42, "min_l": 0.5},
+        "pfet_g5v0d10v5": {"terminals": ("d", "g", "s", "b"), "min_w": 0.42, "min_l": 0.5},
+        "cap_mim_m3_1":   {"terminals": ("c0", "c1"),         "min_w": 1.0,  "min_l": 1.0},
+        "cap_mim_m3_2":   {"terminals": ("c0", "c1"),         "min_w": 1.0,  "min_l": 1.0},
+    },
+}
+
+MODEL_PREFIX = "sky130_fd_pr__"
+
+
+@dataclass
+class Device:
+    name:   str
+    model:  str
+    nodes:  dict
+    w:      float
+    l:      float
+    nf:     int = 1
+    count:  int = 1
+
+    @property
+    def finger_w(self):
+        return self.w / self.nf
+
+
+@dataclass
+class Cell:
+    name:    str
+    ports:   list
+    devices: list = field(default_factory=list)
+
+    def device(self, name):
+        for found in self.devices:
+            if found.name == name:
+                return found
+        raise NetlistError(f"cell {self.name} has no device {name}")
+
+    def of_model(self, model):
+        return [found for found in self.devices if found.model == model]
+
+
+# --------------------------------------------------------------------------
+# Parsing
+# --------------------------------------------------------------------------
+
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+def _logical_lines(text):
+    """Join continuation lines and drop comments, keeping line numbers."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def _split_parameters(words, where):
+    """Positional words and key=value parameters; quoted values keep their spaces."""
+    text = " ".join(words)
+    positional = []
+    parameters = {}
+    for match in re.finditer(r"(\S+?)=('[^']*'|\"[^\"]*\"|\S+)|(\S+)", text):
+        if match.group(3) is not None:
+            if parameters:
+                raise NetlistError(f"{where}: node {match.group(3)} after the parameters")
+            positional.append(match.group(3))
+        else:
+            parameters[match.group(1).lower()] = match.group(2)
+    return positional, parameters
+
+
+def _number(parameters, key, where, default=None):
+    if key not in parameters:
+        if default is None:
+            raise NetlistError(f"{where}: no {key.upper()} given")
+        return default
+    value = parameters[key].strip("'\"")
+    if not NUMBER.match(value):
+        raise NetlistError(f"{where}: {key.upper()}={parameters[key]} is not a plain number")
+    return float(value)
+
+
+def _whole(parameters, key, where):
+    value = _number(parameters, key, where, default=1.0)
+    if value != int(value) or value < 1:
+        raise NetlistError(f"{where}: {key.upper()}={parameters[key]} is not a whole count of at least 1")
+    return int(value)
+
+
+def _device(number, line, kit):
+    where = f"line {number}"
+    words = line.split()
+    name = words[0][1:]
+    positional, parameters = _split_parameters(words[1:], where)
+    if not positional:
+        raise NetlistError(f"{where}: instance {words[0]} has no model")
+    full_model = positional[-1]
+    nodes = positional[:-1]
+    if not full_model.startswith(MODEL_PREFIX):
+        raise NetlistError(f"{where}: unknown device {full_model} (instance {words[0]})")
+    model = full_model[len(MODEL_PREFIX):]
+    known = DEVICES[kit]
+    if model not in known:
+        raise NetlistError(f"{where}: unknown device {full_model} (instance {words[0]})")
+    rules = known[model]
+    if len(nodes) != len(rules["terminals"]):
+        raise NetlistError(f"{where}: {model} needs {len(rules['terminals'])} nodes, "
+                           f"instance {words[0]} has {len(nodes)}")
+
+    w = _number(parameters, "w", where)
+    l = _number(parameters, "l", where)
+    nf = _whole(parameters, "nf", where)
+    counts = {_whole(parameters, key, where) for key in ("m", "mult", "mf") if key in parameters}
+    if len(counts) > 1:
+        raise NetlistError(f"{where}: instance {words[0]} gives different counts in m, mult and MF")
+    count = counts.pop() if counts else 1
+
+    if w / nf < rules["min_w"] - 1e-9:
+        raise NetlistError(f"{where}: {words[0]} width {w / nf:g} um per finger is below "
+                           f"the kit minimum {rules['min_w']:g} um for {model}")
+    if l < rules["min_l"] - 1e-9:
+        raise NetlistError(f"{where}: {words[0]} length {l:g} um is below "
+                           f"the kit minimum {rules['min_l']:g} um for {model}")
+
+    return Device(name=name, model=model, nodes=dict(zip(rules["terminals"], nodes)),
+                  w=w, l=l, nf=nf, count=count)
+
+
+def read_cell(path, cell, kit="sky130"):
+    """The subcircuit `cell` of an xschem netlist, with its ports and kit devices."""
+    if kit not in DEVICES:
+        raise NetlistError(f"unknown kit {kit}; the readers know {', '.join(sorted(DEVICES))}")
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no schematic netlist at {path}; run make to export it from xschem")
+    text = path.read_text(errors="replace")
+
+    found = None
+    for number, line in _logical_lines(text):
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            words = line.split()
+            if len(words) < 2:
+                raise NetlistError(f"{path}:{number}: .subckt without a name")
+            if found is not None and found.name == cell:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} inside {cell}")
+            if words[1] == cell:
+                found = Cell(name=cell, ports=words[2:])
+            continue
+        if lowered.startswith(".ends"):
+            if found is not None:
+                break
+            continue
+        if found is None or line.startswith("."):
+            continue
+        if line[0] in "xX":
+            try:
+                found.devices.append(_device(number, line, kit))
+            except NetlistError as error:
+                raise NetlistError(f"{path}: {error}") from None
+        else:
+            raise NetlistError(f"{path}:{number}: element {line.split()[0]} is not a kit device instance")
+    else:
+        if found is not None:
+            raise NetlistError(f"{path}: .subckt {cell} has no .ends")
+
+    if found is None:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    if not found.devices:
+        raise NetlistError(f"{path}: .subckt {cell} holds no device")
+    return found
+
+
+if __name__ == "__main__":
+    for device in read_cell(sys.argv[1], sys.argv[2]).devices:
+        print(device)

@@ -1,0 +1,29 @@
+# --------------------------------------------------------------------------
+# conftest.py    shared paths for the cacboost tests
+# --------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def cases():
+    return ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def stage_netlist():
+    path = ROOT / "build" / "xschem" / "pump_stage.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make check exports it from xschem first")
+    return path

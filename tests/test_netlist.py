@@ -1,0 +1,78 @@
+# --------------------------------------------------------------------------
+# test_netlist.py    schematic netlist reader of the layout generators
+# --------------------------------------------------------------------------
+
+import pytest
+
+import netlist
+from netlist import NetlistError, read_cell
+
+
+# --------------------------------------------------------------------------
+# The exported pump_stage
+# --------------------------------------------------------------------------
+
+def test_stage_sizes(stage_netlist):
+    cell = read_cell(stage_netlist, "pump_stage")
+    assert cell.ports == ["IN", "OUT", "CKA", "CKB", "MA", "MB", "PW", "NW", "VSS"]
+
+    nmos = cell.of_model("nfet_g5v0d10v5")
+    pmos = cell.of_model("pfet_g5v0d10v5")
+    assert [(m.w, m.l, m.nf) for m in nmos] == [(8.0, 0.5, 2)] * 2
+    assert [(m.w, m.l, m.nf) for m in pmos] == [(16.0, 0.5, 4)] * 2
+    assert cell.device("MN1").nodes == {"d": "A", "g": "B", "s": "IN", "b": "PW"}
+    assert cell.device("MP2").nodes == {"d": "B", "g": "A", "s": "OUT", "b": "NW"}
+
+    # Series pair per branch, top plate first
+    assert cell.device("CA1").nodes == {"c0": "MA", "c1": "CKA"}
+    assert cell.device("CA2").nodes == {"c0": "A", "c1": "MA"}
+    assert cell.device("CB1").nodes == {"c0": "MB", "c1": "CKB"}
+    assert cell.device("CB2").nodes == {"c0": "B", "c1": "MB"}
+
+
+def test_least_sizes_are_accepted(cases):
+    cell = read_cell(cases / "stage_least_finger.spice", "pump_stage")
+    assert cell.device("MN1").finger_w == pytest.approx(0.42)
+
+
+# --------------------------------------------------------------------------
+# Bad input
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("stage_unknown_device.spice", "unknown device sky130_fd_pr__nfet_01v8"),
+    ("stage_narrow_finger.spice",  "0.41 um per finger is below the kit minimum 0.42"),
+    ("stage_short_gate.spice",     "length 0.49 um is below the kit minimum 0.5"),
+    ("stage_small_plate.spice",    "width 0.99 um per finger is below the kit minimum 1"),
+    ("stage_garbled_width.spice",  "W=8u0 is not a plain number"),
+    ("stage_cut_off.spice",        "has no .ends"),
+])
+def test_bad_netlist_is_refused(cases, case, message):
+    with pytest.raises(NetlistError, match=message.replace(".", r"\.")):
+        read_cell(cases / case, "pump_stage")
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match="no schematic netlist"):
+        read_cell(tmp_path / "pump_stage.spice", "pump_stage")
+
+
+def test_missing_cell_is_refused(stage_netlist):
+    with pytest.raises(NetlistError, match="no .subckt charge_pump"):
+        read_cell(stage_netlist, "charge_pump")
+
+
+def test_unknown_kit_is_refused(stage_netlist):
+    with pytest.raises(NetlistError, match="unknown kit nokit"):
+        read_cell(stage_netlist, "pump_stage", kit="nokit")
+
+
+def test_binary_file_is_refused(tmp_path):
+    garbage = tmp_path / "pump_stage.spice"
+    garbage.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(NetlistError):
+        read_cell(garbage, "pump_stage")
+
+
+def test_kit_table_names_this_kit_only():
+    assert list(netlist.DEVICES) == ["sky130"]
