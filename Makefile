@@ -48,9 +48,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 
 layouts: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: $(BUILD)/xschem/%.spice layout/%.py layout/*.py
+$(BUILD)/gds/%.gds: $(BUILD)/xschem/%.spice layout/%.py layout/*.py cacboost/schematic.py
 	@mkdir -p $(dir $@)
-	$(PYTHON) layout/$*.py --netlist $< --out $@
+	PYTHONPATH=$(CURDIR) $(PYTHON) layout/$*.py --netlist $< --out $@
 
 # --------------------------------------------------------------------------
 # Tests

@@ -11,16 +11,13 @@ import shutil
 import subprocess
 import tempfile
 
+from cacboost.schematic import NetlistError, read_cell
+
 ROOT          = pathlib.Path(__file__).resolve().parent.parent
 STAGE_NETLIST = ROOT / "build" / "xschem" / "pump_stage.spice"
 STAGE_PORTS   = ("IN", "OUT", "CKA", "CKB", "MA", "MB", "PW", "NW", "VSS")
 RUNS          = ROOT / "build" / "sim"
 
-EXPORT_HINT = (
-    "export it with: xschem -n -s -q -x --rcfile "
-    "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1' "
-    "-o build/xschem xschem/pump_stage.sch"
-)
 
 # Nominal MIM density and edge growth of the kit model (sw_cap_mim_ca,
 # sw_cap_mim_dw in parameters_cap_nom.spice)
@@ -39,10 +36,6 @@ AUXILIARY_LENGTH = 0.5
 DIFFUSION_EXTENT = 0.29
 
 
-class NetlistError(Exception):
-    """A schematic netlist or a bench request that cannot be used."""
-
-
 class SimulationError(Exception):
     """An ngspice run that did not finish with every figure printed."""
 
@@ -51,123 +44,36 @@ class SimulationError(Exception):
 # Schematic netlist
 # --------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Device:
-    name:   str
-    nodes:  tuple
-    model:  str
-    params: dict
-
-
-@dataclasses.dataclass(frozen=True)
-class Stage:
-    path:    pathlib.Path
-    ports:   tuple
-    devices: tuple
-
-    def device(self, name):
-        for device in self.devices:
-            if device.name.upper() == name.upper():
-                return device
-        raise NetlistError(f"{self.path}: pump_stage has no device {name}")
-
-    def pair_capacitance(self, branch):
-        """Series capacitance of one stage capacitor (branch A or B)."""
-        top    = self.device(f"XC{branch}2")
-        bottom = self.device(f"XC{branch}1")
-        return 1.0 / (1.0 / mim_capacitance(top) + 1.0 / mim_capacitance(bottom))
-
-
-def _number(text):
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-             "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+# Stage devices the bench and the hand calculations rely on
+STAGE_DEVICES = (("MN1", "nfet_g5v0d10v5"), ("MN2", "nfet_g5v0d10v5"),
+                 ("MP1", "pfet_g5v0d10v5"), ("MP2", "pfet_g5v0d10v5"),
+                 ("CA1", "cap_mim_m3_1"),   ("CA2", "cap_mim_m3_2"),
+                 ("CB1", "cap_mim_m3_1"),   ("CB2", "cap_mim_m3_2"))
 
 
 def mim_capacitance(device):
     """Nominal capacitance of a kit MIM instance from its drawn W and L."""
-    try:
-        width  = _number(device.params["W"])
-        length = _number(device.params["L"])
-    except (KeyError, ValueError) as error:
-        raise NetlistError(f"{device.name}: MIM without a numeric W and L") from error
-    return (MIM_AREA_CAPACITANCE * (width + MIM_EDGE_GROWTH)
-            * (length + MIM_EDGE_GROWTH))
+    return (MIM_AREA_CAPACITANCE * (device.w + MIM_EDGE_GROWTH)
+            * (device.l + MIM_EDGE_GROWTH))
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def _device(line):
-    # Quoted expressions such as ad='int((nf+1)/2) * W/nf * 0.29' hold spaces
-    tokens = re.findall(r"\S+?='[^']*'|\S+", line)
-    params = {}
-    positional = []
-    for token in tokens:
-        if "=" in token:
-            key, value = token.split("=", 1)
-            params[key.upper()] = value.strip("'")
-        else:
-            positional.append(token)
-    if len(positional) < 3:
-        raise NetlistError(f"device line without nodes and model: {line}")
-    return Device(positional[0], tuple(positional[1:-1]), positional[-1], params)
+def pair_capacitance(stage, branch):
+    """Series capacitance of one stage capacitor (branch A or B)."""
+    top    = stage.device(f"C{branch}2")
+    bottom = stage.device(f"C{branch}1")
+    return 1.0 / (1.0 / mim_capacitance(top) + 1.0 / mim_capacitance(bottom))
 
 
 def read_stage(path=STAGE_NETLIST):
-    """Read and check the pump_stage subcircuit written by xschem."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise NetlistError(f"schematic netlist {path} not found; {EXPORT_HINT}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise NetlistError(f"{path}: not a text netlist") from error
-
-    lines = _logical_lines(text)
-    heads = [i for i, line in enumerate(lines)
-             if line.lower().split()[:2] == [".subckt", "pump_stage"]]
-    if len(heads) != 1:
-        raise NetlistError(f"{path}: expected one '.subckt pump_stage', "
-                           f"found {len(heads)}")
-    head = heads[0]
-    ports = tuple(token.upper() for token in lines[head].split()[2:]
-                  if "=" not in token)
-    if ports != STAGE_PORTS:
-        raise NetlistError(f"{path}: pump_stage ports are {' '.join(ports)}, "
+    """The pump_stage subcircuit written by xschem, checked for the bench."""
+    stage = read_cell(path, "pump_stage")
+    if tuple(stage.ports) != STAGE_PORTS:
+        raise NetlistError(f"{path}: pump_stage ports are {' '.join(stage.ports)}, "
                            f"expected {' '.join(STAGE_PORTS)}")
-
-    ends = [i for i in range(head + 1, len(lines))
-            if lines[i].lower().split()[0] == ".ends"]
-    if not ends:
-        raise NetlistError(f"{path}: pump_stage has no .ends (truncated netlist?)")
-
-    devices = tuple(_device(line) for line in lines[head + 1:ends[0]]
-                    if line[0].upper() in "XMC")
-    stage = Stage(path, ports, devices)
-
-    # Stage devices the bench and the hand calculations rely on
-    for name, model in (("XMN1", "nfet_g5v0d10v5"), ("XMN2", "nfet_g5v0d10v5"),
-                        ("XMP1", "pfet_g5v0d10v5"), ("XMP2", "pfet_g5v0d10v5"),
-                        ("XCA1", "cap_mim_m3_1"), ("XCA2", "cap_mim_m3_2"),
-                        ("XCB1", "cap_mim_m3_1"), ("XCB2", "cap_mim_m3_2")):
-        if not stage.device(name).model.endswith(model):
+    for name, model in STAGE_DEVICES:
+        if stage.device(name).model != model:
             raise NetlistError(f"{path}: {name} is {stage.device(name).model}, "
-                               f"expected sky130_fd_pr__{model}")
+                               f"expected {model}")
     return stage
 
 
@@ -335,7 +241,7 @@ def _stage_nodes(bench, k):
 def _estimated_outputs(bench, stage):
     """Stage outputs near regulation, for the initial conditions."""
     vdd = bench.corner.vdd
-    capacitance = stage.pair_capacitance("A")
+    capacitance = pair_capacitance(stage, "A")
     ideal = (bench.stages + 1) * vdd
     current = bench.load + ideal / (2 * bench.divider)
     droop = current / (2 * bench.frequency * capacitance)
@@ -529,6 +435,9 @@ set num_threads=1
 set rndseed=1
 """
 
+# Guard only; each deck bounds its own simulated time
+RUN_TIMEOUT = 600
+
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+0-9.eE]+)", re.I)
 
 
@@ -546,8 +455,12 @@ def run_deck(deck, folder=None):
     (folder / "bench.sp").write_text(deck.text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "bench.sp"], cwd=folder,
-                            capture_output=True, text=True, env=environment)
+    try:
+        result = subprocess.run([ngspice, "-b", "bench.sp"], cwd=folder,
+                                capture_output=True, text=True, env=environment,
+                                timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {RUN_TIMEOUT} s in {folder}") from None
     log = result.stdout + result.stderr
     (folder / "bench.log").write_text(log)
 

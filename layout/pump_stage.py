@@ -8,11 +8,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cacboost import schematic
+
 import guard_ring
 import hv_nmos
 import hv_pmos
 import mim_cap
-import netlist
 import tech
 import vias
 
@@ -422,11 +423,11 @@ def main(argv=None):
 
     out = Path(arguments.out)
     try:
-        cell_netlist = netlist.read_cell(arguments.netlist, CELL, kit=arguments.kit)
+        cell_netlist = schematic.read_cell(arguments.netlist, CELL, kit=arguments.kit)
         layout = db.Layout()
         layout.dbu = 0.001
         build(layout, cell_netlist)
-    except (netlist.NetlistError, ValueError) as error:
+    except (schematic.NetlistError, ValueError) as error:
         print(f"pump_stage.py: error: {error}", file=sys.stderr)
         return 1
 

@@ -2,6 +2,7 @@
 # test_layout.py    pump_stage layout generator against its netlist
 # --------------------------------------------------------------------------
 
+import os
 import subprocess
 import sys
 
@@ -17,7 +18,8 @@ def generate(root, netlist, out, *extra):
     return subprocess.run(
         [sys.executable, str(root / "layout" / "pump_stage.py"),
          "--netlist", str(netlist), "--out", str(out), *extra],
-        capture_output=True, text=True, timeout=120)
+        capture_output=True, text=True, timeout=120,
+        env=dict(os.environ, PYTHONPATH=str(root)))
 
 
 def area(cell, layout, *names):

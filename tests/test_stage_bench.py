@@ -17,11 +17,13 @@ LOAD      = 20e-6
 STOP      = 16e-6
 WINDOWS   = ((12e-6, 14e-6), (14e-6, 16e-6))
 
-# The Dickson relation has no term for the charge that flows back through
-# the cross-coupled pair while a clock edge is under way. The bench therefore
-# runs 1 ns edges, inside the plan's 5 ns or less, where that loss is a small
-# part of the tolerance. With 5 ns edges the same chain settled 0.63 V lower.
-EDGE = 1e-9
+# The block's clock has 5 ns edges. The Dickson relation has no term for the
+# charge that flows back through the cross-coupled pair while an edge is under
+# way, and at 5 ns that loss takes the chain about 0.85 V below the relation.
+# That case stays in as a listed miss; the same chain with 1 ns edges shows the
+# relation itself.
+EDGE       = 5e-9
+SHORT_EDGE = 1e-9
 
 # Half the smallest shift that a factor of 2 in the droop term gives
 # (3 x 0.53 V / 2 = 0.80 V); a swapped sense moves the output by 3.2 V
@@ -64,14 +66,10 @@ TABLE_RATIO     = 7 / 0.5
 TABLE_DRIVE     = 5.0
 
 
-def _size(device, key):
-    return netlists._number(device.params[key])
-
-
 def _drain_extent(device):
     """Drain area (m2) and perimeter (m) as the schematic's ad and pd give them."""
-    width   = _size(device, "W")
-    fingers = int(_size(device, "NF"))
+    width   = device.w
+    fingers = device.nf
     drains  = (fingers + 1) // 2
     area      = drains * width / fingers * 0.29
     perimeter = 2 * drains * (width / fingers + 0.29)
@@ -79,32 +77,32 @@ def _drain_extent(device):
 
 
 def _gate(device, oxide, overlap):
-    width  = _size(device, "W") * 1e-6
-    length = _size(device, "L") * 1e-6
+    width  = device.w * 1e-6
+    length = device.l * 1e-6
     return EPSILON_OXIDE / oxide * width * length + 2 * overlap * width
 
 
 def _on_resistance(device, saturation, threshold):
     # Square-law gain from the table point, then triode at a VDD gate drive
     gain = 2 * saturation / (TABLE_RATIO * (TABLE_DRIVE - threshold) ** 2)
-    ratio = _size(device, "W") / _size(device, "L")
+    ratio = device.w / device.l
     return 1.0 / (gain * ratio * (VDD - threshold))
 
 
 def hand_output(stage):
     """VOUT = VDD + N (alpha VDD - V_sw - I_out / (2 f C))."""
-    nmos = stage.device("XMN2")
-    pmos = stage.device("XMP2")
+    nmos = stage.device("MN2")
+    pmos = stage.device("MP2")
 
     # Stage capacitance
     # Series pair cap_mim_m3_1 under cap_mim_m3_2, from the drawn W and L
     # and the kit's nominal 2 fF/um2 with 0.15 um edge growth (2.495 pF)
-    capacitance = stage.pair_capacitance("A")
+    capacitance = netlists.pair_capacitance(stage, "A")
 
     # Top-node parasitic
     # Node A is the gate of MN2 and MP2 and the drain of MN1 and MP1
-    nmos_area, nmos_perimeter = _drain_extent(stage.device("XMN1"))
-    pmos_area, pmos_perimeter = _drain_extent(stage.device("XMP1"))
+    nmos_area, nmos_perimeter = _drain_extent(stage.device("MN1"))
+    pmos_area, pmos_perimeter = _drain_extent(stage.device("MP1"))
     parasitic = (_gate(nmos, NMOS_OXIDE, NMOS_OVERLAP)
                  + _gate(pmos, PMOS_OXIDE, PMOS_OVERLAP)
                  + NMOS_JUNCTION_AREA * nmos_area
@@ -136,19 +134,28 @@ def hand_output(stage):
 # One run of the three-stage chain at tt, 3.3 V, 20 uA, 8 MHz
 # --------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def chain(tmp_path_factory):
+def run_chain(folder, edge):
     bench = netlists.StageBench(stages=STAGES, corner=netlists.Corner("tt", VDD, 27),
-                                frequency=FREQUENCY, edge=EDGE, load=LOAD,
+                                frequency=FREQUENCY, edge=edge, load=LOAD,
                                 stop=STOP, output_windows=WINDOWS,
                                 start_values=True)
     deck = netlists.stage_bench(bench)
-    figures = netlists.run_deck(deck, tmp_path_factory.mktemp("stage_bench"))
+    figures = netlists.run_deck(deck, folder)
     return netlists.read_stage(), deck, figures
 
 
-def test_output_follows_dickson_relation(chain):
-    stage, _, figures = chain
+@pytest.fixture(scope="module")
+def chain(tmp_path_factory):
+    return run_chain(tmp_path_factory.mktemp("stage_bench"), EDGE)
+
+
+@pytest.fixture(scope="module")
+def short_edge_chain(tmp_path_factory):
+    return run_chain(tmp_path_factory.mktemp("stage_bench_short_edges"), SHORT_EDGE)
+
+
+def check_dickson(run):
+    stage, _, figures = run
     early = figures[f"out{STAGES}_mean_0"]
     late  = figures[f"out{STAGES}_mean_1"]
     assert abs(late - early) < SETTLE_TOLERANCE, "output not settled"
@@ -161,6 +168,17 @@ def test_output_follows_dickson_relation(chain):
         f"droop {terms['droop']:.3f} V per stage)")
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss misses:dickson_5ns_edges: reversion through the "
+                          "cross-coupled pair during 5 ns edges, not in the Dickson relation")
+def test_output_follows_dickson_relation(chain):
+    check_dickson(chain)
+
+
+def test_output_follows_dickson_relation_with_short_edges(short_edge_chain):
+    check_dickson(short_edge_chain)
+
+
 def test_middle_nodes_start_at_share(chain):
     stage, deck, figures = chain
 
@@ -170,8 +188,8 @@ def test_middle_nodes_start_at_share(chain):
     pairs = [("vout", "mout", "0", 0.5)]
     for nodes in deck.stages:
         for branch in "AB":
-            top    = stage.device(f"XC{branch}2")
-            bottom = stage.device(f"XC{branch}1")
+            top    = stage.device(f"C{branch}2")
+            bottom = stage.device(f"C{branch}1")
             share  = netlists.mim_capacitance(top) / (netlists.mim_capacitance(top)
                                                       + netlists.mim_capacitance(bottom))
             pairs.append((nodes[branch], nodes["M" + branch], nodes["CK" + branch], share))
@@ -208,7 +226,7 @@ def test_wells_tied_one_stage_away():
 
 
 def test_missing_netlist_is_an_error(tmp_path):
-    with pytest.raises(netlists.NetlistError, match="not found"):
+    with pytest.raises(netlists.NetlistError, match="no schematic netlist"):
         netlists.stage_bench(netlists.StageBench(), netlist=tmp_path / "pump_stage.spice")
 
 
@@ -227,8 +245,8 @@ def _no_subcircuit(text):
 @pytest.mark.parametrize("garble, message", [
     (_truncated,     "no .ends"),
     (_wrong_ports,   "ports"),
-    (_no_subcircuit, "found 0"),
-    (lambda text: "", "found 0"),
+    (_no_subcircuit, "no .subckt pump_stage"),
+    (lambda text: "", "no .subckt pump_stage"),
 ])
 def test_garbled_netlist_is_an_error(tmp_path, garble, message):
     netlist = tmp_path / "pump_stage.spice"

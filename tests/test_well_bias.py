@@ -24,9 +24,6 @@ BOOST       = ("boost", CLOCK_START, STOP)
 NMOS_RANGE = (-5.5, 0.0)
 PMOS_RANGE = (0.0, 5.5)
 
-# Solver noise allowed at the zero end of a range
-NOISE = 1e-3
-
 
 @pytest.fixture(scope="module")
 def boost(tmp_path_factory):
@@ -46,9 +43,9 @@ def test_chain_rests_and_boosts(boost):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="issue 6 case 1: the one-stage-away ties forward-bias "
-                          "the stage 2 and 3 NMOS and every PMOS body at rest, "
-                          "and NMOS and PMOS bodies during the boost")
+                   reason="listed miss misses:fixed_well_ties (issue 6 case 1): the "
+                          "one-stage-away ties forward-bias stage bodies at rest "
+                          "and during the boost")
 def test_fixed_ties_hold_body_rating(boost):
     deck, figures = boost
     outside = []
@@ -57,6 +54,6 @@ def test_fixed_ties_hold_body_rating(boost):
         for window, *_ in (REST, BOOST):
             least = figures[f"vbs_{label}_{window}_min"]
             most  = figures[f"vbs_{label}_{window}_max"]
-            if least < low - NOISE or most > high + NOISE:
+            if least < low or most > high:
                 outside.append(f"{label} {window} {least:+.3f} to {most:+.3f} V")
     assert not outside, "V_BS outside the rating: " + "; ".join(outside)

@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# netlist.py    reads device sizes from xschem SPICE netlists
+# schematic.py    reads devices and sizes from xschem SPICE netlists
 # --------------------------------------------------------------------------
 
 import re
@@ -40,6 +40,7 @@ class Device:
     l:      float
     nf:     int = 1
     count:  int = 1
+    params: dict = field(default_factory=dict)
 
     @property
     def finger_w(self):
@@ -154,7 +155,7 @@ def _device(number, line, kit):
                            f"the kit minimum {rules['min_l']:g} um for {model}")
 
     return Device(name=name, model=model, nodes=dict(zip(rules["terminals"], nodes)),
-                  w=w, l=l, nf=nf, count=count)
+                  w=w, l=l, nf=nf, count=count, params=parameters)
 
 
 def read_cell(path, cell, kit="sky130"):
@@ -204,4 +205,4 @@ def read_cell(path, cell, kit="sky130"):
 
 if __name__ == "__main__":
     for device in read_cell(sys.argv[1], sys.argv[2]).devices:
-        print(device)
+        print(device.name, device.model, device.nodes, device.w, device.l, device.nf, device.count)

@@ -1,11 +1,11 @@
 # --------------------------------------------------------------------------
-# test_netlist.py    schematic netlist reader of the layout generators
+# test_netlist.py    schematic netlist reader
 # --------------------------------------------------------------------------
 
 import pytest
 
-import netlist
-from netlist import NetlistError, read_cell
+from cacboost import schematic
+from cacboost.schematic import NetlistError, read_cell
 
 
 # --------------------------------------------------------------------------
@@ -75,4 +75,4 @@ def test_binary_file_is_refused(tmp_path):
 
 
 def test_kit_table_names_this_kit_only():
-    assert list(netlist.DEVICES) == ["sky130"]
+    assert list(schematic.DEVICES) == ["sky130"]
