@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# test_netlist.py    schematic netlist reader
+# test_schematic.py    schematic netlist reader
 # --------------------------------------------------------------------------
 
 import pytest
