@@ -11,10 +11,11 @@ BUILD     := build
 CELLS     := pump_stage
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists layouts check install tools clean
+.PHONY: all netlists layouts extracted check install tools clean
 
 all: netlists layouts
 
@@ -23,7 +24,7 @@ all: netlists layouts
 # --------------------------------------------------------------------------
 
 tools:
-	@for tool in xschem ngspice magic netgen klayout; do \
+	@for tool in xschem ngspice magic netgen klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "error: no kit at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
@@ -53,6 +54,17 @@ $(BUILD)/gds/%.gds: $(BUILD)/xschem/%.spice layout/%.py layout/*.py cacboost/sch
 	PYTHONPATH=$(CURDIR) $(PYTHON) layout/$*.py --netlist $< --out $@
 
 # --------------------------------------------------------------------------
+# Extracted netlists
+# --------------------------------------------------------------------------
+
+# Magic's extraction as signoff runs it, for the project's own benches
+extracted: $(EXTRACTED)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/xschem/%.spice signoff/pump.toml
+	signoff extract signoff/pump.toml $*
+	@test -s $@ || { echo "error: signoff extract wrote no $@" >&2; exit 1; }
+
+# --------------------------------------------------------------------------
 # Tests
 # --------------------------------------------------------------------------
 
@@ -63,7 +75,7 @@ $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -e ".[test]"
 	@touch $@
 
-check: install netlists
+check: install netlists layouts extracted
 	$(PYTHON) -m pytest tests
 
 clean:

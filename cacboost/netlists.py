@@ -359,17 +359,24 @@ def _figure_lines(bench, stage_nodes, devices):
     return lines, tuple(measures)
 
 
-def stage_bench(bench=StageBench(), netlist=STAGE_NETLIST):
-    """ngspice deck of a chain of pump_stage instances."""
+def stage_bench(bench=StageBench(), netlist=STAGE_NETLIST, cells=None):
+    """ngspice deck of a chain of pump_stage instances.
+
+    The schematic netlist gives the sizes for the start values; `cells`, an
+    extracted netlist of the same subcircuit, may stand in for it in the deck.
+    """
     bench.check()
     stage = read_stage(netlist)
+    cells = pathlib.Path(cells or netlist)
+    if not cells.is_file():
+        raise NetlistError(f"no cell netlist at {cells}")
     stage_nodes = tuple(_stage_nodes(bench, k) for k in range(1, bench.stages + 1))
     devices = _body_devices(bench, stage_nodes)
 
     lines = [f"* pump_stage chain, {bench.stages} stages, {bench.wells} wells, "
              f"start from {bench.start}"]
     lines += model_lines(bench.corner)
-    lines += [f".include {pathlib.Path(netlist).resolve()}",
+    lines += [f".include {cells.resolve()}",
               f".temp {bench.corner.temp:g}",
               ""]
 

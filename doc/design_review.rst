@@ -15,34 +15,57 @@ its test asserts. Results are not part of this table.
 ====================================
 
 The first slice takes ``pump_stage`` through schematic, testbench, layout and sign-off. Its
-tests and runs are listed in the table below. Every other test or run named in this document
-is not yet written.
+tests and runs are listed in the table below, with the result of the ``make check`` and
+``signoff run signoff/pump.toml`` steps of ``.ci/run`` on the commit that carries this
+table. A listed miss is a case that fails its assertion, is marked as an expected failure
+and stands in ``signoff/pending`` under ``misses:``. Every other test or run named in this
+document is not yet written.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 68
+   :widths: 30 52 18
 
    * - Test or run
      - What it asserts
-   * - ``tests/test_stage_bench.py::test_dickson_output``
+     - Result
+   * - ``tests/test_stage_bench.py::test_output_follows_dickson_relation``
      - Three ``pump_stage`` instances at tt, 3.3 V, 20 uA load and 8 MHz, driven by
-       complementary clocks with 5 ns edges and no gap. The settled mean output matches a
-       hand calculation of the Dickson relation written out in the test.
+       complementary clocks with 5 ns edges and no gap. The settled mean output lies within
+       0.4 V of a hand calculation of the Dickson relation written out in the test.
+     - listed miss ``misses:dickson_5ns_edges``
+   * - ``tests/test_stage_bench.py::test_output_follows_dickson_relation_with_short_edges``
+     - The same chain and hand calculation with 1 ns edges.
+     - passes
    * - ``tests/test_stage_bench.py::test_middle_nodes_start_at_share``
-     - Same testbench, with a resistor pair on each series middle node in place of the
+     - The 5 ns chain, with a resistor pair on each series middle node in place of the
        bleeders. Every middle node starts within 0.2 V of its capacitive share.
-   * - ``tests/test_well_bias.py``
+     - passes
+   * - ``tests/test_well_bias.py::test_fixed_ties_hold_body_rating``
      - Three stages with the fixed well ties of the plan, from rest with the clocks stopped
-       through the first boost cycles. The body-to-source voltage of every stage MOS stays
+       through 20 us of boost at 2 MHz. The body-to-source voltage of every stage MOS stays
        within its rating, scored with its sign.
-   * - ``tests/test_netlist.py``
-     - The schematic netlist reader refuses a missing or garbled netlist with a clear error.
-   * - ``tests/test_layout.py``
-     - The layout generator refuses bad input with a clear error.
+     - listed miss ``misses:fixed_well_ties``
+   * - ``tests/test_stage_states.py``
+     - The chain runs normally (every output in its band, every stage node swinging by
+       VDD) from rest, and after a zero-load start near regulation by initial conditions.
+     - from rest passes; the start near regulation is listed miss ``misses:zero_load_lock``
+   * - ``tests/test_schematic.py``, ``tests/test_layout.py``
+     - The netlist reader and the layout generator refuse a missing or garbled netlist, an
+       unknown device, a size below the kit minimum and the made-up kit name nokit. The
+       generated layout labels every port on metal and follows a width changed in the
+       netlist.
+     - passes
+   * - ``tests/test_primitives.py``, ``tests/test_hv_spacing.py``
+     - Geometry of the MOS, tub and ring primitives. The own deck ``rules/hv_spacing.drc``
+       finds no HV spacing fault in ``pump_stage``, catches a spacing 0.01 um under 0.43 um
+       and fails on a missing or garbled input.
+     - passes
    * - ``signoff run signoff/pump.toml``, cell ``pump_stage``
-     - DRC, LVS with sizes and extraction of the stage layout. The NMOS pair sits in an
-       isolated p-well inside deep n-well, the deep n-well is tied to OUT, the PMOS pair has
-       its own n-well, and PW and NW are ports.
+     - DRC in the kit's KLayout deck and Magic's full rules, LVS with sizes and extraction
+       of the stage layout. The NMOS pair sits in an isolated p-well inside deep n-well,
+       the deep n-well is tied to OUT, the PMOS pair has its own n-well, and PW and NW are
+       ports.
+     - drc, lvs and pex pass
 
 3. Findings of the design review
 ================================
