@@ -60,6 +60,11 @@ document is not yet written.
        finds no HV spacing fault in ``pump_stage``, catches a spacing 0.01 um under 0.43 um
        and fails on a missing or garbled input.
      - passes
+   * - ``tests/test_stage_extracted.py``
+     - The three-stage chain at 20 uA, 8 MHz and 5 ns edges on the netlist that
+       ``signoff extract`` gives for ``pump_stage`` settles within 0.15 V of the same chain on
+       the schematic, at each of the five lock corners.
+     - passes
    * - ``signoff run signoff/pump.toml``, cell ``pump_stage``
      - DRC in the kit's KLayout deck and Magic's full rules, LVS with sizes and extraction
        of the stage layout. The NMOS pair sits in an isolated p-well inside deep n-well,
@@ -177,11 +182,12 @@ The twelve findings and their coverage are listed in the table below.
 4. Cases from the second review
 ===============================
 
-The second review raised issue 6, whose two cases are listed in the table below.
+The second review raised issue 6, whose two cases are listed in the table below. Each was
+found by reading the plan, and each held for it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 52 10 16 12
+   :widths: 10 50 8 20 12
 
    * - Case
      - Failing case
@@ -196,12 +202,75 @@ The second review raised issue 6, whose two cases are listed in the table below.
        regulation, so soa_boost cannot be met.
      - 1.2, 15
      - ``tests/test_well_bias.py``
-     - open
+     - still open, listed as ``misses:fixed_well_ties``
    * - Issue 6, case 2
      - The set-point samples run at zero load and the load step runs on the nominal pump
        only. The low-side budget adds set-point spread, half the ripple and the undershoot,
-       but no testbench or row checks VOUT through the load step on a pump at the low end of its
-       mismatch spread.
+       but no testbench or row checks VOUT through the load step on a pump at the low end of
+       its mismatch spread.
      - 3, 6
-     - None planned yet.
-     - open
+     - regulation testbench, not yet written
+     - not built yet; the rule stands in the pending rows of vout_min and vout_max
+
+Case 1 holds in simulation. At tt, 3.3 V, from rest and through 20 us of boost at 2 MHz, the
+fixed ties put stage-2 and stage-3 NMOS bodies up to +0.56 V at rest and +0.89 V in the boost,
+and PMOS bodies down to -1.24 V (``tests/test_well_bias.py``). The pump_stage cell keeps its
+wells as the ports PW and NW, so the bias scheme is chosen at the pump-core level and the
+signed-off stage layout serves any of them.
+
+Three other schemes were tried in exploratory ngspice runs of the same three-stage chain,
+whose decks are not kept in the repository. None met the signed body rating through the
+boost, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 40 28
+
+   * - Scheme
+     - Worst body voltage
+     - Reason
+   * - Each p-well switched to the lower of A and B, each n-well to the higher, by
+       cross-coupled auxiliary devices
+     - NMOS +0.38 V and PMOS -0.54 V at tt, on every clock edge
+     - the well follows a node through a switch that is still on when the node moves
+   * - Bootstrapped n-wells charged through PMOS stacks, p-wells from source followers or
+       level switches, stage outputs pulled down at rest (two variants)
+     - NMOS up to +0.77 V and PMOS down to -0.58 V at tt, and auxiliary gates over 5.5 V
+     - the stacks leak the bootstrap charge and overstress their own gates
+   * - Bootstrapped n-wells with an ideal precharge switch, level-switched p-wells, outputs
+       pulled down at rest
+     - NMOS +0.18 V to +0.29 V at all five lock corners, PMOS -0.09 V at ss_cold_3v0
+     - stage-3 nodes dip below VSS in the first cycles, and the stage-3 n-well reaches
+       13.4 V, beyond the 11.0 V junction rating
+
+The last scheme is not buildable as tried, since its precharge switch is ideal. The case
+therefore stays open with the rule on the pump-core row of the pending list.
+
+5. Observations from the first slice
+====================================
+
+The runs of this slice raised three points that no finding of the review covers. They are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Observation
+     - Handling
+   * - Zero-load lock of the stage chain
+     - Started by initial conditions at the ideal Dickson levels, at zero load with 5 ns
+       edges, the chain locks with the nodes of stage 2 no longer crossing and body voltages
+       of about 7.4 V. Edges of 3 ns or less, or a load of 10 uA or more, release it. Kept as
+       ``misses:zero_load_lock``, and the clock-driver row of the pending list asks for edges
+       of 3 ns or less.
+   * - HV spacing rules short in the kit's decks
+     - The kit's KLayout deck holds no hvdifftap.18 or hvdifftap.20, and Magic's full rules
+       hold them below the kit's 0.43 um. ``rules/hv_spacing.drc`` stands in, and the
+       pending row ``own:drc:hvdifftap`` records the gap.
+   * - MIM plate overlap in the extraction
+     - The extracted ``pump_stage`` carries 212 fF from CKA to MA and 173 fF from MA to A,
+       in proportion to the plate area, on top of the MIM devices. The plates should shield
+       that field, so the extraction seems to count about 4 % of each MIM twice. It moves
+       the chain output by tens of mV (``tests/test_stage_extracted.py``), and it is to be
+       looked at again when the benches run on the extracted block.
