@@ -148,7 +148,7 @@ The twelve findings and their coverage are listed in the table below.
      - medium (validation acceptance)
      - Window charge counted over floor(2 f x 50 ns) + 1 transitions, each with driver
        charge and refill (8).
-     - ``cacboost validate`` pumps from 1 MHz to 16 MHz, and one window calculated by hand.
+     - ``cacboost validate`` pumps from 1 MHz to 16 MHz, and one window against a hand calculation.
        Not yet written.
    * - R9
      - With T7 shorting the damper resistor, C1 stays on VCTRL in run mode, and the extra
@@ -177,7 +177,7 @@ The twelve findings and their coverage are listed in the table below.
        above the (N+1) bound.
      - medium (wrong budget)
      - Budget corrected to what the (N+1) bound and driver overhead allow (6).
-     - Efficiency row, and the (N+1) bound checked by hand at one point. Not yet written.
+     - Efficiency row, and the (N+1) bound against a hand calculation at one point. Not yet written.
 
 4. Cases from the second review
 ===============================

@@ -163,7 +163,7 @@ def check_dickson(run):
     expected, terms = hand_output(stage)
     assert 0.95 < terms["alpha"] < 1.0
     assert abs(late - expected) < TOLERANCE, (
-        f"simulated {late:.3f} V against {expected:.3f} V by hand "
+        f"simulated {late:.3f} V against {expected:.3f} V from the relation "
         f"(alpha {terms['alpha']:.3f}, V_sw {terms['switch'] * LOAD * 1e3:.1f} mV, "
         f"droop {terms['droop']:.3f} V per stage)")
 

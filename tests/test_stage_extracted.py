@@ -14,7 +14,7 @@ FREQUENCY = 8e6
 STOP      = 16e-6
 WINDOWS   = ((12e-6, 14e-6), (14e-6, 16e-6))
 
-# Expected shift of the settled output, by hand at tt from the extraction:
+# Expected shift of the settled output, estimated at tt from the extraction:
 # the wiring across each MIM half (212 fF and 173 fF) adds 3.9 % to the
 # 2.495 pF pair, lowering the 0.533 V droop of each stage by 21 mV (+62 mV
 # over three stages); about 20 fF of wiring on each top node lowers alpha
