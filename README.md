@@ -12,7 +12,7 @@ A fresh machine needs two commands, run from the repository's root.
 | command | what it does |
 |---|---|
 | `make` | exports the schematic netlists with xschem and writes the GDS of each drawn cell into `build/` |
-| `make check` | installs the Python package with its test extras, then runs the tests with pytest |
+| `make check` | installs the Python package with its test extras, extracts each drawn cell with `signoff extract` for the project's own benches, then runs the tests with pytest |
 
 The tools below must be on PATH. `make` and the tests stop with an error naming any that is
 missing.
