@@ -55,6 +55,7 @@ committed.
 | `xschem/` | schematics, symbols and `xschemrc` |
 | `layout/` | layout primitives and cell generators in klayout.db |
 | `rules/` | own KLayout rule decks, where the kit's decks fall short, and their runner |
+| `benches/` | characterisation scripts run outside CI |
 | `signoff/` | `pump.toml`, the locked `pump.limits.toml` and `pending` |
-| `doc/` | design review table and reports |
+| `doc/` | cell datasheets, design review table and reports |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` files from elsewhere, `faults/` planted patches |
