@@ -14,13 +14,7 @@ from cacboost import netlists
 ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "pump_stage.spice"
 
-CORNERS = {
-    "tt":          netlists.Corner("tt", 3.3, 27),
-    "ss_cold_3v0": netlists.Corner("ss", 3.0, -40, "high", "high"),
-    "ss_hot_3v0":  netlists.Corner("ss", 3.0, 125, "high", "low"),
-    "ff_cold_3v6": netlists.Corner("ff", 3.6, -40, "low", "high"),
-    "ff_hot_3v6":  netlists.Corner("ff", 3.6, 125, "low", "low"),
-}
+CORNERS = netlists.lock_corners()
 
 LOAD      = 20e-6
 FREQUENCY = 8e6

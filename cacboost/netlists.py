@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
 
 from cacboost.schematic import NetlistError, read_cell
 
@@ -17,6 +18,7 @@ ROOT          = pathlib.Path(__file__).resolve().parent.parent
 STAGE_NETLIST = ROOT / "build" / "xschem" / "pump_stage.spice"
 STAGE_PORTS   = ("IN", "OUT", "CKA", "CKB", "MA", "MB", "PW", "NW", "VSS")
 RUNS          = ROOT / "build" / "sim"
+LIMITS        = ROOT / "signoff" / "pump.limits.toml"
 
 
 # Nominal MIM density and edge growth of the kit model (sw_cap_mim_ca,
@@ -98,6 +100,26 @@ class Corner:
         if (self.res == "nom") != (self.cap == "nom"):
             raise NetlistError("the kit pairs res and cap corners: both nom, "
                                "or both low or high")
+
+
+def lock_corners(path=LIMITS):
+    """The corners of the locked specification, by name."""
+    try:
+        table = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise NetlistError(f"cannot read the corners of {path}: {error}") from None
+    corners = {}
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "nom"), entry.get("cap", "nom"))
+        except KeyError as error:
+            raise NetlistError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from None
+        corner.check()
+        corners[entry["name"]] = corner
+    if not corners:
+        raise NetlistError(f"{path} names no corner")
+    return corners
 
 
 def kit_root():

@@ -35,14 +35,9 @@ def settled_output(folder, corner, cells):
     return late
 
 
-@pytest.mark.parametrize("corner", [
-    netlists.Corner("tt", 3.3, 27),
-    netlists.Corner("ss", 3.0, -40, "high", "high"),
-    netlists.Corner("ss", 3.0, 125, "high", "low"),
-    netlists.Corner("ff", 3.6, -40, "low", "high"),
-    netlists.Corner("ff", 3.6, 125, "low", "low"),
-], ids=["tt", "ss_cold_3v0", "ss_hot_3v0", "ff_cold_3v6", "ff_hot_3v6"])
-def test_extracted_chain_follows_schematic(tmp_path, corner):
+@pytest.mark.parametrize("name", list(netlists.lock_corners()))
+def test_extracted_chain_follows_schematic(tmp_path, name):
+    corner = netlists.lock_corners()[name]
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; make extracted writes it")
     schematic = settled_output(tmp_path / "schematic", corner, None)
@@ -54,3 +49,19 @@ def test_extracted_chain_follows_schematic(tmp_path, corner):
 def test_missing_extraction_is_an_error(tmp_path):
     with pytest.raises(netlists.NetlistError, match="no cell netlist"):
         netlists.stage_bench(netlists.StageBench(), cells=tmp_path / "pump_stage.spice")
+
+
+def test_lock_corners_are_read(tmp_path):
+    corners = netlists.lock_corners()
+    assert list(corners) == ["tt", "ss_cold_3v0", "ss_hot_3v0", "ff_cold_3v6", "ff_hot_3v6"]
+    assert corners["ss_hot_3v0"] == netlists.Corner("ss", 3.0, 125, "high", "low")
+
+
+def test_garbled_limits_are_an_error(tmp_path):
+    limits = tmp_path / "pump.limits.toml"
+    limits.write_text("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\n")
+    with pytest.raises(netlists.NetlistError, match="lacks 'vdd'"):
+        netlists.lock_corners(limits)
+    limits.write_text("[[corner]\n")
+    with pytest.raises(netlists.NetlistError, match="cannot read"):
+        netlists.lock_corners(limits)
