@@ -19,8 +19,8 @@ WINDOWS   = ((12e-6, 14e-6), (14e-6, 16e-6))
 # 2.495 pF pair, lowering the 0.533 V droop of each stage by 21 mV (+62 mV
 # over three stages); about 20 fF of wiring on each top node lowers alpha
 # from 0.980 to 0.972 (-77 mV over three stages at 3.3 V). Net about -15 mV.
-# The bound is ten times that, and still catches a lost plate (+1.6 V) or a
-# lost switch finger.
+# The bound is ten times that, and still catches a stage capacitance off by a
+# factor of 2, which moves the output by 0.8 V.
 BOUND = 0.15
 
 SETTLE_TOLERANCE = 0.03
