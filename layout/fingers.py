@@ -2,6 +2,8 @@
 # fingers.py    thick-oxide MOS finger array with strapped terminals
 # --------------------------------------------------------------------------
 
+from cacboost import schematic
+
 import tech
 import vias
 
@@ -13,8 +15,10 @@ import vias
 # gate, above the 0.055 um of licon.11.
 SOURCE_DRAIN   = 0.31
 POLY_ENDCAP    = 0.15    # poly.8 asks 0.13
-LEAST_LENGTH   = 0.50    # hvpoly.13
-LEAST_FINGER   = 0.42
+
+# Least sizes of the kit's thick-oxide devices, as the schematic reader holds them
+LEAST_LENGTH   = schematic.DEVICES["sky130"]["nfet_g5v0d10v5"]["min_l"]
+LEAST_FINGER   = schematic.DEVICES["sky130"]["nfet_g5v0d10v5"]["min_w"]
 
 # Gate heads sit above the diffusion; the poly licon is 0.33 um from it,
 # above the 0.235 um that licon.9 asks of a p+ diffusion.
@@ -30,18 +34,10 @@ STRAP_HEIGHT   = 0.32
 SOURCE_GAP     = 0.30
 DRAIN_GAP      = 0.80
 
-IMPLANT_MARGIN = 0.125   # nsd.5a, psd.5a
-HVI_MARGIN     = 0.18    # hvdifftap.22
-
 # Magic reads each GDS cell on its own and grows a p-well under any
 # diffusion that has no n-well in the same cell, which then clashes with the
 # n-well of the cell above. A p-channel cell therefore holds its own n-well.
 WELL_MARGIN    = 0.40    # hvdifftap.17 asks 0.33
-
-
-def draw(cell, name, box):
-    cell.shapes(tech.layer(cell.layout(), name)).insert(box)
-
 
 def contacts(cell, lower, upper, box):
     """Fill a box with licon or mcon cuts and cover it with the upper layer.
@@ -54,8 +50,8 @@ def contacts(cell, lower, upper, box):
         raise ValueError(f"{box} holds no {cut.name} from {lower} to {upper}")
     if lower == "poly":
         for single in cuts:
-            draw(cell, "npc", vias.grow(single, vias.NPC_ENCLOSURE))
-    draw(cell, upper, box)
+            tech.draw(cell, "npc", vias.grow(single, vias.NPC_ENCLOSURE))
+    tech.draw(cell, upper, box)
     return cuts
 
 
@@ -90,12 +86,12 @@ def finger_array(layout, name, w, l, nf, implant, well=False):
 
     # Diffusion and gates
     diffusion = tech.box(0, 0, length, finger)
-    draw(cell, "diff", diffusion)
+    tech.draw(cell, "diff", diffusion)
     gates = []
     for index in range(nf):
         left = SOURCE_DRAIN + index * pitch
         gate = tech.box(left, -POLY_ENDCAP, left + l, finger + HEAD_GAP + HEAD_HEIGHT)
-        draw(cell, "poly", gate)
+        tech.draw(cell, "poly", gate)
         gates.append(gate)
 
     # Source and drain strips
@@ -113,31 +109,31 @@ def finger_array(layout, name, w, l, nf, implant, well=False):
     for gate in gates:
         contacts(cell, "poly", "li1", tech.box(gate.left, head_bottom, gate.right, head_top))
     pad = tech.box(-PAD_GAP - PAD_WIDTH, head_bottom, -PAD_GAP, head_top)
-    draw(cell, "li1", tech.box(pad.left, head_bottom, gates[-1].right, head_top))
+    tech.draw(cell, "li1", tech.box(pad.left, head_bottom, gates[-1].right, head_top))
     contacts(cell, "li1", "met1", pad)
 
     # Source strap
     sources = strips[0::2]
     source_top = -SOURCE_GAP
     source = tech.box(sources[0].left, source_top - STRAP_HEIGHT, sources[-1].right, source_top)
-    draw(cell, "met1", source)
+    tech.draw(cell, "met1", source)
     for strip in sources:
-        draw(cell, "met1", tech.box(strip.left, source.bottom, strip.right, strip.top))
+        tech.draw(cell, "met1", tech.box(strip.left, source.bottom, strip.right, strip.top))
 
     # Drain strap
     drains = strips[1::2]
     drain_bottom = finger + DRAIN_GAP
     drain = tech.box(drains[0].left, drain_bottom, drains[-1].right, drain_bottom + STRAP_HEIGHT)
-    draw(cell, "met1", drain)
+    tech.draw(cell, "met1", drain)
     for strip in drains:
-        draw(cell, "met1", tech.box(strip.left, strip.bottom, strip.right, drain.top))
+        tech.draw(cell, "met1", tech.box(strip.left, strip.bottom, strip.right, drain.top))
 
     # Implant and thick oxide
-    draw(cell, implant, vias.grow(diffusion, IMPLANT_MARGIN))
+    tech.draw(cell, implant, vias.grow(diffusion, tech.IMPLANT_MARGIN))
     oxide = diffusion + tech.box(gates[0].left, gates[0].bottom, gates[-1].right, gates[-1].top)
-    draw(cell, "hvi", vias.grow(oxide, HVI_MARGIN))
+    tech.draw(cell, "hvi", vias.grow(oxide, tech.HVI_MARGIN))
     if well:
-        draw(cell, "nwell", vias.grow(diffusion, WELL_MARGIN))
+        tech.draw(cell, "nwell", vias.grow(diffusion, WELL_MARGIN))
 
     ports = {
         "g": [("met1", pad)],

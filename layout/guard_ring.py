@@ -13,8 +13,6 @@ import vias
 # A licon in the middle of the tap with 0.12 um of tap on both sides meets
 # licon.7 in either direction.
 TAP_WIDTH      = 0.41
-IMPLANT_MARGIN = 0.125   # nsd.5a, psd.5a
-HVI_MARGIN     = 0.18    # hvdifftap.22
 WELL_MARGIN    = 0.40    # hvdifftap.19 asks 0.33
 
 # Cuts of the upright sides keep this far from the corners, so that they
@@ -38,7 +36,7 @@ def sides(inner, width):
 
 def ring(cell, name, inner, width):
     for side in sides(inner, width).values():
-        fingers.draw(cell, name, side)
+        tech.draw(cell, name, side)
 
 
 # --------------------------------------------------------------------------
@@ -76,13 +74,13 @@ def tap_ring(layout, name, inner, kind="p", hv=False, well=False):
         fingers.contacts(cell, "li1", "met1", side)
 
     # Implant and thick oxide
-    ring(cell, implant, vias.grow(inner, -IMPLANT_MARGIN), TAP_WIDTH + 2 * IMPLANT_MARGIN)
-    margin = IMPLANT_MARGIN
+    ring(cell, implant, vias.grow(inner, -tech.IMPLANT_MARGIN), TAP_WIDTH + 2 * tech.IMPLANT_MARGIN)
+    margin = tech.IMPLANT_MARGIN
     if well:
         ring(cell, "nwell", vias.grow(inner, -WELL_MARGIN), TAP_WIDTH + 2 * WELL_MARGIN)
         margin = WELL_MARGIN
     if hv:
-        margin += HVI_MARGIN
+        margin += tech.HVI_MARGIN
         ring(cell, "hvi", vias.grow(inner, -margin), TAP_WIDTH + 2 * margin)
 
     ports = {"tie": [("met1", side) for side in tap_sides.values()]}
@@ -104,5 +102,5 @@ def well_ring(layout, name, inner, width, hv=True):
     cell, ports = tap_ring(layout, name, vias.grow(inner, offset), kind="n")
     ring(cell, "nwell", inner, width)
     if hv:
-        ring(cell, "hvi", vias.grow(inner, -HVI_MARGIN), width + 2 * HVI_MARGIN)
+        ring(cell, "hvi", vias.grow(inner, -tech.HVI_MARGIN), width + 2 * tech.HVI_MARGIN)
     return cell, ports

@@ -53,10 +53,10 @@ def isolated_well(layout, name, inner):
     cell.insert(db.DCellInstArray(wall.cell_index(), db.DTrans()))
     wall_outer = vias.grow(wall_inner, WALL_WIDTH)
     deep = vias.grow(wall_outer, -WALL_OUTSIDE)
-    fingers.draw(cell, "dnwell", deep)
+    tech.draw(cell, "dnwell", deep)
 
     # Thick oxide over the whole tub
-    fingers.draw(cell, "hvi", vias.grow(wall_outer, TUB_HVI_MARGIN))
+    tech.draw(cell, "hvi", vias.grow(wall_outer, TUB_HVI_MARGIN))
 
     ports = {"body": body_ports["tie"], "wall": wall_ports["tie"], "deep": [("dnwell", deep)]}
     return cell, ports

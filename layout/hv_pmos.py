@@ -40,6 +40,6 @@ def well(layout, name, inner):
     cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans()))
 
     outline = vias.grow(tie_inner, guard_ring.TAP_WIDTH + WELL_MARGIN)
-    fingers.draw(cell, "nwell", outline)
-    fingers.draw(cell, "hvi", vias.grow(outline, WELL_HVI_MARGIN))
+    tech.draw(cell, "nwell", outline)
+    tech.draw(cell, "hvi", vias.grow(outline, WELL_HVI_MARGIN))
     return cell, {"tie": tie_ports["tie"], "well": [("nwell", outline)]}

@@ -111,15 +111,15 @@ def mim_cap(layout, name, width, length, mode="series", pad=MINIMUM_PAD, sides=N
     # Lower capacitor, cap_mim_m3_1
     capm = tech.box(0, 0, width, length)
     bottom_plate = vias.grow(capm, PLATE_ENCLOSURE)
-    vias.draw(cell, "capm", capm)
-    vias.draw(cell, "met3", bottom_plate)
+    tech.draw(cell, "capm", capm)
+    tech.draw(cell, "met3", bottom_plate)
 
     # Upper capacitor, cap_mim_m3_2
     cap2m = tech.box(SHIFT, 0, SHIFT + width, length)
     middle_plate = vias.grow(capm + cap2m, PLATE_ENCLOSURE)
-    vias.draw(cell, "cap2m", cap2m)
-    vias.draw(cell, "met4", middle_plate)
-    vias.draw(cell, "met5", cap2m)
+    tech.draw(cell, "cap2m", cap2m)
+    tech.draw(cell, "met4", middle_plate)
+    tech.draw(cell, "met5", cap2m)
 
     # capm to met4 along the bare strip
     via3 = vias.CUTS[("met3", "met4")]
@@ -137,7 +137,7 @@ def mim_cap(layout, name, width, length, mode="series", pad=MINIMUM_PAD, sides=N
     ports = {}
     for port in ("bottom", "middle", "top"):
         ports[port], neck = pad_beyond(sides[port], plates[port], middle_plate, pad)
-        vias.draw(cell, PORT_LAYERS[port], neck)
+        tech.draw(cell, PORT_LAYERS[port], neck)
 
     # met3 joined to met5 at their shared pad
     if mode == "parallel":

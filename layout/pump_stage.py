@@ -112,9 +112,6 @@ def topology(cell):
 # Drawing helpers
 # --------------------------------------------------------------------------
 
-def draw(cell, name, box):
-    cell.shapes(tech.layer(cell.layout(), name)).insert(box)
-
 
 def place(parent, child, trans):
     parent.insert(db.DCellInstArray(child.cell_index(), trans))
@@ -182,7 +179,7 @@ def pair(layout, parent, devices, make, prefix, mirror):
         left += outline.width() + DEVICE_GAP
 
     strap = hull(placed["A"]["s"][0][1], placed["B"]["s"][0][1])
-    draw(parent, "met1", strap)
+    tech.draw(parent, "met1", strap)
     return placed, strap
 
 
@@ -351,14 +348,14 @@ def build(layout, cell_netlist):
     for net, pin_box, drop in nmos_drops + pmos_drops:
         pin_box, drop, bus = to_top(pin_box), to_top(drop), to_top(buses[net])
         vias.via(top, "met1", "met2", pin_box)
-        draw(top, "met2", drop)
+        tech.draw(top, "met2", drop)
         vias.via(top, "met2", "met3", tech.box(drop.left, bus.bottom, drop.right, bus.top))
         spans[net].append(drop)
     for side in ("A", "B"):
         vias.stack(top, "met3", "met5", mim_ports[side]["top"])
         bus = to_top(buses[node[side]])
         span = hull(*spans[node[side]])
-        draw(top, "met3", tech.box(span.left, bus.bottom, span.right, bus.top))
+        tech.draw(top, "met3", tech.box(span.left, bus.bottom, span.right, bus.top))
 
     # Deep n-well wall to OUT, by a met2 line east of the channel that
     # leaves the OUT route below the PMOS group
@@ -369,10 +366,10 @@ def build(layout, cell_netlist):
     branch_top = tech.snap(guard_south.bottom - TIE_CLEARANCE)
     tie = tech.box(channel_dx + tie_x, branch_top - ROUTE_WIDTH,
                    channel_dx + tie_x + ROUTE_WIDTH, wall_east.center().y + ROUTE_WIDTH / 2)
-    draw(top, "met2", tie)
-    draw(top, "met2", tech.box(out_x, tie.bottom, tie.right, tie.bottom + ROUTE_WIDTH))
+    tech.draw(top, "met2", tie)
+    tech.draw(top, "met2", tech.box(out_x, tie.bottom, tie.right, tie.bottom + ROUTE_WIDTH))
     jog = tech.box(wall_east.left, tie.top - ROUTE_WIDTH, tie.right, tie.top)
-    draw(top, "met2", jog)
+    tech.draw(top, "met2", jog)
     vias.via(top, "met1", "met2", tech.box(wall_east.left, jog.bottom, wall_east.right, jog.top))
 
     # Outer VSS ring
@@ -389,14 +386,14 @@ def build(layout, cell_netlist):
         stub = tech.box(middle - ROUTE_WIDTH / 2, strap.bottom, middle + ROUTE_WIDTH / 2, strap.top)
         vias.via(top, "met1", "met2", stub)
         route = hull(stub, tech.box(stub.left, edge.bottom, stub.right, edge.top))
-        draw(top, "met2", route)
+        tech.draw(top, "met2", route)
         label(top, "met2", tech.box(route.left, edge.bottom, route.right, edge.top), name)
 
     # VSS rings joined to the outer ring on met1
     for ports, which, edge in ((nmos_ports, "north", ring_north), (pmos_ports, "south", ring_south)):
         guard = to_top(side_of(ports["guard"], which))
         x = tech.snap(guard.left + GUARD_STRAP)
-        draw(top, "met1", hull(tech.box(x, guard.bottom, x + GUARD_STRAP, guard.top),
+        tech.draw(top, "met1", hull(tech.box(x, guard.bottom, x + GUARD_STRAP, guard.top),
                                tech.box(x, edge.bottom, x + GUARD_STRAP, edge.top)))
 
     # Port labels

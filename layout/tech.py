@@ -60,6 +60,13 @@ PIN = {
 # Drawing grid of the kit, in um
 GRID = 0.005
 
+# --------------------------------------------------------------------------
+# Margins shared by the primitives, um
+# --------------------------------------------------------------------------
+
+IMPLANT_MARGIN = 0.125   # nsd.5a, psd.5a
+HVI_MARGIN     = 0.18    # hvdifftap.22
+
 
 def layer(layout, name):
     """Index of a drawing layer in a layout."""
@@ -77,6 +84,11 @@ def pin_layer(layout, name):
 def snap(value):
     """Round a length in um to the kit's drawing grid."""
     return round(value / GRID) * GRID
+
+
+def draw(cell, name, shape):
+    """Insert a box or polygon on a drawing layer of the cell's layout."""
+    cell.shapes(layer(cell.layout(), name)).insert(shape)
 
 
 def box(x1, y1, x2, y2):

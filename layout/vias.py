@@ -106,9 +106,6 @@ def fit_minimum(layer, box):
     return tech.box(x1, y1, x2, y2)
 
 
-def draw(cell, layer, box):
-    cell.shapes(tech.layer(cell.layout(), layer)).insert(box)
-
 
 # --------------------------------------------------------------------------
 # Cut arrays
@@ -132,7 +129,7 @@ def cut_array(cell, name, region, size, space):
     for x in positions(region.left, region.right, size, space):
         for y in positions(region.bottom, region.top, size, space):
             cut = tech.box(x, y, x + size, y + size)
-            draw(cell, name, cut)
+            tech.draw(cell, name, cut)
             cuts.append(cut)
     return cuts
 
@@ -180,13 +177,13 @@ def via(cell, lower, upper, box):
         if not lower_box.inside(box):
             raise ValueError(f"{lower} box {box} is too small for one licon")
         if lower == "poly":
-            draw(cell, "npc", grow(union(cuts), NPC_ENCLOSURE))
+            tech.draw(cell, "npc", grow(union(cuts), NPC_ENCLOSURE))
     else:
         drawn[lower] = fit_minimum(lower, box + lower_box)
-        draw(cell, lower, drawn[lower])
+        tech.draw(cell, lower, drawn[lower])
         upper_box += box
     drawn[upper] = fit_minimum(upper, upper_box)
-    draw(cell, upper, drawn[upper])
+    tech.draw(cell, upper, drawn[upper])
     return drawn
 
 
@@ -218,5 +215,5 @@ def stack(cell, lower, upper, box):
     drawn = {}
     for name in layers:
         drawn[name] = fit_minimum(name, union(needed[name]))
-        draw(cell, name, drawn[name])
+        tech.draw(cell, name, drawn[name])
     return drawn
