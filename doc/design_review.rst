@@ -8,7 +8,7 @@
 This document tracks the findings of the design review of the architecture plan. For each
 finding it gives the failing case, the severity, the fix in the plan and the test or run that
 covers it. Numbers in parentheses in the fix column are sections of the architecture plan.
-The lock corners are the five corners of ``signoff/pump.limits.toml``. Each row states what
+The lock corners are the six corners of ``signoff/pump.limits.toml``. Each row states what
 its test asserts. Results are not part of this table.
 
 2. Tests and runs of the first slice
@@ -63,7 +63,7 @@ document is not yet written.
    * - ``tests/test_stage_extracted.py``
      - The three-stage chain at 20 uA, 8 MHz and 5 ns edges on the netlist that
        ``signoff extract`` gives for ``pump_stage`` settles within 0.15 V of the same chain on
-       the schematic, at each of the five lock corners.
+       the schematic, at each of the six lock corners.
      - passes
    * - ``signoff run signoff/pump.toml``, cell ``pump_stage``
      - DRC in the kit's KLayout deck and Magic's full rules, LVS with sizes and extraction

@@ -136,6 +136,11 @@ The drift column is the change of the mean between the last two 2 us windows.
      - 11.053
      - -21
      - 3.5
+   * - ff_hot_3v0
+     - 9.327
+     - 9.302
+     - -25
+     - 0.9
 
 6. Open points
 ==============

@@ -53,8 +53,10 @@ def test_missing_extraction_is_an_error(tmp_path):
 
 def test_lock_corners_are_read(tmp_path):
     corners = netlists.lock_corners()
-    assert list(corners) == ["tt", "ss_cold_3v0", "ss_hot_3v0", "ff_cold_3v6", "ff_hot_3v6"]
+    assert list(corners) == ["tt", "ss_cold_3v0", "ss_hot_3v0", "ff_cold_3v6", "ff_hot_3v6",
+                             "ff_hot_3v0"]
     assert corners["ss_hot_3v0"] == netlists.Corner("ss", 3.0, 125, "high", "low")
+    assert corners["ff_hot_3v0"] == netlists.Corner("ff", 3.0, 125, "low", "low")
 
 
 def test_garbled_limits_are_an_error(tmp_path):
