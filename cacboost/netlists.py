@@ -21,6 +21,9 @@ RUNS          = ROOT / "build" / "sim"
 LIMITS        = ROOT / "signoff" / "pump.limits.toml"
 
 
+# Averaging window of the boost peak row
+PEAK_WINDOW = 50e-9
+
 # Nominal MIM density and edge growth of the kit model (sw_cap_mim_ca,
 # sw_cap_mim_dw in parameters_cap_nom.spice)
 MIM_AREA_CAPACITANCE = 2.0e-15
@@ -29,7 +32,7 @@ MIM_EDGE_GROWTH      = 0.15
 PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES     = ("nom", "low", "high")
 WELL_SCHEMES = ("fixed", "switched")
-STARTS       = ("regulation", "rest")
+STARTS       = ("regulation", "rest", "precharged")
 
 # Auxiliary well switches, small against the stage devices, with the
 # diffusion extent that the schematic uses for ad, as, pd and ps
@@ -183,7 +186,7 @@ def model_lines(corner):
 # --------------------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
-class StageBench:
+class ClockedBench:
     stages:             int    = 3
     corner:             Corner = Corner()
     frequency:          float  = 8e6
@@ -191,37 +194,61 @@ class StageBench:
     load:               float  = 20e-6
     output_capacitance: float  = 40e-12
     divider:            float  = 4.5e6
-    bleeder:            float  = 50e6
-    wells:              str    = "fixed"
     start:              str    = "regulation"
     clock_start:        float  = 0.0
     stop:               float  = 12e-6
-    start_outputs:      tuple  = ()
     output_windows:     tuple  = ()
-    body_windows:       tuple  = ()
-    start_values:       bool   = False
+    supply_window:      tuple  = ()
+    peak:               bool   = False
+    settle_window:      tuple  = ()
+    record_step:        float  = 0.2e-9
 
     @property
     def period(self):
         return 1.0 / self.frequency
 
+    def windows(self):
+        return (list(self.output_windows) + [window for window in (self.supply_window,
+                                                                     self.settle_window) if window])
+
     def check(self):
         self.corner.check()
         if self.stages < 1:
             raise NetlistError("a chain needs at least one stage")
-        if self.wells not in WELL_SCHEMES:
-            raise NetlistError(f"wells must be one of {', '.join(WELL_SCHEMES)}")
         if self.start not in STARTS:
             raise NetlistError(f"start must be one of {', '.join(STARTS)}")
         if not 0 < 2 * self.edge < self.period:
             raise NetlistError("each clock edge must be shorter than half a period")
-        if self.start_outputs and len(self.start_outputs) != self.stages:
-            raise NetlistError("start_outputs needs one voltage per stage")
-        if self.start == "rest" and self.start_outputs:
-            raise NetlistError("a start from rest takes no initial conditions")
-        for window in list(self.output_windows) + [w[1:] for w in self.body_windows]:
+        if self.peak and self.stop - self.clock_start < PEAK_WINDOW:
+            raise NetlistError(f"the boost from {self.clock_start:g} s to {self.stop:g} s is "
+                               f"shorter than the {PEAK_WINDOW:g} s peak window")
+        if not 0 < self.record_step <= PEAK_WINDOW / 10:
+            raise NetlistError(f"record_step must lie above 0 and at most a tenth of the "
+                               f"{PEAK_WINDOW:g} s window")
+        for window in self.windows():
             if not 0 <= window[0] < window[1] <= self.stop:
                 raise NetlistError(f"window {window} lies outside 0 to {self.stop}")
+
+
+@dataclasses.dataclass(frozen=True)
+class StageBench(ClockedBench):
+    bleeder:            float  = 50e6
+    wells:              str    = "fixed"
+    start_outputs:      tuple  = ()
+    body_windows:       tuple  = ()
+    start_values:       bool   = False
+
+    def windows(self):
+        return super().windows() + [window[1:] for window in self.body_windows]
+
+    def check(self):
+        super().check()
+        if self.wells not in WELL_SCHEMES:
+            raise NetlistError(f"wells must be one of {', '.join(WELL_SCHEMES)}")
+        if self.start_outputs and len(self.start_outputs) != self.stages:
+            raise NetlistError("start_outputs needs one voltage per stage")
+        if self.start != "regulation" and self.start_outputs:
+            raise NetlistError(f"a start {self.start} takes no initial conditions")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -270,15 +297,18 @@ def _estimated_outputs(bench, stage):
     return tuple(vdd + k * (vdd - droop) for k in range(1, bench.stages + 1))
 
 
-def _auxiliary(name, drain, gate, source, body, kind):
+def mos_line(name, drain, gate, source, body, kind, width, length, fingers=1):
+    """A g5v0d10v5 instance with the diffusion sizes that xschem writes for it."""
     model = "nfet" if kind == "n" else "pfet"
-    area = AUXILIARY_WIDTH * DIFFUSION_EXTENT
-    perimeter = 2 * (AUXILIARY_WIDTH + DIFFUSION_EXTENT)
-    squares = DIFFUSION_EXTENT / AUXILIARY_WIDTH
+    finger = width / fingers
+    drains = (fingers + 1) // 2
+    sources = (fingers + 2) // 2
+    extent = DIFFUSION_EXTENT
     return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model}_g5v0d10v5 "
-            f"L={AUXILIARY_LENGTH} W={AUXILIARY_WIDTH} nf=1 "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} "
-            f"nrd={squares:.4g} nrs={squares:.4g}")
+            f"L={length:g} W={width:g} nf={fingers} "
+            f"ad={drains * finger * extent:.6g} as={sources * finger * extent:.6g} "
+            f"pd={2 * drains * (finger + extent):.6g} ps={2 * sources * (finger + extent):.6g} "
+            f"nrd={extent / width:.6g} nrs={extent / width:.6g}")
 
 
 def _well_switches(bench, k, nodes):
@@ -314,13 +344,69 @@ def _clock_lines(bench):
     start = bench.clock_start
     timing = (f"{bench.edge:.6g} {bench.edge:.6g} {period / 2 - bench.edge:.6g} "
               f"{period:.6g})")
-    if bench.start == "rest":
-        phase2 = f"PULSE(0 {vdd:g} {start + period / 2:.6g} {timing}"
-    else:
+    if bench.start == "regulation":
         phase2 = f"PULSE({vdd:g} 0 {start:.6g} {timing}"
+    else:
+        phase2 = f"PULSE(0 {vdd:g} {start + period / 2:.6g} {timing}"
     return [f"VDD     vdd    0  {vdd:g}",
             f"VPHASE1 phase1 0  PULSE(0 {vdd:g} {start:.6g} {timing}",
             f"VPHASE2 phase2 0  {phase2}"]
+
+
+def _supply_lines(bench):
+    """Supply current isup as the VDD pin with CMOS drivers on VDD would carry it.
+
+    A driver's pull-up carries its phase current, either way, from the start
+    of each rising edge to the start of the next falling edge; the pull-down
+    carries it to VSS the rest of the time. The indicators up1 and up2 mark
+    the pull-up intervals of each phase source.
+    """
+    period = bench.period
+    start = bench.clock_start
+    width = f"1e-12 1e-12 {period / 2 - 1e-12:.6g} {period:.6g})"
+    if bench.start == "regulation":
+        second = f"PULSE(1 0 {start:.6g} {width}"
+    else:
+        second = f"PULSE(0 1 {start + period / 2:.6g} {width}"
+    return [f"VUP1    up1    0  PULSE(0 1 {start:.6g} {width}",
+            f"VUP2    up2    0  {second}",
+            "BSUP    isup   0  V = -i(VDD) - i(VPHASE1) * v(up1) - i(VPHASE2) * v(up2)"]
+
+
+def peak_lines(vector, step, record, window=PEAK_WINDOW, name="idd_peak"):
+    """ngspice control lines that print the largest `window` mean of `vector`.
+
+    The vector is put on a uniform grid of `step`, integrated, and each
+    window's charge taken as the difference of two shifted copies. Current
+    of either sign counts with its sign. `record` is the simulated time.
+    """
+    if not re.fullmatch(r"[a-z][a-z0-9_]*(\([a-z0-9_.]+\))?", vector, re.I):
+        raise NetlistError(f"peak measure: {vector!r} is not an ngspice vector name")
+    if not 0 < step <= window / 10:
+        raise NetlistError(f"peak measure: step {step!r} must lie above 0 and at most "
+                           f"a tenth of the {window:g} s window")
+    if not record >= window:
+        raise NetlistError(f"peak measure: a record of {record:g} s is shorter than the "
+                           f"{window:g} s window")
+    shift = int(round(window / step))
+    return [f"linearize {vector}",
+            f"let peak_charge = integ({vector})",
+            f"let peak_last = length(peak_charge) - 1",
+            f"let peak_late = peak_charge[{shift},peak_last]",
+            f"let peak_early = peak_charge[0,peak_last-{shift}]",
+            f"let peak_mean = (peak_late - peak_early) / {shift * step:.6g}",
+            f"let {name} = vecmax(peak_mean)",
+            f"print {name}"]
+
+
+def t90_lines(start, window, share=0.9):
+    """ngspice control lines for the time from `start` to `share` of the settled output."""
+    begin, end = window
+    return [f"meas tran vout_settled avg v(vout) from={begin:.6g} to={end:.6g}",
+            f"let t90_level = {share:g} * vout_settled",
+            "meas tran t90_cross when v(vout)=$&t90_level rise=1",
+            f"let t90 = t90_cross - {start:.6g}",
+            "print t90"]
 
 
 def _initial_conditions(bench, stage, stage_nodes):
@@ -338,6 +424,22 @@ def _initial_conditions(bench, stage, stage_nodes):
         values[nodes["OUT"]]     = high
         values[nodes[on_phase1]] = low
         values[nodes[on_phase2]] = high
+    return [".ic " + " ".join(f"v({node})={value:.4f}" for node, value in values.items())]
+
+
+def _precharge_conditions(bench, stage, stage_nodes):
+    # Every top node, stage output and the output at VDD with both phases
+    # low, as the precharge bypasses leave them at rest; each series middle
+    # node at its share
+    vdd = bench.corner.vdd
+    values = {"vout": vdd, "mout": vdd / 2}
+    for nodes in stage_nodes:
+        for branch in "AB":
+            top = mim_capacitance(stage.device(f"C{branch}2"))
+            bottom = mim_capacitance(stage.device(f"C{branch}1"))
+            values[nodes[branch]] = vdd
+            values[nodes["M" + branch]] = vdd * top / (top + bottom)
+        values[nodes["OUT"]] = vdd
     return [".ic " + " ".join(f"v({node})={value:.4f}" for node, value in values.items())]
 
 
@@ -422,35 +524,152 @@ def stage_bench(bench=StageBench(), netlist=STAGE_NETLIST, cells=None):
     # Well switches
     for k, nodes in enumerate(stage_nodes, start=1):
         for label, kind, drain, gate, well in _well_switches(bench, k, nodes):
-            lines.append(_auxiliary("X" + label.upper(), drain, gate, well, well, kind))
+            lines.append(mos_line("X" + label.upper(), drain, gate, well, well, kind,
+                                  AUXILIARY_WIDTH, AUXILIARY_LENGTH))
     lines.append("")
 
-    # Output capacitor and load
-    # A series MIM pair like the stage capacitors, its middle node held by a
-    # divider stand-in of two equal halves
-    side = math.sqrt(2 * bench.output_capacitance / MIM_AREA_CAPACITANCE) - MIM_EDGE_GROWTH
-    lines += [f"XCOUT2  vout mout sky130_fd_pr__cap_mim_m3_2 W={side:.4f} L={side:.4f}",
-              f"XCOUT1  mout 0    sky130_fd_pr__cap_mim_m3_1 W={side:.4f} L={side:.4f}",
-              f"RDIVTOP vout mout {bench.divider:.6g}",
-              f"RDIVBOT mout 0    {bench.divider:.6g}",
-              f"ILOAD   vout 0    {bench.load:.6g}",
-              ""]
+    lines += _output_lines(bench)
 
-    # Initial conditions near regulation
+    # Initial conditions
     if bench.start == "regulation":
         lines += _initial_conditions(bench, stage, stage_nodes) + [""]
+    elif bench.start == "precharged":
+        lines += _precharge_conditions(bench, stage, stage_nodes) + [""]
 
     # Figures
     figure_lines, measures = _figure_lines(bench, stage_nodes, devices)
     lines += figure_lines
+    analysis, more = _analysis_lines(bench)
+    lines += analysis
+    return Deck("\n".join(lines) + "\n", measures + more, stage_nodes, devices)
 
-    lines += ["",
-              f".tran {bench.period / 20:.6g} {bench.stop:.6g}",
-              ".control",
-              "set num_threads=1",
-              ".endc",
-              ".end"]
-    return Deck("\n".join(lines) + "\n", measures, stage_nodes, devices)
+
+def _output_lines(bench):
+    # A series MIM pair like the stage capacitors, its middle node held by a
+    # divider stand-in of two equal halves
+    side = math.sqrt(2 * bench.output_capacitance / MIM_AREA_CAPACITANCE) - MIM_EDGE_GROWTH
+    return [f"XCOUT2  vout mout sky130_fd_pr__cap_mim_m3_2 W={side:.4f} L={side:.4f}",
+            f"XCOUT1  mout 0    sky130_fd_pr__cap_mim_m3_1 W={side:.4f} L={side:.4f}",
+            f"RDIVTOP vout mout {bench.divider:.6g}",
+            f"RDIVBOT mout 0    {bench.divider:.6g}",
+            f"ILOAD   vout 0    {bench.load:.6g}",
+            ""]
+
+
+def _analysis_lines(bench):
+    """Supply current, the transient and the peak measure of a bench."""
+    lines, measures = [], ()
+    if bench.supply_window or bench.peak:
+        lines += _supply_lines(bench)
+    if bench.supply_window:
+        begin, end = bench.supply_window
+        lines.append(f".meas tran iin avg v(isup) from={begin:.6g} to={end:.6g}")
+        measures += ("iin",)
+
+    # The peak and the boost time need the analysis inside the control
+    # block, since in batch mode the control lines run before any dot analysis
+    lines.append("")
+    if bench.peak or bench.settle_window:
+        # The record step sets the grid of the peak measure; the largest
+        # internal step is held to one edge, which keeps the peak within
+        # 0.1 % of a run held to the record step at an eighth of its time
+        lines += [".control",
+                  "set num_threads=1",
+                  f"tran {bench.record_step:.6g} {bench.stop:.6g} 0 {bench.edge:.6g}"]
+        if bench.settle_window:
+            lines += t90_lines(bench.clock_start, bench.settle_window)
+            measures += ("vout_settled", "t90")
+        if bench.peak:
+            lines += peak_lines("v(isup)", bench.record_step, bench.stop)
+            measures += ("idd_peak",)
+        lines += [".endc", ".end"]
+    else:
+        lines += [f".tran {bench.period / 20:.6g} {bench.stop:.6g}",
+                  ".control",
+                  "set num_threads=1",
+                  ".endc",
+                  ".end"]
+    return lines, measures
+
+
+# --------------------------------------------------------------------------
+# Classic diode chain testbench
+# --------------------------------------------------------------------------
+
+# Drop a diode is taken to lose when the start values are estimated
+CLASSIC_DROP = 1.0
+
+
+@dataclasses.dataclass(frozen=True)
+class ClassicBench(ClockedBench):
+    capacitance:        float  = 2.5e-12
+    width:              float  = 8.0
+    fingers:            int    = 2
+    length:             float  = 0.5
+
+    def check(self):
+        super().check()
+        if self.start == "rest":
+            raise NetlistError("a classic chain starts near regulation or precharged")
+        if not self.capacitance > 0:
+            raise NetlistError("capacitance must be positive")
+        if self.width / self.fingers < 0.42 or self.length < 0.5:
+            raise NetlistError("diode devices below the kit's least width or length")
+
+
+def classic_bench(bench=ClassicBench()):
+    """ngspice deck of a classic Dickson chain of diode-connected kit NMOS.
+
+    Each diode's body is on VSS, as in a chain on a common p-substrate, so
+    its threshold grows along the chain. Stage capacitors are single
+    cap_mim_m3_1 devices; no voltage rating is held in this bench.
+    """
+    bench.check()
+    vdd = bench.corner.vdd
+    nodes = ["vdd"] + [f"n{k}" for k in range(1, bench.stages + 1)] + ["vout"]
+    side = math.sqrt(bench.capacitance / MIM_AREA_CAPACITANCE) - MIM_EDGE_GROWTH
+
+    lines = [f"* classic Dickson chain, {bench.stages} stages, start {bench.start}"]
+    lines += model_lines(bench.corner)
+    lines += [f".temp {bench.corner.temp:g}", ""]
+    lines += _clock_lines(bench) + [""]
+
+    # Diodes and stage capacitors
+    for k in range(1, bench.stages + 2):
+        anode, cathode = nodes[k - 1], nodes[k]
+        lines.append(mos_line(f"XD{k}", anode, anode, cathode, "0", "n", bench.width,
+                              bench.length, bench.fingers))
+    for k in range(1, bench.stages + 1):
+        clock = "phase1" if k % 2 else "phase2"
+        lines.append(f"XC{k} n{k} {clock} sky130_fd_pr__cap_mim_m3_1 W={side:.4f} L={side:.4f}")
+    lines.append("")
+    lines += _output_lines(bench)
+
+    # Initial conditions
+    if bench.start == "precharged":
+        values = {node: vdd for node in nodes[1:]}
+    else:
+        # Dickson levels with a fixed drop; phase 1 rises at the start, so
+        # its nodes start low and the phase 2 nodes high
+        current = bench.load + 4 * vdd / (2 * bench.divider)
+        step = vdd - CLASSIC_DROP - current / (bench.frequency * bench.capacitance)
+        values = {}
+        for k in range(1, bench.stages + 1):
+            low = vdd - CLASSIC_DROP + (k - 1) * step
+            values[f"n{k}"] = low if k % 2 else low + vdd
+        values["vout"] = vdd - CLASSIC_DROP + bench.stages * step
+    values["mout"] = values["vout"] / 2
+    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in values.items()))
+
+    # Figures
+    measures = ()
+    for index, (begin, end) in enumerate(bench.output_windows):
+        name = f"vout_mean_{index}"
+        lines.append(f".meas tran {name} avg v(vout) from={begin:.6g} to={end:.6g}")
+        measures += (name,)
+    analysis, more = _analysis_lines(bench)
+    lines += analysis
+    return Deck("\n".join(lines) + "\n", measures + more)
 
 
 # --------------------------------------------------------------------------
@@ -496,8 +715,10 @@ def run_deck(deck, folder=None):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}; "
                               f"see {folder / 'bench.log'}")
+    # ngspice clamps an index past the end of a vector with only a warning
     errors = [line for line in log.splitlines()
               if re.match(r"\s*(error|fatal)\b", line, re.I)
+              or re.match(r"\s*warning: (upper|lower) limit", line, re.I)
               or "simulation(s) aborted" in line.lower()
               or "timestep too small" in line.lower()]
     if errors:

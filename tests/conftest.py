@@ -8,7 +8,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
+
+# The package of this tree comes first, ahead of an installed one, so that a
+# copy with a planted fault tests its own code
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "layout"))
 
 
 @pytest.fixture
@@ -21,7 +25,7 @@ def cases():
     return ROOT / "tests" / "cases"
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def stage_netlist():
     path = ROOT / "build" / "xschem" / "pump_stage.spice"
     if not path.is_file():
