@@ -1,0 +1,139 @@
+# --------------------------------------------------------------------------
+# cli.py    cacboost command line
+# --------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import json
+import re
+import sys
+
+from cacboost import boost, dickson
+from cacboost.devices import ModelError
+
+# SPICE scale suffixes; m is milli and meg is mega, as in SPICE
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$", re.I)
+
+FIGURES = ("vout_v", "rout_ohm", "iin_a", "efficiency", "peak_ma", "t90_us")
+
+
+# --------------------------------------------------------------------------
+# Values
+# --------------------------------------------------------------------------
+
+def spice_number(text):
+    """A number with an optional SPICE suffix, such as 2.5p, 10meg or 20u."""
+    match = VALUE.match(text.strip())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    number, suffix = match.groups()
+    suffix = suffix.lower()
+    if suffix and suffix not in SUFFIXES:
+        raise argparse.ArgumentTypeError(
+            f"{text!r} has the unknown suffix {suffix!r}; use one of "
+            f"{', '.join(SUFFIXES)} with no unit after it")
+    return float(number) * SUFFIXES.get(suffix, 1.0)
+
+
+def whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+# --------------------------------------------------------------------------
+# cacboost model
+# --------------------------------------------------------------------------
+
+def _model_parser(commands):
+    parser = commands.add_parser(
+        "model", help="steady state and boost of one pump",
+        description="Predict the output, output resistance, input current, efficiency, "
+                    "zero-load boost peak and boost time of a two-phase Dickson pump.")
+    required = parser.add_argument_group("design point")
+    required.add_argument("--stages", type=whole, required=True, help="stage count N")
+    required.add_argument("--cap", type=spice_number, required=True,
+                          help="capacitance of one stage capacitor, F")
+    required.add_argument("--freq", type=spice_number, required=True, help="clock, Hz")
+    required.add_argument("--load", type=spice_number, required=True, help="load, A")
+    required.add_argument("--vdd", type=spice_number, required=True, help="supply, V")
+
+    optional = parser.add_argument_group("stage and clock")
+    optional.add_argument("--kind", choices=dickson.KINDS, default="cross")
+    optional.add_argument("--boost-freq", type=spice_number,
+                          help="clock of the zero-load boost, Hz (default --freq)")
+    optional.add_argument("--edge", type=spice_number, default=dickson.Pump.edge,
+                          help="full-swing ramp of a clock edge, s")
+    optional.add_argument("--swing", type=spice_number, help="clock amplitude, V (default VDD)")
+    optional.add_argument("--alpha", type=spice_number, help="C / (C + C_s)")
+    optional.add_argument("--switch-drop", type=spice_number, help="switch drop a stage, V")
+    optional.add_argument("--quiescent", type=spice_number, default=0.0, help="A")
+    optional.add_argument("--bottom", type=spice_number, default=0.0,
+                          help="bottom-plate parasitic of a stage capacitor, F")
+    optional.add_argument("--output-cap", type=spice_number,
+                          default=dickson.Pump.output_capacitance, help="F")
+    optional.add_argument("--divider", type=spice_number, help="output to VSS, ohm")
+    optional.add_argument("--wells", choices=dickson.WELLS, default="fixed")
+    optional.add_argument("--corner", default="tt", help="a corner of the device figures")
+    optional.add_argument("--json", action="store_true", help="print one JSON object")
+    parser.set_defaults(run=run_model)
+
+
+def model_figures(pump, boost_frequency=None):
+    """The six figures of `cacboost model` for one design point."""
+    figures = dickson.process(pump)
+    if boost_frequency is not None:
+        boosted = boost.boost(dataclasses.replace(pump, frequency=boost_frequency), figures)
+    else:
+        boosted = boost.boost(pump, figures)
+    return {
+        "vout_v":     dickson.output_voltage(pump, figures),
+        "rout_ohm":   dickson.output_resistance(pump, figures),
+        "iin_a":      dickson.input_current(pump, figures),
+        "efficiency": dickson.efficiency(pump, figures),
+        "peak_ma":    boosted.peak * 1e3,
+        "t90_us":     boosted.t90 * 1e6,
+    }
+
+
+def run_model(options):
+    pump = dickson.Pump(stages=options.stages, capacitance=options.cap,
+                        frequency=options.freq, vdd=options.vdd, load=options.load,
+                        kind=options.kind, swing=options.swing, edge=options.edge,
+                        alpha=options.alpha, switch_drop=options.switch_drop,
+                        quiescent=options.quiescent, bottom=options.bottom,
+                        output_capacitance=options.output_cap, divider=options.divider,
+                        wells=options.wells, corner=options.corner)
+    if options.boost_freq is not None and not options.boost_freq > 0:
+        raise ModelError(f"boost frequency must be a positive number, not {options.boost_freq!r}")
+    figures = model_figures(pump, options.boost_freq)
+    if options.json:
+        print(json.dumps(figures))
+    else:
+        for name in FIGURES:
+            print(f"{name:<11} = {figures[name]:.6g}")
+    return 0
+
+
+# --------------------------------------------------------------------------
+# Entry
+# --------------------------------------------------------------------------
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="cacboost",
+                                     description="Sizing tool for integrated Dickson charge pumps.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    _model_parser(commands)
+    options = parser.parse_args(arguments)
+    try:
+        return options.run(options)
+    except ModelError as error:
+        print(f"cacboost {options.command}: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

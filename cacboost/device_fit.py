@@ -1,0 +1,245 @@
+# --------------------------------------------------------------------------
+# device_fit.py    fits the switch figures of cacboost to the kit models
+# --------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from cacboost import devices, dickson, netlists
+
+GENERATOR = "python3 -m cacboost.device_fit"
+
+# --------------------------------------------------------------------------
+# Fit points
+# --------------------------------------------------------------------------
+
+# Saturation sweep at a 2 V drain-source voltage, with the body this many
+# volts behind the source
+DRAIN        = 2.0
+BODY_BIASES  = (0.0, 1.0, 2.0, 3.0, 4.0)
+GATE_STEP    = 0.05
+GATE_TOP     = 4.5
+
+# Square-law fit window in current per square, around the currents that the
+# reversion and transfer of a stage carry
+FIT_LOW      = 1.25e-6
+FIT_HIGH     = 37.5e-6
+
+# Surface potential held fixed in the body-effect fit
+POTENTIAL    = 0.8
+
+# One cross-coupled stage with its input and output held 2 V apart, 1 ns
+# edges at 8 MHz. The driver charge above the forwarded charge is the top
+# node parasitic once the model's reversion at 1 ns is taken off.
+STAGE_GAIN   = 2.0
+STAGE_EDGE   = 1e-9
+STAGE_CLOCK  = 8e6
+STAGE_CAP    = 2.5e-12
+STAGE_SKIP   = 8
+STAGE_PERIODS = 12
+
+# A 50 um square cap_mim_m3_1 ramped by 1 V in 1 us carries C x 1 V / 1 us
+PLATE        = 50.0
+RAMP         = 1e-6
+
+
+# --------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------
+
+def _instance(name, drain, gate, source, body, kind, width, fingers):
+    return netlists.mos_line(name, drain, gate, source, body, kind, width, devices.LENGTH, fingers)
+
+
+SIZES = {"n": (devices.NMOS_WIDTH, 2), "p": (devices.PMOS_WIDTH, 4)}
+
+
+def sweep_deck(corner, kind):
+    sign = 1 if kind == "n" else -1
+    width, fingers = SIZES[kind]
+    lines = [f"* {kind}fet_g5v0d10v5 saturation sweeps"]
+    lines += netlists.model_lines(corner)
+    lines += [f".temp {corner.temp:g}",
+              _instance("XM", "d", "g", "0", "b", kind, width, fingers),
+              f"VD d 0 {sign * DRAIN:g}",
+              "VG g 0 0",
+              "VB b 0 0",
+              ".control"]
+    for index, bias in enumerate(BODY_BIASES):
+        lines += [f"alter VB dc = {-sign * bias:g}",
+                  f"dc VG 0 {sign * GATE_TOP:g} {sign * GATE_STEP:g}",
+                  f"wrdata sweep{index}.txt i(VD)"]
+    lines += [".endc", ".end"]
+    return netlists.Deck("\n".join(lines) + "\n")
+
+
+def stage_deck(corner, vdd):
+    period = 1.0 / STAGE_CLOCK
+    edge = STAGE_EDGE
+    high = period / 2 - edge
+    side = math.sqrt(2 * STAGE_CAP / netlists.MIM_AREA_CAPACITANCE) - netlists.MIM_EDGE_GROWTH
+    begin, end = STAGE_SKIP * period, STAGE_PERIODS * period
+    output = vdd + STAGE_GAIN
+    lines = ["* one cross-coupled stage between fixed input and output"]
+    lines += netlists.model_lines(corner)
+    lines += [f".temp {corner.temp:g}",
+              f"VIN  in  0 {vdd:g}",
+              f"VOUT out 0 {output:g}",
+              f"VNW  nw  0 {output + 1.0:g}",
+              f"VP1  p1  0 PULSE(0 {vdd:g} 0 {edge:g} {edge:g} {high:g} {period:g})",
+              f"VP2  p2  0 PULSE({vdd:g} 0 0 {edge:g} {edge:g} {high:g} {period:g})",
+              _instance("XMN1", "a", "b", "in", "0", "n", *SIZES["n"]),
+              _instance("XMN2", "b", "a", "in", "0", "n", *SIZES["n"]),
+              _instance("XMP1", "a", "b", "out", "nw", "p", *SIZES["p"]),
+              _instance("XMP2", "b", "a", "out", "nw", "p", *SIZES["p"])]
+    for node, clock in (("a", "p1"), ("b", "p2")):
+        lines += [f"XC{node}2 {node} m{node} sky130_fd_pr__cap_mim_m3_2 W={side:.4f} L={side:.4f}",
+                  f"XC{node}1 m{node} {clock} sky130_fd_pr__cap_mim_m3_1 W={side:.4f} L={side:.4f}",
+                  f"R{node}1 {node} m{node} 50meg",
+                  f"R{node}2 m{node} {clock} 50meg"]
+    lines += [f".ic v(a)={vdd:g} v(b)={output:g}",
+              f"VUP1 up1 0 PULSE(0 1 0 1e-12 1e-12 {period / 2 - 1e-12:.6g} {period:.6g})",
+              f"VUP2 up2 0 PULSE(1 0 0 1e-12 1e-12 {period / 2 - 1e-12:.6g} {period:.6g})",
+              "BDRIVE drive 0 V = -i(VP1) * v(up1) - i(VP2) * v(up2)",
+              f".tran {period / 200:.6g} {end:.6g}",
+              f".meas tran forward avg i(VOUT) from={begin:.6g} to={end:.6g}",
+              f".meas tran driver avg v(drive) from={begin:.6g} to={end:.6g}",
+              ".end"]
+    return netlists.Deck("\n".join(lines) + "\n", ("forward", "driver"))
+
+
+def capacitor_deck(corner):
+    lines = ["* cap_mim_m3_1 charged by a ramp"]
+    lines += netlists.model_lines(corner)
+    lines += [f".temp {corner.temp:g}",
+              f"VC c 0 PWL(0 0 {RAMP:g} 1)",
+              f"XC c 0 sky130_fd_pr__cap_mim_m3_1 W={PLATE:g} L={PLATE:g}",
+              f".tran {RAMP / 100:g} {RAMP:g}",
+              f".meas tran charging avg i(VC) from={0.2 * RAMP:g} to={0.8 * RAMP:g}",
+              ".end"]
+    return netlists.Deck("\n".join(lines) + "\n", ("charging",))
+
+
+def capacitance(corner, folder):
+    """Capacitance of the test plate at a corner, F."""
+    figures = netlists.run_deck(capacitor_deck(corner), folder)
+    return abs(figures["charging"]) * RAMP
+
+
+# --------------------------------------------------------------------------
+# Fits
+# --------------------------------------------------------------------------
+
+def _read_sweep(path):
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise netlists.SimulationError(f"cannot read sweep {path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] < 2 or len(table) < 10:
+        raise netlists.SimulationError(f"sweep {path} holds no curve")
+    return np.abs(table[:, 0]), np.abs(table[:, 1])
+
+
+def fit_transistor(folder, kind):
+    width, _ = SIZES[kind]
+    squares = width / devices.LENGTH
+    thresholds, gains = [], []
+    for index, bias in enumerate(BODY_BIASES):
+        gate, current = _read_sweep(folder / f"sweep{index}.txt")
+        density = current / squares
+        chosen = (density > FIT_LOW) & (density < FIT_HIGH)
+        if np.count_nonzero(chosen) < 4:
+            raise netlists.SimulationError(f"{folder}: too few points in the fit window "
+                                           f"at a body bias of {bias:g} V")
+        slope, offset = np.polyfit(gate[chosen], np.sqrt(current[chosen]), 1)
+        thresholds.append(-offset / slope)
+        gains.append(2 * slope ** 2 / squares)
+
+    # Body effect with the surface potential held
+    roots = np.sqrt(POTENTIAL + np.array(BODY_BIASES)) - math.sqrt(POTENTIAL)
+    shifts = np.array(thresholds) - thresholds[0]
+    body = float(np.dot(roots, shifts) / np.dot(roots, roots))
+    return devices.Transistor(float(np.mean(gains)), float(thresholds[0]), body, POTENTIAL)
+
+
+def fit_corner(job):
+    name, corner, root = job
+    folder = pathlib.Path(root) / name
+    fitted = {}
+    for kind in "np":
+        run = folder / f"{kind}fet"
+        netlists.run_deck(sweep_deck(corner, kind), run)
+        fitted[kind] = fit_transistor(run, kind)
+
+    figures = netlists.run_deck(stage_deck(corner, corner.vdd), folder / "stage")
+    process = devices.Process(name, corner.temp, corner.vdd, fitted["n"], fitted["p"], 1.0)
+
+    # Per rising edge of one capacitor, less the model's reversion at 1 ns
+    rises = 2 * STAGE_CLOCK
+    extra = (figures["driver"] - figures["forward"]) / rises
+    pump = dickson.Pump(stages=1, capacitance=STAGE_CAP, frequency=STAGE_CLOCK,
+                        vdd=corner.vdd, edge=STAGE_EDGE, alpha=1.0)
+    reversion = dickson.reversion_charge(pump, STAGE_GAIN, corner.vdd, 1.0, process)
+    top = (extra - reversion) / corner.vdd / (devices.NMOS_WIDTH + devices.PMOS_WIDTH)
+    if not top > 0:
+        raise netlists.SimulationError(f"{name}: the stage run gives no top-node parasitic "
+                                       f"({extra:.4g} C a rise against {reversion:.4g} C "
+                                       f"of reversion)")
+    entry = {"temperature": corner.temp, "vdd": corner.vdd, "top_per_width": top,
+             "plate_capacitance": capacitance(corner, folder / "capacitor")}
+    for kind, label in (("n", "nmos"), ("p", "pmos")):
+        entry[label] = dataclasses.asdict(fitted[kind])
+    return name, entry
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR,
+                                     description="Fit the switch figures of cacboost "
+                                                 "to the kit models at the lock corners.")
+    parser.add_argument("--out", default=str(devices.FIGURES))
+    parser.add_argument("--runs", default=str(netlists.RUNS / "device_fit"))
+    parser.add_argument("--corner", action="append",
+                        help="fit only this lock corner (repeatable)")
+    options = parser.parse_args(arguments)
+
+    corners = netlists.lock_corners()
+    names = options.corner or list(corners)
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        parser.error(f"no lock corner {', '.join(unknown)}")
+
+    workers = min(len(names), len(os.sched_getaffinity(0)))
+    jobs = [(name, corners[name], options.runs) for name in names]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        fitted = dict(pool.map(fit_corner, jobs))
+
+    # MIM capacitance against tt, the corner at which a drawn value is given
+    typical = capacitance(corners["tt"], pathlib.Path(options.runs) / "tt_capacitor")
+    for entry in fitted.values():
+        entry["capacitance_scale"] = entry.pop("plate_capacitance") / typical
+
+    table = {
+        "generated_by": f"{GENERATOR}, from ngspice runs of the kit models; do not edit",
+        "sizes_um": {"nmos_width": devices.NMOS_WIDTH, "pmos_width": devices.PMOS_WIDTH,
+                     "length": devices.LENGTH},
+        "corners": {name: fitted[name] for name in names},
+    }
+    pathlib.Path(options.out).write_text(json.dumps(table, indent=2) + "\n")
+    print(f"wrote {options.out} with {', '.join(names)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

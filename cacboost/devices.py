@@ -1,0 +1,114 @@
+# --------------------------------------------------------------------------
+# devices.py    square-law figures of the kit switches per corner
+# --------------------------------------------------------------------------
+
+import dataclasses
+import functools
+import json
+import math
+import pathlib
+
+FIGURES = pathlib.Path(__file__).with_name("device_figures.json")
+
+# Switch sizes of pump_stage at which the figures were fitted
+NMOS_WIDTH = 8.0
+PMOS_WIDTH = 16.0
+LENGTH     = 0.5
+
+
+class ModelError(ValueError):
+    """An input that the cacboost model refuses, or figures it cannot read."""
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Transistor:
+    gain:      float   # A/V2 per square, saturation fit
+    threshold: float   # V at zero body bias, magnitude
+    body:      float   # body-effect coefficient, V^0.5
+    potential: float   # surface potential 2 phi_F, V
+
+    def threshold_at(self, reverse):
+        """Threshold magnitude with the body `reverse` volts behind the source."""
+        # A forward body is held at -0.4 V, where the junction would conduct
+        reverse = max(reverse, -0.4)
+        return self.threshold + self.body * (math.sqrt(self.potential + reverse)
+                                             - math.sqrt(self.potential))
+
+    def on_resistance(self, width, length, drive, reverse=0.0):
+        """Triode resistance near zero drain-source voltage."""
+        overdrive = drive - self.threshold_at(reverse)
+        if overdrive <= 0:
+            return math.inf
+        return 1.0 / (self.gain * width / length * overdrive)
+
+
+@dataclasses.dataclass(frozen=True)
+class Process:
+    name:          str
+    temperature:   float
+    vdd:           float
+    nmos:          Transistor
+    pmos:          Transistor
+    top_per_width: float   # F per um of switch width on a stage top node
+    capacitance_scale: float = 1.0   # MIM capacitance against tt
+
+
+def _transistor(entry, where):
+    try:
+        figures = Transistor(float(entry["gain"]), float(entry["threshold"]),
+                             float(entry["body"]), float(entry["potential"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"{where}: unreadable transistor figures ({error})") from None
+    if figures.gain <= 0 or figures.threshold <= 0 or figures.potential <= 0:
+        raise ModelError(f"{where}: gain, threshold and potential must be positive")
+    return figures
+
+
+def process(corner="tt", path=FIGURES):
+    """Device figures of one corner, as fitted by cacboost.device_fit."""
+    path = pathlib.Path(path)
+    try:
+        stamp = path.stat().st_mtime_ns
+    except OSError as error:
+        raise ModelError(f"cannot read device figures {path}: {error}") from None
+    return _process(corner, path, stamp)
+
+
+@functools.lru_cache(maxsize=64)
+def _process(corner, path, stamp):
+    try:
+        table = json.loads(path.read_text())
+        entry = table["corners"][corner]
+    except OSError as error:
+        raise ModelError(f"cannot read device figures {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not valid JSON ({error})") from None
+    except KeyError:
+        known = ", ".join(table.get("corners", {})) if isinstance(table, dict) else "none"
+        raise ModelError(f"{path}: no figures for corner {corner!r}; it holds {known}") from None
+    except TypeError:
+        raise ModelError(f"{path}: no corner table") from None
+    where = f"{path}, corner {corner}"
+    try:
+        top = float(entry["top_per_width"])
+        scale = float(entry["capacitance_scale"])
+        temperature = float(entry["temperature"])
+        vdd = float(entry["vdd"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"{where}: unreadable corner figures ({error})") from None
+    if top <= 0 or scale <= 0:
+        raise ModelError(f"{where}: top_per_width and capacitance_scale must be positive")
+    return Process(corner, temperature, vdd, _transistor(entry.get("nmos"), f"{where}, nmos"),
+                   _transistor(entry.get("pmos"), f"{where}, pmos"), top, scale)
+
+
+def corners(path=FIGURES):
+    """Names of the corners that the figures file holds."""
+    try:
+        return tuple(json.loads(pathlib.Path(path).read_text())["corners"])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ModelError(f"cannot read the corners of {path}: {error}") from None

@@ -1,0 +1,358 @@
+# --------------------------------------------------------------------------
+# dickson.py    steady-state model of a two-phase Dickson pump
+# --------------------------------------------------------------------------
+
+import dataclasses
+import functools
+import math
+
+from cacboost import devices
+from cacboost.devices import ModelError
+
+KINDS = ("cross", "classic")
+WELLS = ("fixed", "switched")
+
+
+# --------------------------------------------------------------------------
+# Design point
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Pump:
+    stages:             int
+    capacitance:        float                 # F, one branch of a cross-coupled stage
+    frequency:          float                 # Hz
+    vdd:                float                 # V
+    load:               float        = 0.0    # A
+    kind:               str          = "cross"
+    swing:              float | None = None   # V, clock amplitude; VDD when None
+    edge:               float        = 3e-9   # s, full-swing ramp of a clock edge
+    alpha:              float | None = None   # C / (C + C_s); from the switches when None
+    switch_drop:        float | None = None   # V a stage or diode; from the devices when None
+    quiescent:          float        = 0.0    # A
+    bottom:             float        = 0.0    # F, bottom-plate parasitic of a stage capacitor
+    output_capacitance: float        = 40e-12
+    divider:            float | None = None   # ohm from the output to VSS
+    wells:              str          = "fixed"
+    corner:             str          = "tt"
+    nmos_width:         float        = devices.NMOS_WIDTH
+    pmos_width:         float        = devices.PMOS_WIDTH
+    length:             float        = devices.LENGTH
+
+    @property
+    def clock(self):
+        return self.vdd if self.swing is None else self.swing
+
+    @property
+    def half_period(self):
+        return 0.5 / self.frequency
+
+
+def check(pump):
+    """Refuse a design point outside what the model covers, naming the field."""
+    if isinstance(pump.stages, bool) or not isinstance(pump.stages, int) or pump.stages < 1:
+        raise ModelError(f"stages must be a whole number of at least 1, not {pump.stages!r}")
+    positive = {"capacitance": pump.capacitance, "frequency": pump.frequency,
+                "vdd": pump.vdd, "clock swing": pump.clock,
+                "output_capacitance": pump.output_capacitance,
+                "nmos_width": pump.nmos_width, "pmos_width": pump.pmos_width,
+                "length": pump.length}
+    for name, value in positive.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{name} must be a positive number, not {value!r}")
+    if pump.divider is not None and not (isinstance(pump.divider, (int, float))
+                                         and pump.divider > 0):
+        raise ModelError(f"divider must be a positive resistance, not {pump.divider!r}")
+    for name in ("load", "quiescent", "bottom", "edge"):
+        value = getattr(pump, name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"{name} must be zero or positive, not {value!r}")
+    if pump.alpha is not None and not 0 < pump.alpha <= 1:
+        raise ModelError(f"alpha must lie above 0 and at most 1, not {pump.alpha!r}")
+    if pump.switch_drop is not None and not 0 <= pump.switch_drop < pump.clock:
+        raise ModelError(f"switch_drop must lie from 0 V to below the clock swing, "
+                         f"not {pump.switch_drop!r}")
+    if pump.edge >= pump.half_period:
+        raise ModelError(f"edge {pump.edge:g} s must be shorter than half the clock "
+                         f"period, {pump.half_period:g} s")
+    if pump.kind not in KINDS:
+        raise ModelError(f"kind must be one of {', '.join(KINDS)}, not {pump.kind!r}")
+    if pump.wells not in WELLS:
+        raise ModelError(f"wells must be one of {', '.join(WELLS)}, not {pump.wells!r}")
+
+
+# --------------------------------------------------------------------------
+# Stage parts
+# --------------------------------------------------------------------------
+
+def process(pump):
+    return devices.process(pump.corner)
+
+
+def stage_capacitance(pump, figures=None):
+    """Stage capacitor at the corner; the pump gives it at tt, F."""
+    figures = figures or process(pump)
+    return pump.capacitance * figures.capacitance_scale
+
+
+def output_capacitance(pump, figures=None):
+    figures = figures or process(pump)
+    return pump.output_capacitance * figures.capacitance_scale
+
+
+def top_parasitic(pump, figures=None):
+    """Parasitic capacitance C_s of a stage top node to AC ground, F."""
+    figures = figures or process(pump)
+    if pump.alpha is not None:
+        return stage_capacitance(pump, figures) * (1.0 - pump.alpha) / pump.alpha
+    # A cross-coupled top node carries one NMOS and one PMOS as gate and as
+    # drain. A classic node carries the gate and drain of one diode and the
+    # source of the one before, taken as two NMOS widths.
+    if pump.kind == "cross":
+        width = pump.nmos_width + pump.pmos_width
+    else:
+        width = 2 * pump.nmos_width
+    return figures.top_per_width * width
+
+
+def alpha(pump, figures=None):
+    if pump.alpha is not None:
+        return pump.alpha
+    figures = figures or process(pump)
+    capacitance = stage_capacitance(pump, figures)
+    return capacitance / (capacitance + top_parasitic(pump, figures))
+
+
+def node_capacitance(pump, figures=None):
+    """C + C_s, the capacitance that a transferred charge sees."""
+    figures = figures or process(pump)
+    return stage_capacitance(pump, figures) + top_parasitic(pump, figures)
+
+
+def switch_resistance(pump, figures=None):
+    """Series on-resistance of the NMOS and PMOS that carry a transfer, ohm."""
+    figures = figures or process(pump)
+    drive = alpha(pump, figures) * pump.clock
+    return (figures.nmos.on_resistance(pump.nmos_width, pump.length, drive)
+            + figures.pmos.on_resistance(pump.pmos_width, pump.length, drive))
+
+
+def reversion_strengths(pump, figures=None):
+    """k / (12 slew) of the NMOS and PMOS, so that each returns strength x V_ov^3."""
+    if pump.kind != "cross" or pump.edge == 0:
+        return 0.0, 0.0
+    figures = figures or process(pump)
+    slew = alpha(pump, figures) * pump.clock / pump.edge
+    return (figures.nmos.gain * pump.nmos_width / pump.length / (12 * slew),
+            figures.pmos.gain * pump.pmos_width / pump.length / (12 * slew))
+
+
+def reversion_charge(pump, gain, nmos_reverse, pmos_reverse, figures=None):
+    """Charge that one edge returns from a stage's output to its input, C.
+
+    While the phases cross, each switch is gated by the opposite node, so
+    the PMOS of the falling node and the NMOS of the rising node turn off
+    only once the opposite node has moved a threshold. A square-law device
+    ramped at the node's slew passes k V_ov^3 / (12 slew) in that time.
+    """
+    figures = figures or process(pump)
+    strength_n, strength_p = reversion_strengths(pump, figures)
+    nmos = max(gain - figures.nmos.threshold_at(nmos_reverse), 0.0)
+    pmos = max(gain - figures.pmos.threshold_at(pmos_reverse), 0.0)
+    return strength_n * nmos ** 3 + strength_p * pmos ** 3
+
+
+def body_biases(pump, gains, k):
+    """Reverse body bias of the NMOS and PMOS of stage k (from 0) with the wells."""
+    if pump.wells == "switched":
+        return 0.0, 0.0
+    # Wells one stage away: p-well on the input of stage k-1 (VSS for the
+    # first stage), n-well on the output of stage k+1 (switched on the last)
+    nmos = pump.vdd if k == 0 else gains[k - 1]
+    pmos = gains[k + 1] if k + 1 < len(gains) else 0.0
+    return nmos, pmos
+
+
+# --------------------------------------------------------------------------
+# Steady state
+# --------------------------------------------------------------------------
+
+# Body-bias coupling between neighbouring stages converges in a few rounds
+ROUNDS     = 40
+CONVERGED  = 1e-7
+
+
+def _cross_gains(pump, load, figures):
+    """Gain of each stage with `load` and the divider current drawn."""
+    capacitance = node_capacitance(pump, figures)
+    ideal = alpha(pump, figures) * pump.clock
+    resistance = 0.0 if pump.switch_drop is not None else switch_resistance(pump, figures)
+    fixed_drop = pump.switch_drop or 0.0
+
+    strength_n, strength_p = reversion_strengths(pump, figures)
+
+    gains = [ideal] * pump.stages
+    current = load
+    for _ in range(ROUNDS):
+        current = load + divider_current(pump, pump.vdd + sum(gains))
+        transfer = current / (2 * pump.frequency)
+        top = ideal - fixed_drop - current * resistance
+        if top - transfer / capacitance <= 0:
+            raise ModelError(f"an output current of {current:g} A exceeds what a stage "
+                             f"delivers at {pump.frequency:g} Hz")
+        change = 0.0
+        for k in range(pump.stages):
+            nmos, pmos = body_biases(pump, gains, k)
+            threshold_n = figures.nmos.threshold_at(nmos)
+            threshold_p = figures.pmos.threshold_at(pmos)
+
+            # Newton on gain - top + (transfer + reversion) / C, which rises
+            # with the gain; kept inside 0 to top
+            gain = min(gains[k], top)
+            for _ in range(ROUNDS):
+                a = max(gain - threshold_n, 0.0)
+                b = max(gain - threshold_p, 0.0)
+                reversion = strength_n * a ** 3 + strength_p * b ** 3
+                slope = 1.0 + 3 * (strength_n * a * a + strength_p * b * b) / capacitance
+                balance = gain - top + (transfer + reversion) / capacitance
+                step = balance / slope
+                gain = min(max(gain - step, 0.0), top)
+                if abs(step) < CONVERGED / 10:
+                    break
+            change = max(change, abs(gain - gains[k]))
+            gains[k] = gain
+        if change < CONVERGED:
+            break
+    return gains, current
+
+
+def diode_drop(pump, source, figures=None):
+    """Drop of a classic stage's diode whose source sits at `source`, V.
+
+    The body is on VSS. At the end of a transfer the square-law current
+    still left leaves C / (k t) above the threshold.
+    """
+    if pump.switch_drop is not None:
+        return pump.switch_drop
+    figures = figures or process(pump)
+    strength = figures.nmos.gain * pump.nmos_width / pump.length
+    conduction = pump.half_period - pump.edge
+    residual = node_capacitance(pump, figures) / (strength * conduction)
+    return figures.nmos.threshold_at(source) + residual
+
+
+def _classic_levels(pump, load, figures):
+    """Low level of each stage node and the output of a classic chain."""
+    capacitance = node_capacitance(pump, figures)
+    step = alpha(pump, figures) * pump.clock - load / (pump.frequency * capacitance)
+    levels = []
+    for k in range(pump.stages + 1):
+        # Each diode charges the next node to the level before it less a
+        # threshold that grows with the diode's own source voltage
+        high = levels[-1] + step if levels else pump.vdd
+        level = high
+        for _ in range(ROUNDS):
+            updated = high - diode_drop(pump, max(level, 0.0), figures)
+            if abs(updated - level) < CONVERGED:
+                break
+            level = updated
+        if updated <= (levels[-1] if levels else 0.0):
+            raise ModelError(f"a load of {load:g} A exceeds what the classic chain "
+                             f"delivers at {pump.frequency:g} Hz")
+        levels.append(updated)
+    return levels
+
+
+def divider_current(pump, output):
+    return 0.0 if pump.divider is None else output / pump.divider
+
+
+@dataclasses.dataclass(frozen=True)
+class Steady:
+    output:  float   # V
+    current: float   # A through the chain, load and divider together
+    levels:  tuple   # stage gains (cross) or node levels (classic), V
+
+
+@functools.lru_cache(maxsize=4096)
+def steady(pump, load, figures):
+    """Steady state with `load` drawn besides the divider."""
+    if pump.kind == "cross":
+        gains, current = _cross_gains(pump, load, figures)
+        return Steady(pump.vdd + sum(gains), current, tuple(gains))
+    output = pump.vdd
+    for _ in range(ROUNDS):
+        current = load + divider_current(pump, output)
+        levels = _classic_levels(pump, current, figures)
+        if levels[-1] <= pump.vdd:
+            raise ModelError(f"a load of {current:g} A takes the classic chain below VDD")
+        if abs(levels[-1] - output) < CONVERGED:
+            break
+        output = levels[-1]
+    return Steady(levels[-1], current, tuple(levels))
+
+
+def output_at(pump, load, figures=None):
+    return steady(pump, load, figures or process(pump)).output
+
+
+def output_current(pump, figures=None):
+    """Load and divider current together, A."""
+    check(pump)
+    return steady(pump, pump.load, figures or process(pump)).current
+
+
+def output_voltage(pump, figures=None):
+    check(pump)
+    return output_at(pump, pump.load, figures)
+
+
+def output_resistance(pump, figures=None):
+    """Slope of the output against the load current at the design point, ohm."""
+    check(pump)
+    figures = figures or process(pump)
+    step = max(1e-9, 1e-3 * pump.load)
+    low = max(pump.load - step, 0.0)
+    high = low + 2 * step
+    return (output_at(pump, low, figures) - output_at(pump, high, figures)) / (high - low)
+
+
+def reversion_current(pump, figures=None):
+    """Mean current that the edges return from stage outputs to inputs, A."""
+    if pump.kind != "cross" or pump.edge == 0:
+        return 0.0
+    figures = figures or process(pump)
+    gains = steady(pump, pump.load, figures).levels
+    total = 0.0
+    for k, gain in enumerate(gains):
+        nmos, pmos = body_biases(pump, gains, k)
+        total += reversion_charge(pump, gain, nmos, pmos, figures)
+    return 2 * pump.frequency * total
+
+
+def parasitic_current(pump, figures=None):
+    """Supply current that charges the stage parasitics on each rising edge, A."""
+    figures = figures or process(pump)
+    charge = (top_parasitic(pump, figures) + pump.bottom) * pump.clock
+    # Every period each phase rises once; a cross-coupled stage has a
+    # capacitor on each phase, a classic stage one
+    rises = 2 * pump.stages if pump.kind == "cross" else pump.stages
+    return rises * pump.frequency * charge
+
+
+def input_current(pump, figures=None):
+    """Supply current: (N+1) I_out, the parasitics, reversion and I_q, A."""
+    check(pump)
+    figures = figures or process(pump)
+    transfer = (pump.stages + 1) * output_current(pump, figures)
+    return (transfer + parasitic_current(pump, figures)
+            + reversion_current(pump, figures) + pump.quiescent)
+
+
+def efficiency(pump, figures=None):
+    """Output power over supply power."""
+    figures = figures or process(pump)
+    supply = input_current(pump, figures) * pump.vdd
+    if supply == 0:
+        return 0.0
+    return output_voltage(pump, figures) * pump.load / supply

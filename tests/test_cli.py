@@ -1,0 +1,114 @@
+# --------------------------------------------------------------------------
+# test_cli.py    cacboost model on the command line
+# --------------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+
+import pytest
+
+from cacboost import cli
+
+POINT = ["model", "--stages", "3", "--cap", "2p", "--freq", "5meg", "--load", "10u",
+         "--vdd", "3.0", "--alpha", "0.95", "--switch-drop", "50m", "--edge", "0"]
+
+
+# --------------------------------------------------------------------------
+# Values
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("2.5p", 2.5e-12), ("10meg", 10e6), ("20u", 20e-6), ("3.3", 3.3),
+    ("1e-12", 1e-12), ("4.7K", 4.7e3), ("50m", 50e-3), (".5n", 0.5e-9),
+])
+def test_spice_suffixes(text, value):
+    assert cli.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["2.5pF", "10MHz", "3x", "", "p", "1..2", "--"])
+def test_unknown_suffix_or_garbled_number_is_refused(text):
+    with pytest.raises(Exception, match="suffix|not a number"):
+        cli.spice_number(text)
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+def test_json_figures_follow_the_model(capsys):
+    assert cli.main(POINT + ["--json"]) == 0
+    figures = json.loads(capsys.readouterr().out)
+    assert set(figures) == set(cli.FIGURES)
+    # Hand calculation of tests/test_dickson.py
+    assert figures["vout_v"] == pytest.approx(9.975, rel=1e-6)
+    assert figures["rout_ohm"] == pytest.approx(142.5e3, rel=1e-4)
+
+
+def test_text_figures_name_every_figure(capsys):
+    assert cli.main(POINT) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split("=")[0].strip() for line in lines] == list(cli.FIGURES)
+
+
+def test_boost_frequency_moves_only_the_boost(capsys):
+    cli.main(POINT + ["--json"])
+    plain = json.loads(capsys.readouterr().out)
+    cli.main(POINT + ["--json", "--boost-freq", "12meg"])
+    capped = json.loads(capsys.readouterr().out)
+    assert capped["vout_v"] == plain["vout_v"]
+    assert capped["peak_ma"] > plain["peak_ma"]
+
+
+# --------------------------------------------------------------------------
+# Bad input
+# --------------------------------------------------------------------------
+
+def _replaced(option, value):
+    arguments = list(POINT)
+    arguments[arguments.index(option) + 1] = value
+    return arguments
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (_replaced("--cap", "2pF"),        "unknown suffix"),
+    (_replaced("--stages", "3.5"),     "whole number"),
+    (POINT[:3] + POINT[5:],            "required: --cap"),
+])
+def test_bad_option_exits_with_a_message(capsys, arguments, message):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(arguments)
+    assert stop.value.code != 0
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--cap",    "-2p",  "capacitance"),
+    ("--cap",    "0",    "capacitance"),
+    ("--freq",   "0",    "frequency"),
+    ("--vdd",    "-3",   "vdd"),
+    ("--load",   "-1u",  "load"),
+    ("--stages", "0",    "stages"),
+])
+def test_negative_or_zero_value_exits_with_a_message(capsys, option, value, message):
+    arguments = [argument for argument in POINT]
+    index = arguments.index(option)
+    arguments[index:index + 2] = [f"{option}={value}"]
+    assert cli.main(arguments) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_unknown_corner_exits_with_a_message(capsys):
+    assert cli.main(["model", "--stages", "3", "--cap", "2p", "--freq", "5meg",
+                     "--load", "10u", "--vdd", "3", "--corner", "nokit"]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_installed_command_exits_non_zero_on_bad_input(root):
+    result = subprocess.run([sys.executable, "-m", "cacboost"] + _replaced("--load", "20x"),
+                            cwd=root, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "unknown suffix" in result.stderr
+    result = subprocess.run([sys.executable, "-m", "cacboost"] + POINT, cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "vout_v" in result.stdout
