@@ -11,15 +11,15 @@ covers it. Numbers in parentheses in the fix column are sections of the architec
 The lock corners are the six corners of ``signoff/pump.limits.toml``. Each row states what
 its test asserts. Results are not part of this table.
 
-2. Tests and runs of the first slice
-====================================
+2. Tests and runs
+=================
 
-The first slice takes ``pump_stage`` through schematic, testbench, layout and sign-off. Its
-tests and runs are listed in the table below, with the result of the ``make check`` and
-``signoff run signoff/pump.toml`` steps of ``.ci/run`` on the commit that carries this
-table. A listed miss is a case that fails its assertion, is marked as an expected failure
-and stands in ``signoff/pending`` under ``misses:``. Every other test or run named in this
-document is not yet written.
+The first slice takes ``pump_stage`` through schematic, testbench, layout and sign-off, and
+the second adds the ``cacboost`` model. Their tests and runs are listed in the table below,
+with the result of the ``make check`` and ``signoff run signoff/pump.toml`` steps of
+``.ci/run`` on the commit that carries this table. A listed miss is a case that fails its
+assertion, is marked as an expected failure and stands in ``signoff/pending`` under
+``misses:``. Every other test or run named in this document is not yet written.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +65,40 @@ document is not yet written.
        ``signoff extract`` gives for ``pump_stage`` settles within 0.15 V of the same chain on
        the schematic, at each of the six lock corners.
      - passes
+   * - ``tests/test_dickson.py``
+     - The output, output resistance, supply current and efficiency of the model against
+       hand calculations written out in the test, for cross-coupled and classic stages, the
+       (N+1) bound of 62.5 % at 3.6 V and 9.0 V, the reversion charge and the body effect.
+       Every limit of the model has a case just inside and one just past it, and a garbled
+       design point or figures file fails with a message.
+     - passes
+   * - ``tests/test_boost.py``
+     - The count of transitions in a 50 ns window, the largest window with unequal charges
+       in both orders, and the transition charges, peak and t90 of a doubler stage against
+       a hand calculation.
+     - passes
+   * - ``tests/test_peak_measure.py``
+     - The 50 ns moving-average peak computed inside ngspice: 1.00 mA for one 10 mA pulse of
+       5 ns, 2.00 mA for two 40 ns apart and 1.00 mA for two 60 ns apart, returned charge
+       counted against the supply, and a short record, a missing vector or a garbled name
+       failing with a message.
+     - passes
+   * - ``tests/test_cli.py``
+     - ``cacboost model`` with SPICE suffixes, text and JSON output, and a non-zero exit with
+       a message for a negative or zero value, an unknown suffix or a missing option.
+     - passes
+   * - ``tests/test_model_ngspice.py``
+     - The model against ngspice at tt for three ``pump_stage`` instances and for a
+       three-stage classic diode chain, at 20 uA and 8 MHz with 5 ns edges and in a
+       zero-load boost at 2 MHz. The output, supply current, boost peak and t90 each lie
+       within 15 %. A fresh fit of the device figures at tt agrees with the committed file
+       within 1 %.
+     - passes
+   * - ``signoff run signoff/pump.toml``, fault ``n_plus_1_dropped``
+     - The patch ``tests/faults/n_plus_1_dropped.patch`` drops the (N+1) factor from the
+       model's supply current, and the hand calculation and the ngspice comparison of the
+       supply current both fail on it.
+     - caught
    * - ``signoff run signoff/pump.toml``, cell ``pump_stage``
      - DRC in the kit's KLayout deck and Magic's full rules, LVS with sizes and extraction
        of the stage layout. The NMOS pair sits in an isolated p-well inside deep n-well,
@@ -123,8 +157,10 @@ The twelve findings and their coverage are listed in the table below.
      - high (boost_peak_current)
      - Peak modelled and budgeted as driver charge plus refill, stage capacitor reduced to
        2.5 pF, ff_cold_3v6 locked with high capacitance (3, 6).
-     - Boost testbench at ff_cold_3v6, and the ``cacboost`` peak against a second
-       simulation. Not yet written.
+     - The ``cacboost`` peak, which counts the stage-1 refill with the driver charge,
+       against ngspice within 15 % in ``tests/test_model_ngspice.py`` at tt, and at all six
+       corners with ff_cold_3v6 in ``benches/model_comparison.py`` (``doc/cacboost_model.rst``).
+       The block's boost testbench at ff_cold_3v6 is not yet written.
    * - R6
      - A gap with both phases low lets every stage PMOS conduct back from its output, raising
        the input current and dipping VOUT on each gap. Slow edges lock neighbouring stages
@@ -132,9 +168,11 @@ The twelve findings and their coverage are listed in the table below.
      - medium (efficiency, ripple, tool accuracy)
      - Complementary phases crossing near mid-swing with fast edges and no gap. The peak is
        held by the capacitance and f_boost, never by the edges (5.2).
-     - ``test_dickson_output`` asserts the Dickson relation with this clock. The regulation
-       testbench efficiency and ripple, and the ``cacboost`` validation with the block's
-       clock, are not yet written.
+     - ``tests/test_stage_bench.py`` asserts the Dickson relation with this clock, a listed
+       miss at 5 ns edges. ``tests/test_model_ngspice.py`` holds the model, which counts the
+       charge each edge returns through the cross-coupled pair, against ngspice with this
+       clock. The regulation testbench efficiency and ripple, and ``cacboost validate``, are
+       not yet written.
    * - R7
      - At ff_hot_3v6 with low capacitance and full load the ripple is several times its
        budget, and its dip pulls VOUT toward vout_min.
@@ -148,8 +186,10 @@ The twelve findings and their coverage are listed in the table below.
      - medium (validation acceptance)
      - Window charge counted over floor(2 f x 50 ns) + 1 transitions, each with driver
        charge and refill (8).
-     - ``cacboost validate`` pumps from 1 MHz to 16 MHz, and one window against a hand calculation.
-       Not yet written.
+     - The window count and the largest window in ``tests/test_boost.py``, with a doubler's
+       peak against a hand calculation, and the model's peak against ngspice at 2 MHz in
+       ``tests/test_model_ngspice.py``. The ``cacboost validate`` pumps from 1 MHz to 16 MHz
+       are not yet written.
    * - R9
      - With T7 shorting the damper resistor, C1 stays on VCTRL in run mode, and the extra
        capacitance deepens the load-step undershoot below vout_min.
@@ -177,7 +217,9 @@ The twelve findings and their coverage are listed in the table below.
        above the (N+1) bound.
      - medium (wrong budget)
      - Budget corrected to what the (N+1) bound and driver overhead allow (6).
-     - Efficiency row, and the (N+1) bound against a hand calculation at one point. Not yet written.
+     - ``tests/test_dickson.py::test_efficiency_meets_the_n_plus_1_bound`` holds the model to
+       the (N+1) bound of 62.5 % by hand, and the fault ``n_plus_1_dropped`` is caught. The
+       efficiency row of the regulation testbench is not yet written.
 
 4. Cases from the second review
 ===============================

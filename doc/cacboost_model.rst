@@ -1,0 +1,284 @@
+=====================================================
+cacboost model: steady state and boost of a Dickson pump
+=====================================================
+
+1. Design
+=========
+
+The model predicts what a two-phase Dickson pump of kit devices does, for the cross-coupled
+stage of ``pump_stage`` and for a classic chain of diode-connected NMOS. It has two parts.
+``cacboost.dickson`` gives the steady state at a load, and ``cacboost.boost`` gives the
+zero-load boost from a precharged chain.
+
+A cross-coupled stage of capacitance C per branch, with a top-node parasitic C_s, adds
+``alpha V_clk - V_sw - (I / (2 f) + q_rev) / C'`` to its input, where ``alpha = C / C'`` and
+``C' = C + C_s``. Each branch moves charge once a period, hence the factor 2. The term
+q_rev is the charge that one clock edge returns from the stage output to its input. While
+the phases cross, each switch is gated by the opposite node, so the PMOS of the falling node
+and the NMOS of the rising node turn off only once the other node has moved a threshold. A
+square-law device ramped at the node's slew passes ``k V_ov^3 / (12 slew)`` in that time,
+with ``V_ov`` the stage gain less the device's threshold. The thresholds carry the body
+effect of the well scheme, either the fixed ties one stage away or wells switched to their
+own nodes. The gains of all stages are solved together, since each stage's wells sit on a
+neighbour.
+
+A classic stage loses a diode drop on every diode, ``VOUT = VDD - V_d + N (alpha V_clk - V_d
+- I / (f C'))``. Each diode's body is on VSS, so its threshold grows with its source
+voltage, and the drop adds the overdrive that a square-law transfer leaves after a half
+period.
+
+The supply current is ``(N+1) I_out`` with the divider current in I_out, plus the parasitic
+charge of every rising edge (C_s and the bottom-plate parasitic at the clock swing), the
+reversion charge of every edge, and the quiescent current. The efficiency is the output
+power over VDD times that current.
+
+The boost is a stage-transfer model run transition by transition from every node at VDD
+with both phases low. At each transition the rising nodes step by ``alpha V_clk``, VDD
+refills the falling node of stage 1, and charge moves from each high node into the low node
+of the next stage until the two meet, until the PMOS is a threshold above its own low node,
+or until the next NMOS is a threshold below its own high node. The supply charge of a
+transition is the refill plus alpha of what leaves each high node plus the parasitics. A
+50 ns window holds ``floor(2 f x 50 ns) + 1`` transitions, and the peak is the largest sum of
+that many consecutive transition charges over 50 ns, plus the quiescent current. The boost
+time t90 is the time from the first edge to 90 % of the zero-load settled output.
+
+The capacitances are given at tt. At another corner the stage and output capacitors are
+scaled by the MIM capacitance of that corner against tt.
+
+2. Command
+==========
+
+``cacboost model`` prints the figures of one design point. Values take SPICE suffixes
+(f, p, n, u, m, k, meg, g, t), where m is milli and meg is mega, and no unit after the
+suffix. The options are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--stages``
+     - required
+     - stage count N
+   * - ``--cap``
+     - required
+     - one stage capacitor at tt (one branch of a cross-coupled stage), F
+   * - ``--freq``
+     - required
+     - clock frequency, Hz
+   * - ``--load``
+     - required
+     - load current, A
+   * - ``--vdd``
+     - required
+     - supply, V
+   * - ``--kind``
+     - cross
+     - ``cross`` or ``classic``
+   * - ``--boost-freq``
+     - ``--freq``
+     - clock of the zero-load boost, the capped boost frequency
+   * - ``--edge``
+     - 3n
+     - full-swing ramp of each clock edge (section 5.2 of the architecture plan)
+   * - ``--swing``
+     - VDD
+     - clock amplitude, such as the 3.0 V driver rail
+   * - ``--alpha``, ``--switch-drop``
+     - from the devices
+     - given parasitic ratio, and a given drop a stage (a diode's drop for ``classic``)
+   * - ``--quiescent``, ``--bottom``
+     - 0
+     - quiescent current, and the bottom-plate parasitic of a stage capacitor
+   * - ``--output-cap``, ``--divider``
+     - 40p, none
+     - output capacitor at tt, and a resistance from the output to VSS
+   * - ``--wells``
+     - fixed
+     - ``fixed`` (ties one stage away) or ``switched`` (wells on their own nodes)
+   * - ``--corner``
+     - tt
+     - a lock corner of the device figures
+   * - ``--json``
+     - off
+     - print one JSON object instead of one line a figure
+
+The printed figures are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - ``vout_v``
+     - output at the load, V
+   * - ``rout_ohm``
+     - slope of the output against the load, ohm
+   * - ``iin_a``
+     - supply current, A
+   * - ``efficiency``
+     - output power over supply power
+   * - ``peak_ma``
+     - largest 50 ns mean of the supply current in a zero-load boost, mA
+   * - ``t90_us``
+     - first edge to 90 % of the settled zero-load output, us
+
+A negative or zero value, an unknown suffix, a missing option, an unknown corner or a load
+past what the pump delivers gives a message naming the field and exit status 2.
+
+3. Device figures
+=================
+
+``cacboost/device_figures.json`` is written by ``python3 -m cacboost.device_fit`` and is not
+edited. At each lock corner the generator runs ngspice on the kit models and fits the
+figures below.
+
+- A square-law gain and threshold for nfet_g5v0d10v5 at W 8 um and pfet_g5v0d10v5 at W 16 um,
+  L 0.5 um, from saturation sweeps at a 2 V drain voltage, fitted between 1.25 uA and
+  37.5 uA a square, with the body effect fitted over 0 V to 4 V of reverse body bias.
+- The top-node parasitic per um of switch width, from one cross-coupled stage held 2 V from
+  input to output with 1 ns edges at 8 MHz. It is the driver charge above the forwarded
+  charge, less the model's own reversion at 1 ns.
+- The MIM capacitance against tt, from a 50 um square cap_mim_m3_1 charged by a ramp.
+
+``tests/test_model_ngspice.py`` fits tt again and holds the committed figures to it within
+1 %.
+
+4. Comparison with ngspice
+==========================
+
+Two chains of three stages were run at 20 uA and 8 MHz with the block's clock
+(complementary phases, no gap, 5 ns edges) for the output and supply current, and boosted
+at zero load and 2 MHz from every node at VDD for the peak and t90. The cross-coupled chain
+is ``pump_stage`` from its schematic with the fixed well ties. The classic chain has 2.5 pF
+single MIM stage capacitors and diode-connected nfet_g5v0d10v5 of W 8 um. Both drive a 40 pF
+series MIM output capacitor with a 9 MOhm divider. The supply current is the current of the
+VDD pin plus, for each phase source, its current from the start of each rising edge to the
+start of the next falling edge, which is what a CMOS driver on VDD carries through its
+pull-up. The peak is the largest 50 ns mean of that current, computed inside ngspice.
+
+The results at the six lock corners are listed in the tables below, from
+``python3 benches/model_comparison.py --rst`` on the commit that carries this document. Each
+cell gives the model, ngspice and the model's error. ``tests/test_model_ngspice.py`` runs
+the tt rows in ``make check`` and holds each figure within 15 %.
+
+Cross-coupled chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VOUT (V)
+     - Supply current (uA)
+     - Boost peak (mA)
+     - t90 (us)
+   * - tt
+     - 10.526 / 10.524, +0.0 %
+     - 127.4 / 128.8, -1.0 %
+     - 0.5088 / 0.4788, +6.3 %
+     - 18.75 / 17.76, +5.6 %
+   * - ss_cold_3v0
+     - 9.840 / 9.885, -0.5 %
+     - 116.8 / 116.3, +0.4 %
+     - 0.4712 / 0.4334, +8.7 %
+     - 20.25 / 20.26, -0.0 %
+   * - ss_hot_3v0
+     - 9.482 / 9.507, -0.3 %
+     - 108.9 / 110.1, -1.1 %
+     - 0.4272 / 0.4045, +5.6 %
+     - 20.00 / 18.76, +6.6 %
+   * - ff_cold_3v6
+     - 11.377 / 11.377, -0.0 %
+     - 156.4 / 152.9, +2.3 %
+     - 0.6163 / 0.5831, +5.7 %
+     - 17.25 / 16.26, +6.1 %
+   * - ff_hot_3v6
+     - 11.156 / 11.080, +0.7 %
+     - 135.9 / 139.5, -2.6 %
+     - 0.5395 / 0.5236, +3.0 %
+     - 18.01 / 15.76, +14.2 %
+   * - ff_hot_3v0
+     - 9.315 / 9.327, -0.1 %
+     - 115.4 / 116.3, -0.8 %
+     - 0.4393 / 0.4151, +5.8 %
+     - 19.00 / 17.51, +8.6 %
+
+Classic chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VOUT (V)
+     - Supply current (uA)
+     - Boost peak (mA)
+     - t90 (us)
+   * - tt
+     - 5.193 / 5.066, +2.5 %
+     - 83.9 / 83.4, +0.6 %
+     - 0.2025 / 0.1826, +10.9 %
+     - 30.50 / 33.51, -9.0 %
+   * - ss_cold_3v0
+     - 4.100 / 3.931, +4.3 %
+     - 83.3 / 83.0, +0.4 %
+     - 0.1831 / 0.1634, +12.0 %
+     - 28.50 / 31.01, -8.1 %
+   * - ss_hot_3v0
+     - 4.060 / 3.875, +4.8 %
+     - 83.4 / 82.6, +1.0 %
+     - 0.1622 / 0.1431, +13.3 %
+     - 29.01 / 32.51, -10.8 %
+   * - ff_cold_3v6
+     - 6.471 / 6.362, +1.7 %
+     - 84.5 / 84.0, +0.5 %
+     - 0.2565 / 0.2321, +10.5 %
+     - 32.50 / 34.51, -5.8 %
+   * - ff_hot_3v6
+     - 6.396 / 6.259, +2.2 %
+     - 84.6 / 83.9, +0.9 %
+     - 0.2269 / 0.2031, +11.7 %
+     - 32.00 / 35.01, -8.6 %
+   * - ff_hot_3v0
+     - 4.501 / 4.320, +4.2 %
+     - 83.7 / 82.8, +1.1 %
+     - 0.1777 / 0.1568, +13.3 %
+     - 30.50 / 33.57, -9.1 %
+
+The classic peak lies 10.5 % to 13.3 % above ngspice at every corner, close to the 15 % limit.
+The stage-transfer model takes each diode transfer as complete within its half period.
+
+5. Limits
+=========
+
+The model refuses a design point outside what it covers, and the tests hold each limit
+with a case just inside and one just past it. The limits are listed below.
+
+- The stage count is a whole number of at least 1. Capacitances, the frequency, the supply,
+  the clock swing and the device sizes are positive, and the load, quiescent current,
+  bottom-plate parasitic and edge are zero or positive.
+- A given alpha lies above 0 and at most 1, and a given drop from 0 V to below the swing.
+- An edge is shorter than half the clock period.
+- A cross-coupled stage must still gain at the load, that is ``I / (2 f C')`` below
+  ``alpha V_clk`` less the switch drop, and a classic chain's output must stay above VDD.
+
+The cases below are outside what the model was compared with, and its figures there are
+estimates.
+
+- A classic chain with neither a load nor a divider. Below threshold its diodes nearly stop
+  conducting, so in simulation the output keeps the level it started from, and the model's
+  threshold view gives a lower bound.
+- A cross-coupled chain at zero load with slow edges and a start above its settled level
+  locks in simulation (``misses:zero_load_lock``), which no term of the model holds.
+- Switch sizes far from W 8 um and W 16 um, whose figures are scaled per square and per um
+  from the fitted sizes.
+
+6. Speed
+========
+
+``python3 benches/model_speed.py`` times the six figures of ``cacboost model`` over 512
+design points (N 2 to 5, C 1 pF to 8 pF, f 1 MHz to 16 MHz, loads 0 uA to 40 uA, both kinds),
+each three times with no cached steady state. On the machine of this commit the median was
+1.07 ms, the 95th percentile 3.47 ms and the slowest 4.86 ms a design point.
