@@ -70,17 +70,17 @@ def _divider_drain(pump, output_capacitance):
     return pump.half_period / (pump.divider * output_capacitance)
 
 
-def _cross_transitions(pump, figures, target):
-    """Transition charges and outputs of a cross-coupled chain until `target`."""
+def _cross_transitions(pump, figures):
+    """Supply charge and output after each transition of a cross-coupled chain."""
     stages = pump.stages
     swing = pump.clock
     vdd = pump.vdd
     capacitance = dickson.node_capacitance(pump, figures)
-    share = dickson.alpha(pump, figures)
-    rise = share * swing
+    alpha = dickson.alpha(pump, figures)
+    rise = alpha * swing
     parasitic = (dickson.top_parasitic(pump, figures) + pump.bottom) * swing
     output_capacitance = dickson.output_capacitance(pump, figures)
-    shared = capacitance * output_capacitance / (capacitance + output_capacitance)
+    series = capacitance * output_capacitance / (capacitance + output_capacitance)
     nmos, pmos = figures.nmos, figures.pmos
     fixed = pump.wells == "fixed"
     drain = _divider_drain(pump, output_capacitance)
@@ -93,7 +93,6 @@ def _cross_transitions(pump, figures, target):
     nodes = [[vdd] * stages, [vdd] * stages]
     outputs = [vdd] * stages
     output = vdd
-    charges, levels = [], []
 
     for transition in range(TRANSITION_LIMIT):
         high = nodes[transition % 2]
@@ -154,38 +153,32 @@ def _cross_transitions(pump, figures, target):
                     low[k + 1] = sink + moved / capacitance
                 outputs[k] = low[k + 1]
             else:
-                moved = min(shared * (high[k] - output), capacitance * (high[k] - floor))
+                moved = min(series * (high[k] - output), capacitance * (high[k] - floor))
                 if moved > 0:
                     high[k] -= moved / capacitance
                     output += moved / output_capacitance
                 outputs[k] = output
         # The bottom plate carries alpha of what leaves its top node
-        supply += sum(start[k] - high[k] for k in range(stages)) * capacitance * share
+        supply += sum(start[k] - high[k] for k in range(stages)) * capacitance * alpha
         output -= drain * output
-
-        charges.append(supply)
-        levels.append(output)
-        if output >= target:
-            return charges, levels
-    raise ModelError(f"the boost did not reach {target:.3f} V in {TRANSITION_LIMIT} transitions")
+        yield supply, output
 
 
-def _classic_transitions(pump, figures, target):
-    """Transition charges and outputs of a classic diode chain until `target`."""
+def _classic_transitions(pump, figures):
+    """Supply charge and output after each transition of a classic diode chain."""
     stages = pump.stages
     vdd = pump.vdd
     capacitance = dickson.node_capacitance(pump, figures)
-    share = dickson.alpha(pump, figures)
-    rise = share * pump.clock
+    alpha = dickson.alpha(pump, figures)
+    rise = alpha * pump.clock
     parasitic = (dickson.top_parasitic(pump, figures) + pump.bottom) * pump.clock
     output_capacitance = dickson.output_capacitance(pump, figures)
-    shared = capacitance * output_capacitance / (capacitance + output_capacitance)
+    series = capacitance * output_capacitance / (capacitance + output_capacitance)
     drain = _divider_drain(pump, output_capacitance)
 
     # Node k sits on phase 1 when k is even (counted from 0)
     nodes = [vdd] * stages
     output = vdd
-    charges, levels = [], []
     for transition in range(TRANSITION_LIMIT):
         phase = transition % 2
         supply = 0.0
@@ -211,20 +204,16 @@ def _classic_transitions(pump, figures, target):
                 if moved > 0:
                     nodes[k] -= moved / capacitance
                     nodes[k + 1] += moved / capacitance
-                    supply += moved * share
+                    supply += moved * alpha
             else:
                 gap = nodes[k] - output - dickson.diode_drop(pump, output, figures)
-                moved = shared * gap
+                moved = series * gap
                 if moved > 0:
                     nodes[k] -= moved / capacitance
                     output += moved / output_capacitance
-                    supply += moved * share
+                    supply += moved * alpha
         output -= drain * output
-        charges.append(supply)
-        levels.append(output)
-        if output >= target:
-            return charges, levels
-    raise ModelError(f"the boost did not reach {target:.3f} V in {TRANSITION_LIMIT} transitions")
+        yield supply, output
 
 
 def boost(pump, figures=None):
@@ -234,10 +223,16 @@ def boost(pump, figures=None):
     unloaded = dataclasses.replace(pump, load=0.0)
     settled = dickson.output_voltage(unloaded, figures)
     target = SETTLED_SHARE * settled
-    if pump.kind == "cross":
-        charges, levels = _cross_transitions(unloaded, figures, target)
+    steps = (_cross_transitions if pump.kind == "cross" else _classic_transitions)(unloaded, figures)
+    charges, levels = [], []
+    for supply, output in steps:
+        charges.append(supply)
+        levels.append(output)
+        if output >= target:
+            break
     else:
-        charges, levels = _classic_transitions(unloaded, figures, target)
+        raise ModelError(f"the boost did not reach {target:.3f} V in {TRANSITION_LIMIT} "
+                         f"transitions")
 
     count = transitions_per_window(pump.frequency)
     # A boost shorter than one window still fills it with what it has

@@ -94,8 +94,8 @@ def stage_deck(corner, vdd):
               f"VIN  in  0 {vdd:g}",
               f"VOUT out 0 {output:g}",
               f"VNW  nw  0 {output + 1.0:g}",
-              f"VP1  p1  0 PULSE(0 {vdd:g} 0 {edge:g} {edge:g} {high:g} {period:g})",
-              f"VP2  p2  0 PULSE({vdd:g} 0 0 {edge:g} {edge:g} {high:g} {period:g})",
+              f"VPHASE1 p1 0 PULSE(0 {vdd:g} 0 {edge:g} {edge:g} {high:g} {period:g})",
+              f"VPHASE2 p2 0 PULSE({vdd:g} 0 0 {edge:g} {edge:g} {high:g} {period:g})",
               _instance("XMN1", "a", "b", "in", "0", "n", *SIZES["n"]),
               _instance("XMN2", "b", "a", "in", "0", "n", *SIZES["n"]),
               _instance("XMP1", "a", "b", "out", "nw", "p", *SIZES["p"]),
@@ -105,13 +105,11 @@ def stage_deck(corner, vdd):
                   f"XC{node}1 m{node} {clock} sky130_fd_pr__cap_mim_m3_1 W={side:.4f} L={side:.4f}",
                   f"R{node}1 {node} m{node} 50meg",
                   f"R{node}2 m{node} {clock} 50meg"]
-    lines += [f".ic v(a)={vdd:g} v(b)={output:g}",
-              f"VUP1 up1 0 PULSE(0 1 0 1e-12 1e-12 {period / 2 - 1e-12:.6g} {period:.6g})",
-              f"VUP2 up2 0 PULSE(1 0 0 1e-12 1e-12 {period / 2 - 1e-12:.6g} {period:.6g})",
-              "BDRIVE drive 0 V = -i(VP1) * v(up1) - i(VP2) * v(up2)",
-              f".tran {period / 200:.6g} {end:.6g}",
+    lines += [f".ic v(a)={vdd:g} v(b)={output:g}"]
+    lines += netlists.supply_lines(period, 0.0, regulation=True, pin=None)
+    lines += [f".tran {period / 200:.6g} {end:.6g}",
               f".meas tran forward avg i(VOUT) from={begin:.6g} to={end:.6g}",
-              f".meas tran driver avg v(drive) from={begin:.6g} to={end:.6g}",
+              f".meas tran driver avg v(isup) from={begin:.6g} to={end:.6g}",
               ".end"]
     return netlists.Deck("\n".join(lines) + "\n", ("forward", "driver"))
 

@@ -354,23 +354,28 @@ def _clock_lines(bench):
 
 
 def _supply_lines(bench):
-    """Supply current isup as the VDD pin with CMOS drivers on VDD would carry it.
+    return supply_lines(bench.period, bench.clock_start, bench.start == "regulation")
+
+
+def supply_lines(period, start, regulation, pin="VDD"):
+    """Supply current isup as the pin with CMOS drivers on VDD would carry it.
 
     A driver's pull-up carries its phase current, either way, from the start
     of each rising edge to the start of the next falling edge; the pull-down
     carries it to VSS the rest of the time. The indicators up1 and up2 mark
-    the pull-up intervals of each phase source.
+    the pull-up intervals of the sources VPHASE1 and VPHASE2. Phase 1 rises
+    at `start`; phase 2 falls then near regulation, or rises half a period
+    later from rest.
     """
-    period = bench.period
-    start = bench.clock_start
     width = f"1e-12 1e-12 {period / 2 - 1e-12:.6g} {period:.6g})"
-    if bench.start == "regulation":
+    if regulation:
         second = f"PULSE(1 0 {start:.6g} {width}"
     else:
         second = f"PULSE(0 1 {start + period / 2:.6g} {width}"
+    drawn = f"-i({pin}) " if pin else ""
     return [f"VUP1    up1    0  PULSE(0 1 {start:.6g} {width}",
             f"VUP2    up2    0  {second}",
-            "BSUP    isup   0  V = -i(VDD) - i(VPHASE1) * v(up1) - i(VPHASE2) * v(up2)"]
+            f"BSUP    isup   0  V = {drawn}- i(VPHASE1) * v(up1) - i(VPHASE2) * v(up2)"]
 
 
 def peak_lines(vector, step, record, window=PEAK_WINDOW, name="idd_peak"):
@@ -651,7 +656,7 @@ def classic_bench(bench=ClassicBench()):
     else:
         # Dickson levels with a fixed drop; phase 1 rises at the start, so
         # its nodes start low and the phase 2 nodes high
-        current = bench.load + 4 * vdd / (2 * bench.divider)
+        current = bench.load + (bench.stages + 1) * vdd / (2 * bench.divider)
         step = vdd - CLASSIC_DROP - current / (bench.frequency * bench.capacitance)
         values = {}
         for k in range(1, bench.stages + 1):

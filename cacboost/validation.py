@@ -118,6 +118,9 @@ def compare(kind, folder, corner="tt"):
     if kind not in CASES:
         raise netlists.NetlistError(f"no validation case {kind!r}; the cases are "
                                     f"{', '.join(CASES)}")
+    if corner not in netlists.lock_corners():
+        raise netlists.NetlistError(f"no lock corner {corner!r}; the corners are "
+                                    f"{', '.join(netlists.lock_corners())}")
     pump, (steady_deck, boost_deck), output_name = CASES[kind](corner)
     folder = pathlib.Path(folder)
     steady = netlists.run_deck(steady_deck, folder / "steady")

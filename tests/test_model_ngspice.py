@@ -7,6 +7,7 @@ import json
 import pytest
 
 from cacboost import device_fit, devices, validation
+from cacboost.schematic import NetlistError
 
 # --------------------------------------------------------------------------
 # Comparison at tt
@@ -47,12 +48,12 @@ def test_classic_chain(classic, figure):
 
 
 def test_comparison_refuses_an_unknown_case(tmp_path):
-    with pytest.raises(Exception, match="no validation case"):
+    with pytest.raises(NetlistError, match="no validation case"):
         validation.compare("triple", tmp_path)
 
 
 def test_comparison_refuses_an_unknown_corner(tmp_path):
-    with pytest.raises(KeyError):
+    with pytest.raises(NetlistError, match="nokit"):
         validation.compare("cross", tmp_path, corner="nokit")
 
 
