@@ -281,4 +281,6 @@ estimates.
 ``python3 benches/model_speed.py`` times the six figures of ``cacboost model`` over 512
 design points (N 2 to 5, C 1 pF to 8 pF, f 1 MHz to 16 MHz, loads 0 uA to 40 uA, both kinds),
 each three times with no cached steady state. On the machine of this commit the median was
-1.07 ms, the 95th percentile 3.47 ms and the slowest 4.86 ms a design point.
+1.02 ms, the 95th percentile 3.28 ms and the slowest 5.49 ms a design point. The 396
+evaluations that the model refused, as loads past what the pump delivers, are counted in
+these times.
