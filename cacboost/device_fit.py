@@ -65,10 +65,8 @@ SIZES = {"n": (devices.NMOS_WIDTH, 2), "p": (devices.PMOS_WIDTH, 4)}
 def sweep_deck(corner, kind):
     sign = 1 if kind == "n" else -1
     width, fingers = SIZES[kind]
-    lines = [f"* {kind}fet_g5v0d10v5 saturation sweeps"]
-    lines += netlists.model_lines(corner)
-    lines += [f".temp {corner.temp:g}",
-              _instance("XM", "d", "g", "0", "b", kind, width, fingers),
+    lines = netlists.deck_head(f"{kind}fet_g5v0d10v5 saturation sweeps", corner)
+    lines += [_instance("XM", "d", "g", "0", "b", kind, width, fingers),
               f"VD d 0 {sign * DRAIN:g}",
               "VG g 0 0",
               "VB b 0 0",
@@ -88,10 +86,8 @@ def stage_deck(corner, vdd):
     side = math.sqrt(2 * STAGE_CAP / netlists.MIM_AREA_CAPACITANCE) - netlists.MIM_EDGE_GROWTH
     begin, end = STAGE_SKIP * period, STAGE_PERIODS * period
     output = vdd + STAGE_GAIN
-    lines = ["* one cross-coupled stage between fixed input and output"]
-    lines += netlists.model_lines(corner)
-    lines += [f".temp {corner.temp:g}",
-              f"VIN  in  0 {vdd:g}",
+    lines = netlists.deck_head("one cross-coupled stage between fixed input and output", corner)
+    lines += [f"VIN  in  0 {vdd:g}",
               f"VOUT out 0 {output:g}",
               f"VNW  nw  0 {output + 1.0:g}",
               f"VPHASE1 p1 0 PULSE(0 {vdd:g} 0 {edge:g} {edge:g} {high:g} {period:g})",
@@ -115,10 +111,8 @@ def stage_deck(corner, vdd):
 
 
 def capacitor_deck(corner):
-    lines = ["* cap_mim_m3_1 charged by a ramp"]
-    lines += netlists.model_lines(corner)
-    lines += [f".temp {corner.temp:g}",
-              f"VC c 0 PWL(0 0 {RAMP:g} 1)",
+    lines = netlists.deck_head("cap_mim_m3_1 charged by a ramp", corner)
+    lines += [f"VC c 0 PWL(0 0 {RAMP:g} 1)",
               f"XC c 0 sky130_fd_pr__cap_mim_m3_1 W={PLATE:g} L={PLATE:g}",
               f".tran {RAMP / 100:g} {RAMP:g}",
               f".meas tran charging avg i(VC) from={0.2 * RAMP:g} to={0.8 * RAMP:g}",

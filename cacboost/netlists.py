@@ -181,6 +181,11 @@ def model_lines(corner):
     return lines
 
 
+def deck_head(title, corner):
+    """Title, kit models and temperature of a deck at one corner."""
+    return [f"* {title}"] + model_lines(corner) + [f".temp {corner.temp:g}"]
+
+
 # --------------------------------------------------------------------------
 # Stage chain testbench
 # --------------------------------------------------------------------------
@@ -502,12 +507,9 @@ def stage_bench(bench=StageBench(), netlist=STAGE_NETLIST, cells=None):
     stage_nodes = tuple(_stage_nodes(bench, k) for k in range(1, bench.stages + 1))
     devices = _body_devices(bench, stage_nodes)
 
-    lines = [f"* pump_stage chain, {bench.stages} stages, {bench.wells} wells, "
-             f"start from {bench.start}"]
-    lines += model_lines(bench.corner)
-    lines += [f".include {cells.resolve()}",
-              f".temp {bench.corner.temp:g}",
-              ""]
+    lines = deck_head(f"pump_stage chain, {bench.stages} stages, {bench.wells} wells, "
+                      f"start from {bench.start}", bench.corner)
+    lines += [f".include {cells.resolve()}", ""]
 
     # Supply and clock phases
     lines += _clock_lines(bench) + [""]
@@ -634,9 +636,9 @@ def classic_bench(bench=ClassicBench()):
     nodes = ["vdd"] + [f"n{k}" for k in range(1, bench.stages + 1)] + ["vout"]
     side = math.sqrt(bench.capacitance / MIM_AREA_CAPACITANCE) - MIM_EDGE_GROWTH
 
-    lines = [f"* classic Dickson chain, {bench.stages} stages, start {bench.start}"]
-    lines += model_lines(bench.corner)
-    lines += [f".temp {bench.corner.temp:g}", ""]
+    lines = deck_head(f"classic Dickson chain, {bench.stages} stages, start {bench.start}",
+                      bench.corner)
+    lines.append("")
     lines += _clock_lines(bench) + [""]
 
     # Diodes and stage capacitors
