@@ -59,22 +59,23 @@ class Comparison:
 # Benches and the model of the same chain
 # --------------------------------------------------------------------------
 
-def _steady_window(stop):
-    return (stop - AVERAGE, stop)
+def _benches(bench, lock, steady_stop, boost_stop):
+    """The steady-state bench at the run clock and the boost bench of one chain."""
+    steady = bench(corner=lock, frequency=RUN_FREQUENCY, edge=EDGE, load=LOAD, stop=steady_stop,
+                   output_windows=((steady_stop - AVERAGE, steady_stop),),
+                   supply_window=(steady_stop - AVERAGE, steady_stop))
+    end = boost_stop + CLOCK_START
+    boosting = bench(corner=lock, frequency=BOOST_FREQUENCY, edge=EDGE, load=0.0,
+                     start="precharged", clock_start=CLOCK_START, stop=end, peak=True,
+                     settle_window=(end - SETTLE, end))
+    return steady, boosting
 
 
 def cross_case(corner="tt", netlist=netlists.STAGE_NETLIST):
     """Three pump_stage instances from the schematic, and the model of them."""
     lock = netlists.lock_corners()[corner]
     stage = netlists.read_stage(netlist)
-    steady = netlists.StageBench(corner=lock, frequency=RUN_FREQUENCY, edge=EDGE, load=LOAD,
-                                 stop=CROSS_STEADY, output_windows=(_steady_window(CROSS_STEADY),),
-                                 supply_window=_steady_window(CROSS_STEADY))
-    boosting = netlists.StageBench(corner=lock, frequency=BOOST_FREQUENCY, edge=EDGE, load=0.0,
-                                   start="precharged", clock_start=CLOCK_START,
-                                   stop=CROSS_BOOST + CLOCK_START, peak=True,
-                                   settle_window=(CROSS_BOOST + CLOCK_START - SETTLE,
-                                                  CROSS_BOOST + CLOCK_START))
+    steady, boosting = _benches(netlists.StageBench, lock, CROSS_STEADY, CROSS_BOOST)
     pump = dickson.Pump(stages=steady.stages, capacitance=netlists.pair_capacitance(stage, "A"),
                         frequency=RUN_FREQUENCY, vdd=lock.vdd, load=LOAD, edge=EDGE,
                         output_capacitance=steady.output_capacitance,
@@ -88,15 +89,7 @@ def cross_case(corner="tt", netlist=netlists.STAGE_NETLIST):
 def classic_case(corner="tt"):
     """A three-stage classic diode chain, and the model of it."""
     lock = netlists.lock_corners()[corner]
-    steady = netlists.ClassicBench(corner=lock, frequency=RUN_FREQUENCY, edge=EDGE, load=LOAD,
-                                   stop=CLASSIC_STEADY,
-                                   output_windows=(_steady_window(CLASSIC_STEADY),),
-                                   supply_window=_steady_window(CLASSIC_STEADY))
-    boosting = netlists.ClassicBench(corner=lock, frequency=BOOST_FREQUENCY, edge=EDGE,
-                                     load=0.0, start="precharged", clock_start=CLOCK_START,
-                                     stop=CLASSIC_BOOST + CLOCK_START, peak=True,
-                                     settle_window=(CLASSIC_BOOST + CLOCK_START - SETTLE,
-                                                    CLASSIC_BOOST + CLOCK_START))
+    steady, boosting = _benches(netlists.ClassicBench, lock, CLASSIC_STEADY, CLASSIC_BOOST)
     pump = dickson.Pump(stages=steady.stages, capacitance=steady.capacitance,
                         frequency=RUN_FREQUENCY, vdd=lock.vdd, load=LOAD, edge=EDGE,
                         kind="classic", output_capacitance=steady.output_capacitance,
