@@ -15,9 +15,9 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists layouts extracted check install tools clean
+.PHONY: all netlists layouts extracted sizing check install tools clean
 
-all: netlists layouts
+all: netlists layouts sizing
 
 # --------------------------------------------------------------------------
 # Tools and kit
@@ -52,6 +52,15 @@ layouts: $(LAYOUTS)
 $(BUILD)/gds/%.gds: $(BUILD)/xschem/%.spice layout/%.py layout/*.py cacboost/schematic.py
 	@mkdir -p $(dir $@)
 	PYTHONPATH=$(CURDIR) $(PYTHON) layout/$*.py --netlist $< --out $@
+
+# --------------------------------------------------------------------------
+# Sizing
+# --------------------------------------------------------------------------
+
+sizing: $(BUILD)/sizing/pump_params.spice
+
+$(BUILD)/sizing/pump_params.spice: cacboost/*.py cacboost/specification.toml cacboost/device_figures.json
+	$(PYTHON) -m cacboost size --out $(dir $@)
 
 # --------------------------------------------------------------------------
 # Extracted netlists

@@ -216,23 +216,36 @@ def _classic_transitions(pump, figures):
         yield supply, output
 
 
+def transitions(pump, figures=None):
+    """Supply charge and output after each transition of a zero-load boost."""
+    dickson.check(pump)
+    figures = figures or dickson.process(pump)
+    unloaded = dataclasses.replace(pump, load=0.0)
+    if unloaded.kind == "cross":
+        return _cross_transitions(unloaded, figures)
+    return _classic_transitions(unloaded, figures)
+
+
+def until(pump, target, figures=None, limit=TRANSITION_LIMIT):
+    """Transition charges and outputs of a boost up to the first output at `target`."""
+    charges, levels = [], []
+    for supply, output in transitions(pump, figures):
+        charges.append(supply)
+        levels.append(output)
+        if output >= target:
+            return charges, levels
+        if len(levels) >= limit:
+            break
+    raise ModelError(f"the boost did not reach {target:.3f} V in {len(levels)} transitions")
+
+
 def boost(pump, figures=None):
     """Zero-load boost from a precharged chain at the pump's frequency."""
     dickson.check(pump)
     figures = figures or dickson.process(pump)
     unloaded = dataclasses.replace(pump, load=0.0)
     settled = dickson.output_voltage(unloaded, figures)
-    target = SETTLED_SHARE * settled
-    steps = (_cross_transitions if pump.kind == "cross" else _classic_transitions)(unloaded, figures)
-    charges, levels = [], []
-    for supply, output in steps:
-        charges.append(supply)
-        levels.append(output)
-        if output >= target:
-            break
-    else:
-        raise ModelError(f"the boost did not reach {target:.3f} V in {TRANSITION_LIMIT} "
-                         f"transitions")
+    charges, levels = until(unloaded, SETTLED_SHARE * settled, figures)
 
     count = transitions_per_window(pump.frequency)
     # A boost shorter than one window still fills it with what it has

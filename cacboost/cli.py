@@ -5,10 +5,11 @@
 import argparse
 import dataclasses
 import json
+import pathlib
 import re
 import sys
 
-from cacboost import boost, dickson
+from cacboost import boost, dickson, optimise, report, specification
 from cacboost.devices import ModelError
 
 # SPICE scale suffixes; m is milli and meg is mega, as in SPICE
@@ -119,6 +120,42 @@ def run_model(options):
 
 
 # --------------------------------------------------------------------------
+# cacboost size
+# --------------------------------------------------------------------------
+
+def _size_parser(commands):
+    parser = commands.add_parser(
+        "size", help="size the pump and write the report and parameter files",
+        description="Choose the least-area pump that meets the specification at every "
+                    "corner, and write the sizing report, the figure table and the "
+                    "parameter files.")
+    parser.add_argument("--spec", type=pathlib.Path,
+                        help="specification file (default: the embedded specification "
+                             "of the 9 V pump)")
+    parser.add_argument("--out", type=pathlib.Path, default=report.OUTPUT,
+                        help=f"folder of the written files (default {report.OUTPUT})")
+    parser.set_defaults(run=run_size)
+
+
+def run_size(options):
+    spec = specification.load(options.spec)
+    sizing = optimise.size(spec)
+    written = report.write(sizing, options.out)
+
+    design = sizing.evaluation.design
+    print(f"stages {design.stages}, stage capacitor {design.capacitance * 1e12:.3f} pF, "
+          f"output capacitor {design.output_capacitance * 1e12:g} pF, "
+          f"area {sizing.evaluation.area['total']:.0f} um2")
+    for row in sizing.rows + sizing.constraints:
+        state = "met" if row.met else ("missed, stretch" if row.stretch else "MISSED")
+        print(f"{row.name:<22} {row.value * row.scale:10.4g} {row.unit:<4} "
+              f"at {row.corner:<12} limit {row.limit * row.scale:g}  {state}")
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+# --------------------------------------------------------------------------
 # Entry
 # --------------------------------------------------------------------------
 
@@ -127,12 +164,16 @@ def main(arguments=None):
                                      description="Sizing tool for integrated Dickson charge pumps.")
     commands = parser.add_subparsers(dest="command", required=True)
     _model_parser(commands)
+    _size_parser(commands)
     options = parser.parse_args(arguments)
     try:
         return options.run(options)
-    except ModelError as error:
+    except (ModelError, specification.SpecificationError) as error:
         print(f"cacboost {options.command}: error: {error}", file=sys.stderr)
         return 2
+    except optimise.SizingError as error:
+        print(f"cacboost {options.command}: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -31,3 +31,9 @@ def stage_netlist():
     if not path.is_file():
         pytest.fail(f"{path} is missing; make check exports it from xschem first")
     return path
+
+
+@pytest.fixture(scope="session")
+def default_sizing():
+    from cacboost import optimise, specification
+    return optimise.size(specification.load())

@@ -1,0 +1,793 @@
+# --------------------------------------------------------------------------
+# optimise.py    least-area pump sizing over the specification corners
+# --------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+
+from cacboost import boost, devices, dickson, parts
+from cacboost.devices import ModelError
+
+LENGTH = devices.LENGTH
+
+# Stage capacitance searched for the headroom, F at tt
+CAPACITANCE_RANGE = (0.2e-12, 20e-12)
+
+# Lowest clock that the regulation search tries, Hz
+LOWEST_CLOCK = 1e3
+
+# The peak search runs this many transitions, then the chosen clock is
+# checked on the whole boost
+PEAK_TRANSITIONS = 64
+
+# Candidates evaluated in full before the search gives up
+EVALUATION_LIMIT = 2000
+
+# Step down of the boost clock while the whole boost breaks a row
+CLOCK_STEP = 1.03
+
+BISECTIONS = 40
+
+
+class SizingError(ValueError):
+    """No design of the search space meets the specification."""
+
+
+# --------------------------------------------------------------------------
+# Worst corner
+# --------------------------------------------------------------------------
+
+def worst(values, sense):
+    """The worst of {corner: value}: the least for "min" rows, the greatest for "max".
+
+    Returns (value, corner). Ties go to the corner named first.
+    """
+    if sense not in ("min", "max"):
+        raise ModelError(f"sense must be min or max, not {sense!r}")
+    if not values:
+        raise ModelError("no corner figures to pick the worst from")
+    pick = None
+    for corner, value in values.items():
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise ModelError(f"corner {corner}: figure {value!r} is not a number")
+        if (pick is None or (sense == "min" and value < pick[0])
+                or (sense == "max" and value > pick[0])):
+            pick = (value, corner)
+    return pick
+
+
+# --------------------------------------------------------------------------
+# Design
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    stages:             int
+    capacitance:        float   # F at tt, one branch
+    nmos_width:         float   # um
+    pmos_width:         float   # um
+    run_frequency:      float   # Hz at the slowest oscillator corner
+    output_capacitance: float   # F at tt
+    bleeder:            float   # ohm, each half of a series stage pair
+    interleaved:        bool = False
+
+    @property
+    def halves(self):
+        return 2 if self.interleaved else 1
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name:       str
+    process:    object
+    vdd:        float
+    swing:      float
+    strength:   float   # oscillator clock per unit W/L of its PMOS, Hz
+
+
+def corner_table(spec):
+    table = {}
+    for name in spec.corners:
+        process = devices.process(name)
+        vdd = process.vdd
+        strength = parts.oscillator_frequency(1.0, process, vdd, spec.timing_capacitance,
+                                              spec.hysteresis_share)
+        table[name] = Corner(name, process, vdd, min(vdd, spec.driver_rail), strength)
+    return table
+
+
+def slowest(corners):
+    return min(corners.values(), key=lambda corner: corner.strength)
+
+
+def fastest(corners):
+    return max(corners.values(), key=lambda corner: corner.strength)
+
+
+def pump(design, spec, corner, frequency, load):
+    """The model pump of one half (or the whole) at a corner."""
+    halves = design.halves
+    return dickson.Pump(stages=design.stages, capacitance=design.capacitance / halves,
+                        frequency=frequency, vdd=corner.vdd, load=load / halves,
+                        swing=corner.swing, edge=spec.edge,
+                        output_capacitance=design.output_capacitance / halves,
+                        divider=spec.divider * halves, wells="fixed", corner=corner.name,
+                        nmos_width=design.nmos_width / halves,
+                        pmos_width=design.pmos_width / halves, length=LENGTH)
+
+
+def clock_at(frequency, reference, corner):
+    """The oscillator's clock at `corner` for `frequency` at `reference`."""
+    return frequency * corner.strength / reference.strength
+
+
+# --------------------------------------------------------------------------
+# Steady state
+# --------------------------------------------------------------------------
+
+def open_output(design, spec, corner, frequency, load):
+    try:
+        return dickson.output_voltage(pump(design, spec, corner, frequency, load),
+                                      corner.process)
+    except ModelError:
+        # A load beyond what the pump delivers leaves no output above VDD
+        return corner.vdd
+
+
+def regulated_clock(design, spec, corner, load, highest):
+    """Clock at which the output sits at the set point with `load`, Hz."""
+    low, high = LOWEST_CLOCK, highest
+    if open_output(design, spec, corner, high, load) < spec.setpoint:
+        return None
+    if open_output(design, spec, corner, low, load) >= spec.setpoint:
+        return low
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(low * high)
+        if open_output(design, spec, corner, middle, load) >= spec.setpoint:
+            high = middle
+        else:
+            low = middle
+        if high / low < 1.0005:
+            break
+    return high
+
+
+def bleeder_current(design, spec, corner):
+    """Supply current that the bleeders of the series stages cost, A."""
+    step = (spec.setpoint - corner.vdd) / design.stages
+    total = 0.0
+    for k in range(2, design.stages + 1):
+        node = corner.vdd + (k - 1) * step
+        # Two branches of two halves each; charge drawn at stage k costs k
+        # times over at the supply
+        total += k * 2 * node / (2 * design.bleeder)
+    return total
+
+
+def supply_current(design, spec, corner, frequency, load, driver_charge):
+    model = pump(design, spec, corner, frequency, load)
+    chain = dickson.input_current(model, corner.process) * design.halves
+    return (chain + spec.run_quiescent + bleeder_current(design, spec, corner)
+            + 2 * frequency * driver_charge)
+
+
+# --------------------------------------------------------------------------
+# Clock driver
+# --------------------------------------------------------------------------
+
+def phase_load(design, corner):
+    """Capacitance on one phase output: a stage capacitor of every stage, F."""
+    return design.stages * design.capacitance / design.halves * corner.process.capacitance_scale
+
+
+def driver_sizes(design, spec, corners):
+    """Last-inverter NMOS and PMOS widths that meet the edge at every corner, um."""
+    # A 3 ns ramp of the bench clock rises from 10 % to 90 % in 80 % of it
+    edge = 0.8 * spec.edge
+    nmos = max(parts.driver_width(phase_load(design, corner), edge, corner.process.nmos,
+                                  corner.swing, LENGTH) for corner in corners.values())
+    pmos = max(parts.driver_width(phase_load(design, corner), edge, corner.process.pmos,
+                                  corner.swing, LENGTH) for corner in corners.values())
+    return nmos, pmos
+
+
+def driver_charge(design, nmos, pmos, corner):
+    """Charge of all chains of one transition, C."""
+    return design.halves * parts.driver_charge(nmos + pmos, corner.process.top_per_width,
+                                               corner.swing)
+
+
+# --------------------------------------------------------------------------
+# Bleeders
+# --------------------------------------------------------------------------
+
+def decay_start(design, spec, corner):
+    """VOUT and the last stage's input when the clocks stop at the highest output."""
+    output = spec.vout_max
+    node = corner.vdd + (design.stages - 1) * (output - corner.vdd) / design.stages
+    return output, node
+
+
+def least_bleeder(design, spec, corners):
+    need = 0.0
+    for corner in corners.values():
+        output, node = decay_start(design, spec, corner)
+        scale = corner.process.capacitance_scale
+        need = max(need, parts.least_bleeder(
+            spec.gate_off_max, design.capacitance * scale,
+            design.output_capacitance * scale, spec.divider, output, node))
+    return need
+
+
+def gate_off(design, spec, corner):
+    output, node = decay_start(design, spec, corner)
+    scale = corner.process.capacitance_scale
+    return parts.off_decay(design.bleeder, design.capacitance * scale,
+                           design.output_capacitance * scale, spec.divider,
+                           output, node).worst()[0]
+
+
+# --------------------------------------------------------------------------
+# Area
+# --------------------------------------------------------------------------
+
+def area(design, spec, driver):
+    """Area of every part, um2, by part."""
+    halves = design.halves
+    capacitance = design.capacitance / halves
+    nmos, pmos = design.nmos_width / halves, design.pmos_width / halves
+
+    # Stage 1 sees VDD only and stacks its MIM layers in parallel
+    series = [k > 1 for k in range(1, design.stages + 1)]
+    stages = halves * sum(parts.stage_area(capacitance, pair, nmos, pmos, LENGTH)
+                          for pair in series)
+    stage_plates = halves * sum(2 * parts.capacitor_footprint(capacitance, pair)[2]
+                                for pair in series)
+    output = parts.capacitor_footprint(design.output_capacitance, True)[2]
+    bleeders = halves * (design.stages - 1) * 4 * parts.resistor_area(design.bleeder)
+    divider = parts.resistor_area(spec.divider)
+    drivers = 2 * halves * parts.driver_area(driver["nmos"] + driver["pmos"])
+
+    # The decoupling sits under the MIM arrays as far as they reach
+    decoupling = driver["decoupling"] / parts.MOS_CAPACITANCE
+    beyond = max(0.0, decoupling - stage_plates - output)
+
+    rings = parts.ring_area(output) + parts.ring_area(bleeders + divider)
+    contents = (stages + output + bleeders + divider + drivers + beyond
+                + spec.well_bias_area + spec.other_area + rings)
+    routing = spec.routing_share * contents
+    outer = parts.ring_area(contents + routing)
+    return {
+        "stages":     stages,
+        "output_cap": output,
+        "bleeders":   bleeders,
+        "divider":    divider,
+        "drivers":    drivers,
+        "decoupling": beyond,
+        "well_bias":  spec.well_bias_area,
+        "other":      spec.other_area,
+        "rings":      rings + outer,
+        "routing":    routing,
+        "total":      contents + routing + outer,
+    }
+
+
+def driver_figures(design, spec, corners):
+    """Driver widths, and the VDRV decoupling that holds the rail's droop, F."""
+    nmos, pmos = driver_sizes(design, spec, corners)
+    decoupling = max((phase_load(design, corner) * corner.swing
+                      + driver_charge(design, nmos, pmos, corner) / design.halves)
+                     / spec.rail_droop for corner in corners.values())
+    return {"nmos": nmos, "pmos": pmos, "decoupling": decoupling}
+
+
+# --------------------------------------------------------------------------
+# Boost
+# --------------------------------------------------------------------------
+
+def boost_charges(design, spec, corner, frequency, limit=boost.TRANSITION_LIMIT):
+    """Transition charges at the supply pin and outputs, up to the set point."""
+    model = pump(design, spec, corner, frequency, 0.0)
+    charges, outputs = [], []
+    for supply, output in boost.transitions(model, corner.process):
+        charges.append(supply)
+        outputs.append(output)
+        if output >= spec.setpoint or len(outputs) >= limit:
+            break
+    if len(outputs) >= boost.TRANSITION_LIMIT:
+        raise ModelError(f"corner {corner.name}: the boost did not reach the set point")
+    return charges, outputs
+
+
+def pulse_length(design, spec, corner, frequency):
+    """Time a transition's supply current lasts: its edge and three transfer constants, s."""
+    model = pump(design, spec, corner, frequency, 0.0)
+    constant = (dickson.switch_resistance(model, corner.process)
+                * dickson.node_capacitance(model, corner.process))
+    return spec.edge + 3 * constant
+
+
+def window_peak(design, spec, charges, frequency, pulse):
+    """Largest 50 ns mean of the supply pin with the boost quiescent current, A.
+
+    A transition counts in a window that its current pulse reaches, so the
+    count is taken over the window widened by one pulse. The second half
+    pump of the interleaved option runs a quarter period behind the first,
+    so its equal charges fall between the first's.
+    """
+    window = boost.WINDOW + pulse
+    if design.interleaved:
+        charges = list(np.repeat(charges, 2))
+        count = boost.transitions_per_window(2 * frequency, window)
+    else:
+        count = boost.transitions_per_window(frequency, window)
+    padded = list(charges) + [0.0] * max(0, count - len(charges))
+    charge, _ = boost.window_peak(padded, count)
+    return charge / boost.WINDOW + spec.boost_quiescent
+
+
+def boost_peak(design, spec, corner, frequency, limit=boost.TRANSITION_LIMIT):
+    charges, _ = boost_charges(design, spec, corner, frequency, limit)
+    return window_peak(design, spec, charges, frequency,
+                       pulse_length(design, spec, corner, frequency))
+
+
+def boost_clock(design, spec, corners):
+    """Fastest boost clock at the fastest corner that keeps the peak margin and
+    the boost overshoot, Hz, or None."""
+    reference = fastest(corners)
+    bound = spec.peak_limit / (1 + spec.peak_share)
+    low, high = spec.frequency_range
+
+    def peak(frequency, limit=PEAK_TRANSITIONS):
+        return max(boost_peak(design, spec, corner, clock_at(frequency, reference, corner), limit)
+                   for corner in corners.values())
+
+    # The slowest corner's clock must stay inside the validated range
+    low = max(low, low * reference.strength / slowest(corners).strength)
+    if peak(low) > bound:
+        return None
+    if peak(high) <= bound:
+        chosen = high
+    else:
+        for _ in range(BISECTIONS):
+            middle = math.sqrt(low * high)
+            if peak(middle) <= bound:
+                low = middle
+            else:
+                high = middle
+            if high / low < 1.002:
+                break
+        chosen = low
+
+    # The whole boost: a later window may be higher, and more packets pass
+    # the upper comparator at a faster clock
+    highest = spec.vout_boost_max - spec.setpoint - spec.setpoint_error
+    while chosen >= low * (1 - 1e-9):
+        figures = [boost_figures(design, spec, corner, clock_at(chosen, reference, corner))
+                   for corner in corners.values()]
+        if (max(entry["peak"] for entry in figures) <= bound
+                and max(entry["overshoot"] for entry in figures) <= highest):
+            return chosen
+        chosen /= CLOCK_STEP
+    return None
+
+
+def boost_figures(design, spec, corner, frequency):
+    """Peak, time to 90 % of the set point, time to the set point and overshoot."""
+    charges, outputs = boost_charges(design, spec, corner, frequency)
+    half = 0.5 / frequency
+    crossing = next(index for index, level in enumerate(outputs)
+                    if level >= 0.9 * spec.setpoint)
+    packet = outputs[-1] - (outputs[-2] if len(outputs) > 1 else corner.vdd)
+    if design.interleaved:
+        packet /= 2
+    # Transitions that follow before the upper comparator stops the clock
+    late = 1 + math.floor(design.halves * 2 * frequency * spec.comparator_delay)
+    return {
+        "peak":      window_peak(design, spec, charges, frequency,
+                                 pulse_length(design, spec, corner, frequency)),
+        "t90":       crossing * half + spec.edge,
+        "setpoint":  (len(outputs) - 1) * half + spec.edge,
+        "overshoot": spec.upper_trip + late * packet,
+    }
+
+
+# --------------------------------------------------------------------------
+# Evaluation
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Evaluation:
+    design:       Design
+    area:         dict
+    driver:       dict
+    corners:      dict = dataclasses.field(default_factory=dict)
+    boost_clock:  float | None = None
+    failure:      str = ""
+
+    @property
+    def feasible(self):
+        return not self.failure
+
+
+def _fail(evaluation, text):
+    evaluation.failure = text
+    return evaluation
+
+
+def evaluate(design, spec, corners, driver=None):
+    """Every figure of a design at every corner, stopping at the first broken row."""
+    driver = driver or driver_figures(design, spec, corners)
+    evaluation = Evaluation(design, area(design, spec, driver), driver)
+    if evaluation.area["total"] > spec.area_limit:
+        return _fail(evaluation, f"area {evaluation.area['total']:.0f} um2")
+    reference = slowest(corners)
+    low, high = spec.frequency_range
+
+    for corner in corners.values():
+        figures = evaluation.corners.setdefault(corner.name, {})
+        run = clock_at(design.run_frequency, reference, corner)
+        if not low <= run <= high:
+            return _fail(evaluation, f"{corner.name}: run clock {run / 1e6:.2f} MHz "
+                                     f"outside the validated range")
+        charge = driver_charge(design, driver["nmos"], driver["pmos"], corner)
+        ripple_run = spec.load / (2 * run * design.output_capacitance
+                                  * corner.process.capacitance_scale)
+        figures.update(run_clock=run, driver_charge=charge,
+                       gate_off=gate_off(design, spec, corner))
+        if charge > spec.driver_charge_max:
+            return _fail(evaluation, f"{corner.name}: driver charge {charge * 1e12:.2f} pC")
+
+        # Headroom at the run clock
+        output = open_output(design, spec, corner, run, spec.load)
+        need = (spec.setpoint + spec.setpoint_error + ripple_run / 2) * (1 + spec.output_share)
+        figures["open_output"] = output
+        figures["headroom_need"] = need
+        if output < need:
+            return _fail(evaluation, f"{corner.name}: open-loop output {output:.3f} V "
+                                     f"below {need:.3f} V")
+
+        # Regulation at the load
+        clock = regulated_clock(design, spec, corner, spec.load, run)
+        capacitance = design.output_capacitance * corner.process.capacitance_scale
+        ripple = spec.load / (2 * design.halves * clock * capacitance)
+        undershoot = spec.lower_trip + spec.load / capacitance * (spec.comparator_delay
+                                                                  + 0.5 / run)
+        supply = supply_current(design, spec, corner, clock, spec.load, charge)
+        efficiency = spec.setpoint * spec.load / (corner.vdd * supply)
+        figures.update(load_clock=clock, ripple=ripple, undershoot=undershoot,
+                       load_supply=supply, efficiency=efficiency,
+                       vout_low=spec.setpoint - spec.setpoint_error - ripple / 2 - undershoot,
+                       vout_high=spec.setpoint + spec.setpoint_error + ripple / 2
+                       + spec.upper_trip)
+        if figures["vout_low"] < spec.vout_min:
+            return _fail(evaluation, f"{corner.name}: lowest output {figures['vout_low']:.3f} V")
+        if figures["vout_high"] > spec.vout_max:
+            return _fail(evaluation, f"{corner.name}: highest output {figures['vout_high']:.3f} V")
+        if efficiency < spec.efficiency_limit * (1 + spec.supply_share):
+            return _fail(evaluation, f"{corner.name}: efficiency {efficiency * 100:.1f} %")
+
+        # Regulation at zero load
+        idle = regulated_clock(design, spec, corner, 0.0, run)
+        noload = supply_current(design, spec, corner, idle, 0.0, charge)
+        figures.update(noload_clock=idle, noload_supply=noload)
+        if noload * (1 + spec.supply_share) > spec.noload_limit:
+            return _fail(evaluation, f"{corner.name}: no-load supply {noload * 1e6:.1f} uA")
+
+    # Boost
+    chosen = boost_clock(design, spec, corners)
+    if chosen is None:
+        return _fail(evaluation, "no boost clock in range keeps the peak margin")
+    evaluation.boost_clock = chosen
+    reference = fastest(corners)
+    for corner in corners.values():
+        figures = evaluation.corners[corner.name]
+        frequency = clock_at(chosen, reference, corner)
+        figures["boost_clock"] = frequency
+        figures.update(boost_figures(design, spec, corner, frequency))
+        if figures["t90"] * (1 + spec.time_share) > spec.time_limit:
+            return _fail(evaluation, f"{corner.name}: boost time {figures['t90'] * 1e6:.0f} us")
+        if spec.setpoint + spec.setpoint_error + figures["overshoot"] > spec.vout_boost_max:
+            return _fail(evaluation, f"{corner.name}: boost overshoot "
+                                     f"{figures['overshoot']:.3f} V")
+    return evaluation
+
+
+# --------------------------------------------------------------------------
+# Search
+# --------------------------------------------------------------------------
+
+def headroom_met(design, spec, corners):
+    reference = slowest(corners)
+    need = (spec.setpoint + spec.setpoint_error) * (1 + spec.output_share)
+    return all(open_output(design, spec, corner,
+                           clock_at(design.run_frequency, reference, corner),
+                           spec.load) >= need
+               for corner in corners.values())
+
+
+def least_capacitance(design, spec, corners):
+    """Least stage capacitance with the headroom at every corner, F, or None."""
+    low, high = CAPACITANCE_RANGE
+    if not headroom_met(dataclasses.replace(design, capacitance=high), spec, corners):
+        return None
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(low * high)
+        if headroom_met(dataclasses.replace(design, capacitance=middle), spec, corners):
+            high = middle
+        else:
+            low = middle
+        if high / low < 1.005:
+            break
+    return high
+
+
+def candidates(spec, corners, interleaved):
+    """Every design of the search grid, with its area, least area first."""
+    reference = slowest(corners)
+    low, high = spec.frequency_range
+    found = []
+    for stages in spec.stages:
+        for nmos in spec.nmos_widths:
+            for run in spec.run_frequencies:
+                if not all(low <= clock_at(run, reference, corner) <= high
+                           for corner in corners.values()):
+                    continue
+                base = Design(stages, CAPACITANCE_RANGE[1], nmos, nmos * spec.pmos_ratio,
+                              run, spec.output_capacitances[0], 1e6, interleaved)
+                least = least_capacitance(base, spec, corners)
+                if least is None:
+                    continue
+                for step in spec.capacitance_steps:
+                    for output in spec.output_capacitances:
+                        design = dataclasses.replace(base, capacitance=least * step,
+                                                     output_capacitance=output)
+                        try:
+                            bleeder = least_bleeder(design, spec, corners)
+                        except ModelError:
+                            continue
+                        design = dataclasses.replace(design, bleeder=bleeder)
+                        driver = driver_figures(design, spec, corners)
+                        found.append((area(design, spec, driver)["total"], design, driver))
+    # Ties in area go to the fewer stages, then the narrower switches
+    found.sort(key=lambda entry: (entry[0], entry[1].stages, entry[1].nmos_width,
+                                  entry[1].capacitance, entry[1].output_capacitance))
+    return found
+
+
+@dataclasses.dataclass
+class Search:
+    best:        Evaluation | None
+    evaluated:   int
+    candidates:  int
+    rejections:  dict
+
+
+def search(spec, interleaved=False):
+    """The least-area design that meets every constraint, or SizingError."""
+    corners = corner_table(spec)
+    found = candidates(spec, corners, interleaved)
+    rejections = {}
+    for index, (_, design, driver) in enumerate(found[:EVALUATION_LIMIT]):
+        evaluation = evaluate(design, spec, corners, driver)
+        if evaluation.feasible:
+            return Search(evaluation, index + 1, len(found), rejections)
+        reason = evaluation.failure.split(":")[-1].strip().split(" ")[0]
+        rejections[reason] = rejections.get(reason, 0) + 1
+    return Search(None, min(len(found), EVALUATION_LIMIT), len(found), rejections)
+
+
+# --------------------------------------------------------------------------
+# Sizing
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Row:
+    name:     str
+    sense:    str     # "min" or "max"
+    limit:    float
+    value:    float   # worst predicted
+    corner:   str
+    bound:    float   # limit with the model margin
+    unit:     str
+    scale:    float   # SI to the printed unit
+    stretch:  bool = False
+
+    @property
+    def margin(self):
+        return self.value - self.limit if self.sense == "min" else self.limit - self.value
+
+    @property
+    def met(self):
+        return self.value >= self.bound if self.sense == "min" else self.value <= self.bound
+
+
+@dataclasses.dataclass
+class Sizing:
+    spec:         object
+    evaluation:   Evaluation
+    parameters:   dict
+    rows:         list
+    constraints:  list
+    neighbours:   dict
+    search:       Search
+    alternative:  object = None
+
+
+def rows_of(evaluation, spec):
+    """The specification rows: worst corner, limit and the bound with the model margin."""
+    corners = evaluation.corners
+
+    def pick(key, sense, transform=lambda value: value):
+        return worst({name: transform(figures[key]) for name, figures in corners.items()}, sense)
+
+    peak = pick("peak", "max")
+    t90 = pick("t90", "max")
+    noload = pick("noload_supply", "max")
+    efficiency = pick("efficiency", "min")
+    low = pick("vout_low", "min")
+    high = pick("vout_high", "max")
+    boost_high = pick("overshoot", "max",
+                      lambda value: spec.setpoint + spec.setpoint_error + value)
+    ripple = pick("ripple", "max")
+    area_total = evaluation.area["total"]
+    return [
+        Row("vout_min", "min", spec.vout_min, *low, spec.vout_min, "V", 1.0),
+        Row("vout_max", "max", spec.vout_max, *high, spec.vout_max, "V", 1.0),
+        Row("vout_boost_max", "max", spec.vout_boost_max, *boost_high, spec.vout_boost_max,
+            "V", 1.0),
+        Row("boost_peak_current", "max", spec.peak_limit, *peak,
+            spec.peak_limit / (1 + spec.peak_share), "mA", 1e3),
+        Row("boost_time", "max", spec.time_limit, *t90,
+            spec.time_limit / (1 + spec.time_share), "us", 1e6),
+        Row("noload_supply_current", "max", spec.noload_limit, *noload,
+            spec.noload_limit / (1 + spec.supply_share), "uA", 1e6),
+        Row("efficiency", "min", spec.efficiency_limit, *efficiency,
+            spec.efficiency_limit * (1 + spec.supply_share), "%", 1e2),
+        Row("area", "max", spec.area_limit, area_total, "all", spec.area_limit, "um2", 1.0),
+        Row("ripple", "max", spec.ripple_limit, *ripple, spec.ripple_limit, "mV", 1e3,
+            stretch=True),
+    ]
+
+
+def constraints_of(evaluation, spec, corners):
+    """Design constraints of the plan that are not specification rows."""
+    design, driver = evaluation.design, evaluation.driver
+    figures = evaluation.corners
+    headroom = worst({name: values["open_output"] - values["headroom_need"]
+                      for name, values in figures.items()}, "min")
+    charge = worst({name: values["driver_charge"] for name, values in figures.items()}, "max")
+    gate = worst({name: values["gate_off"] for name, values in figures.items()}, "max")
+    edges = {}
+    for corner in corners.values():
+        load = phase_load(design, corner)
+        edges[corner.name] = max(
+            parts.edge_time(load, driver["nmos"], corner.process.nmos, corner.swing, LENGTH),
+            parts.edge_time(load, driver["pmos"], corner.process.pmos, corner.swing, LENGTH))
+    edge = worst(edges, "max")
+    return [
+        Row("headroom", "min", 0.0, *headroom, 0.0, "V", 1.0),
+        Row("driver_charge", "max", spec.driver_charge_max, *charge, spec.driver_charge_max,
+            "pC", 1e12),
+        Row("gate_off", "max", spec.gate_off_max, *gate, spec.gate_off_max, "V", 1.0),
+        Row("edge_10_90", "max", 0.8 * spec.edge, *edge, 0.8 * spec.edge, "ns", 1e9),
+    ]
+
+
+def parameters_of(evaluation, spec, corners):
+    """Every value the schematics and benches read, in SI units."""
+    design, driver = evaluation.design, evaluation.driver
+    slow, fast = slowest(corners), fastest(corners)
+    boost_aspect = parts.oscillator_aspect(evaluation.boost_clock, fast.process, fast.vdd,
+                                           spec.timing_capacitance, spec.hysteresis_share)
+    run_aspect = parts.oscillator_aspect(design.run_frequency, slow.process, slow.vdd,
+                                         spec.timing_capacitance, spec.hysteresis_share)
+    # T2 and T3 add the rest of the run clock to T1 and T4 at the slowest corner
+    boost_slow = clock_at(evaluation.boost_clock, fast, slow)
+    release_aspect = run_aspect * (1 - boost_slow / design.run_frequency)
+    halves = design.halves
+    series = parts.plate_area(2 * design.capacitance / halves)
+    parallel = parts.plate_area(design.capacitance / halves / 2)
+    output = parts.plate_area(2 * design.output_capacitance)
+    setpoint_time = max(figures["setpoint"] for figures in evaluation.corners.values())
+    return {
+        "stages":            design.stages,
+        "halves":            halves,
+        "stage_cap":         design.capacitance / halves,
+        "stage_mim_units":   series[0],
+        "stage_mim_side":    series[1],
+        "first_mim_units":   parallel[0],
+        "first_mim_side":    parallel[1],
+        "nmos_w":            design.nmos_width / halves,
+        "pmos_w":            design.pmos_width / halves,
+        "switch_l":          LENGTH,
+        "out_cap":           design.output_capacitance,
+        "out_mim_units":     output[0],
+        "out_mim_side":      output[1],
+        "bleeder_r":         design.bleeder,
+        "bleeder_l":         design.bleeder / parts.RESISTOR_SHEET * parts.RESISTOR_WIDTH,
+        "divider_r":         spec.divider,
+        "f_run":             design.run_frequency,
+        "f_boost":           evaluation.boost_clock,
+        "t1_w":              boost_aspect * spec.oscillator_length,
+        "t1_l":              spec.oscillator_length,
+        "t2_w":              release_aspect * spec.oscillator_length,
+        "t2_l":              spec.oscillator_length,
+        "osc_cap":           spec.timing_capacitance,
+        "driver_nmos_w":     driver["nmos"],
+        "driver_pmos_w":     driver["pmos"],
+        "driver_taper":      parts.TAPER,
+        "vdrv_decap":        driver["decoupling"],
+        "boost_duration":    setpoint_time * (1 + spec.boost_duration_share),
+    }
+
+
+def neighbours_of(evaluation, spec, corners):
+    """Why the next smaller value of each search variable fails."""
+    design = evaluation.design
+    found = {}
+
+    def smaller(values, current):
+        lower = [value for value in values if value < current * (1 - 1e-9)]
+        return max(lower) if lower else None
+
+    trials = {
+        "output_capacitance": ("output_capacitance", "pF", 1e12,
+                               smaller(spec.output_capacitances, design.output_capacitance)),
+        "run_frequency": ("run_frequency", "MHz", 1e-6,
+                          smaller(spec.run_frequencies, design.run_frequency)),
+        "stages": ("stages", "stages", 1,
+                   smaller(spec.stages, design.stages)),
+    }
+    for label, (field, unit, scale, value) in trials.items():
+        if value is None:
+            found[label] = "least value of the search"
+            continue
+        named = f"{value * scale:g} {unit}"
+        trial = dataclasses.replace(design, **{field: value})
+        if field == "stages":
+            least = least_capacitance(dataclasses.replace(trial, capacitance=CAPACITANCE_RANGE[1]),
+                                      spec, corners)
+            if least is None:
+                found[label] = (f"{named}: no stage capacitance up to "
+                                f"{CAPACITANCE_RANGE[1] * 1e12:g} pF gives the headroom")
+                continue
+            trial = dataclasses.replace(trial, capacitance=max(least, design.capacitance))
+        try:
+            trial = dataclasses.replace(trial, bleeder=least_bleeder(trial, spec, corners))
+            result = evaluate(trial, spec, corners)
+        except ModelError as error:
+            found[label] = f"{named}: {error}"
+            continue
+        found[label] = f"{named}: " + (result.failure or "meets every row with "
+                                       f"{result.area['total']:.0f} um2")
+    # The stage capacitance is a multiple of the least that gives the headroom
+    least = least_capacitance(dataclasses.replace(design, capacitance=CAPACITANCE_RANGE[1]),
+                              spec, corners)
+    found["capacitance"] = (f"{least * 1e12:.3f} pF, the least with the headroom, "
+                            f"times {design.capacitance / least:.3g}")
+    return found
+
+
+def size(spec):
+    """The least-area sizing of the specification, and the other pump arrangement."""
+    corners = corner_table(spec)
+    chosen = search(spec, spec.interleaved)
+    if chosen.best is None:
+        reasons = ", ".join(f"{count} on {reason}" for reason, count in
+                            sorted(chosen.rejections.items(), key=lambda item: -item[1]))
+        raise SizingError(f"no design of {chosen.candidates} meets the specification; "
+                          f"{chosen.evaluated} evaluated, rejected {reasons}")
+    other = search(spec, not spec.interleaved)
+    evaluation = chosen.best
+    return Sizing(spec, evaluation, parameters_of(evaluation, spec, corners),
+                  rows_of(evaluation, spec), constraints_of(evaluation, spec, corners),
+                  neighbours_of(evaluation, spec, corners), chosen,
+                  other.best and Sizing(spec, other.best,
+                                        parameters_of(other.best, spec, corners),
+                                        rows_of(other.best, spec),
+                                        constraints_of(other.best, spec, corners),
+                                        {}, other))

@@ -1,0 +1,273 @@
+# --------------------------------------------------------------------------
+# parts.py    area, oscillator, driver and off-state models
+# --------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+from cacboost.devices import ModelError
+
+# --------------------------------------------------------------------------
+# Kit figures
+# --------------------------------------------------------------------------
+
+# MIM density and edge growth of the kit model, per layer (netlists.py)
+MIM_AREA_CAPACITANCE = 2.0e-15     # F/um2
+MIM_EDGE_GROWTH      = 0.15        # um
+
+# res_xhigh_po at its narrowest fixed width
+RESISTOR_SHEET       = 2000.0      # ohm/sq
+RESISTOR_WIDTH       = 0.35        # um (rpm.1b)
+RESISTOR_SPACING     = 0.48        # um, poly.9
+RESISTOR_HEAD        = 2.30        # um a segment end, slot licon of 2.0 um (licon.1c)
+RESISTOR_SEGMENT     = 100.0       # um, longest body of one segment
+
+# Thick-oxide MOS capacitance of the VDRV decoupling (plan 5.2)
+MOS_CAPACITANCE      = 3.0e-15     # F/um2
+
+# --------------------------------------------------------------------------
+# Floor plan, um
+# --------------------------------------------------------------------------
+
+# From layout/pump_stage.py and its drawn cell: MIM units of at most 50 um
+# a side, each with its plate enclosure, via strip and pads; a switch channel
+# between the two branches; an outer VSS ring
+UNIT_SIDE            = 50.0
+PLATE_ENCLOSURE      = 0.14        # capm.3, both sides
+VIA_STRIP            = 0.48        # cap2m shifted off the via3 strip
+UNIT_MARGIN          = 1.00        # each side of a unit, MIM to MIM and to the channel
+PAD_ZONE             = 3.50        # pads north and south of a unit
+FINGER_WIDTH         = 4.0         # widest finger of a stage switch
+FINGER_SPACE         = 0.31        # diffusion beyond the gate, per finger pitch
+DEVICE_GAP           = 2.00        # between the two switches of a pair
+NMOS_GROUP_MARGIN    = 10.0        # isolated p-well, deep n-well wall and rings, across x
+PMOS_GROUP_MARGIN    = 6.4         # n-well, ties and ring, across x
+GROUP_HEIGHT_MARGIN  = 11.0        # rings above and below the fingers
+CHANNEL_MARGIN       = 3.3         # buses and drops beside the switch groups
+OUTER_RING           = 1.535       # outer VSS ring beyond the contents, each side
+RING_WIDTH           = 1.5         # a VSS ring and its clearance around an array
+
+# Clock driver chains
+TAPER                = 4.0
+CROWBAR_SHARE        = 0.2         # short-circuit charge for equal input and output edges
+DRIVER_AREA_PER_WIDTH = 1.0        # um2 a um of device width, fingers at 4 um
+DRIVER_GROUP_AREA    = 150.0       # wells and rings of one chain
+
+
+# --------------------------------------------------------------------------
+# Capacitors
+# --------------------------------------------------------------------------
+
+def plate_area(capacitance):
+    """Drawn area of one MIM layer of `capacitance`, um2."""
+    if not capacitance > 0:
+        raise ModelError(f"a MIM capacitance must be positive, not {capacitance!r}")
+    units = math.ceil(capacitance / (MIM_AREA_CAPACITANCE
+                                     * (UNIT_SIDE + MIM_EDGE_GROWTH) ** 2) - 1e-9)
+    side = math.sqrt(capacitance / units / MIM_AREA_CAPACITANCE) - MIM_EDGE_GROWTH
+    return units, side
+
+
+def unit_footprint(side):
+    """Width and height of one MIM unit with its margins, um."""
+    width = side + VIA_STRIP + 2 * PLATE_ENCLOSURE + 2 * UNIT_MARGIN
+    height = side + 2 * PLATE_ENCLOSURE + 2 * UNIT_MARGIN + PAD_ZONE
+    return width, height
+
+
+def capacitor_footprint(capacitance, series):
+    """Units, unit side and footprint of a stacked MIM capacitor, um2.
+
+    A series pair stacks cap_mim_m3_1 under cap_mim_m3_2, each twice the
+    capacitance; a parallel pair stacks two layers of half each.
+    """
+    layer = 2 * capacitance if series else capacitance / 2
+    units, side = plate_area(layer)
+    width, height = unit_footprint(side)
+    return units, side, units * width * height
+
+
+# --------------------------------------------------------------------------
+# Stage
+# --------------------------------------------------------------------------
+
+def _fingers(width):
+    return max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+
+
+def pair_extent(width, length):
+    """Extent across the gates of one switch drawn in fingers, um."""
+    return _fingers(width) * (length + FINGER_SPACE) + FINGER_SPACE
+
+
+def switch_channel(nmos_width, pmos_width, length):
+    """Width and height of the switch channel of one stage, um."""
+    nmos = 2 * pair_extent(nmos_width, length) + DEVICE_GAP + NMOS_GROUP_MARGIN
+    pmos = 2 * pair_extent(pmos_width, length) + DEVICE_GAP + PMOS_GROUP_MARGIN
+    height = (min(nmos_width, FINGER_WIDTH) + min(pmos_width, FINGER_WIDTH)
+              + 2 * GROUP_HEIGHT_MARGIN)
+    return max(nmos, pmos) + CHANNEL_MARGIN, height
+
+
+def stage_area(capacitance, series, nmos_width, pmos_width, length):
+    """One stage: its two branch capacitors in a row beside the channel, um2."""
+    units, side, _ = capacitor_footprint(capacitance, series)
+    unit_width, unit_height = unit_footprint(side)
+    channel_width, channel_height = switch_channel(nmos_width, pmos_width, length)
+    # The units of each branch stack north of one another
+    height = max(units * unit_height, channel_height)
+    width = 2 * unit_width + channel_width
+    return (width + 2 * OUTER_RING) * (height + 2 * OUTER_RING)
+
+
+# --------------------------------------------------------------------------
+# Resistors
+# --------------------------------------------------------------------------
+
+def resistor_area(resistance):
+    """res_xhigh_po of `resistance` in segments inside one rpm region, um2."""
+    if not resistance > 0:
+        raise ModelError(f"a resistance must be positive, not {resistance!r}")
+    length = resistance / RESISTOR_SHEET * RESISTOR_WIDTH
+    segments = max(1, math.ceil(length / RESISTOR_SEGMENT - 1e-9))
+    body = length / segments
+    return segments * (RESISTOR_WIDTH + RESISTOR_SPACING) * (body + 2 * RESISTOR_HEAD)
+
+
+def ring_area(area):
+    """A VSS ring around a square array of `area`, um2."""
+    side = math.sqrt(area)
+    return 4 * (side + RING_WIDTH) * RING_WIDTH
+
+
+# --------------------------------------------------------------------------
+# Oscillator
+# --------------------------------------------------------------------------
+
+def oscillator_current(frequency, timing_capacitance, swing):
+    """Current that charges and discharges C2 across `swing` at `frequency`, A."""
+    return 2 * timing_capacitance * swing * frequency
+
+
+def saturation_current(transistor, aspect, drive):
+    """Square-law current of a saturated device of W/L `aspect`, A."""
+    overdrive = drive - transistor.threshold
+    if overdrive <= 0:
+        raise ModelError(f"a drive of {drive:g} V is below the threshold "
+                         f"{transistor.threshold:g} V")
+    return 0.5 * transistor.gain * aspect * overdrive ** 2
+
+
+def oscillator_aspect(frequency, process, vdd, timing_capacitance, hysteresis_share):
+    """W/L of the PMOS that sets `frequency` with its gate at VSS."""
+    capacitance = timing_capacitance * process.capacitance_scale
+    current = oscillator_current(frequency, capacitance, hysteresis_share * vdd)
+    return current / saturation_current(process.pmos, 1.0, vdd)
+
+
+def oscillator_frequency(aspect, process, vdd, timing_capacitance, hysteresis_share):
+    """Clock of a PMOS of W/L `aspect` with its gate at VSS, Hz."""
+    capacitance = timing_capacitance * process.capacitance_scale
+    current = saturation_current(process.pmos, aspect, vdd)
+    return current / (2 * capacitance * hysteresis_share * vdd)
+
+
+# --------------------------------------------------------------------------
+# Clock driver
+# --------------------------------------------------------------------------
+
+def edge_factor(swing, threshold):
+    """Step-input 90 % to 10 % edge of a square-law device, in C / (k W/L).
+
+    The device runs saturated until the output has fallen a threshold
+    below the swing, then in triode down to a tenth of the swing.
+    """
+    overdrive = swing - threshold
+    if overdrive <= 0.1 * swing:
+        raise ModelError(f"a swing of {swing:g} V leaves no drive above {threshold:g} V")
+    return (2 / overdrive) * ((threshold - 0.1 * swing) / overdrive
+                              + 0.5 * math.log((19 * swing - 20 * threshold) / swing))
+
+
+def driver_width(load, edge, transistor, swing, length):
+    """Least width that moves `load` through 10 % to 90 % within `edge`, um."""
+    return edge_factor(swing, transistor.threshold) * load * length / (transistor.gain * edge)
+
+
+def edge_time(load, width, transistor, swing, length):
+    return edge_factor(swing, transistor.threshold) * load * length / (transistor.gain * width)
+
+
+def driver_charge(width, per_width, swing):
+    """Charge that both chains draw from VDRV on one transition, C.
+
+    Every node of a tapered chain toggles on a transition. Across the two
+    complementary chains as many nodes rise as fall, so one chain's node
+    capacitance is charged once from the rail, with the crowbar share.
+    """
+    nodes = width * per_width * TAPER / (TAPER - 1)
+    return nodes * swing * (1 + CROWBAR_SHARE)
+
+
+def driver_area(width):
+    """One tapered chain whose last inverter has `width` of NMOS and PMOS, um2."""
+    return width * TAPER / (TAPER - 1) * DRIVER_AREA_PER_WIDTH + DRIVER_GROUP_AREA
+
+
+# --------------------------------------------------------------------------
+# Output decay with the clocks stopped
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Decay:
+    output:  float   # V at the start
+    node:    float   # V of the last stage's input at the start
+    output_constant: float   # s
+    node_constant:   float   # s
+
+    def gap(self, time):
+        return (self.output * math.exp(-time / self.output_constant)
+                - self.node * math.exp(-time / self.node_constant))
+
+    def worst(self):
+        """Largest output-to-node gap, on the gates of the last stage, and when."""
+        times = [0.0]
+        rate_output = self.output / self.output_constant
+        rate_node = self.node / self.node_constant
+        spread = 1 / self.node_constant - 1 / self.output_constant
+        if spread > 0 and rate_node > rate_output:
+            times.append(math.log(rate_node / rate_output) / spread)
+        return max((self.gap(time), time) for time in times)
+
+
+def off_decay(bleeder, capacitance, output_capacitance, divider, output, node):
+    """Decay of VOUT through the divider and of the last stage's nodes.
+
+    Each half of a series stage pair (twice the branch capacitance) has a
+    bleeder across it, so each top node decays with 2 R C; the output pair
+    decays with the divider across its halves.
+    """
+    for name, value in (("bleeder", bleeder), ("capacitance", capacitance),
+                        ("output capacitance", output_capacitance), ("divider", divider)):
+        if not value > 0:
+            raise ModelError(f"{name} must be positive, not {value!r}")
+    return Decay(output, node, divider * output_capacitance, 2 * bleeder * capacitance)
+
+
+def least_bleeder(limit, capacitance, output_capacitance, divider, output, node,
+                  low=1e5, high=1e10):
+    """Least bleeder half that holds the last stage's gates within `limit`, ohm."""
+    if off_decay(high, capacitance, output_capacitance, divider, output, node).worst()[0] > limit:
+        raise ModelError(f"no bleeder up to {high:g} ohm holds the gates within {limit:g} V")
+    if off_decay(low, capacitance, output_capacitance, divider, output, node).worst()[0] <= limit:
+        return low
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        gap = off_decay(middle, capacitance, output_capacitance, divider, output, node).worst()[0]
+        if gap > limit:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1.001:
+            break
+    return high

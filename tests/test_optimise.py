@@ -1,0 +1,229 @@
+# --------------------------------------------------------------------------
+# test_optimise.py    least-area sizing of the default specification
+# --------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import pytest
+
+from cacboost import optimise, parts, specification
+from cacboost.devices import ModelError
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specification.load()
+
+
+@pytest.fixture(scope="module")
+def corners(spec):
+    return optimise.corner_table(spec)
+
+
+@pytest.fixture(scope="module")
+def sizing(default_sizing):
+    return default_sizing
+
+
+# --------------------------------------------------------------------------
+# Worst corner
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, sense, expected", [
+    ({"a": 1.0, "b": 2.0}, "min", (1.0, "a")),
+    ({"a": 2.0, "b": 1.0}, "min", (1.0, "b")),
+    ({"a": 1.0, "b": 2.0}, "max", (2.0, "b")),
+    ({"a": 2.0, "b": 1.0}, "max", (2.0, "a")),
+    ({"a": -3.0, "b": -1.0, "c": -2.0}, "min", (-3.0, "a")),
+    ({"a": -3.0, "b": -1.0, "c": -2.0}, "max", (-1.0, "b")),
+])
+def test_worst_picks_by_sense(values, sense, expected):
+    assert optimise.worst(values, sense) == expected
+
+
+@pytest.mark.parametrize("values, sense, message", [
+    ({}, "min", "no corner figures"),
+    ({"a": math.nan}, "max", "not a number"),
+    ({"a": "1.0"}, "max", "not a number"),
+    ({"a": 1.0}, "least", "sense"),
+])
+def test_worst_refuses_bad_input(values, sense, message):
+    with pytest.raises(ModelError, match=message):
+        optimise.worst(values, sense)
+
+
+def test_oscillator_corners_run_slow_hot_and_fast_cold(corners):
+    # The PMOS current over C2 and VDD is least at ss_hot_3v0 and greatest at
+    # ff_cold_3v6, the corners that the plan pairs with the boost time and peak
+    assert optimise.slowest(corners).name == "ss_hot_3v0"
+    assert optimise.fastest(corners).name == "ff_cold_3v6"
+
+
+# --------------------------------------------------------------------------
+# Default sizing
+# --------------------------------------------------------------------------
+
+def test_every_row_is_met(sizing):
+    missed = [row.name for row in sizing.rows + sizing.constraints
+              if not row.met and not row.stretch]
+    assert not missed
+
+
+def test_sizing_is_repeatable(spec, sizing):
+    assert optimise.size(spec).parameters == sizing.parameters
+
+
+def test_binding_output_capacitor_hand_calculation(spec, sizing, corners):
+    # The output capacitor is held by vout_min. At the worst corner the
+    # lowest output is the set point less the set-point budget, half the
+    # ripple I / (2 f C_out) at the regulated clock, and the undershoot,
+    # the lower trip plus I / C_out over the comparator delay and half a
+    # run period.
+    row = next(row for row in sizing.rows if row.name == "vout_min")
+    figures = sizing.evaluation.corners[row.corner]
+    design = sizing.evaluation.design
+    scale = corners[row.corner].process.capacitance_scale
+    output = design.output_capacitance * scale
+    ripple = 20e-6 / (2 * figures["load_clock"] * output)
+    undershoot = 0.075 + 20e-6 / output * (100e-9 + 0.5 / figures["run_clock"])
+    assert row.value == pytest.approx(9.0 - 0.10 - ripple / 2 - undershoot, abs=1e-9)
+    assert row.value >= 8.6
+
+    # One search step smaller breaks the row at the same corner
+    smaller = max(value for value in spec.output_capacitances
+                  if value < design.output_capacitance)
+    trial = dataclasses.replace(design, output_capacitance=smaller)
+    trial = dataclasses.replace(trial, bleeder=optimise.least_bleeder(trial, spec, corners))
+    result = optimise.evaluate(trial, spec, corners)
+    assert "lowest output" in result.failure
+
+
+def test_bleeder_holds_the_gates_hand_calculation(spec, sizing, corners):
+    # Finding R14: with the clocks off from 9.4 V, VOUT decays through the
+    # divider over the output pair and the last stage's nodes through the
+    # bleeders; their gap on the stage-3 gates stays within 5.0 V
+    design = sizing.evaluation.design
+    corner = corners["ss_cold_3v0"]
+    scale = corner.process.capacitance_scale
+    node = 3.0 + 2 * (9.4 - 3.0) / 3
+    output_constant = 9e6 * design.output_capacitance * scale
+    node_constant = 2 * design.bleeder * design.capacitance * scale
+    times = [step * 1e-7 for step in range(20000)]
+    gap = max(9.4 * math.exp(-time / output_constant) - node * math.exp(-time / node_constant)
+              for time in times)
+    assert gap == pytest.approx(sizing.evaluation.corners[corner.name]["gate_off"], abs=1e-4)
+    assert gap <= 5.0
+
+
+def test_boost_clock_sets_the_oscillator(spec, sizing, corners):
+    # T1 and T4 at their W/L give f_boost at the fastest corner
+    fast = optimise.fastest(corners)
+    parameters = sizing.parameters
+    frequency = parts.oscillator_frequency(parameters["t1_w"] / parameters["t1_l"],
+                                           fast.process, fast.vdd, spec.timing_capacitance,
+                                           spec.hysteresis_share)
+    assert frequency == pytest.approx(parameters["f_boost"], rel=1e-9)
+    # All four give f_run at the slowest corner
+    slow = optimise.slowest(corners)
+    aspect = (parameters["t1_w"] + parameters["t2_w"]) / parameters["t1_l"]
+    frequency = parts.oscillator_frequency(aspect, slow.process, slow.vdd,
+                                           spec.timing_capacitance, spec.hysteresis_share)
+    assert frequency == pytest.approx(parameters["f_run"], rel=1e-9)
+
+
+def test_boost_clock_is_the_fastest_that_keeps_the_rows(spec, sizing, corners):
+    design = sizing.evaluation.design
+    chosen = sizing.evaluation.boost_clock
+    high = spec.frequency_range[1]
+    if chosen >= high * (1 - 1e-9):
+        pytest.skip("the boost clock sits at the top of the validated range")
+    faster = dataclasses.replace(spec, frequency_range=(spec.frequency_range[0], chosen * 1.1))
+    # Above the chosen clock the peak margin or the overshoot breaks
+    reference = optimise.fastest(corners)
+    bound = spec.peak_limit / (1 + spec.peak_share)
+    highest = spec.vout_boost_max - spec.setpoint - spec.setpoint_error
+    figures = [optimise.boost_figures(design, faster, corner,
+                                      optimise.clock_at(chosen * 1.1, reference, corner))
+               for corner in corners.values()]
+    assert (max(entry["peak"] for entry in figures) > bound
+            or max(entry["overshoot"] for entry in figures) > highest)
+
+
+# --------------------------------------------------------------------------
+# Constraints just past their limits
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, sense, message", [
+    ("area_limit",    "max", "area"),
+    ("vout_min",      "min", "lowest output"),
+    ("noload_limit",  "max", "no-load supply"),
+])
+def test_row_just_past_its_limit_fails(spec, sizing, corners, field, sense, message):
+    evaluation = sizing.evaluation
+    if field == "area_limit":
+        value = evaluation.area["total"]
+        bound = value
+    elif field == "vout_min":
+        value = min(figures["vout_low"] for figures in evaluation.corners.values())
+        bound = value
+    else:
+        value = max(figures["noload_supply"] for figures in evaluation.corners.values())
+        bound = value * (1 + spec.supply_share)
+    step = 1e-6 * abs(bound)
+    past = bound + step if sense == "min" else bound - step
+    inside = bound - step if sense == "min" else bound + step
+    tight = dataclasses.replace(spec, **{field: past})
+    loose = dataclasses.replace(spec, **{field: inside})
+    assert message in optimise.evaluate(evaluation.design, tight, corners).failure
+    assert optimise.evaluate(evaluation.design, loose, corners).feasible
+
+
+def test_peak_limit_just_past_the_lowest_clock_fails(spec, sizing, corners):
+    design = sizing.evaluation.design
+    reference = optimise.fastest(corners)
+    low = spec.frequency_range[0] * reference.strength / optimise.slowest(corners).strength
+    peak = max(optimise.boost_peak(design, spec, corner, optimise.clock_at(low, reference, corner),
+                                   optimise.PEAK_TRANSITIONS)
+               for corner in corners.values())
+    past = dataclasses.replace(spec, peak_limit=peak * (1 + spec.peak_share) * 0.999)
+    inside = dataclasses.replace(spec, peak_limit=peak * (1 + spec.peak_share) * 1.001)
+    assert optimise.boost_clock(design, past, corners) is None
+    assert optimise.boost_clock(design, inside, corners) is not None
+
+
+def test_unreachable_specification_names_the_rejections(spec):
+    tight = dataclasses.replace(spec, area_limit=40000.0)
+    with pytest.raises(optimise.SizingError, match="no design of .* meets"):
+        optimise.size(tight)
+
+
+# --------------------------------------------------------------------------
+# Interleaved option
+# --------------------------------------------------------------------------
+
+def test_interleaved_window_hand_calculation(spec):
+    # Half-pump charges 1, 2 and 3 pC at 5 MHz. Alone, a 50 ns window holds
+    # floor(2 x 5 MHz x 50 ns) + 1 = 1 transition: 3 pC / 50 ns = 60 uA. The
+    # second half a quarter period later doubles the rate to 2 a window:
+    # 3 + 3 pC / 50 ns = 120 uA. Each adds the 50 uA boost allowance.
+    charges = [1e-12, 2e-12, 3e-12]
+    single = optimise.Design(3, 2.5e-12, 8, 16, 8e6, 25e-12, 10e6, interleaved=False)
+    double = dataclasses.replace(single, interleaved=True)
+    assert optimise.window_peak(single, spec, charges, 5e6, 0.0) == pytest.approx(110e-6)
+    assert optimise.window_peak(double, spec, charges, 5e6, 0.0) == pytest.approx(170e-6)
+
+
+def test_pulse_widens_the_window(spec):
+    # Just below 10 MHz a bare window holds one transition; one of 50 ns plus
+    # a 5 ns pulse holds two
+    design = optimise.Design(3, 2.5e-12, 8, 16, 8e6, 25e-12, 10e6)
+    charges = [1e-12] * 8
+    assert optimise.window_peak(design, spec, charges, 9.9e6, 0.0) == pytest.approx(70e-6)
+    assert optimise.window_peak(design, spec, charges, 9.9e6, 5e-9) == pytest.approx(90e-6)
+
+
+def test_other_arrangement_is_reported(sizing):
+    assert sizing.alternative is not None
+    assert sizing.alternative.evaluation.design.interleaved != \
+        sizing.evaluation.design.interleaved
