@@ -9,7 +9,7 @@ import pathlib
 import re
 import sys
 
-from cacboost import boost, dickson, optimise, report, specification
+from cacboost import boost, dickson, optimise, report, specification, validation
 from cacboost.devices import ModelError
 
 # SPICE scale suffixes; m is milli and meg is mega, as in SPICE
@@ -165,6 +165,7 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     _model_parser(commands)
     _size_parser(commands)
+    validation.validate_parser(commands)
     options = parser.parse_args(arguments)
     try:
         return options.run(options)

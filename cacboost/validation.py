@@ -2,10 +2,19 @@
 # validation.py    model figures against ngspice runs of kit devices
 # --------------------------------------------------------------------------
 
+import argparse
+import concurrent.futures
 import dataclasses
+import json
+import math
+import os
 import pathlib
+import shutil
+import sys
+import time
 
 from cacboost import boost, dickson, netlists
+from cacboost.devices import ModelError
 
 # A figure passes within 15 % of ngspice
 TOLERANCE = 0.15
@@ -127,3 +136,405 @@ def compare(kind, folder, corner="tt"):
         Comparison("peak_ma", model_boost.peak * 1e3,                boosted["idd_peak"] * 1e3),
         Comparison("t90_us",  model_boost.t90 * 1e6,                 boosted["t90"] * 1e6),
     ]
+
+
+
+# --------------------------------------------------------------------------
+# Generated pumps
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Generated:
+    name:               str
+    stages:             int
+    capacitance:        float          # F asked of the stage generator, one branch
+    frequency:          float          # Hz
+    load:               float          # A
+    nmos_width:         float = 8.0    # um
+    pmos_width:         float = 16.0   # um
+    output_capacitance: float = 40e-12
+
+    def line(self):
+        return (f"{self.name}  N {self.stages}  C {self.capacitance * 1e12:g} pF  "
+                f"f {self.frequency * 1e-6:g} MHz  load {self.load * 1e6:g} uA")
+
+
+# Spread over 2 to 5 stages, 1 pF to 8 pF, 1 MHz to 16 MHz and 0 uA to
+# 40 uA with both ends of each range, four pumps at 10 MHz or more
+PUMPS = (
+    Generated("pump01", 2, 8.0e-12,  1e6, 10e-6),
+    Generated("pump02", 2, 1.0e-12, 16e6, 20e-6),
+    Generated("pump03", 3, 2.0e-12,  4e6,  0.0),
+    Generated("pump04", 3, 4.0e-12, 12e6, 40e-6),
+    Generated("pump05", 4, 6.0e-12,  2e6, 20e-6),
+    Generated("pump06", 4, 1.5e-12,  8e6,  5e-6),
+    Generated("pump07", 5, 3.0e-12,  1e6,  2e-6),
+    Generated("pump08", 5, 2.0e-12, 16e6, 30e-6),
+    Generated("pump09", 2, 5.0e-12,  6e6, 40e-6),
+    Generated("pump10", 5, 8.0e-12, 10e6,  0.0),
+)
+
+# Every pump at tt with the block's clock: complementary phases with no
+# gap, 3 ns edges and a high level of VDD or the driver rail VDRV, whichever
+# is lower. The stage cells keep the switch sizes of pump_stage.
+CORNER      = "tt"
+DRIVER_RAIL = 3.0
+CLOCK_EDGE  = 3e-9
+
+# At its load a pump keeps at least half its zero-load gain above VDD
+DELIVERY_SHARE = 0.5
+
+# A pump passes with all three figures within the tolerance, and the
+# command with 8 of 10 pumps passing
+FIGURES        = ("vout_v", "iin_a", "peak_ma")
+REQUIRED_SHARE = 0.8
+
+
+def clock_swing(vdd):
+    return min(vdd, DRIVER_RAIL)
+
+
+def output_constant(stages, capacitance, frequency, output_capacitance):
+    """Output time constant N / (2 f C) x C_out of a chain, s."""
+    return stages / (2 * frequency * capacitance) * output_capacitance
+
+
+def delivered_share(pump):
+    """Output gain above VDD at the pump's load against its zero-load gain."""
+    loaded = dickson.output_voltage(pump) - pump.vdd
+    unloaded = dickson.output_voltage(dataclasses.replace(pump, load=0.0)) - pump.vdd
+    return loaded / unloaded
+
+
+def required_passes(count):
+    return math.ceil(REQUIRED_SHARE * count - 1e-9)
+
+
+# --------------------------------------------------------------------------
+# Runs of one generated pump
+# --------------------------------------------------------------------------
+
+# Steady run from the start near regulation: eight output time constants,
+# then two windows of one time constant each and at least 8 periods. The
+# output means of the two windows may differ by 0.2 % at most. With windows
+# of one time constant the output then lies within about 0.1 % of its
+# settled level.
+SETTLE_CONSTANTS = 8
+WINDOW_LEAST     = 8
+DRIFT            = 0.002
+
+# Boost run from a precharged chain. It lasts four times as many
+# transitions as the end of the model's peak window, and at least 40, so
+# that the largest window in ngspice may come well after the model's. A
+# largest window that starts in the last quarter fails the run, since a
+# longer run might hold a larger one.
+BOOST_REACH = 4
+BOOST_LEAST = 40
+TAIL_SHARE  = 0.75
+
+
+class RunError(Exception):
+    """A run whose figures cannot stand as a comparison."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Setup:
+    generated: Generated
+    model:     dickson.Pump
+    steady:    netlists.Deck
+    boost:     netlists.Deck
+    windows:   tuple   # the two output windows of the steady run, s
+    periods:   int     # clock periods of the steady run
+    reach:     int     # transitions of the boost run
+    tail:      float   # start of the boost run's last quarter, s
+
+
+def model_pump(generated, stage, bench):
+    """The model of a generated chain on `bench`, with the cell's drawn sizes."""
+    return dickson.Pump(stages=generated.stages,
+                        capacitance=netlists.pair_capacitance(stage, "A"),
+                        frequency=generated.frequency, vdd=bench.corner.vdd,
+                        load=generated.load, swing=bench.amplitude, edge=bench.edge,
+                        output_capacitance=bench.output_capacitance,
+                        divider=2 * bench.divider, wells=bench.wells, corner=CORNER,
+                        nmos_width=stage.device("MN1").w, pmos_width=stage.device("MP1").w,
+                        length=stage.device("MN1").l)
+
+
+def setup(generated, folder):
+    """Stage cell, decks and model of one generated pump."""
+    lock = netlists.lock_corners()[CORNER]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "pump_stage.spice"
+    cell.write_text(netlists.stage_cell(generated.capacitance, generated.nmos_width,
+                                        generated.pmos_width))
+    stage = netlists.read_stage(cell)
+    base = netlists.StageBench(stages=generated.stages, corner=lock,
+                               frequency=generated.frequency, edge=CLOCK_EDGE,
+                               swing=clock_swing(lock.vdd),
+                               output_capacitance=generated.output_capacitance)
+    model = model_pump(generated, stage, base)
+    frequency = generated.frequency
+
+    # Steady run at the load
+    constant = output_constant(model.stages, model.capacitance, frequency,
+                               model.output_capacitance) * frequency
+    lead = math.ceil(SETTLE_CONSTANTS * constant)
+    window = max(math.ceil(constant), WINDOW_LEAST)
+    bounds = [(lead + k * window) / frequency for k in range(3)]
+    windows = ((bounds[0], bounds[1]), (bounds[1], bounds[2]))
+    steady = dataclasses.replace(base, load=generated.load, stop=bounds[2],
+                                 output_windows=windows, supply_window=windows[1])
+
+    # Zero-load boost at the pump's own frequency
+    boosted = boost.boost(model)
+    count = boost.transitions_per_window(frequency)
+    reach = max(BOOST_REACH * (boosted.start + count), BOOST_LEAST)
+    half = model.half_period
+    tail = CLOCK_START + math.floor(TAIL_SHARE * reach) * half
+    boosting = dataclasses.replace(base, load=0.0, start="precharged",
+                                   clock_start=CLOCK_START, stop=CLOCK_START + reach * half,
+                                   peak=True, peak_tail=tail)
+
+    return Setup(generated, model, netlists.stage_bench(steady, cell),
+                 netlists.stage_bench(boosting, cell), windows, lead + 2 * window, reach,
+                 tail)
+
+
+def steady_figures(setup, figures):
+    """Settled output and supply current of the steady run."""
+    last = setup.generated.stages
+    early = figures[f"out{last}_mean_0"]
+    late = figures[f"out{last}_mean_1"]
+    drift = abs(late - early) / abs(late) if late else math.inf
+    if not drift <= DRIFT:
+        (begin, middle), (_, end) = setup.windows
+        raise RunError(f"steady output not settled: {early:.4f} V from {begin * 1e6:.4g} us "
+                       f"and {late:.4f} V from {middle * 1e6:.4g} us to {end * 1e6:.4g} us, "
+                       f"{drift * 100:.2f} % apart against the {DRIFT * 100:g} % limit")
+    return late, figures["iin"]
+
+
+def boost_figure(setup, figures):
+    """Largest 50 ns mean of the supply current in the boost run, A."""
+    peak, tail = figures["idd_peak"], figures["idd_peak_tail"]
+    if not tail < peak:
+        raise RunError(f"boost peak not contained: the largest 50 ns mean, "
+                       f"{peak * 1e3:.4g} mA, starts after {setup.tail * 1e6:.4g} us, "
+                       f"in the last quarter of {setup.reach} transitions")
+    return peak
+
+
+# --------------------------------------------------------------------------
+# Outcome of one generated pump
+# --------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Outcome:
+    generated: Generated
+    model:     dict           # figure to the model's value
+    ngspice:   dict           # figure to ngspice's value, where a run gave it
+    reasons:   tuple = ()     # why a run or the model failed
+    seconds:   tuple = ()     # (run, s) of each ngspice run
+
+    @property
+    def rows(self):
+        return tuple(Comparison(name, self.model[name], self.ngspice[name])
+                     for name in FIGURES if name in self.model and name in self.ngspice)
+
+    @property
+    def passed(self):
+        rows = self.rows
+        return (not self.reasons and len(rows) == len(FIGURES)
+                and all(row.within for row in rows))
+
+    def summary(self):
+        """Why the pump misses, with its figures; empty for a pass."""
+        if self.passed:
+            return ""
+        parts = []
+        for row in self.rows:
+            if not row.within:
+                scale, unit = UNITS[row.figure]
+                parts.append(f"{row.figure} model {row.model * scale:.4g} {unit} against "
+                             f"ngspice {row.ngspice * scale:.4g} {unit}, "
+                             f"{row.error * 100:+.1f} %")
+        return "; ".join(parts + list(self.reasons))
+
+
+def model_figures(pump):
+    figures = dickson.process(pump)
+    return {"vout_v":  dickson.output_voltage(pump, figures),
+            "iin_a":   dickson.input_current(pump, figures),
+            "peak_ma": boost.boost(pump, figures).peak * 1e3}
+
+
+def _run(deck, folder):
+    """Figures, error text and seconds of one ngspice run."""
+    began = time.monotonic()
+    try:
+        return netlists.run_deck(deck, folder), "", time.monotonic() - began
+    except (netlists.SimulationError, OSError) as error:
+        return None, str(error), time.monotonic() - began
+
+
+def _outcome(setup, steady, boosted):
+    ngspice, reasons = {}, []
+    figures, error, _ = steady
+    if error:
+        reasons.append(f"steady run: {error}")
+    else:
+        try:
+            ngspice["vout_v"], ngspice["iin_a"] = steady_figures(setup, figures)
+        except RunError as failure:
+            reasons.append(str(failure))
+    figures, error, _ = boosted
+    if error:
+        reasons.append(f"boost run: {error}")
+    else:
+        try:
+            ngspice["peak_ma"] = boost_figure(setup, figures) * 1e3
+        except RunError as failure:
+            reasons.append(str(failure))
+    return Outcome(setup.generated, model_figures(setup.model), ngspice, tuple(reasons),
+                   (("steady", steady[2]), ("boost", boosted[2])))
+
+
+def validate(pumps, folder, jobs):
+    """Both runs of each pump, one ngspice a worker, and the model beside them."""
+    folder = pathlib.Path(folder)
+    outcomes, setups = {}, []
+    for generated in pumps:
+        try:
+            setups.append(setup(generated, folder / generated.name))
+        except ModelError as error:
+            outcomes[generated.name] = Outcome(generated, {}, {}, (f"model: {error}",))
+
+    # Longest runs first, by stage count times clock periods
+    runs = []
+    for case in setups:
+        name, stages = case.generated.name, case.generated.stages
+        runs += [(case.periods * stages, name, "steady", case.steady),
+                 (case.reach * stages / 2, name, "boost", case.boost)]
+    runs.sort(key=lambda run: -run[0])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {(name, kind): pool.submit(_run, deck, folder / name / kind)
+                   for _, name, kind, deck in runs}
+        results = {key: future.result() for key, future in futures.items()}
+
+    for case in setups:
+        name = case.generated.name
+        outcomes[name] = _outcome(case, results[name, "steady"], results[name, "boost"])
+    return [outcomes[generated.name] for generated in pumps]
+
+
+# --------------------------------------------------------------------------
+# cacboost validate
+# --------------------------------------------------------------------------
+
+def _workers(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers; at least 1 is needed")
+    return value
+
+
+def validate_parser(commands):
+    parser = commands.add_parser(
+        "validate", help="model against ngspice on ten generated pumps",
+        description=f"Run ten generated cross-coupled pumps in ngspice at {CORNER} and set the "
+                    f"model's output, supply current and boost peak beside them. A pump "
+                    f"passes with all three within {TOLERANCE * 100:.0f} %. The command exits "
+                    f"0 when {REQUIRED_SHARE * 100:.0f} % of the pumps run pass, 1 when fewer "
+                    f"do, and 2 on a usage error or without ngspice.")
+    parser.add_argument("--jobs", type=_workers, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once, one thread each (default the cores "
+                             "available)")
+    parser.add_argument("--folder", type=pathlib.Path, default=netlists.RUNS / "validate",
+                        help="folder of the runs, one folder a pump and run "
+                             "(default build/sim/validate)")
+    parser.add_argument("--only", action="append", metavar="NAME",
+                        help="run this pump only; may be given more than once")
+    parser.set_defaults(run=run_validate)
+
+
+def _print_outcome(outcome):
+    seconds = "  ".join(f"{run} {value:.1f} s" for run, value in outcome.seconds)
+    mark = "within" if outcome.passed else "MISS"
+    print("  ".join(part for part in (outcome.generated.line(), seconds, mark) if part))
+    for name in FIGURES:
+        if name in outcome.model and name in outcome.ngspice:
+            print("    " + Comparison(name, outcome.model[name], outcome.ngspice[name]).line())
+        elif name in outcome.model:
+            scale, unit = UNITS[name]
+            print(f"    {name:<8} model {outcome.model[name] * scale:8.4g} {unit:<2}  "
+                  f"ngspice {'none':>8}              MISS")
+        else:
+            print(f"    {name:<8} model {'none':>8}              MISS")
+    for reason in outcome.reasons:
+        print(f"    MISS: {reason}")
+
+
+def _record(outcome):
+    generated = outcome.generated
+    return {"name": generated.name, "stages": generated.stages,
+            "capacitance": generated.capacitance, "frequency": generated.frequency,
+            "load": generated.load, "model": outcome.model, "ngspice": outcome.ngspice,
+            "passed": outcome.passed, "summary": outcome.summary(),
+            "seconds": dict(outcome.seconds)}
+
+
+def run_validate(options):
+    names = [generated.name for generated in PUMPS]
+    unknown = [name for name in options.only or () if name not in names]
+    if unknown:
+        print(f"cacboost validate: error: no generated pump {', '.join(unknown)}; "
+              f"the pumps are {names[0]} to {names[-1]}", file=sys.stderr)
+        return 2
+    if shutil.which("ngspice") is None:
+        print("cacboost validate: error: ngspice not found on PATH", file=sys.stderr)
+        return 2
+    pumps = [generated for generated in PUMPS
+             if not options.only or generated.name in options.only]
+
+    began = time.monotonic()
+    try:
+        outcomes = validate(pumps, options.folder, options.jobs)
+    except netlists.NetlistError as error:
+        print(f"cacboost validate: error: {error}", file=sys.stderr)
+        return 2
+    elapsed = time.monotonic() - began
+
+    for outcome in outcomes:
+        _print_outcome(outcome)
+    passed = sum(outcome.passed for outcome in outcomes)
+    print(f"{passed} of {len(outcomes)} within {TOLERANCE * 100:.0f} %, "
+          f"{elapsed:.0f} s with {options.jobs} workers")
+    for outcome in outcomes:
+        if not outcome.passed:
+            print(f"miss {outcome.generated.name}: {outcome.summary()}")
+
+    required = required_passes(len(outcomes))
+    summary = {"passed": passed, "count": len(outcomes), "required": required,
+               "seconds": elapsed, "jobs": options.jobs,
+               "pumps": [_record(outcome) for outcome in outcomes]}
+    record = pathlib.Path(options.folder) / "validate.json"
+    record.write_text(json.dumps(summary, indent=1) + "\n")
+    return 0 if passed >= required else 1
+
+
+def main(arguments=None):
+    """The validate command on its own, as python3 -m cacboost.validation validate."""
+    parser = argparse.ArgumentParser(prog="cacboost")
+    commands = parser.add_subparsers(dest="command", required=True)
+    validate_parser(commands)
+    options = parser.parse_args(arguments)
+    return options.run(options)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

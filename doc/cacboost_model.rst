@@ -250,7 +250,136 @@ Classic chain:
 The classic peak lies 10.5 % to 13.3 % above ngspice at every corner, close to the 15 % limit.
 The stage-transfer model takes each diode transfer as complete within its half period.
 
-5. Limits
+5. Ten generated pumps
+=====================
+
+``cacboost validate`` runs ten pumps generated with kit devices, spread over 2 to 5 stages,
+1 pF to 8 pF, 1 MHz to 16 MHz and 0 uA to 40 uA. Each stage is a generated ``pump_stage``
+cell with W 8 um and W 16 um switches, and every pump runs at tt and 3.3 V with the block's
+clock (complementary, no gap, 3 ns edges, 3.0 V high level of the driver rail) and a 40 pF
+series MIM output capacitor. The steady run at the pump's load starts near regulation and
+lasts eight output time constants before two windows, whose output means must agree within
+0.2 %. The boost run starts precharged at zero load and lasts four times as many
+transitions as the end of the model's peak window, and its largest window must not start in
+the last quarter. A pump passes when its output, supply current and peak are all within
+15 %. The list is fixed in ``cacboost/validation.py``.
+
+A run of ``cacboost validate`` on two cores gave the errors of the model against ngspice
+listed below. ``benches/tool_speed.py`` times the command (``doc/cacboost_sizing.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 10 10 10 14 14 14 8
+
+   * - Pump
+     - N
+     - C, pF
+     - f, MHz
+     - Load, uA
+     - Output
+     - Supply
+     - Peak
+     - State
+   * - pump01
+     - 2
+     - 8
+     - 1
+     - 10
+     - -0.6 %
+     - -0.9 %
+     - +7.1 %
+     - pass
+   * - pump02
+     - 2
+     - 1
+     - 16
+     - 20
+     - +0.5 %
+     - -1.4 %
+     - +10.1 %
+     - pass
+   * - pump03
+     - 3
+     - 2
+     - 4
+     - 0
+     - +0.7 %
+     - -4.8 %
+     - +4.2 %
+     - pass
+   * - pump04
+     - 3
+     - 4
+     - 12
+     - 40
+     - -0.7 %
+     - -0.9 %
+     - +14.3 %
+     - pass
+   * - pump05
+     - 4
+     - 6
+     - 2
+     - 20
+     - -0.6 %
+     - -0.9 %
+     - +7.4 %
+     - pass
+   * - pump06
+     - 4
+     - 1.5
+     - 8
+     - 5
+     - +0.5 %
+     - -1.9 %
+     - +1.3 %
+     - pass
+   * - pump07
+     - 5
+     - 3
+     - 1
+     - 2
+     - +1.6 %
+     - -6.3 %
+     - +5.4 %
+     - pass
+   * - pump08
+     - 5
+     - 2
+     - 16
+     - 30
+     - -0.5 %
+     - -0.2 %
+     - +8.0 %
+     - pass
+   * - pump09
+     - 2
+     - 5
+     - 6
+     - 40
+     - -0.9 %
+     - -0.6 %
+     - +8.5 %
+     - pass
+   * - pump10
+     - 5
+     - 8
+     - 10
+     - 0
+     - -0.2 %
+     - +2.9 %
+     - +131.0 %
+     - miss
+
+Nine of ten pass. pump10 misses on the peak, 4.425 mA against 1.916 mA, and stands as
+``cacboost:misses:pump10`` in ``signoff/pending``. Its clock puts the transitions exactly
+50 ns apart. The model counts two in a window there, while in simulation each transfer
+spreads over its half period, so a window holds about one transition's charge. Its charge
+per transition is also about 16 % above the simulation, so a count of one would still
+miss. The peak is high at every other pump too, by 1.3 % to 14.3 %, so the model's peak
+errs on the safe side over this range.
+
+6. Limits
 =========
 
 The model refuses a design point outside what it covers, and the tests hold each limit
@@ -273,9 +402,11 @@ estimates.
 - A cross-coupled chain at zero load with slow edges and a start above its settled level
   locks in simulation (``misses:zero_load_lock``), which no term of the model holds.
 - Switch sizes far from W 8 um and W 16 um, whose figures are scaled per square and per um
-  from the fitted sizes.
+  from the fitted sizes. The sized pump of ``cacboost size``, with W 4 um and W 8 um, is
+  compared with ngspice at tt in ``tests/test_sizing_ngspice.py``
+  (``doc/cacboost_sizing.rst``).
 
-6. Speed
+7. Speed
 ========
 
 ``python3 benches/model_speed.py`` times the six figures of ``cacboost model`` over 512

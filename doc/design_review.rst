@@ -15,7 +15,8 @@ its test asserts. Results are not part of this table.
 =================
 
 The first slice takes ``pump_stage`` through schematic, testbench, layout and sign-off, and
-the second adds the ``cacboost`` model. Their tests and runs are listed in the table below,
+the second adds the ``cacboost`` model, and the third its sizing and validation commands.
+Their tests and runs are listed in the table below,
 with the result of the ``make check`` and ``signoff run signoff/pump.toml`` steps of
 ``.ci/run`` on the commit that carries this table. A listed miss is a case that fails its
 assertion, is marked as an expected failure and stands in ``signoff/pending`` under
@@ -93,6 +94,36 @@ assertion, is marked as an expected failure and stands in ``signoff/pending`` un
        zero-load boost at 2 MHz. The output, supply current, boost peak and t90 each lie
        within 15 %. A fresh fit of the device figures at tt agrees with the committed file
        within 1 %.
+     - passes
+   * - ``tests/test_validate.py``
+     - ``cacboost validate`` runs ten generated pumps from 2 to 5 stages, 1 pF to 8 pF,
+       1 MHz to 16 MHz and 0 uA to 40 uA in ngspice, and at least 8 of 10 have output,
+       supply current and boost peak within 15 % of the model. Every miss stands in
+       ``signoff/pending``. The pass rule, a garbled or missing figure, an unsettled run
+       and an unknown pump name have their own cases.
+     - 9 of 10 pass; pump10 is listed as ``cacboost:misses:pump10``
+   * - ``tests/test_specification.py``
+     - The embedded specification holds the rows and corners of the lock, and a missing,
+       unknown, mistyped or out-of-range field, a garbled file or the corner nokit fails
+       with a message naming the field.
+     - passes
+   * - ``tests/test_parts.py``
+     - The MIM plates, resistor area, oscillator clock, driver edge (also against a step-by-
+       step integration), driver charge and the off-state decay of finding R14 against hand
+       calculations, and the stage area within 5 % of the drawn ``pump_stage``.
+     - passes
+   * - ``tests/test_optimise.py``, ``tests/test_report.py``
+     - The worst-corner pick with unequal values in both orders. The default sizing meets
+       every row, repeats exactly, and its output capacitor, held by vout_min, matches a
+       hand calculation, with the next smaller value failing. The bleeders hold the
+       stage-3 gates within 5.0 V by hand (R14), the driver charge stays within 6 pC (R21),
+       and rows just past their limits fail. ``cacboost size`` writes the four files, and
+       a bad or incomplete specification writes nothing.
+     - passes
+   * - ``tests/test_sizing_ngspice.py``
+     - The sized chain in ngspice at tt: the output at the clock that the sizing gives for
+       9.0 V within 2 % of it, the supply current within 5 % and the boost peak within the
+       sizing's peak margin.
      - passes
    * - ``signoff run signoff/pump.toml``, fault ``n_plus_1_dropped``
      - The patch ``tests/faults/n_plus_1_dropped.patch`` drops the (N+1) factor from the
@@ -187,9 +218,9 @@ The twelve findings and their coverage are listed in the table below.
      - Window charge counted over floor(2 f x 50 ns) + 1 transitions, each with driver
        charge and refill (8).
      - The window count and the largest window in ``tests/test_boost.py``, with a doubler's
-       peak against a hand calculation, and the model's peak against ngspice at 2 MHz in
-       ``tests/test_model_ngspice.py``. The ``cacboost validate`` pumps from 1 MHz to 16 MHz
-       are not yet written.
+       peak against a hand calculation, the model's peak against ngspice at 2 MHz in
+       ``tests/test_model_ngspice.py``, and the ``cacboost validate`` pumps from 1 MHz to
+       16 MHz in ``tests/test_validate.py``.
    * - R9
      - With T7 shorting the damper resistor, C1 stays on VCTRL in run mode, and the extra
        capacitance deepens the load-step undershoot below vout_min.
@@ -210,8 +241,10 @@ The twelve findings and their coverage are listed in the table below.
      - medium (area)
      - Timers at 100 nA or less or counting periods, and every part counted in the
        ``cacboost`` area objective (5.5, 6).
-     - Area row, and the ``cacboost`` area against the drawn layout at one point. Not yet
-       written.
+     - ``cacboost`` counts every capacitor, resistor, MIM margin, ring and allowance in its
+       objective, and ``tests/test_parts.py::test_stage_area_against_the_drawn_cell`` holds
+       its stage area within 5 % of the drawn ``pump_stage``. The area row of the drawn
+       block is not yet written.
    * - R12
      - The efficiency budget came from ideal clock sources that return charge, and it lay
        above the (N+1) bound.

@@ -18,16 +18,17 @@ def pulses(*starts, level=10):
     return " ".join(points)
 
 
-def deck(current, stop=400e-9, vector="v(a)", record=None):
+def deck(current, stop=400e-9, vector="v(a)", record=None, tail=None):
     lines = ["* peak measure case",
              f"I1 0 a PWL({current})",
              "R1 a 0 1",
              ".control",
              "set num_threads=1",
              f"tran {STEP:g} {stop:.6g} 0 1n"]
-    lines += netlists.peak_lines(vector, STEP, record or stop)
+    lines += netlists.peak_lines(vector, STEP, record or stop, tail=tail)
     lines += [".endc", ".end"]
-    return netlists.Deck("\n".join(lines) + "\n", ("idd_peak",))
+    names = ("idd_peak",) if tail is None else ("idd_peak", "idd_peak_tail")
+    return netlists.Deck("\n".join(lines) + "\n", names)
 
 
 def peak(tmp_path, current, **options):
@@ -71,9 +72,25 @@ def test_returned_charge_counts_against_the_supply(tmp_path):
     assert peak(tmp_path, both) < peak(tmp_path, pulses(100, 120))
 
 
+def test_tail_holds_only_the_later_windows(tmp_path):
+    # 20 mA at 100 ns, then 10 mA at 200 ns; the tail from 150 ns sees only
+    # the second pulse
+    current = " ".join(["0 0", PULSE.format(start=100, end=105, level=20),
+                        PULSE.format(start=200, end=205, level=10)])
+    figures = netlists.run_deck(deck(current, tail=150e-9), tmp_path / "run")
+    assert figures["idd_peak"] == pytest.approx(2.00e-3, rel=1e-3)
+    assert figures["idd_peak_tail"] == pytest.approx(1.00e-3, rel=1e-3)
+
+
 # --------------------------------------------------------------------------
 # Bad input
 # --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tail", [-1e-9, 360e-9])
+def test_tail_outside_the_record_is_refused(tail):
+    with pytest.raises(netlists.NetlistError, match="tail"):
+        netlists.peak_lines("v(a)", STEP, 400e-9, tail=tail)
+
 
 def test_record_shorter_than_the_window_is_refused():
     with pytest.raises(netlists.NetlistError, match="shorter"):

@@ -1,0 +1,268 @@
+# --------------------------------------------------------------------------
+# test_validate.py    cacboost validate on ten generated pumps
+# --------------------------------------------------------------------------
+
+import contextlib
+import io
+import json
+import os
+import stat
+
+import pytest
+
+from cacboost import boost, dickson, netlists, validation
+from cacboost.schematic import NetlistError
+
+
+def validate(arguments):
+    """Exit status and printed text of one cacboost validate."""
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        status = validation.main(["validate"] + arguments)
+    return status, text.getvalue()
+
+
+# --------------------------------------------------------------------------
+# Full run
+# --------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def full_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("validate")
+    status, text = validate(["--folder", str(folder)])
+    record = folder / "validate.json"
+    if not record.is_file():
+        pytest.fail(f"cacboost validate wrote no {record}; it printed:\n{text}")
+    return status, text, json.loads(record.read_text())
+
+
+def test_eight_of_ten_pumps_within_tolerance(full_run):
+    status, text, summary = full_run
+    assert summary["count"] == len(validation.PUMPS)
+    assert summary["passed"] >= 8 and status == 0, text
+
+
+def test_every_pump_printed_with_its_figures(full_run):
+    _, text, summary = full_run
+    lines = text.splitlines()
+    for generated in validation.PUMPS:
+        start = next(k for k, line in enumerate(lines) if line.startswith(generated.name))
+        for offset, figure in enumerate(validation.FIGURES, start=1):
+            assert lines[start + offset].split()[0] == figure
+    assert f"{summary['passed']} of 10 within 15 %" in text
+
+
+def test_every_miss_is_listed_in_pending(full_run, root):
+    _, _, summary = full_run
+    pending = (root / "signoff" / "pending").read_text().splitlines()
+    listed = {line.split()[0] for line in pending if line.strip()}
+    unlisted = [f"cacboost:misses:{pump['name']}    {pump['summary']}"
+                for pump in summary["pumps"]
+                if not pump["passed"] and f"cacboost:misses:{pump['name']}" not in listed]
+    assert not unlisted, "misses not in signoff/pending:\n" + "\n".join(unlisted)
+
+
+# --------------------------------------------------------------------------
+# Pass rule
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model, within", [
+    (1.1499, True), (1.1501, False), (0.8501, True), (0.8499, False),
+])
+def test_figure_just_inside_and_just_past_tolerance(model, within):
+    assert validation.Comparison("vout_v", model, 1.0).within is within
+
+
+FIGURES = {"vout_v": 10.0, "iin_a": 100e-6, "peak_ma": 1.0}
+
+
+def outcome(ngspice=None, reasons=()):
+    return validation.Outcome(validation.PUMPS[0], dict(FIGURES),
+                              dict(FIGURES, **(ngspice or {})), reasons)
+
+
+@pytest.mark.parametrize("figure", validation.FIGURES)
+@pytest.mark.parametrize("share, passed", [
+    (1.1499, True), (1.1501, False), (0.8501, True), (0.8499, False),
+])
+def test_pump_passes_only_with_all_three_figures_within(figure, share, passed):
+    # The model stands still and ngspice moves, so share is model over ngspice
+    result = outcome({figure: FIGURES[figure] / share})
+    assert result.passed is passed
+    assert (figure in result.summary()) is not passed
+
+
+def test_pump_with_a_failed_run_or_no_figure_misses():
+    assert outcome().passed
+    assert not outcome(reasons=("steady run: ngspice exited with 1",)).passed
+    lacking = validation.Outcome(validation.PUMPS[0], dict(FIGURES),
+                                 {"vout_v": 10.0, "iin_a": 100e-6})
+    assert not lacking.passed
+
+
+def test_eight_of_ten_is_the_least_that_passes():
+    assert validation.required_passes(10) == 8
+    assert validation.required_passes(1) == 1
+
+
+# --------------------------------------------------------------------------
+# Runs that cannot stand
+# --------------------------------------------------------------------------
+
+# pump01 has two stages; these are the figures its steady and boost runs print
+PRINTED = {"out1_mean_0": "5.6", "out2_mean_0": "7.86", "out1_mean_1": "5.6",
+           "out2_mean_1": "7.86", "iin": "3.48e-05", "idd_peak": "9.8e-04",
+           "idd_peak_tail": "1.0e-04"}
+
+
+def stand_in(tmp_path, printed):
+    """An ngspice on PATH that prints `printed` for every deck and runs nothing."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    lines = "".join(f"{name} = {value}\n" for name, value in printed.items())
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{lines}END\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"out2_mean_1": "7.8.6"},                           "printed as"),
+    ({"iin": None},                                      "not printed"),
+    ({"idd_peak": "failed"},                             "not printed"),
+    ({"out2_mean_0": "7.70"},                            "not settled"),
+    ({"idd_peak_tail": "9.8e-04"},                       "not contained"),
+])
+def test_run_that_cannot_stand_fails_the_pump(tmp_path, monkeypatch, change, reason):
+    printed = {name: value for name, value in dict(PRINTED, **change).items()
+               if value is not None}
+    monkeypatch.setenv("PATH", stand_in(tmp_path, printed))
+    status, text = validate(["--only", "pump01", "--folder", str(tmp_path / "runs")])
+    assert status == 1
+    assert "0 of 1 within 15 %" in text
+    assert "miss pump01: " in text and reason in text
+
+
+def test_settled_stand_in_passes(tmp_path, monkeypatch):
+    # The stand-in itself passes once its figures are those of the model
+    case = validation.setup(validation.PUMPS[0], tmp_path / "setup")
+    figures = validation.model_figures(case.model)
+    printed = dict(PRINTED, out2_mean_0=repr(figures["vout_v"]),
+                   out2_mean_1=repr(figures["vout_v"]), iin=repr(figures["iin_a"]),
+                   idd_peak=repr(figures["peak_ma"] * 1e-3))
+    monkeypatch.setenv("PATH", stand_in(tmp_path, printed))
+    status, text = validate(["--only", "pump01", "--folder", str(tmp_path / "runs")])
+    assert status == 0, text
+    assert "1 of 1 within 15 %" in text
+
+
+# --------------------------------------------------------------------------
+# Usage
+# --------------------------------------------------------------------------
+
+def test_unknown_pump_is_refused(tmp_path, capsys):
+    status = validation.main(["validate", "--only", "pump01", "--only", "pump11",
+                              "--folder", str(tmp_path)])
+    assert status == 2
+    assert "pump11" in capsys.readouterr().err
+
+
+def test_missing_ngspice_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert validation.main(["validate", "--folder", str(tmp_path)]) == 2
+    assert "ngspice not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs", ["0", "two"])
+def test_bad_worker_count_is_refused(jobs, capsys):
+    with pytest.raises(SystemExit) as stop:
+        validation.main(["validate", "--jobs", jobs])
+    assert stop.value.code == 2
+    assert "--jobs" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------------
+# Generated stage cell
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("capacitance", [1e-12, 2.5e-12, 4.7e-12, 8e-12])
+@pytest.mark.parametrize("nmos, pmos, length", [(8.0, 16.0, 0.5), (3.0, 10.0, 0.6)])
+def test_generated_cell_reads_back(tmp_path, capacitance, nmos, pmos, length):
+    path = tmp_path / "pump_stage.spice"
+    path.write_text(netlists.stage_cell(capacitance, nmos, pmos, length))
+    assert "generated" in path.read_text().splitlines()[0]
+    stage = netlists.read_stage(path)
+    for branch in "AB":
+        drawn = netlists.pair_capacitance(stage, branch)
+        assert drawn == pytest.approx(capacitance, rel=0.005)
+    for name, width in (("MN1", nmos), ("MN2", nmos), ("MP1", pmos), ("MP2", pmos)):
+        device = stage.device(name)
+        assert (device.w, device.l) == (pytest.approx(width), pytest.approx(length))
+        assert device.finger_w <= netlists.FINGER_WIDTH
+
+
+def test_generated_cell_matches_the_schematic_sizes(stage_netlist):
+    schematic = netlists.read_stage(stage_netlist)
+    capacitance = netlists.pair_capacitance(schematic, "A")
+    text = netlists.stage_cell(capacitance)
+    for name in ("MN1", "MP1"):
+        device = schematic.device(name)
+        assert f"W={device.w:g} nf={device.nf}" in text
+
+
+@pytest.mark.parametrize("capacitance, nmos, message", [
+    (0.0,     8.0,  "positive"),
+    (0.5e-15, 8.0,  "least"),
+    (2e-12,   0.3,  "least finger width"),
+])
+def test_generated_cell_refuses_what_the_kit_cannot_draw(capacitance, nmos, message):
+    with pytest.raises(NetlistError, match=message):
+        netlists.stage_cell(capacitance, nmos)
+
+
+def test_clock_swing_sets_the_phase_level():
+    lock = netlists.lock_corners()["tt"]
+    driven = netlists.stage_bench(netlists.StageBench(corner=lock, swing=3.0)).text
+    assert "VDD     vdd    0  3.3" in driven
+    assert "VPHASE1 phase1 0  PULSE(0 3 " in driven
+    plain = netlists.stage_bench(netlists.StageBench(corner=lock)).text
+    assert "VPHASE1 phase1 0  PULSE(0 3.3 " in plain
+
+
+# --------------------------------------------------------------------------
+# Pump list
+# --------------------------------------------------------------------------
+
+def test_pump_list_covers_the_design_space():
+    pumps = validation.PUMPS
+    assert [pump.name for pump in pumps] == [f"pump{k:02d}" for k in range(1, 11)]
+    assert {pump.stages for pump in pumps} == {2, 3, 4, 5}
+    ranges = {"capacitance": (1e-12, 8e-12), "frequency": (1e6, 16e6), "load": (0.0, 40e-6)}
+    for field, (least, most) in ranges.items():
+        values = [getattr(pump, field) for pump in pumps]
+        assert min(values) == pytest.approx(least, abs=least * 1e-9)
+        assert max(values) == pytest.approx(most)
+    assert sum(pump.frequency >= 10e6 for pump in pumps) >= 2
+
+
+def test_every_pump_delivers_its_load(tmp_path):
+    for generated in validation.PUMPS:
+        case = validation.setup(generated, tmp_path / generated.name)
+        share = validation.delivered_share(case.model)
+        assert share >= validation.DELIVERY_SHARE, f"{generated.name} keeps {share:.2f}"
+        assert dickson.output_voltage(case.model) > case.model.vdd + 2.0
+
+
+def test_run_lengths_follow_the_counts(tmp_path):
+    for generated in validation.PUMPS:
+        case = validation.setup(generated, tmp_path / generated.name)
+        period = 1 / generated.frequency
+        constant = validation.output_constant(generated.stages, case.model.capacitance,
+                                              generated.frequency,
+                                              case.model.output_capacitance)
+        (begin, middle), (_, end) = case.windows
+        assert begin >= validation.SETTLE_CONSTANTS * constant
+        assert end - middle == pytest.approx(middle - begin)
+        assert end - middle >= max(constant, validation.WINDOW_LEAST * period) * (1 - 1e-9)
+        assert (end - middle) / period == pytest.approx(round((end - middle) / period))
+        assert case.reach >= 4 * boost.transitions_per_window(generated.frequency)

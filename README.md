@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | exports the schematic netlists with xschem and writes the GDS of each drawn cell into `build/` |
+| `make` | exports the schematic netlists with xschem, writes the GDS of each drawn cell and sizes the pump with `cacboost size`, all into `build/` |
 | `make check` | installs the Python package with its test extras, extracts each drawn cell with `signoff extract` for the project's own benches, then runs the tests with pytest |
 
 The tools below must be on PATH. `make` and the tests stop with an error naming any that is
@@ -31,18 +31,30 @@ The Python packages are numpy, scipy, pandas and pytest, all installed from PyPI
 
 ## 2. Sizing tool
 
-`cacboost model` predicts the steady state and the zero-load boost of one Dickson pump, for
-the cross-coupled stage of `pump_stage` or a classic diode chain, from the device figures
-that `python3 -m cacboost.device_fit` fits to the kit models at the lock corners. For the
-block's three stages at the run clock, with the 9 MOhm divider:
+`cacboost size` sizes the pump. On the embedded specification of this block it chooses the
+stage count, the stage capacitance, the switch and driver sizes, the run and boost clocks
+with the oscillator's W/L, the bleeders and the output capacitor, with the least area that
+meets every row at the lock corners. `make` runs it.
 
 ```
-cacboost model --stages 3 --cap 2.495p --freq 8meg --load 20u --vdd 3.3 --edge 5n --divider 9meg --boost-freq 2meg
+cacboost size [--spec FILE] [--out build/sizing]
 ```
 
-It prints `vout_v`, `rout_ohm`, `iin_a`, `efficiency`, `peak_ma` and `t90_us`, or one JSON
-object with `--json`. `doc/cacboost_model.rst` gives the relations, every option and the
-comparison with ngspice.
+It writes `report.rst`, `corners.csv`, `pump_params.spice` and `pump_params.json` into
+`build/sizing/`. A specification file replaces the default, and a missing or malformed
+field stops it with a message naming the field, before anything is written.
+`doc/cacboost_sizing.rst` gives the constraints, the file format and the result.
+
+The other commands are listed in the table below.
+
+| command | what it does |
+|---|---|
+| `cacboost validate [--jobs N] [--only NAME]` | runs ten generated pumps in ngspice and sets the model's output, supply current and boost peak beside them; a pump passes with all three within 15 %, and the command exits 1 when fewer than 8 pass |
+| `cacboost model --stages --cap --freq --load --vdd` | prints the output, output resistance, supply current, efficiency, boost peak and t90 of one pump, or one JSON object with `--json` |
+
+`doc/cacboost_model.rst` gives the model's relations, its options and its comparison with
+ngspice. The model takes its device figures from `python3 -m cacboost.device_fit`, which
+fits them to the kit models at the lock corners.
 
 ## 3. Sign-off
 
@@ -70,7 +82,7 @@ committed.
 | `xschem/` | schematics, symbols and `xschemrc` |
 | `layout/` | layout primitives and cell generators in klayout.db |
 | `rules/` | own KLayout rule decks, where the kit's decks fall short, and their runner |
-| `benches/` | characterisation, model comparison and model speed scripts run outside CI |
+| `benches/` | characterisation, model comparison and tool speed scripts run outside CI |
 | `signoff/` | `pump.toml`, the locked `pump.limits.toml` and `pending` |
 | `doc/` | cell datasheets, design review table and reports |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` files from elsewhere, `faults/` planted patches |
