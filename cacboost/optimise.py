@@ -138,20 +138,14 @@ def open_output(design, spec, corner, frequency, load):
 
 def regulated_clock(design, spec, corner, load, highest):
     """Clock at which the output sits at the set point with `load`, Hz."""
-    low, high = LOWEST_CLOCK, highest
-    if open_output(design, spec, corner, high, load) < spec.setpoint:
+    def reaches(frequency):
+        return open_output(design, spec, corner, frequency, load) >= spec.setpoint
+
+    if not reaches(highest):
         return None
-    if open_output(design, spec, corner, low, load) >= spec.setpoint:
-        return low
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(low * high)
-        if open_output(design, spec, corner, middle, load) >= spec.setpoint:
-            high = middle
-        else:
-            low = middle
-        if high / low < 1.0005:
-            break
-    return high
+    if reaches(LOWEST_CLOCK):
+        return LOWEST_CLOCK
+    return parts.bracket(reaches, LOWEST_CLOCK, highest, 1.0005, BISECTIONS)[1]
 
 
 def bleeder_current(design, spec, corner):
@@ -352,15 +346,8 @@ def boost_clock(design, spec, corners):
     if peak(high) <= bound:
         chosen = high
     else:
-        for _ in range(BISECTIONS):
-            middle = math.sqrt(low * high)
-            if peak(middle) <= bound:
-                low = middle
-            else:
-                high = middle
-            if high / low < 1.002:
-                break
-        chosen = low
+        chosen = parts.bracket(lambda frequency: peak(frequency) <= bound, low, high,
+                               1.002, BISECTIONS)[0]
 
     # The whole boost: a later window may be higher, and more packets pass
     # the upper comparator at a faster clock
@@ -434,7 +421,7 @@ def evaluate(design, spec, corners, driver=None):
             return _fail(evaluation, f"{corner.name}: run clock {run / 1e6:.2f} MHz "
                                      f"outside the validated range")
         charge = driver_charge(design, driver["nmos"], driver["pmos"], corner)
-        ripple_run = spec.load / (2 * run * design.output_capacitance
+        ripple_run = spec.load / (2 * design.halves * run * design.output_capacitance
                                   * corner.process.capacitance_scale)
         figures.update(run_clock=run, driver_charge=charge,
                        gate_off=gate_off(design, spec, corner))
@@ -511,18 +498,13 @@ def headroom_met(design, spec, corners):
 
 def least_capacitance(design, spec, corners):
     """Least stage capacitance with the headroom at every corner, F, or None."""
+    def meets(capacitance):
+        return headroom_met(dataclasses.replace(design, capacitance=capacitance), spec, corners)
+
     low, high = CAPACITANCE_RANGE
-    if not headroom_met(dataclasses.replace(design, capacitance=high), spec, corners):
+    if not meets(high):
         return None
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(low * high)
-        if headroom_met(dataclasses.replace(design, capacitance=middle), spec, corners):
-            high = middle
-        else:
-            low = middle
-        if high / low < 1.005:
-            break
-    return high
+    return parts.bracket(meets, low, high, 1.005, BISECTIONS)[1]
 
 
 def candidates(spec, corners, interleaved):

@@ -254,20 +254,29 @@ def off_decay(bleeder, capacitance, output_capacitance, divider, output, node):
     return Decay(output, node, divider * output_capacitance, 2 * bleeder * capacitance)
 
 
-def least_bleeder(limit, capacitance, output_capacitance, divider, output, node,
-                  low=1e5, high=1e10):
-    """Least bleeder half that holds the last stage's gates within `limit`, ohm."""
-    if off_decay(high, capacitance, output_capacitance, divider, output, node).worst()[0] > limit:
-        raise ModelError(f"no bleeder up to {high:g} ohm holds the gates within {limit:g} V")
-    if off_decay(low, capacitance, output_capacitance, divider, output, node).worst()[0] <= limit:
-        return low
-    for _ in range(60):
+def bracket(test, low, high, ratio, rounds=60):
+    """Narrow [low, high], whose ends `test` tells apart, to `ratio`, geometrically."""
+    low_side = test(low)
+    for _ in range(rounds):
         middle = math.sqrt(low * high)
-        gap = off_decay(middle, capacitance, output_capacitance, divider, output, node).worst()[0]
-        if gap > limit:
+        if test(middle) == low_side:
             low = middle
         else:
             high = middle
-        if high / low < 1.001:
+        if high / low < ratio:
             break
-    return high
+    return low, high
+
+
+def least_bleeder(limit, capacitance, output_capacitance, divider, output, node,
+                  low=1e5, high=1e10):
+    """Least bleeder half that holds the last stage's gates within `limit`, ohm."""
+    def holds(bleeder):
+        return off_decay(bleeder, capacitance, output_capacitance, divider, output,
+                         node).worst()[0] <= limit
+
+    if not holds(high):
+        raise ModelError(f"no bleeder up to {high:g} ohm holds the gates within {limit:g} V")
+    if holds(low):
+        return low
+    return bracket(holds, low, high, 1.001)[1]

@@ -81,6 +81,20 @@ def test_stage_area_against_the_drawn_cell(root, stage_netlist):
 
 
 # --------------------------------------------------------------------------
+# Bracketing
+# --------------------------------------------------------------------------
+
+def test_bracket_closes_on_a_rising_test():
+    low, high = parts.bracket(lambda value: value >= 10.0, 1.0, 100.0, 1.001)
+    assert low < 10.0 <= high and high / low < 1.001
+
+
+def test_bracket_closes_on_a_falling_test():
+    low, high = parts.bracket(lambda value: value <= 10.0, 1.0, 100.0, 1.001)
+    assert low <= 10.0 < high and high / low < 1.001
+
+
+# --------------------------------------------------------------------------
 # Oscillator
 # --------------------------------------------------------------------------
 
