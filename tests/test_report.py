@@ -79,30 +79,18 @@ def test_size_writes_the_files(tmp_path, capsys):
     assert "wrote" in capsys.readouterr().out
 
 
-def test_size_with_a_bad_field_names_it_and_writes_nothing(tmp_path, capsys):
-    text = specification.DEFAULT.read_text().replace("divider_mohm        = 9.0",
-                                                     "divider_mohm        = \"9meg\"")
-    path = tmp_path / "bad.toml"
-    path.write_text(text)
-    assert cli.main(["size", "--spec", str(path), "--out", str(tmp_path / "sizing")]) == 2
-    assert "block.divider_mohm" in capsys.readouterr().err
-    assert not (tmp_path / "sizing").exists()
-
-
-def test_size_with_an_incomplete_file_names_the_field(tmp_path, capsys):
-    text = specification.DEFAULT.read_text().replace("area_um2            = 120000.0\n", "")
-    path = tmp_path / "short.toml"
-    path.write_text(text)
-    assert cli.main(["size", "--spec", str(path), "--out", str(tmp_path / "sizing")]) == 2
-    assert "limits.area_um2: field missing" in capsys.readouterr().err
-    assert not (tmp_path / "sizing").exists()
-
-
-def test_size_of_an_unreachable_specification_writes_nothing(tmp_path, capsys):
-    text = specification.DEFAULT.read_text().replace("area_um2            = 120000.0",
-                                                     "area_um2            = 40000.0")
-    path = tmp_path / "small.toml"
-    path.write_text(text)
-    assert cli.main(["size", "--spec", str(path), "--out", str(tmp_path / "sizing")]) == 1
-    assert "no design" in capsys.readouterr().err
+@pytest.mark.parametrize("old, new, status, message", [
+    ("divider_mohm        = 9.0", "divider_mohm        = \"9meg\"", 2, "block.divider_mohm"),
+    ("area_um2            = 120000.0\n", "", 2, "limits.area_um2: field missing"),
+    ("area_um2            = 120000.0", "area_um2            = 40000.0", 1, "no design"),
+])
+def test_size_of_a_bad_specification_writes_nothing(tmp_path, capsys, old, new, status,
+                                                     message):
+    # A mistyped field, a missing one, and limits that no design meets
+    text = specification.DEFAULT.read_text()
+    assert old in text
+    path = tmp_path / "specification.toml"
+    path.write_text(text.replace(old, new))
+    assert cli.main(["size", "--spec", str(path), "--out", str(tmp_path / "sizing")]) == status
+    assert message in capsys.readouterr().err
     assert not (tmp_path / "sizing").exists()
