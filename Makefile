@@ -7,11 +7,12 @@ PDK_ROOT  ?= /opt/pdk
 PDK       ?= sky130A
 XSCHEMRC  := xschem/xschemrc
 
-BUILD     := build
-CELLS     := pump_stage
-NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
-LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
-EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+BUILD      := build
+SCHEMATICS := pump_stage output_cap pump_core
+CELLS      := pump_stage
+NETLISTS   := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
+LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
 export PDK_ROOT PDK
 
@@ -42,6 +43,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The core netlist holds its stage and output capacitor subcircuits
+$(BUILD)/xschem/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym \
+                                 xschem/output_cap.sch xschem/output_cap.sym
+
+# The core schematic is written by its generator
+xschem/pump_core.sch xschem/pump_core.sym &: xschem/pump_core.py xschem/pump_stage.sym \
+                                            xschem/output_cap.sym
+	$(PYTHON) xschem/pump_core.py
 
 # --------------------------------------------------------------------------
 # Layouts

@@ -16,7 +16,7 @@ from cacboost.schematic import DEVICES, NetlistError, read_cell
 
 ROOT          = pathlib.Path(__file__).resolve().parent.parent
 STAGE_NETLIST = ROOT / "build" / "xschem" / "pump_stage.spice"
-STAGE_PORTS   = ("IN", "OUT", "CKA", "CKB", "MA", "MB", "PW", "NW", "VSS")
+STAGE_PORTS   = ("IN", "OUT", "CKA", "CKB", "A", "B", "MA", "MB", "PW", "NW", "VSS")
 RUNS          = ROOT / "build" / "sim"
 LIMITS        = ROOT / "signoff" / "pump.limits.toml"
 
@@ -340,11 +340,11 @@ def _stage_nodes(bench, k):
         "OUT": "vout" if k == last else f"out{k}",
         "CKA": "phase1" if k % 2 else "phase2",
         "CKB": "phase2" if k % 2 else "phase1",
+        "A":   f"a{k}",
+        "B":   f"b{k}",
         "MA":  f"ma{k}",
         "MB":  f"mb{k}",
         "VSS": "0",
-        "A":   f"x{k}.a",
-        "B":   f"x{k}.b",
     }
     if bench.wells == "switched":
         nodes["PW"] = f"pw{k}"

@@ -9,8 +9,8 @@ pump_stage: cross-coupled Dickson stage
 the nodes A and B, two PMOS connect A and B to the stage output, and each transistor's gate
 is driven by the opposite node. A is pumped through CKA and B through CKB. Each stage
 capacitor is a series pair, cap_mim_m3_1 under cap_mim_m3_2 in one footprint, so each MIM
-sees half the capacitor's voltage. The middle node of each pair is a port, for the bleeders
-that the pump core adds beside the stage.
+sees half the capacitor's voltage. The nodes A and B and the middle node of each pair are
+ports, for the bleeders and the well-bias cell that the pump core adds beside the stage.
 
 The devices are listed in the table below. Every size is read from the schematic
 ``xschem/pump_stage.sch`` by the layout generator.
@@ -61,6 +61,9 @@ The ports are listed in the table below. Each is labelled on metal in the top ce
    * - CKA, CKB
      - met3
      - clock phases, on the bottom plates
+   * - A, B
+     - met5
+     - stage nodes, on the top-plate pads of the two stage capacitors
    * - MA, MB
      - met4
      - series middle nodes of the two stage capacitors

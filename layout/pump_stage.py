@@ -18,7 +18,7 @@ import tech
 import vias
 
 CELL  = "pump_stage"
-PORTS = ["IN", "OUT", "CKA", "CKB", "MA", "MB", "PW", "NW", "VSS"]
+PORTS = ["IN", "OUT", "CKA", "CKB", "A", "B", "MA", "MB", "PW", "NW", "VSS"]
 
 NMOS = "nfet_g5v0d10v5"
 PMOS = "pfet_g5v0d10v5"
@@ -95,8 +95,8 @@ def topology(cell):
         result[side] = {"node": upper.nodes["c0"], "lower": lower, "upper": upper}
 
     a, b = result["A"]["node"], result["B"]["node"]
-    if a == b or {a, b} & set(PORTS):
-        raise LayoutError(f"{cell.name}: stage nodes {a} and {b} must be two internal nets")
+    if (a, b) != ("A", "B"):
+        raise LayoutError(f"{cell.name}: top plates on {a} and {b}, not on the ports A and B")
     for model, source, body in ((NMOS, "IN", "PW"), (PMOS, "OUT", "NW")):
         for side, node, other in (("A", a, b), ("B", b, a)):
             found = [d for d in cell.of_model(model)
@@ -399,6 +399,8 @@ def build(layout, cell_netlist):
     # Port labels
     label(top, "met3", mim_ports["A"]["bottom"], "CKA")
     label(top, "met3", mim_ports["B"]["bottom"], "CKB")
+    label(top, "met5", mim_ports["A"]["top"], "A")
+    label(top, "met5", mim_ports["B"]["top"], "B")
     label(top, "met4", mim_ports["A"]["middle"], "MA")
     label(top, "met4", mim_ports["B"]["middle"], "MB")
     label(top, "met1", to_top(side_of(nmos_ports["body"], "west")), "PW")

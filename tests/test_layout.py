@@ -11,7 +11,7 @@ import pytest
 
 import tech
 
-PORTS = ["IN", "OUT", "CKA", "CKB", "MA", "MB", "PW", "NW", "VSS"]
+PORTS = ["IN", "OUT", "CKA", "CKB", "A", "B", "MA", "MB", "PW", "NW", "VSS"]
 
 
 def generate(root, netlist, out, *extra):

@@ -14,7 +14,7 @@ from cacboost.schematic import NetlistError, read_cell
 
 def test_stage_sizes(stage_netlist):
     cell = read_cell(stage_netlist, "pump_stage")
-    assert cell.ports == ["IN", "OUT", "CKA", "CKB", "MA", "MB", "PW", "NW", "VSS"]
+    assert cell.ports == ["IN", "OUT", "CKA", "CKB", "A", "B", "MA", "MB", "PW", "NW", "VSS"]
 
     nmos = cell.of_model("nfet_g5v0d10v5")
     pmos = cell.of_model("pfet_g5v0d10v5")

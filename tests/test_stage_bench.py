@@ -221,8 +221,10 @@ def test_wells_tied_one_stage_away():
         assert nodes[port["CKA"]] == clock
         assert nodes[port["PW"]]  == pwell
         assert nodes[port["NW"]]  == nwell
-    assert instances["XNWA3"][:3] == ["x3.a", "x3.b", "nw3"]
-    assert instances["XNWB3"][:3] == ["x3.b", "x3.a", "nw3"]
+        assert nodes[port["A"]]   == "a" + name[1]
+        assert nodes[port["B"]]   == "b" + name[1]
+    assert instances["XNWA3"][:3] == ["a3", "b3", "nw3"]
+    assert instances["XNWB3"][:3] == ["b3", "a3", "nw3"]
 
 
 def test_missing_netlist_is_an_error(tmp_path):

@@ -9,15 +9,18 @@ T {pump_stage    cross-coupled Dickson stage with series MIM pairs} 0 -500 0 0 0
 T {NMOS pair in isolated p-well (PW, one stage down), deep n-well on OUT} 0 -460 0 0 0.25 0.25 {}
 T {PMOS pair in n-well (NW, one stage up)} 0 -430 0 0 0.25 0.25 {}
 T {each stage capacitor: cap_mim_m3_1 under cap_mim_m3_2, middle node on MA / MB} 0 -400 0 0 0.25 0.25 {}
+T {stage nodes A and B on ports for the bleeders and the well bias} 0 -370 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=CKA}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=CKB}
-C {iopin.sym} -400 -140 0 0 {name=p5 lab=MA}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=MB}
-C {iopin.sym} -400 -60 0 0 {name=p7 lab=PW}
-C {iopin.sym} -400 -20 0 0 {name=p8 lab=NW}
-C {iopin.sym} -400 20 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=A}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=B}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=MA}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=MB}
+C {iopin.sym} -400 20 0 0 {name=p9 lab=PW}
+C {iopin.sym} -400 60 0 0 {name=p10 lab=NW}
+C {iopin.sym} -400 100 0 0 {name=p11 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1
 W=8
 L=0.5

@@ -1,5 +1,5 @@
 * pump_stage with 0.41 um fingers, just under difftap.2 (0.42 um)
-.subckt pump_stage IN OUT CKA CKB MA MB PW NW VSS
+.subckt pump_stage IN OUT CKA CKB A B MA MB PW NW VSS
 XMN1 A B IN PW sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.82 nf=2 m=1
 XMN2 B A IN PW sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=2 m=1
 .ends
