@@ -119,6 +119,14 @@ def _whole(parameters, key, where):
     return int(value)
 
 
+def _count(parameters, where, instance):
+    """Instance count from m, mult and MF, which xschem writes alike."""
+    counts = {_whole(parameters, key, where) for key in ("m", "mult", "mf") if key in parameters}
+    if len(counts) > 1:
+        raise NetlistError(f"{where}: instance {instance} gives different counts in m, mult and MF")
+    return counts.pop() if counts else 1
+
+
 def _device(number, line, kit):
     where = f"line {number}"
     words = line.split()
@@ -142,10 +150,7 @@ def _device(number, line, kit):
     w = _number(parameters, "w", where)
     l = _number(parameters, "l", where)
     nf = _whole(parameters, "nf", where)
-    counts = {_whole(parameters, key, where) for key in ("m", "mult", "mf") if key in parameters}
-    if len(counts) > 1:
-        raise NetlistError(f"{where}: instance {words[0]} gives different counts in m, mult and MF")
-    count = counts.pop() if counts else 1
+    count = _count(parameters, where, words[0])
 
     if w / nf < rules["min_w"] - 1e-9:
         raise NetlistError(f"{where}: {words[0]} width {w / nf:g} um per finger is below "
@@ -201,6 +206,178 @@ def read_cell(path, cell, kit="sky130"):
     if not found.devices:
         raise NetlistError(f"{path}: .subckt {cell} holds no device")
     return found
+
+
+# --------------------------------------------------------------------------
+# Flattened cell
+# --------------------------------------------------------------------------
+
+# Terminal order of each kit family as the xschem symbols write it. The
+# res_xhigh_po symbol writes its pins P, M and B, which the kit model names
+# r0, r1 and its body.
+KIT_TERMINALS = (
+    (re.compile(r"^[np]fet_"),   ("d", "g", "s", "b")),
+    (re.compile(r"^cap_mim_"),   ("c0", "c1")),
+    (re.compile(r"^res_\w+_po"), ("r0", "r1", "b")),
+    (re.compile(r"^diode_"),     ("a", "k")),
+)
+
+# ngspice keeps 0 and gnd global inside every subcircuit
+GROUND_NAMES = ("0", "gnd")
+
+
+@dataclass(frozen=True)
+class KitDevice:
+    path:   str
+    model:  str
+    nodes:  dict
+    count:  int
+    where:  str
+
+
+@dataclass
+class _Definition:
+    name:   str
+    ports:  list
+    lines:  list
+    number: int
+
+
+def _terminals(model, count):
+    for pattern, terminals in KIT_TERMINALS:
+        if pattern.match(model) and len(terminals) == count:
+            return terminals
+    return tuple(str(index) for index in range(1, count + 1))
+
+
+def _definitions(path, text):
+    """Every .subckt of a netlist by lower-case name, and the .global nets."""
+    definitions = {}
+    global_nets = set()
+    current = None
+    for number, line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".global":
+            global_nets.update(word.lower() for word in words[1:])
+            continue
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{path}:{number}: .subckt without a name")
+            if current is not None:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} inside {current.name}")
+            ports = []
+            for word in words[2:]:
+                if "=" in word:
+                    break
+                ports.append(word)
+            current = _Definition(words[1], ports, [], number)
+            if words[1].lower() in definitions:
+                raise NetlistError(f"{path}:{number}: .subckt {words[1]} is defined twice")
+            definitions[words[1].lower()] = current
+            continue
+        if keyword.startswith(".ends"):
+            if current is None:
+                raise NetlistError(f"{path}:{number}: .ends outside a .subckt")
+            current = None
+            continue
+        if current is not None:
+            current.lines.append((number, line))
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
+    return definitions, global_nets
+
+
+def _expand(netlist, definitions, global_nets, definition, prefix, nodes, count, within, devices):
+    """Append the kit devices of one subcircuit instance, recursing into subcircuits."""
+
+    def bench_node(name):
+        name = name.lower()
+        if name in GROUND_NAMES:
+            return "0"
+        if name in global_nets:
+            return name
+        return nodes.get(name, f"{prefix}.{name}")
+
+    for number, line in definition.lines:
+        where = f"{netlist}:{number}"
+        words = line.split()
+        if line.startswith("."):
+            if words[0].lower() == ".param":
+                continue
+            raise NetlistError(f"{where}: {words[0]} inside .subckt {definition.name} "
+                               f"is not read by the flattener")
+        if line[0] not in "xXdD":
+            raise NetlistError(f"{where}: element {words[0]} in .subckt {definition.name} "
+                               f"is an ideal element, not a kit device instance")
+
+        positional, parameters = _split_parameters(words[1:], where)
+        if not positional:
+            raise NetlistError(f"{where}: instance {words[0]} has no model")
+        model = positional[-1]
+        terminals = positional[:-1]
+        path = f"{prefix}.{words[0].lower()}"
+        total = count * _count(parameters, where, words[0])
+
+        # Subcircuit of this file
+        if line[0] in "xX" and model.lower() in definitions:
+            child = definitions[model.lower()]
+            if child.name.lower() in within:
+                raise NetlistError(f"{where}: .subckt {child.name} instantiates itself "
+                                   f"through {' '.join(within)}")
+            if len(terminals) != len(child.ports):
+                raise NetlistError(f"{where}: instance {words[0]} gives {len(terminals)} nodes, "
+                                   f".subckt {child.name} has {len(child.ports)} ports")
+            mapping = {port.lower(): bench_node(node)
+                       for port, node in zip(child.ports, terminals)}
+            _expand(netlist, definitions, global_nets, child, path, mapping, total,
+                    within + (child.name.lower(),), devices)
+            continue
+
+        # Kit device
+        if not model.lower().startswith(MODEL_PREFIX):
+            kind = "element" if line[0] in "dD" else "device"
+            raise NetlistError(f"{where}: unknown {kind} {model} (instance {words[0]}), "
+                               f"neither a .subckt of this file nor a kit device")
+        short = model.lower()[len(MODEL_PREFIX):]
+        names = _terminals(short, len(terminals))
+        devices.append(KitDevice(path=path, model=short,
+                                 nodes={name: bench_node(node) for name, node in zip(names, terminals)},
+                                 count=total, where=where))
+
+
+def flatten_cell(path, cell, instance, ports):
+    """Kit devices of `cell` with ngspice's flattened names and bench nodes.
+
+    `instance` is the testbench's instance name of the cell and `ports` maps
+    every port of the cell to its testbench node.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no schematic netlist at {path}; run make to export it from xschem")
+    definitions, global_nets = _definitions(path, path.read_text(errors="replace"))
+    if cell.lower() not in definitions:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    definition = definitions[cell.lower()]
+
+    # Port mapping
+    given = {str(port).lower(): str(node).lower() for port, node in ports.items()}
+    cell_ports = [port.lower() for port in definition.ports]
+    missing = [port for port in definition.ports if port.lower() not in given]
+    if missing:
+        raise NetlistError(f"{path}: no testbench node given for port {', '.join(missing)} "
+                           f"of {cell}")
+    unknown = [port for port in ports if str(port).lower() not in cell_ports]
+    if unknown:
+        raise NetlistError(f"{path}: {cell} has no port {', '.join(map(str, unknown))}")
+    nodes = {port: "0" if node in GROUND_NAMES else node for port, node in given.items()}
+
+    devices = []
+    _expand(path, definitions, global_nets, definition, instance.lower(), nodes, 1,
+            (cell.lower(),), devices)
+    if not devices:
+        raise NetlistError(f"{path}: .subckt {cell} holds no device")
+    return tuple(devices)
 
 
 if __name__ == "__main__":
