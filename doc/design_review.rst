@@ -14,8 +14,9 @@ its test asserts. Results are not part of this table.
 2. Tests and runs
 =================
 
-The first slice takes ``pump_stage`` through schematic, testbench, layout and sign-off, and
-the second adds the ``cacboost`` model, and the third its sizing and validation commands.
+The first slice takes ``pump_stage`` through schematic, testbench, layout and sign-off, the
+second adds the ``cacboost`` model, the third its sizing and validation commands, and the
+fourth the pump core, the safe-operating figure and the sequence testbench.
 Their tests and runs are listed in the table below,
 with the result of the ``make check`` and ``signoff run signoff/pump.toml`` steps of
 ``.ci/run`` on the commit that carries this table. A listed miss is a case that fails its
@@ -125,6 +126,34 @@ assertion, is marked as an expected failure and stands in ``signoff/pending`` un
        9.0 V within 2 % of it, the supply current within 5 % and the boost peak within the
        sizing's peak margin.
      - passes
+   * - ``tests/test_soa.py``
+     - ``cacboost.soa`` reads the devices of a cell from its xschem netlist through the
+       subcircuits. For each class a case just past its limit (a body 1 mV forward, a gate at
+       5.501 V, a drain-source, junction or a MIM or resistor 1 mV past its rating) gives a
+       negative margin and one just inside a positive one. Two devices with unequal margins
+       in both orders give the same worst and name it, the gate is scored against both
+       diffusions, and an unknown or unrated device, an ideal element, a missing port, a
+       missing, garbled or failed measure each fail with a message. One deck with DC
+       sources on an NMOS, a PMOS, a MIM and resistors agrees with hand values within 1 mV.
+     - passes
+   * - ``tests/test_core_schematic.py``
+     - The exported ``pump_core`` holds three ``pump_stage`` instances with stage 2 on the
+       swapped phases, the ``output_cap`` of 39.92 pF on VOUT, VMID and VSS, twelve bleeders
+       of one length across the pair halves with their bodies on VSS, no multiplier on an
+       own subcircuit and no element other than instances. The committed schematic is the
+       generator's output, one bleeder gives its resistance in ngspice, and the core reaches
+       an operating point.
+     - passes
+   * - ``tests/test_sequence.py``
+     - ``pump_core`` from power-up through boost, run, load step and off at tt, ss_cold_3v0
+       and ff_hot_3v6 for the fixed ties, the selectors and the envelope reference. VOUT
+       reaches 9.0 V with t90 under 500 us, it decays when off, each SOA class of each
+       option holds its rating in every mode, and with the fixed ties the stage-3 gates stay
+       at 5.0 V or less when off (R14). The zero-load restart near regulation runs normally
+       on the core with 3 ns edges. A bad setting or core netlist fails with a message.
+     - the body class is a listed miss for each option, ``misses:core_body_fixed_ties``,
+       ``misses:core_body_selectors`` and ``misses:core_body_envelope``; every other case
+       passes
    * - ``signoff run signoff/pump.toml``, fault ``n_plus_1_dropped``
      - The patch ``tests/faults/n_plus_1_dropped.patch`` drops the (N+1) factor from the
        model's supply current, and the hand calculation and the ngspice comparison of the
@@ -140,7 +169,8 @@ assertion, is marked as an expected failure and stands in ``signoff/pending`` un
 3. Findings of the design review
 ================================
 
-The twelve findings and their coverage are listed in the table below.
+The findings of the first round (R1 to R12) and of the second round on the well bias
+(R13 to R17) and their coverage are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -172,16 +202,20 @@ The twelve findings and their coverage are listed in the table below.
      - high (soa rows)
      - Output pair middle node on the divider's VOUT/2 node, bleeders across each half of
        the stage pairs, middle nodes started at their share, no ``rshunt`` (1.3, 3).
-     - ``test_middle_nodes_start_at_share``. The soa rows are not yet written.
+     - ``test_middle_nodes_start_at_share``, and the MIM class of the sequence testbench on
+       ``pump_core``, whose stage pairs carry res_xhigh_po bleeders and whose output pair
+       sits on the testbench divider (``tests/test_sequence.py``). The soa rows of the
+       block's testbenches are not yet written.
    * - R4
      - Wells tied to the stage input or output are forward biased on every transfer, and an
        SOA figure scored by magnitude hides it.
      - high (soa rows)
      - Wells tied one stage away, last-stage n-well switched by an auxiliary PMOS pair,
        margins scored with their sign (1.2, 7).
-     - ``tests/test_well_bias.py`` and the ``pump_stage`` sign-off run. The SOA unit test
-       with a forward-biased body giving a negative margin and the soa rows at the lock
-       corners are not yet written.
+     - ``tests/test_well_bias.py``, the ``pump_stage`` sign-off run, the SOA unit tests of
+       ``tests/test_soa.py`` (a body 1 mV forward gives a negative margin) and the body class
+       of the sequence testbench at the lock corners (``tests/test_sequence.py``). The soa
+       rows of the block's boost and regulation testbenches are not yet written.
    * - R5
      - The stage-1 refill from VDD lands in the same 50 ns window as the driver charge, and
        at the fast cold corner with high capacitance the peak reaches its limit.
@@ -253,6 +287,53 @@ The twelve findings and their coverage are listed in the table below.
      - ``tests/test_dickson.py::test_efficiency_meets_the_n_plus_1_bound`` holds the model to
        the (N+1) bound of 62.5 % by hand, and the fault ``n_plus_1_dropped`` is caught. The
        efficiency row of the regulation testbench is not yet written.
+   * - R13
+     - A precharge bypass with its gate and source on VDD beside a stage-3 node or VOUT sees
+       more than 5.5 V from gate to drain in the run.
+     - high (soa rows)
+     - Bypasses to VOUT and to the stage-2 and stage-3 nodes are two NMOS in series, the
+       upper gate switched from VDD at rest to the stage-1 output in the run (1.2).
+     - Gate class of the SOA figure in the sequence testbench, ``tests/test_sequence.py``,
+       which scores every gate against both diffusions. The bypasses belong to the
+       ``well_bias`` cell, which is not yet built, so the run that covers them is not yet
+       written.
+   * - R14
+     - With EN low the stages latch and the stage outputs drain faster than VOUT, so the
+       stage-3 gates see VOUT less the stage-2 output, above 5.5 V.
+     - high (soa rows)
+     - Bleeders and taps sized so that the stage outputs fall no slower than VOUT allows and
+       the stage-3 gates stay at 5.0 V or less, or a clamp between outputs; the resistor
+       area counted by ``cacboost`` (1.2, 4).
+     - Off mode of the sequence testbench with the fixed ties, at tt, ss_cold_3v0 and
+       ff_hot_3v6 in ``tests/test_sequence.py::test_fixed_ties_hold_off_state_gates`` and at
+       the six lock corners in ``doc/records/pump_core_bleeders.rst``. The ``cacboost``
+       constraint has its hand calculation in ``tests/test_optimise.py``.
+   * - R15
+     - Clamps made of junction stacks move by volts over -40 C to 125 C and leave the
+       n-well windows.
+     - high (soa rows)
+     - Rail offsets and the absolute clamp set from VREF through res_xhigh_po ratios with
+       shunt regulators (1.2).
+     - Sequence testbench at ss_cold_3v0 and ff_hot_3v6 with the rail generator, and a rail
+       window check in the testbench generator test. Not yet written, since no rail
+       generator is built.
+   * - R16
+     - The n-well rails start below the first clock edge, so a stage-1 node rises far above
+       its rail at the first edge.
+     - high (soa_boost)
+     - A wells phase runs the rail generator with the main phases held low until a
+       comparator finds every rail in its window; it counts in t90 and the peak (1.2, 4).
+     - The sequence testbench starts from power-up with every node at 0 V at the lock
+       corners (``tests/test_sequence.py``), but the wells phase and its comparator are not
+       built, so the run that covers R16 is not yet written.
+   * - R17
+     - Ratio p-well taps meet their windows only once the stage outputs have risen, so they
+       forward-bias at the start of the boost.
+     - medium (soa_boost margin)
+     - Each ratio sized at both ends of the boost and the windows checked at both ends (1.2).
+     - Boost mode of the sequence testbench at the lock corners with the taps. Not yet
+       written; the envelope runs of ``doc/records/pump_core_envelope.rst`` give the windows
+       that the taps must meet in the boost and in the run.
 
 4. Cases from the second review
 ===============================
@@ -276,8 +357,8 @@ found by reading the plan, and each held for it.
        and still held low by the output capacitor. The fixed ties are correct only near
        regulation, so soa_boost cannot be met.
      - 1.2, 15
-     - ``tests/test_well_bias.py``
-     - still open, listed as ``misses:fixed_well_ties``
+     - ``tests/test_well_bias.py``, ``tests/test_sequence.py``
+     - still open, listed as ``misses:fixed_well_ties`` and ``misses:core_body_fixed_ties``
    * - Issue 6, case 2
      - The set-point samples run at zero load and the load step runs on the nominal pump
        only. The low-side budget adds set-point spread, half the ripple and the undershoot,
@@ -318,8 +399,15 @@ boost, as listed below.
      - stage-3 nodes dip below VSS in the first cycles, and the stage-3 n-well reaches
        13.4 V, beyond the 11.0 V junction rating
 
-The last scheme is not buildable as tried, since its precharge switch is ideal. The case
-therefore stays open with the rule on the pump-core row of the pending list.
+The last scheme is not buildable as tried, since its precharge switch is ideal.
+
+The case was measured again on the whole ``pump_core``, with bleeders, the output
+capacitor and its deep n-wells, from power-up through boost, run, load step and off at the
+six lock corners (``doc/pump_core.rst``, ``doc/records/pump_core_fixed.rst``). The fixed ties
+miss the body class in every mode, the cross-coupled selectors too, and every other class
+holds with both. The case stays open. The pump-core row of the pending list is dropped now
+that the schematic exists, and the rule stands on the soa rows, whose reasons give the best
+buildable figures, and on the three ``misses:core_body`` rows.
 
 5. Observations from the first slice
 ====================================

@@ -1,0 +1,397 @@
+# --------------------------------------------------------------------------
+# pump_core_sequence.py    sequence runs of the pump core and their records
+# --------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import pathlib
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cacboost import netlists, sequence, soa  # noqa: E402
+
+RUNS    = ROOT / "build" / "sim" / "sequence"
+RECORDS = ROOT / "doc" / "records"
+COMMAND = "python3 benches/pump_core_sequence.py"
+
+# The driver-rail comparison of plan section 5.2
+RAIL_CORNER = "ff_hot_3v6"
+
+# R14 limit on the stage-3 gates with EN low
+OFF_GATE_LIMIT = 5.0
+
+TITLES = {
+    "fixed":     "fixed ties one stage away",
+    "selectors": "cross-coupled selectors",
+    "envelope":  "wells forced to the envelope of their nodes (reference only)",
+}
+
+SHORT = {"body": "body", "gate": "gate", "drain_source": "D-S", "junction": "junction",
+         "mim": "MIM", "resistor": "resistor"}
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+def run_all(jobs, folder, netlist=sequence.CORE_NETLIST, corners=None, options=None,
+            rail=True):
+    """Sequence results by (wells, corner name, swing label)."""
+    lock = netlists.lock_corners()
+    corners = corners or list(lock)
+    options = options or list(sequence.WELL_OPTIONS)
+    benches = {(wells, name, "rail"): sequence.SequenceBench(corner=lock[name], wells=wells)
+               for wells in options for name in corners}
+    if rail:
+        vdd = lock[RAIL_CORNER].vdd
+        benches[("envelope", RAIL_CORNER, "full")] = sequence.SequenceBench(
+            corner=lock[RAIL_CORNER], wells="envelope", swing=vdd)
+
+    results, failures = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for key, bench in benches.items():
+            path = pathlib.Path(folder) / "_".join(key)
+            futures[pool.submit(_timed, bench, path, netlist)] = key
+        for future in concurrent.futures.as_completed(futures):
+            key = futures[future]
+            try:
+                results[key] = future.result()
+                print(f"{' '.join(key):<32} {results[key][1]:6.1f} s", flush=True)
+            except (netlists.SimulationError, ValueError) as error:
+                failures[key] = str(error)
+                print(f"{' '.join(key):<32} FAILED {error}", flush=True)
+    return results, failures
+
+
+def _timed(bench, folder, netlist):
+    start = time.monotonic()
+    result = sequence.run(bench, folder, netlist)
+    return result, time.monotonic() - start
+
+
+# --------------------------------------------------------------------------
+# Record tables
+# --------------------------------------------------------------------------
+
+def rst_table(header, rows):
+    widths = [max(len(str(row[column])) for row in [header] + rows)
+              for column in range(len(header))]
+
+    def line(row):
+        return "  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip()
+
+    rule = line(["=" * width for width in widths])
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule]) + "\n"
+
+
+def _volts(value):
+    return "" if value is None else f"{value:+.3f}"
+
+
+def _charge(charge):
+    if charge.per_period:
+        return f"{charge.value * 1e15:.3g} fC/T"
+    return f"{charge.value * 1e12:.3g} pC"
+
+
+def safety_rows(results, wells, corners):
+    rows = []
+    for name in corners:
+        result, _ = results[(wells, name, "rail")]
+        for mode in sequence.MODES:
+            figures = result.safety[mode]
+            classes = [_volts(figures.classes[klass].value if figures.classes[klass] else None)
+                       for klass in soa.CLASSES]
+            rows.append([name, mode, _volts(figures.soa_margin_v), *classes,
+                         _volts(figures.forward_bias_v), _charge(figures.charge),
+                         f"{result.figures[f'vout_end_{mode}']:.3f}",
+                         f"{result.figures[f'idd_core_{mode}'] * 1e6:.2f}"])
+    header = ["corner", "mode", "margin", *[SHORT[klass] for klass in soa.CLASSES],
+              "forward", "charge", "VOUT end", "I core uA"]
+    return header, rows
+
+
+def sequence_rows(results, wells, corners):
+    rows = []
+    for name in corners:
+        result, seconds = results[(wells, name, "rail")]
+        figures = result.figures
+        rows.append([name, f"{(figures['boost_end'] - result.bench.clock_start) * 1e6:.1f}",
+                     f"{figures['t90'] * 1e6:.1f}", f"{figures['vout_settled']:.3f}",
+                     f"{figures['vout_min_step']:.3f}",
+                     f"{max(figures['vout_max_run'], figures['vout_max_step']):.3f}",
+                     f"{figures['gate3_off']:.3f}", f"{seconds:.0f}"])
+    header = ["corner", "boost us", "t90 us", "VOUT settled", "VOUT min step",
+              "VOUT max run", "stage-3 gate off", "run s"]
+    return header, rows
+
+
+def causes(results, wells, corners):
+    """The device and pair behind each negative class, once each."""
+    found = {}
+    for name in corners:
+        result, _ = results[(wells, name, "rail")]
+        for mode in sequence.MODES:
+            for klass in soa.CLASSES:
+                least = result.safety[mode].classes[klass]
+                if least is not None and least.value < 0:
+                    key = (klass, least.device, least.pair)
+                    if key not in found or least.value < found[key][0]:
+                        found[key] = (least.value, name, mode)
+    return [f"- {klass}: {device} {pair}, {value:+.3f} V at {name} in {mode}"
+            for (klass, device, pair), (value, name, mode) in sorted(found.items())]
+
+
+# --------------------------------------------------------------------------
+# Envelope findings
+# --------------------------------------------------------------------------
+
+def window_rows(results, corners):
+    """Offsets a tracking well bias must keep, from the envelope runs."""
+    rows = []
+    for name in corners:
+        result, _ = results[("envelope", name, "rail")]
+        figures = result.figures
+        for k in range(1, sequence.STAGES + 1):
+            for mode in ("boost", "run", "step"):
+                dip = figures[f"stage{k}_dip_{mode}"]
+                rise = figures[f"stage{k}_rise_{mode}"]
+                rows.append([name, str(k), mode, f"{dip:.2f}", f"{rise:.2f}",
+                             f"{figures[f'stage{k}_low_{mode}']:+.2f}",
+                             f"{figures[f'stage{k}_high_{mode}']:.2f}"])
+    header = ["corner", "stage", "mode", "p-well below input", "n-well above output",
+              "node low", "node high"]
+    return header, rows
+
+
+def rail_rows(results):
+    rows = []
+    for swing in ("rail", "full"):
+        key = ("envelope", RAIL_CORNER, swing)
+        if key not in results:
+            continue
+        result, _ = results[key]
+        regulation = soa.combine([result.safety["run"], result.safety["step"]])
+        gate = 5.5 - regulation.classes["gate"].value
+        peak = max(result.figures["stage3_high_run"], result.figures["stage3_high_step"])
+        rows.append([f"{result.bench.amplitude:g}", f"{gate:.2f}",
+                     regulation.classes["gate"].device, f"{peak:.2f}",
+                     f"{result.figures['vout_min_step']:.3f}"])
+    header = ["clock high V", "largest gate V", "device", "stage-3 node peak V",
+              "VOUT min step"]
+    return header, rows
+
+
+# --------------------------------------------------------------------------
+# Records
+# --------------------------------------------------------------------------
+
+def record(results, wells, corners, command):
+    title = f"Pump core sequence, {TITLES[wells]}"
+    lines = [title, "=" * len(title), "",
+             f"Generated by ``benches/pump_core_sequence.py`` from the run ``{command}``.",
+             "Each corner is one deck of ``cacboost.sequence`` on the exported",
+             "``pump_core`` netlist, one ngspice thread. The modes are power-up (VDD from",
+             "0 V in 10 us, phases low), boost at 2 MHz and zero load until VOUT reaches",
+             "9.0 V, run at 8 MHz gated around 9.0 V for 20 us at 0 uA, 20 us after a 0 to",
+             "20 uA step, and off (phases low, load off) for at least 150 us. The clock's high",
+             "level is min(VDD, 3.0 V).", "",
+             "1. Sequence", "-----------", "",
+             "Boost time is from the first clock edge to VOUT at 9.0 V; t90 is to 90 % of",
+             "the output settled at zero load. The stage-3 gate figure is the largest",
+             "voltage from a stage-3 gate to either diffusion in the off mode.", ""]
+    lines += [rst_table(*sequence_rows(results, wells, corners)), ""]
+    lines += ["2. Safe-operating figures", "-------------------------", "",
+              "Least margin to the kit rating in V per class (``cacboost.soa``), the worst",
+              "forward body bias in V (positive is forward), the forward junction charge of",
+              "all MOS per clock period (T) or over the mode, VOUT at the end of the mode",
+              "and the mean current into the core's VDD pin.", ""]
+    lines += [rst_table(*safety_rows(results, wells, corners)), ""]
+    found = causes(results, wells, corners)
+    lines += ["3. Causes", "---------", ""]
+    if found:
+        lines += ["Each class below its rating, with the device and pair that set its least",
+                  "margin.", ""] + found + [""]
+    else:
+        lines += ["Every class holds its rating in every mode at every corner run.", ""]
+    if wells == "envelope":
+        lines += envelope_sections(results, corners)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def envelope_sections(results, corners):
+    lines = ["4. Well windows", "---------------", "",
+             "With each well at the envelope of its nodes, the table gives how far the",
+             "stage nodes fall below the stage input and rise above the stage output. A",
+             "p-well that tracks the input must lie at least the first figure below it, and",
+             "an n-well that tracks the output at least the second figure above it. The",
+             "node columns are the lowest and highest stage node in the mode.", ""]
+    lines += [rst_table(*window_rows(results, corners)), ""]
+    if ("envelope", RAIL_CORNER, "full") in results:
+        lines += ["5. Driver rail", "--------------", "",
+                  f"The same sequence at {RAIL_CORNER} with the clock at the rail and at the",
+                  "full VDD swing. Gate and node figures cover the run and step modes.", ""]
+        lines += [rst_table(*rail_rows(results)), ""]
+    return lines
+
+
+def summary_rows(results, wells, corners):
+    rows = []
+    for mode in sequence.MODES:
+        margins, held = [], []
+        for name in corners:
+            result, _ = results[(wells, name, "rail")]
+            margins.append(_volts(result.safety[mode].soa_margin_v))
+        for klass in soa.CLASSES:
+            least = [results[(wells, name, "rail")][0].safety[mode].classes[klass]
+                     for name in corners]
+            if all(entry is None or entry.value >= 0 for entry in least):
+                held.append(SHORT[klass])
+        rows.append([mode, *margins, ", ".join(held) or "none"])
+    return ["mode", *corners, "classes held at every corner"], rows
+
+
+def summary(results, corners, command):
+    """The least margin of each option by mode and corner, for the datasheet."""
+    lines = [f".. Generated by benches/pump_core_sequence.py from the run ``{command}``.", ""]
+    for wells in sequence.WELL_OPTIONS:
+        if not all((wells, name, "rail") in results for name in corners):
+            continue
+        lines += [f"The least margin of the {TITLES[wells]}, in V, by mode and corner, is "
+                  f"given below.", ""]
+        lines += [rst_table(*summary_rows(results, wells, corners)), ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write_records(results, corners, folder, command):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "pump_core_summary.rst"
+    path.write_text(summary(results, corners, command))
+    print(f"wrote {path}")
+    for wells in sequence.WELL_OPTIONS:
+        if all((wells, name, "rail") in results for name in corners):
+            path = folder / f"pump_core_{wells}.rst"
+            path.write_text(record(results, wells, corners, command))
+            print(f"wrote {path}")
+
+
+# --------------------------------------------------------------------------
+# Off-state bleeder attempts
+# --------------------------------------------------------------------------
+
+def core_variant(resistance, folder):
+    """pump_core exported with bleeder halves of `resistance`, in `folder`."""
+    folder.mkdir(parents=True, exist_ok=True)
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "pump_core.py"), "--out", str(folder),
+                    "--bleeder", repr(resistance)], check=True, capture_output=True, text=True)
+    home = pathlib.Path.home() / ".xschem"
+    home.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+                    "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder),
+                    str(folder / "pump_core.sch")], check=True, capture_output=True, text=True)
+    netlist = folder / "pump_core.spice"
+    if not netlist.is_file() or not netlist.stat().st_size:
+        raise netlists.SimulationError(f"xschem wrote no netlist for {folder / 'pump_core.sch'}")
+    return netlist
+
+
+def bleeder_record(attempts, corners, command):
+    title = "Pump core off state, bleeder attempts"
+    lines = [title, "=" * len(title), "",
+             f"Generated by ``benches/pump_core_sequence.py`` from the run ``{command}``.",
+             "Each attempt exports ``pump_core`` with every bleeder half at the resistance",
+             "given (``xschem/pump_core.py --bleeder``) and runs the sequence with the fixed",
+             "ties at each corner. The figure is the largest voltage from a stage-3 gate to",
+             f"either diffusion in the off mode, against the {OFF_GATE_LIMIT:g} V of plan R14.",
+             "The area is that of the twelve halves in ``cacboost.parts.resistor_area``.", ""]
+    from cacboost import parts
+    header = ["bleeder MOhm", *corners, "worst", "area um2"]
+    rows = []
+    for resistance, results in attempts:
+        gates = [results[(name)].figures["gate3_off"] for name in corners]
+        rows.append([f"{resistance / 1e6:g}", *[f"{gate:.2f}" for gate in gates],
+                     f"{max(gates):.2f}", f"{12 * parts.resistor_area(resistance):,.0f}"])
+    lines += [rst_table(header, rows)]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def run_bleeders(values, corners, jobs, folder):
+    lock = netlists.lock_corners()
+    attempts = []
+    for resistance in values:
+        variant = folder / f"bleeder_{resistance / 1e6:g}M"
+        netlist = core_variant(resistance, variant)
+        benches = {name: sequence.SequenceBench(corner=lock[name], wells="fixed")
+                   for name in corners}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {name: pool.submit(sequence.run, bench, variant / name, netlist)
+                       for name, bench in benches.items()}
+            results = {name: future.result() for name, future in futures.items()}
+        for name in corners:
+            print(f"bleeder {resistance / 1e6:g} MOhm {name:<12} gate3_off "
+                  f"{results[name].figures['gate3_off']:.3f} V", flush=True)
+        attempts.append((resistance, results))
+    return attempts
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the pump core sequence and write its records.")
+    parser.add_argument("--corners", nargs="+", help="lock corners (default all)")
+    parser.add_argument("--wells", nargs="+", choices=sequence.WELL_OPTIONS,
+                        help="well options (default all)")
+    parser.add_argument("--bleeders", nargs="+", type=float, metavar="OHM",
+                        help="off-state attempts with these bleeder halves, fixed ties")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
+    parser.add_argument("--records", default=str(RECORDS), help="folder of the records")
+    parser.add_argument("--no-records", action="store_true", help="print only")
+    arguments = parser.parse_args(argv)
+
+    lock = netlists.lock_corners()
+    corners = arguments.corners or list(lock)
+    unknown = [name for name in corners if name not in lock]
+    if unknown:
+        parser.error(f"unknown corner {unknown[0]}; the lock has {', '.join(lock)}")
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    runs = pathlib.Path(arguments.runs)
+    if runs.exists():
+        shutil.rmtree(runs)
+    command = " ".join([COMMAND] + (argv if argv is not None else sys.argv[1:]))
+
+    if arguments.bleeders:
+        attempts = run_bleeders(arguments.bleeders, corners, arguments.jobs, runs)
+        text = bleeder_record(attempts, corners, command)
+        print(text)
+        if not arguments.no_records:
+            path = pathlib.Path(arguments.records) / "pump_core_bleeders.rst"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            print(f"wrote {path}")
+        return 0
+
+    options = arguments.wells or list(sequence.WELL_OPTIONS)
+    results, failures = run_all(arguments.jobs, runs, corners=corners, options=options,
+                                rail=RAIL_CORNER in corners and "envelope" in options)
+    for key, error in failures.items():
+        print(f"error: {' '.join(key)}: {error}", file=sys.stderr)
+    for wells in options:
+        if all((wells, name, "rail") in results for name in corners):
+            print(record(results, wells, corners, command))
+    if not arguments.no_records:
+        write_records(results, corners, pathlib.Path(arguments.records), command)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

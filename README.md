@@ -56,7 +56,22 @@ The other commands are listed in the table below.
 ngspice. The model takes its device figures from `python3 -m cacboost.device_fit`, which
 fits them to the kit models at the lock corners.
 
-## 3. Sign-off
+## 3. Pump core testbench
+
+`benches/pump_core_sequence.py` runs the pump core from power-up through boost, run, a load
+step and off at the six lock corners, for each of three well options, and writes one record
+for each option under `doc/records/`. Each corner is one generated ngspice deck, run on one
+thread, two at a time by default. With `--bleeders` it reruns the fixed ties with other
+bleeder values for the off state. The safe-operating figure of every run comes from
+`cacboost.soa`, which reads the devices from the exported schematic netlist.
+`doc/pump_core.rst` gives the core, the testbench and the results.
+
+```
+python3 benches/pump_core_sequence.py [--corners NAME ...] [--wells OPTION ...] [--jobs N]
+python3 benches/pump_core_sequence.py --bleeders OHM ... [--corners NAME ...]
+```
+
+## 4. Sign-off
 
 The sign-off is `signoff run signoff/pump.toml`, run from the root after `make`. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -65,13 +80,13 @@ each run. `signoff/pump.limits.toml` and `signoff/pending` are locked copies of 
 specification. The project may remove or narrow rows of the pending list, never add one
 except a row whose reason starts with 'tool:'.
 
-## 4. Continuous integration
+## 5. Continuous integration
 
 `.ci/run` installs what it uses, runs `make`, `make check` and `signoff run
 signoff/pump.toml`, fails when any of them fails, and prints the pending list. It passes on
 a clean clone with an empty HOME.
 
-## 5. Repository
+## 6. Repository
 
 The folders are listed below. Everything under `build/` is made by `make` and never
 committed.
@@ -82,7 +97,7 @@ committed.
 | `xschem/` | schematics, symbols and `xschemrc` |
 | `layout/` | layout primitives and cell generators in klayout.db |
 | `rules/` | own KLayout rule decks, where the kit's decks fall short, and their runner |
-| `benches/` | characterisation, model comparison and tool speed scripts run outside CI |
+| `benches/` | the pump core sequence runs, characterisation, model comparison and tool speed scripts, run outside CI |
 | `signoff/` | `pump.toml`, the locked `pump.limits.toml` and `pending` |
-| `doc/` | cell datasheets, design review table and reports |
+| `doc/` | cell datasheets, design review table and reports; `records/` holds the records that the bench scripts write |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` files from elsewhere, `faults/` planted patches |
