@@ -357,11 +357,10 @@ def main(argv=None):
     parser.add_argument("--no-records", action="store_true", help="print only")
     arguments = parser.parse_args(argv)
 
-    lock = netlists.lock_corners()
-    corners = arguments.corners or list(lock)
-    unknown = [name for name in corners if name not in lock]
-    if unknown:
-        parser.error(f"unknown corner {unknown[0]}; the lock has {', '.join(lock)}")
+    try:
+        corners = list(netlists.chosen_corners(arguments.corners))
+    except netlists.NetlistError as error:
+        parser.error(str(error))
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     runs = pathlib.Path(arguments.runs)

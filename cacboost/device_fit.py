@@ -207,10 +207,10 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     corners = netlists.lock_corners()
-    names = options.corner or list(corners)
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        parser.error(f"no lock corner {', '.join(unknown)}")
+    try:
+        names = list(netlists.chosen_corners(options.corner))
+    except netlists.NetlistError as error:
+        parser.error(str(error))
 
     workers = min(len(names), len(os.sched_getaffinity(0)))
     jobs = [(name, corners[name], options.runs) for name in names]

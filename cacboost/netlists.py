@@ -180,6 +180,17 @@ def lock_corners(path=LIMITS):
     return corners
 
 
+def chosen_corners(names=None, path=LIMITS):
+    """The lock corners named, all of them when none is named."""
+    corners = lock_corners(path)
+    names = list(names or corners)
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise NetlistError(f"no lock corner {', '.join(unknown)}; the lock has "
+                           f"{', '.join(corners)}")
+    return {name: corners[name] for name in names}
+
+
 def kit_root():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:

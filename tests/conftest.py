@@ -25,12 +25,21 @@ def cases():
     return ROOT / "tests" / "cases"
 
 
-@pytest.fixture(scope="session")
-def stage_netlist():
-    path = ROOT / "build" / "xschem" / "pump_stage.spice"
+def exported(cell):
+    path = ROOT / "build" / "xschem" / f"{cell}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing; make check exports it from xschem first")
     return path
+
+
+@pytest.fixture(scope="session")
+def stage_netlist():
+    return exported("pump_stage")
+
+
+@pytest.fixture(scope="session")
+def core_netlist():
+    return exported("pump_core")
 
 
 @pytest.fixture(scope="session")

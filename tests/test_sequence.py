@@ -41,15 +41,6 @@ OFF_GATE_LIMIT = 5.0
 # --------------------------------------------------------------------------
 
 @pytest.fixture(scope="session")
-def core_netlist():
-    from conftest import ROOT
-    path = ROOT / "build" / "xschem" / "pump_core.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; make check exports it from xschem first")
-    return path
-
-
-@pytest.fixture(scope="session")
 def sequences(core_netlist, tmp_path_factory):
     """Every option at the CI corners, two runs at a time, one thread each."""
     corners = netlists.lock_corners()

@@ -103,3 +103,19 @@ def test_missing_section_is_named():
     text = DEFAULT[:DEFAULT.index("[oscillator]")] + DEFAULT[DEFAULT.index("[search]"):]
     with pytest.raises(SpecificationError, match="oscillator: section missing"):
         specification.parse(text)
+
+
+# --------------------------------------------------------------------------
+# Corner choice of the command lines
+# --------------------------------------------------------------------------
+
+def test_chosen_corners_default_to_the_lock():
+    from cacboost import netlists
+    assert list(netlists.chosen_corners()) == list(netlists.lock_corners())
+    assert list(netlists.chosen_corners(["ff_hot_3v0", "tt"])) == ["ff_hot_3v0", "tt"]
+
+
+def test_unknown_corner_is_refused():
+    from cacboost import netlists
+    with pytest.raises(netlists.NetlistError, match="no lock corner nokit; the lock has tt"):
+        netlists.chosen_corners(["tt", "nokit"])
