@@ -88,7 +88,11 @@ the off mode at the six lock corners with the fixed ties (finding R14). The next
 attempt, 10 MOhm, reaches 5.13 V at ff_cold_3v6. The record gives the area of the twelve
 halves for each attempt. At 12.5 MOhm they take 22,795 um2, close to the plan's 25,000 um2
 for every resistor of the block, so the divider and the well taps are left little room. The hand model of ``cacboost`` asks for 10.54 MOhm for the same
-rule, so it sits about 20 % short of the core runs.
+rule, so it sits about 20 % short of the core runs. A one-resistor ngspice run gave
+the same resistance at 25 C, 27 C and 100 C, since the kit's res_xhigh_po body is an
+expression of its terminal voltages and ngspice applies no temperature coefficient to it.
+In these runs the bleeders therefore move with the res corner of the lock but not with
+temperature.
 
 4. Sequence testbench
 =====================
