@@ -97,7 +97,7 @@ temperature.
 4. Sequence testbench
 =====================
 
-``cacboost.sequence`` generates one ngspice deck for each corner and well option, and
+``pumpbench.sequence`` generates one ngspice deck for each corner and well option, and
 ``benches/pump_core_sequence.py`` runs them two at a time, one thread each. The bench
 clock is digital: an oscillator at twice the clock toggles a flip-flop whose outputs drive
 the two phases through 3 ns edges, with no gap and a high level of min(VDD, 3.0 V), the

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # copy with a planted fault tests its own code
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "layout"))
+sys.path.insert(2, str(ROOT / "benches"))
 
 
 @pytest.fixture

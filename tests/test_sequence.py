@@ -7,7 +7,8 @@ import dataclasses
 
 import pytest
 
-from cacboost import netlists, sequence
+from cacboost import netlists
+from pumpbench import sequence
 from cacboost.schematic import NetlistError
 
 # Corners run in CI; benches/pump_core_sequence.py runs all six
