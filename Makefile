@@ -13,12 +13,14 @@ CELLS      := pump_stage
 NETLISTS   := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice)
+JUNCTIONS  := $(BUILD)/junctions/pump_core_junctions.spice
+KIT_DIODES := $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/models_diodes.spice
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists layouts extracted sizing check install tools clean
+.PHONY: all netlists layouts extracted sizing junctions check install tools clean
 
-all: netlists layouts sizing
+all: netlists layouts sizing junctions
 
 # --------------------------------------------------------------------------
 # Tools and kit
@@ -73,6 +75,18 @@ $(BUILD)/sizing/pump_params.spice: cacboost/*.py cacboost/specification.toml cac
 	$(PYTHON) -m cacboost size --out $(dir $@)
 
 # --------------------------------------------------------------------------
+# Well junctions
+# --------------------------------------------------------------------------
+
+# The core benches include this file; the stages are drawn alike, so the
+# drawn pump_stage gives the junctions of all three
+junctions: $(JUNCTIONS)
+
+$(JUNCTIONS): $(BUILD)/gds/pump_stage.gds benches/pumpbench/junctions.py $(KIT_DIODES)
+	@mkdir -p $(dir $@)
+	PYTHONPATH=$(CURDIR)/benches $(PYTHON) -m pumpbench.junctions --gds $< --out $@
+
+# --------------------------------------------------------------------------
 # Extracted netlists
 # --------------------------------------------------------------------------
 
@@ -94,7 +108,7 @@ $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -e ".[test]"
 	@touch $@
 
-check: install netlists layouts extracted
+check: install netlists layouts extracted junctions
 	$(PYTHON) -m pytest tests
 
 clean:
