@@ -57,7 +57,7 @@ The ports are listed in the table below. Each is labelled on metal in the top ce
      - stage input, VDD for stage 1
    * - OUT
      - met2
-     - stage output, also the tie of the deep n-well under the NMOS pair
+     - stage output
    * - CKA, CKB
      - met3
      - clock phases, on the bottom plates
@@ -72,7 +72,7 @@ The ports are listed in the table below. Each is labelled on metal in the top ce
      - isolated p-well of the NMOS pair
    * - NW
      - met1
-     - n-well of the PMOS pair
+     - n-well of the PMOS pair, also the tie of the deep n-well under the NMOS pair
    * - VSS
      - met1
      - substrate, through the outer p+ guard ring
@@ -83,9 +83,17 @@ The ports are listed in the table below. Each is labelled on metal in the top ce
 ``layout/pump_stage.py`` draws the cell in klayout.db from the project's own primitives
 (``hv_nmos``, ``hv_pmos``, ``mim_cap``, ``guard_ring``). The two MIM footprints sit west
 and east of a central channel. The NMOS pair sits in an isolated p-well inside deep n-well,
-whose n-well wall has its own n+ ties to OUT. The PMOS pair sits in its own n-well. Each
-well has a p+ ring to VSS, and one outer p+ ring to VSS encloses the whole cell. The cell
-measures 131.705 um by 56.55 um, 7447.9 um2.
+and the PMOS pair sits in its own n-well. Each well has a p+ ring to VSS, and one outer p+
+ring to VSS encloses the whole cell. The cell measures 131.705 um by 56.55 um, 7447.9 um2.
+
+The n+ ties in the n-well wall of the NMOS tub are joined to the n-well ties of the PMOS
+pair by a met2 line east of the channel, so the deep n-well sits on NW. The well-bias cell,
+still being designed, is to hold NW at or above every node of the stage, and the p-well to
+deep n-well junction then stays reverse biased whenever the n-well bias holds. The wall was
+first tied to OUT. The stage output rises last while the p-well above it is biased from
+elsewhere, and in the core sequence records (``doc/pump_core.rst``, section 6) that tie set
+the worst body figure of the power and boost modes. The schematic has no deep n-well
+terminal, so its netlist is unchanged, and LVS still matches with the wall ties on NW.
 
 4. Sign-off
 ===========

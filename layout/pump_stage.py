@@ -46,7 +46,7 @@ DROP_WIDTH      = 0.40   # met2 from a pin to its bus
 DROP_SPACE      = 0.50   # between drops that do not line up
 SLIDE_STEP      = 0.05
 ROUTE_WIDTH     = 0.40   # met2 of IN, OUT and the wall tie
-TIE_CLEARANCE   = 0.60   # wall tie line to the channel and the VSS rings
+TIE_CLEARANCE   = 0.60   # wall tie line to the channel
 GUARD_STRAP     = 0.50   # met1 from each VSS ring to the outer ring
 
 
@@ -357,20 +357,18 @@ def build(layout, cell_netlist):
         span = hull(*spans[node[side]])
         tech.draw(top, "met3", tech.box(span.left, bus.bottom, span.right, bus.top))
 
-    # Deep n-well wall to OUT, by a met2 line east of the channel that
-    # leaves the OUT route below the PMOS group
-    out_strap = to_top(pmos_ports["source"][0][1])
-    out_x = tech.snap(out_strap.center().x - ROUTE_WIDTH / 2)
+    # Deep n-well wall to NW, by a met2 line east of the channel. The deep
+    # n-well must follow the n-well bias of the stage; on OUT it rose last,
+    # below a p-well biased from elsewhere.
     wall_east = to_top(side_of(nmos_ports["wall"], "east"))
-    guard_south = to_top(side_of(pmos_ports["guard"], "south"))
-    branch_top = tech.snap(guard_south.bottom - TIE_CLEARANCE)
-    tie = tech.box(channel_dx + tie_x, branch_top - ROUTE_WIDTH,
+    ties_east = to_top(side_of(pmos_ports["tie"], "east"))
+    tie = tech.box(channel_dx + tie_x, ties_east.center().y - ROUTE_WIDTH / 2,
                    channel_dx + tie_x + ROUTE_WIDTH, wall_east.center().y + ROUTE_WIDTH / 2)
     tech.draw(top, "met2", tie)
-    tech.draw(top, "met2", tech.box(out_x, tie.bottom, tie.right, tie.bottom + ROUTE_WIDTH))
-    jog = tech.box(wall_east.left, tie.top - ROUTE_WIDTH, tie.right, tie.top)
-    tech.draw(top, "met2", jog)
-    vias.via(top, "met1", "met2", tech.box(wall_east.left, jog.bottom, wall_east.right, jog.top))
+    for side, y in ((wall_east, tie.top - ROUTE_WIDTH), (ties_east, tie.bottom)):
+        jog = tech.box(side.left, y, tie.right, y + ROUTE_WIDTH)
+        tech.draw(top, "met2", jog)
+        vias.via(top, "met1", "met2", tech.box(side.left, jog.bottom, side.right, jog.top))
 
     # Outer VSS ring
     outer, outer_ports = guard_ring.tap_ring(
@@ -380,6 +378,7 @@ def build(layout, cell_netlist):
     ring_south = side_of(outer_ports["tie"], "south")
 
     # IN north and OUT south across the outer ring on met2
+    out_strap = to_top(pmos_ports["source"][0][1])
     for name, strap, edge in (("IN", to_top(nmos_ports["source"][0][1]), ring_north),
                               ("OUT", out_strap, ring_south)):
         middle = tech.snap(strap.center().x)

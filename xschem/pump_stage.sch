@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {pump_stage    cross-coupled Dickson stage with series MIM pairs} 0 -500 0 0 0.4 0.4 {}
-T {NMOS pair in isolated p-well (PW, one stage down), deep n-well on OUT} 0 -460 0 0 0.25 0.25 {}
+T {NMOS pair in isolated p-well (PW, one stage down), deep n-well on NW} 0 -460 0 0 0.25 0.25 {}
 T {PMOS pair in n-well (NW, one stage up)} 0 -430 0 0 0.25 0.25 {}
 T {each stage capacitor: cap_mim_m3_1 under cap_mim_m3_2, middle node on MA / MB} 0 -400 0 0 0.25 0.25 {}
 T {stage nodes A and B on ports for the bleeders and the well bias} 0 -370 0 0 0.25 0.25 {}
