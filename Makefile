@@ -8,7 +8,7 @@ PDK       ?= sky130A
 XSCHEMRC  := xschem/xschemrc
 
 BUILD      := build
-SCHEMATICS := pump_stage output_cap pump_core
+SCHEMATICS := pump_stage output_cap pump_core well_bias
 CELLS      := pump_stage
 NETLISTS   := $(SCHEMATICS:%=$(BUILD)/xschem/%.spice)
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -54,6 +54,11 @@ $(BUILD)/xschem/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym \
 xschem/pump_core.sch xschem/pump_core.sym &: xschem/pump_core.py xschem/pump_stage.sym \
                                             xschem/output_cap.sym
 	$(PYTHON) xschem/pump_core.py
+
+# The well-bias schematic is written by its generator, from the attempt it
+# names as chosen
+xschem/well_bias.sch xschem/well_bias.sym &: xschem/well_bias.py xschem/pump_core.py
+	$(PYTHON) xschem/well_bias.py
 
 # --------------------------------------------------------------------------
 # Layouts
