@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import pathlib
 import shutil
 import subprocess
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 from cacboost import netlists, soa  # noqa: E402
-from pumpbench import sequence  # noqa: E402
+from pumpbench import junctions, sequence  # noqa: E402
 
 RUNS    = ROOT / "build" / "sim" / "sequence"
 RECORDS = ROOT / "doc" / "records"
@@ -31,7 +32,15 @@ TITLES = {
     "fixed":     "fixed ties one stage away",
     "selectors": "cross-coupled selectors",
     "envelope":  "wells forced to the envelope of their nodes (reference only)",
+    "attempt1":  "well_bias attempt 1",
+    "attempt2":  "well_bias attempt 2",
+    "attempt3":  "well_bias attempt 3",
 }
+LEGACY   = ("fixed", "selectors", "envelope")
+ATTEMPTS = ("attempt1", "attempt2", "attempt3")
+
+# Cost of a current drawn from the output of stage k, at the supply
+STAGE_COST = {"idd_well": 1, "iout1_well": 2, "iout2_well": 3}
 
 SHORT = {"body": "body", "gate": "gate", "drain_source": "D-S", "junction": "junction",
          "mim": "MIM", "resistor": "resistor"}
@@ -41,14 +50,48 @@ SHORT = {"body": "body", "gate": "gate", "drain_source": "D-S", "junction": "jun
 # Runs
 # --------------------------------------------------------------------------
 
+def attempt_netlist(number, folder):
+    """well_bias of one attempt, written and exported into `folder`."""
+    folder.mkdir(parents=True, exist_ok=True)
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "well_bias.py"), "--out", str(folder),
+                    "--attempt", str(number)], check=True, capture_output=True, text=True)
+    return _export(folder, "well_bias")
+
+
+def _export(folder, cell):
+    home = pathlib.Path.home() / ".xschem"
+    home.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+                    "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder),
+                    str(folder / f"{cell}.sch")], check=True, capture_output=True, text=True)
+    netlist = folder / f"{cell}.spice"
+    if not netlist.is_file() or not netlist.stat().st_size:
+        raise netlists.SimulationError(f"xschem wrote no netlist for {folder / (cell + '.sch')}")
+    return netlist
+
+
+def bench_of(option, corner, folder):
+    if option in ATTEMPTS:
+        netlist = folder / option / "well_bias.spice"
+        return sequence.SequenceBench(corner=corner, wells="well_bias", well_netlist=netlist)
+    return sequence.SequenceBench(corner=corner, wells=option)
+
+
 def run_all(jobs, folder, netlist=sequence.CORE_NETLIST, corners=None, options=None,
-            rail=True):
-    """Sequence results by (wells, corner name, swing label)."""
+            rail=True, step_check=None):
+    """Sequence results by (option, corner name, swing label)."""
     lock = netlists.lock_corners()
     corners = corners or list(lock)
-    options = options or list(sequence.WELL_OPTIONS)
-    benches = {(wells, name, "rail"): sequence.SequenceBench(corner=lock[name], wells=wells)
-               for wells in options for name in corners}
+    options = options or list(LEGACY)
+    folder = pathlib.Path(folder)
+    for option in options:
+        if option in ATTEMPTS:
+            attempt_netlist(int(option[-1]), folder / option)
+    benches = {(option, name, "rail"): bench_of(option, lock[name], folder)
+               for option in options for name in corners}
+    if step_check:
+        bench = bench_of(step_check, lock["tt"], folder)
+        benches[(step_check, "tt", "edge_step")] = dataclasses.replace(bench, max_step=bench.edge)
     if rail:
         vdd = lock[RAIL_CORNER].vdd
         benches[("envelope", RAIL_CORNER, "full")] = sequence.SequenceBench(
@@ -102,35 +145,48 @@ def _charge(charge):
     return f"{charge.value * 1e12:.3g} pC"
 
 
+def _charge_of(charge, per_period):
+    if per_period:
+        return f"{charge.value * 1e15:.3g} fC/T"
+    return f"{charge.value * 1e12:.3g} pC"
+
+
 def safety_rows(results, wells, corners):
     rows = []
     for name in corners:
         result, _ = results[(wells, name, "rail")]
-        for mode in sequence.MODES:
+        for mode in result.bench.modes:
             figures = result.safety[mode]
             classes = [_volts(figures.classes[klass].value if figures.classes[klass] else None)
                        for klass in soa.CLASSES]
+            clocked = figures.charge.per_period
             rows.append([name, mode, _volts(figures.soa_margin_v), *classes,
                          _volts(figures.forward_bias_v), _charge(figures.charge),
+                         _charge_of(result.well_charge[mode], clocked),
+                         _charge_of(result.npn_charge[mode], clocked),
                          f"{result.figures[f'vout_end_{mode}']:.3f}",
                          f"{result.figures[f'idd_core_{mode}'] * 1e6:.2f}"])
     header = ["corner", "mode", "margin", *[SHORT[klass] for klass in soa.CLASSES],
-              "forward", "charge", "VOUT end", "I core uA"]
+              "forward", "MOS charge", "well charge", "NPN charge", "VOUT end", "I core uA"]
     return header, rows
 
 
 def sequence_rows(results, wells, corners):
     rows = []
+    attempt = wells in ATTEMPTS
     for name in corners:
         result, seconds = results[(wells, name, "rail")]
         figures = result.figures
-        rows.append([name, f"{(figures['boost_end'] - result.bench.clock_start) * 1e6:.1f}",
+        wells_phase = ([f"{(figures['wells_end'] - result.bench.clock_start) * 1e6:.1f}"]
+                       if attempt else [])
+        rows.append([name, *wells_phase,
+                     f"{(figures['boost_end'] - result.bench.clock_start) * 1e6:.1f}",
                      f"{figures['t90'] * 1e6:.1f}", f"{figures['vout_settled']:.3f}",
                      f"{figures['vout_min_step']:.3f}",
                      f"{max(figures['vout_max_run'], figures['vout_max_step']):.3f}",
                      f"{figures['gate3_off']:.3f}", f"{seconds:.0f}"])
-    header = ["corner", "boost us", "t90 us", "VOUT settled", "VOUT min step",
-              "VOUT max run", "stage-3 gate off", "run s"]
+    header = ["corner", *(["wells us"] if attempt else []), "boost us", "t90 us",
+              "VOUT settled", "VOUT min step", "VOUT max run", "stage-3 gate off", "run s"]
     return header, rows
 
 
@@ -139,7 +195,7 @@ def causes(results, wells, corners):
     found = {}
     for name in corners:
         result, _ = results[(wells, name, "rail")]
-        for mode in sequence.MODES:
+        for mode in result.bench.modes:
             for klass in soa.CLASSES:
                 least = result.safety[mode].classes[klass]
                 if least is not None and least.value < 0:
@@ -196,24 +252,36 @@ def rail_rows(results):
 
 def record(results, wells, corners, command):
     title = f"Pump core sequence, {TITLES[wells]}"
+    attempt = wells in ATTEMPTS
     lines = [title, "=" * len(title), "",
              f"Generated by ``benches/pump_core_sequence.py`` from the run ``{command}``.",
              "Each corner is one deck of ``pumpbench.sequence`` on the exported",
-             "``pump_core`` netlist, one ngspice thread. The modes are power-up (VDD from",
-             "0 V in 10 us, phases low), boost at 2 MHz and zero load until VOUT reaches",
-             "9.0 V, run at 8 MHz gated around 9.0 V for 20 us at 0 uA, 20 us after a 0 to",
-             "20 uA step, and off (phases low, load off) for at least 150 us. The clock's high",
-             "level is min(VDD, 3.0 V).", "",
-             "1. Sequence", "-----------", "",
-             "Boost time is from the first clock edge to VOUT at 9.0 V; t90 is to 90 % of",
-             "the output settled at zero load. The stage-3 gate figure is the largest",
-             "voltage from a stage-3 gate to either diffusion in the off mode.", ""]
+             "``pump_core`` netlist with the well junctions of the drawn stage, one ngspice",
+             "thread. The modes are power-up (VDD from 0 V in 10 us, phases low),"]
+    if attempt:
+        lines += [f"wells (EN high at 12 us, phases held low until the cell asserts WELLS_OK,",
+                  f"with VDRV ramped from 0 V over 10 us),",
+                  f"boost at 2 MHz and zero load until VOUT reaches 9.0 V, run at 8 MHz gated",
+                  f"around 9.0 V for 20 us at 0 uA, 20 us after a 0 to 20 uA step, and off (EN",
+                  f"low, phases low, load off) for at least 150 us. The cell is",
+                  f"``xschem/well_bias.py --attempt {wells[-1]}``. The clock's high level is",
+                  f"min(VDD, 3.0 V).", ""]
+    else:
+        lines += ["boost at 2 MHz and zero load until VOUT reaches 9.0 V, run at 8 MHz gated",
+                  "around 9.0 V for 20 us at 0 uA, 20 us after a 0 to 20 uA step, and off",
+                  "(phases low, load off) for at least 150 us. The clock's high level is",
+                  "min(VDD, 3.0 V).", ""]
+    lines += ["1. Sequence", "-----------", "",
+              "Boost time is from EN to VOUT at 9.0 V; t90 is to 90 % of the output settled",
+              "at zero load. The stage-3 gate figure is the largest voltage from a stage-3",
+              "gate to either diffusion in the off mode.", ""]
     lines += [rst_table(*sequence_rows(results, wells, corners)), ""]
     lines += ["2. Safe-operating figures", "-------------------------", "",
               "Least margin to the kit rating in V per class (``cacboost.soa``), the worst",
-              "forward body bias in V (positive is forward), the forward junction charge of",
-              "all MOS per clock period (T) or over the mode, VOUT at the end of the mode",
-              "and the mean current into the core's VDD pin.", ""]
+              "forward body bias in V (positive is forward), the forward charge of all MOS",
+              "junctions, of the well junctions and of the parasitic NPN collectors per",
+              "clock period (T) or over the mode, VOUT at the end of the mode and the mean",
+              "current into the core's VDD pin.", ""]
     lines += [rst_table(*safety_rows(results, wells, corners)), ""]
     found = causes(results, wells, corners)
     lines += ["3. Causes", "---------", ""]
@@ -224,7 +292,121 @@ def record(results, wells, corners, command):
         lines += ["Every class holds its rating in every mode at every corner run.", ""]
     if wells == "envelope":
         lines += envelope_sections(results, corners)
+    if wells in ATTEMPTS:
+        lines += attempt_sections(results, wells, corners)
     return "\n".join(lines).rstrip() + "\n"
+
+
+# --------------------------------------------------------------------------
+# Well-bias attempts
+# --------------------------------------------------------------------------
+
+def cell_current(result, mode):
+    """Supply current of the well-bias cell in a mode, A.
+
+    Current drawn from the output of stage k costs k + 1 times at the
+    supply, as in a Dickson chain.
+    """
+    return sum(cost * result.figures[f"{name}_{mode}"] for name, cost in STAGE_COST.items())
+
+
+def forward_current(result, mode):
+    """MOS and well forward charge per period of a clocked mode, as supply current, A."""
+    bench = result.bench
+    frequency = bench.boost_frequency if mode == "boost" else bench.run_frequency
+    charge = result.safety[mode].charge.value + result.well_charge[mode].value
+    return charge * frequency
+
+
+def current_rows(results, wells, corners):
+    rows = []
+    for name in corners:
+        result, _ = results[(wells, name, "rail")]
+        figures = result.figures
+        row = [name]
+        for mode in ("run", "step", "off"):
+            row += [f"{figures[f'idd_well_{mode}'] * 1e6:.3f}" if mode == "run" else None,
+                    f"{cell_current(result, mode) * 1e6:.2f}"]
+        rows.append([entry for entry in row if entry is not None]
+                    + [f"{forward_current(result, 'boost') * 1e9:.3g}",
+                       f"{forward_current(result, 'run') * 1e9:.3g}"])
+    header = ["corner", "VDD run uA", "supply run uA", "supply step uA", "supply off uA",
+              "forward boost nA", "forward run nA"]
+    return header, rows
+
+
+def step_rows(results, wells):
+    coarse, _ = results[(wells, "tt", "rail")]
+    fine, fine_seconds = results[(wells, "tt", "edge_step")]
+    _, coarse_seconds = results[(wells, "tt", "rail")]
+    rows = []
+    for name, label in (("t90", "t90 us"), ("vout_settled", "VOUT settled V"),
+                        ("vout_min_step", "VOUT min step V"), ("gate3_off", "stage-3 gate off V")):
+        scale = 1e6 if name == "t90" else 1
+        rows.append([label, f"{fine.figures[name] * scale:.3f}",
+                     f"{coarse.figures[name] * scale:.3f}"])
+    for mode in fine.bench.modes:
+        rows.append([f"margin {mode} V", _volts(fine.safety[mode].soa_margin_v),
+                     _volts(coarse.safety[mode].soa_margin_v)])
+    rows.append(["run s", f"{fine_seconds:.0f}", f"{coarse_seconds:.0f}"])
+    return ["figure", f"{fine.bench.max_step * 1e9:g} ns step",
+            f"{coarse.bench.max_step * 1e9:g} ns step"], rows
+
+
+def attempt_sections(results, wells, corners):
+    result, _ = results[(wells, corners[0], "rail")]
+    area = junctions.provisional_area(result.bench.well_netlist, "well_bias")
+    lines = ["4. Cell current and forward charge", "----------------------------------", "",
+             "The cell's current from VDD and from the stage outputs is averaged over each",
+             "mode; a current from the output of stage k counts k + 1 times at the supply. The",
+             "forward columns give the MOS and well junction charge per clock period of the",
+             "boost and the run times the clock, as supply current.", ""]
+    lines += [rst_table(*current_rows(results, wells, corners)), ""]
+    lines += ["5. Area estimate", "----------------", "",
+              "Estimated from the schematic by ``pumpbench.junctions.provisional_area``:",
+              "resistor segments at ``cacboost.parts.resistor_area``, NMOS footprints of",
+              "``hv_nmos.transistor`` and PMOS n-wells of ``provisional_wells``. Routing and",
+              "guard rings are not counted.", "",
+              rst_table(["part", "um2"],
+                        [["resistors", f"{area.resistors:,.0f}"], ["NMOS", f"{area.nmos:,.0f}"],
+                         ["PMOS n-wells", f"{area.n_wells:,.0f}"],
+                         ["total", f"{area.total:,.0f}"]]), ""]
+    if (wells, "tt", "edge_step") in results:
+        lines += ["6. Time step", "------------", "",
+                  "The same deck at tt with the largest time step at one clock edge and at",
+                  "the bench default.", ""]
+        lines += [rst_table(*step_rows(results, wells)), ""]
+    return lines
+
+
+def comparison_rows(results, corners):
+    """One row of each option and attempt, worst over the corners."""
+    rows = []
+    for wells in TITLES:
+        if not all((wells, name, "rail") in results for name in corners):
+            continue
+        entries = [results[(wells, name, "rail")][0] for name in corners]
+        modes = entries[0].bench.modes
+        forward = max((entry.safety[mode].forward_bias_v or 0.0)
+                      for entry in entries for mode in modes)
+        boost = max(forward_current(entry, "boost") for entry in entries)
+        run = max(max(forward_current(entry, "run"), forward_current(entry, "step"))
+                  for entry in entries)
+        held = [SHORT[klass] for klass in soa.CLASSES
+                if all(entry.safety[mode].classes[klass] is None
+                       or entry.safety[mode].classes[klass].value >= 0
+                       for entry in entries for mode in modes)]
+        if wells in ATTEMPTS:
+            current = max(cell_current(entry, "run") for entry in entries)
+            area = junctions.provisional_area(entries[0].bench.well_netlist, "well_bias").total
+            cell = [f"{current * 1e6:.2f}", f"{area:,.0f}"]
+        else:
+            cell = ["", ""]
+        rows.append([wells, f"{forward:+.2f}", f"{boost * 1e9:.3g}", f"{run * 1e9:.3g}",
+                     *cell, ", ".join(held) or "none", f"pump_core_{wells}.rst"])
+    header = ["option", "worst forward V", "forward boost nA", "forward run nA",
+              "cell supply uA", "area um2", "classes held", "record"]
+    return header, rows
 
 
 def envelope_sections(results, corners):
@@ -245,7 +427,7 @@ def envelope_sections(results, corners):
 
 def summary_rows(results, wells, corners):
     rows = []
-    for mode in sequence.MODES:
+    for mode in results[(wells, corners[0], "rail")][0].bench.modes:
         margins, held = [], []
         for name in corners:
             result, _ = results[(wells, name, "rail")]
@@ -262,12 +444,17 @@ def summary_rows(results, wells, corners):
 def summary(results, corners, command):
     """The least margin of each option by mode and corner, for the datasheet."""
     lines = [f".. Generated by benches/pump_core_sequence.py from the run ``{command}``.", ""]
-    for wells in sequence.WELL_OPTIONS:
+    for wells in TITLES:
         if not all((wells, name, "rail") in results for name in corners):
             continue
         lines += [f"The least margin of the {TITLES[wells]}, in V, by mode and corner, is "
                   f"given below.", ""]
         lines += [rst_table(*summary_rows(results, wells, corners)), ""]
+    rows = comparison_rows(results, corners)
+    if rows[1]:
+        lines += ["The options and attempts side by side, worst over the corners run, are "
+                  "given below.", ""]
+        lines += [rst_table(*rows), ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -276,7 +463,7 @@ def write_records(results, corners, folder, command):
     path = folder / "pump_core_summary.rst"
     path.write_text(summary(results, corners, command))
     print(f"wrote {path}")
-    for wells in sequence.WELL_OPTIONS:
+    for wells in TITLES:
         if all((wells, name, "rail") in results for name in corners):
             path = folder / f"pump_core_{wells}.rst"
             path.write_text(record(results, wells, corners, command))
@@ -292,15 +479,7 @@ def core_variant(resistance, folder):
     folder.mkdir(parents=True, exist_ok=True)
     subprocess.run([sys.executable, str(ROOT / "xschem" / "pump_core.py"), "--out", str(folder),
                     "--bleeder", repr(resistance)], check=True, capture_output=True, text=True)
-    home = pathlib.Path.home() / ".xschem"
-    home.mkdir(parents=True, exist_ok=True)
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
-                    "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder),
-                    str(folder / "pump_core.sch")], check=True, capture_output=True, text=True)
-    netlist = folder / "pump_core.spice"
-    if not netlist.is_file() or not netlist.stat().st_size:
-        raise netlists.SimulationError(f"xschem wrote no netlist for {folder / 'pump_core.sch'}")
-    return netlist
+    return _export(folder, "pump_core")
 
 
 def bleeder_record(attempts, corners, command):
@@ -349,8 +528,10 @@ def run_bleeders(values, corners, jobs, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the pump core sequence and write its records.")
     parser.add_argument("--corners", nargs="+", help="lock corners (default all)")
-    parser.add_argument("--wells", nargs="+", choices=sequence.WELL_OPTIONS,
-                        help="well options (default all)")
+    parser.add_argument("--wells", nargs="+", choices=list(TITLES),
+                        help="well options and well_bias attempts (default all)")
+    parser.add_argument("--step-check", choices=ATTEMPTS,
+                        help="also run this attempt at tt with the time step at one edge")
     parser.add_argument("--bleeders", nargs="+", type=float, metavar="OHM",
                         help="off-state attempts with these bleeder halves, fixed ties")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
@@ -381,9 +562,12 @@ def main(argv=None):
             print(f"wrote {path}")
         return 0
 
-    options = arguments.wells or list(sequence.WELL_OPTIONS)
+    options = arguments.wells or list(TITLES)
+    if arguments.step_check and (arguments.step_check not in options or "tt" not in corners):
+        parser.error("--step-check needs its attempt among --wells and tt among --corners")
     results, failures = run_all(arguments.jobs, runs, corners=corners, options=options,
-                                rail=RAIL_CORNER in corners and "envelope" in options)
+                                rail=RAIL_CORNER in corners and "envelope" in options,
+                                step_check=arguments.step_check)
     for key, error in failures.items():
         print(f"error: {' '.join(key)}: {error}", file=sys.stderr)
     for wells in options:

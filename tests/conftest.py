@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "layout"))
 sys.path.insert(2, str(ROOT / "benches"))
+sys.path.insert(3, str(ROOT / "xschem"))
 
 
 @pytest.fixture

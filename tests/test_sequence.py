@@ -4,8 +4,11 @@
 
 import concurrent.futures
 import dataclasses
+import pathlib
 
 import pytest
+
+from conftest import exported
 
 from cacboost import netlists
 from pumpbench import sequence
@@ -14,7 +17,6 @@ from cacboost.schematic import NetlistError
 # Corners run in CI; benches/pump_core_sequence.py runs all six
 CORNERS = ("tt", "ss_cold_3v0", "ff_hot_3v6")
 CLASSES = ("body", "gate", "drain_source", "junction", "mim", "resistor")
-MODES   = ("power", "boost", "run", "step", "off")
 
 # Boost time row of the lock
 BOOST_TIME = 500e-6
@@ -22,15 +24,16 @@ BOOST_TIME = 500e-6
 # Classes an option does not hold, each a listed miss in signoff/pending
 MISSES = {
     ("fixed", "body"):     "listed miss misses:core_body_fixed_ties: the stage-2 p-well on "
-                           "VDD sits over its deep n-well at power-up, the stage-3 p-well on "
-                           "OUT1 over its deep n-well on VOUT in the boost, and the stage-3 "
-                           "PMOS body lags behind its selector",
+                           "VDD sits over its deep n-well on VOUT at power-up, and the PMOS "
+                           "bodies lag their n-wells on the first edges of the boost and "
+                           "behind the stage-3 selector",
     ("selectors", "body"): "listed miss misses:core_body_selectors: each selector is a "
-                           "threshold late on the edges of the run, and the stage-1 p-well "
-                           "sits over its deep n-well on OUT1 early in the boost",
-    ("envelope", "body"):  "listed miss misses:core_body_envelope: at rest the reference's "
-                           "p-wells pull the floating stage outputs, and with them the deep "
-                           "n-wells, a few mV below the substrate",
+                           "threshold late, on the first edges of the boost and on the edges "
+                           "of the run",
+    ("well_bias", "body"): "listed miss misses:core_body_well_bias: the n-well selectors of "
+                           "the well-bias cell pick among next-stage nodes that are not yet "
+                           "in order on the first edges of the boost, and the stage-3 n-well "
+                           "lags its own selector in the run",
 }
 
 # R14 limit on the stage-3 gates in the off mode, below the 5.5 V rating
@@ -46,7 +49,9 @@ def sequences(core_netlist, tmp_path_factory):
     """Every option at the CI corners, two runs at a time, one thread each."""
     corners = netlists.lock_corners()
     folder = tmp_path_factory.mktemp("sequence")
-    jobs = {(wells, name): sequence.SequenceBench(corner=corners[name], wells=wells)
+    cell = exported("well_bias")
+    jobs = {(wells, name): sequence.SequenceBench(corner=corners[name], wells=wells,
+                                                  well_netlist=cell)
             for wells in sequence.WELL_OPTIONS for name in CORNERS}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = {key: pool.submit(sequence.run, bench, folder / f"{key[0]}_{key[1]}",
@@ -100,17 +105,71 @@ def test_output_decays_when_off(sequences, wells, corner):
 def test_option_holds_class(sequences, wells, corner, klass):
     result = sequences[(wells, corner)]
     outside = []
-    for mode in MODES:
+    for mode in result.bench.modes:
         least = result.safety[mode].classes[klass]
         if least.value < 0:
             outside.append(f"{mode} {least.value:+.3f} V at {least.device} {least.pair}")
     assert not outside, f"{klass} outside its rating: " + "; ".join(outside)
 
 
+@pytest.mark.parametrize("wells", ["fixed", "well_bias"])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_fixed_ties_hold_off_state_gates(sequences, corner):
-    result = sequences[("fixed", corner)]
+def test_off_state_gates_hold(sequences, wells, corner):
+    result = sequences[(wells, corner)]
     assert result.figures["gate3_off"] <= OFF_GATE_LIMIT
+
+
+# --------------------------------------------------------------------------
+# Well-bias cell
+# --------------------------------------------------------------------------
+
+# The cell's rail comparator trips at VDRV * 4/9 = VREF, and the bench
+# ramps VDRV from 0 V at EN over RAIL_RAMP
+RAIL_GOOD = 2.7
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_wells_phase_ends_after_the_rail_is_good(sequences, corner):
+    result = sequences[("well_bias", corner)]
+    bench = result.bench
+    length = result.figures["wells_end"] - bench.clock_start
+    rail = min(length / sequence.RAIL_RAMP, 1.0) * bench.amplitude
+    assert RAIL_GOOD * 0.98 <= rail
+    assert length < sequence.RAIL_RAMP + 2e-6
+    assert result.figures["t90"] > length
+
+
+# The taps are res_xhigh_po strings to VSS, switched on with EN. In run the
+# bypasses are off, so each output feeds only its string, and OUT1 none
+# where both p-wells share one string from OUT2.
+def tap_strings(well_bias):
+    options = well_bias.ATTEMPT[well_bias.CHOSEN]
+    if options["shared_taps"]:
+        return {"out1": None, "out2": well_bias.SHARED_TAPS["segments"]}
+    return {"out1": sum(well_bias.TAPS["PW2"]), "out2": sum(well_bias.TAPS["PW3"])}
+
+
+def test_tap_current_matches_the_tap_resistance(sequences):
+    import pump_core
+    import well_bias
+    result = sequences[("well_bias", "tt")]
+    segment = pump_core.bleeder_resistance(
+        well_bias.segment_length(well_bias.ATTEMPT[well_bias.CHOSEN]["tap"]))
+    for node, segments in tap_strings(well_bias).items():
+        measured = result.figures[f"i{node}_well_run"]
+        if segments is None:
+            assert abs(measured) < 5e-9
+            continue
+        expected = result.figures[f"{node}_avg_run"] / (segments * segment)
+        assert measured == pytest.approx(expected, rel=0.05)
+
+
+def test_forward_charge_is_counted_per_period(sequences):
+    result = sequences[("well_bias", "tt")]
+    for mode in ("boost", "run", "step"):
+        assert result.safety[mode].charge.per_period
+        assert result.well_charge[mode].value >= 0
+        assert result.npn_charge[mode].value >= 0
 
 
 # --------------------------------------------------------------------------
@@ -180,6 +239,10 @@ def test_restart_near_regulation_runs_normally(core_netlist, tmp_path):
     ({"run_time": 0.0},                       "run_time must be positive"),
     ({"clock_start": 5e-6},                   "the clock must start after the supply ramp"),
     ({"corner": netlists.Corner("nokit")},    "process 'nokit' is not one of"),
+    ({"max_step": 0.0},                       "max_step must be positive"),
+    ({"junctions": pathlib.Path("/nonexistent/junctions.spice")}, "no junction file at"),
+    ({"wells": "well_bias", "well_netlist": pathlib.Path("/nonexistent/well_bias.spice")},
+     "no well_bias netlist at"),
 ])
 def test_bad_bench_is_refused(core_netlist, tmp_path, change, message):
     bench = dataclasses.replace(sequence.SequenceBench(), **change)

@@ -326,7 +326,7 @@ def row(layout, name, devices, make):
     return cell
 
 
-def provisional_wells(netlist, cell):
+def provisional_wells(netlist, cell, instance=None, ports=None):
     """Wells of a cell not drawn yet, estimated from its schematic netlist.
 
     The devices of each isolated p-well net (an nfet_g5v0d10v5 whose body is
@@ -339,8 +339,10 @@ def provisional_wells(netlist, cell):
     path = pathlib.Path(netlist)
     try:
         text = path.read_text(errors="replace")
-        ports = cell_ports(path, text, cell)
-        devices = schematic.flatten_cell(path, cell, cell, {port: port for port in ports})
+        names = cell_ports(path, text, cell)
+        if ports is None:
+            ports = {port: port for port in names}
+        devices = schematic.flatten_cell(path, cell, instance or cell, ports)
         lines = dict(schematic._logical_lines(text))
 
         # Devices of each well net
@@ -448,6 +450,283 @@ def write_junction_file(path, gds, cell=STAGE_CELL, library=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return wells
+
+
+def provisional_lines(label, wells):
+    """Top-level junctions of an undrawn cell's n-wells, from provisional_wells.
+
+    The nets are bench nodes. Returns the netlist lines and the diodes as
+    (net, junction, instance name).
+    """
+    if wells.tubs:
+        raise JunctionError(f"{wells.source}: isolated p-wells {', '.join(sorted(wells.tubs))} "
+                            f"need deep n-well nets, which provisional junctions do not wire")
+    if not wells.n_wells:
+        raise JunctionError(f"{wells.source}: no well to give junctions")
+    lines = [f"* Provisional well junctions of {label}, estimated from {wells.source}",
+             "* by pumpbench.junctions.provisional_wells; not read from a layout."]
+    diodes = []
+    for index, (net, shape) in enumerate(sorted(wells.n_wells.items())):
+        for kind, model, size in (("b", "bottom", shape.area), ("s", "side", shape.perimeter)):
+            instance = f"d{label}{kind}{index}"
+            lines.append(f"{instance} 0 {net} junction_nw2ps_{model} area={figure(size)}")
+            diodes.append((net, "nw2ps", instance.lower()))
+    return lines, diodes
+
+
+@dataclasses.dataclass(frozen=True)
+class CellArea:
+    resistors: float    # um2
+    nmos:      float    # um2, on the substrate
+    n_wells:   float    # um2, PMOS n-wells with their devices
+    source:    str
+
+    @property
+    def total(self):
+        return self.resistors + self.nmos + self.n_wells
+
+
+def provisional_area(netlist, cell):
+    """Area estimate of an undrawn cell from its schematic netlist, um2.
+
+    Resistors are res_xhigh_po_0p35 segments at cacboost.parts.resistor_area
+    of their kit resistance, NMOS the footprint of hv_nmos.transistor, and
+    PMOS the n-wells of provisional_wells. Routing and guard rings are not
+    counted.
+    """
+    from cacboost import parts
+    sys.path.insert(0, str(netlists.ROOT / "xschem"))
+    import pump_core
+
+    path = pathlib.Path(netlist)
+    wells = provisional_wells(path, cell)
+    try:
+        text = path.read_text(errors="replace")
+        ports = cell_ports(path, text, cell)
+        devices = schematic.flatten_cell(path, cell, cell, {port: port for port in ports})
+        lines = dict(schematic._logical_lines(text))
+        layout = db.Layout()
+        layout.dbu = 0.001
+        resistors = nmos = 0.0
+        for index, device in enumerate(devices):
+            number = int(device.where.rsplit(":", 1)[1])
+            words = lines[number].split()
+            _, parameters = schematic._split_parameters(words[1:], device.where)
+            if device.model == "res_xhigh_po_0p35":
+                length = schematic._number(parameters, "l", device.where)
+                resistance = pump_core.bleeder_resistance(length)
+                resistors += parts.resistor_area(resistance) * device.count
+            elif device.model == ISOLATED_NMOS:
+                if device.nodes["b"] not in GROUND_NETS:
+                    raise JunctionError(f"{device.where}: {device.path} sits in an isolated "
+                                        f"p-well, which the estimate does not draw")
+                w, l, nf = mos_sizes(lines, device)
+                drawn, _ = hv_nmos.transistor(layout, f"nmos{index}", w, l, nf)
+                nmos += drawn.dbbox().area() * device.count
+            elif device.model != WELL_PMOS:
+                raise JunctionError(f"{device.where}: {device.path} is {device.model}, which "
+                                    f"the estimate does not draw")
+    except OSError as error:
+        raise JunctionError(f"cannot read {path}: {error}") from None
+    except schematic.NetlistError as error:
+        raise JunctionError(str(error)) from None
+    n_wells = sum(shape.area for shape in wells.n_wells.values())
+    return CellArea(resistors, nmos, n_wells, str(path))
+
+
+# --------------------------------------------------------------------------
+# Forward charge of the well junctions
+# --------------------------------------------------------------------------
+
+def diode_names(stages=STAGES):
+    """Instance names of the junction subcircuit, as (stage, junction, name)."""
+    names = []
+    for k in range(1, stages + 1):
+        for junction, _, prefix in JUNCTIONS:
+            for kind in ("B", "S"):
+                names.append((k, junction, f"{prefix}{kind}{k}".lower()))
+    return names
+
+
+def _diode_vectors(instance, name):
+    inner = f"@d.{instance.lower()}.{name}" if instance else f"@{name}"
+    return f"{inner}[id]", f"{inner}[capcur]"
+
+
+def charge_save_lines(instance, diodes):
+    """Save lines for the junction currents of one junction instance."""
+    return [f"save {' '.join(_diode_vectors(instance, name))}" for _, _, name in diodes]
+
+
+def _integrals(vector, expression, windows, prefix, item):
+    """Lines that integrate the forward part of one current in each window."""
+    lines = [f"let {vector} = {expression}",
+             f"let {vector} = (abs({vector}) + {vector}) / 2"]
+    names = []
+    for index in range(len(windows)):
+        measure = f"{prefix}{item}_{index}"
+        lines.append(f"meas tran {measure} integ {vector} "
+                     f"from=$&soa_from{index} to=$&soa_to{index}")
+        names.append(measure)
+    lines.append(f"unlet {vector}")
+    return lines, names
+
+
+def charge_lines(instance, windows, diodes, prefix="wellq"):
+    """Control lines that integrate each junction's forward conduction.
+
+    ngspice's diode current id includes the current of its junction
+    capacitance, so capcur is taken off it before the forward part is kept.
+    The window ends are the soa_from and soa_to values that cacboost.soa
+    sets, so these lines go after the probe's.
+    """
+    lines, names = [], []
+    for item, (_, _, name) in enumerate(diodes):
+        current, capacitive = _diode_vectors(instance, name)
+        more, measures = _integrals(f"{prefix}{item}", f"{current} - {capacitive}",
+                                    windows, prefix, item)
+        lines += more
+        names += measures
+    return lines, names
+
+
+@dataclasses.dataclass(frozen=True)
+class ForwardCharge:
+    value:   float         # C over the window, or per period
+    largest: str | None    # diode with the most charge, None when all are zero
+    share:   float
+
+
+def _read(figures, windows, lengths, labels, prefix, kind):
+    """Charge in each window from the printed integrals, per period where clocked."""
+    charges = {}
+    for index, window in enumerate(windows):
+        values = []
+        for item, label in enumerate(labels):
+            key = f"{prefix}{item}_{index}"
+            if key not in figures:
+                raise JunctionError(f"{kind} charge {key} of {label} was not printed")
+            value = figures[key]
+            if value < 0:
+                raise JunctionError(f"{kind} charge {key} of {label} is negative ({value:g})")
+            values.append((value, label))
+        length = lengths[window.name]
+        if not length > 0:
+            raise JunctionError(f"window {window.name} has no length ({length!r})")
+        scale = window.period / length if window.period else 1.0
+        total = sum(value for value, _ in values) * scale
+        largest, label = max(values, key=lambda entry: entry[0]) if values else (0.0, None)
+        if largest > 0:
+            charges[window.name] = ForwardCharge(total, label, largest * scale / total)
+        else:
+            charges[window.name] = ForwardCharge(0.0, None, 0.0)
+    return charges
+
+
+def read_charges(figures, windows, lengths, diodes, prefix="wellq"):
+    """Forward charge of the junctions in each window, per period where clocked.
+
+    `lengths` gives each window's length in s; a window with a period
+    reports charge per period.
+    """
+    labels = [f"{junction} of {k} ({name})" for k, junction, name in diodes]
+    return _read(figures, windows, lengths, labels, prefix, "junction")
+
+
+# --------------------------------------------------------------------------
+# Parasitic NPN of the isolated p-wells
+# --------------------------------------------------------------------------
+
+NPN_MODEL     = "sky130_fd_pr__npn_05v5_W1p00L1p00"
+NPN_EMITTER   = 1.0    # um2, emitter of the kit device
+AREA_ALLOWED  = re.compile(r"^[\sWwLlNnFf0-9.+\-*/()eintIN]*$")
+
+
+def _diffusion_area(expression, w, l, nf, where):
+    text = expression.strip().strip("'\"{}")
+    if not AREA_ALLOWED.match(text):
+        raise JunctionError(f"{where}: diffusion area {expression!r} is not a plain formula")
+    try:
+        value = eval(text, {"__builtins__": {}},  # noqa: S307
+                     {"int": int, "W": w, "w": w, "L": l, "l": l, "nf": nf, "NF": nf})
+    except Exception as error:
+        raise JunctionError(f"{where}: diffusion area {expression!r}: {error}") from None
+    return float(value)
+
+
+def emitters(netlist, cell, instance, ports):
+    """n+ diffusion areas in um2 on each node of each isolated p-well.
+
+    Returns {(p-well node, diffusion node): area}. The drain and source
+    areas are the ad and as of each nfet_g5v0d10v5 whose body is not VSS.
+    """
+    path = pathlib.Path(netlist)
+    try:
+        text = path.read_text(errors="replace")
+        devices = schematic.flatten_cell(path, cell, instance, ports)
+        lines = dict(schematic._logical_lines(text))
+        areas = {}
+        for device in devices:
+            if device.model != ISOLATED_NMOS or device.nodes["b"] in GROUND_NETS:
+                continue
+            number = int(device.where.rsplit(":", 1)[1])
+            words = lines[number].split()
+            _, parameters = schematic._split_parameters(words[1:], device.where)
+            w, l, nf = mos_sizes(lines, device)
+            for terminal, key in (("d", "ad"), ("s", "as")):
+                if key not in parameters:
+                    raise JunctionError(f"{device.where}: {device.path} gives no {key}")
+                area = _diffusion_area(str(parameters[key]), w, l, nf, device.where)
+                node = (device.nodes["b"], device.nodes[terminal])
+                areas[node] = areas.get(node, 0.0) + area * device.count
+    except OSError as error:
+        raise JunctionError(f"cannot read {path}: {error}") from None
+    except schematic.NetlistError as error:
+        raise JunctionError(str(error)) from None
+    return areas
+
+
+def _npn_vectors(item):
+    inner = f"@q.xnpn{item}.q{NPN_MODEL.lower()}"
+    return f"{inner}[ic]", f"{inner}[cqbc]"
+
+
+def npn_lines(areas, deep_wells, windows, prefix="npnq"):
+    """Shadow NPNs of the isolated p-wells and the lines that integrate them.
+
+    Each n+ diffusion in an isolated p-well is the emitter of the kit's
+    npn_05v5 (the same structure), scaled by its area, with the p-well as
+    base and the deep n-well as collector. The shadow device sees copies of
+    the three node voltages through controlled sources, so it scores the
+    electron current into the deep n-well without loading the core.
+    Returns netlist lines, save lines, control lines and measure names.
+    """
+    netlist = ["* Parasitic NPN shadows, pumpbench.junctions.npn_lines"]
+    saves, control, names = [], [], []
+    for item, ((well, node), area) in enumerate(sorted(areas.items())):
+        if well not in deep_wells:
+            raise JunctionError(f"p-well {well} has no deep n-well")
+        netlist += [f"ENPNC{item} npn{item}_c 0 {deep_wells[well]} 0 1",
+                    f"ENPNB{item} npn{item}_b 0 {well} 0 1",
+                    f"ENPNE{item} npn{item}_e 0 {node} 0 1",
+                    f"XNPN{item} npn{item}_c npn{item}_b npn{item}_e 0 {NPN_MODEL} "
+                    f"m={area / NPN_EMITTER:.6g}"]
+
+        # The model's ic carries the base-collector capacitance current with
+        # the opposite sign of cqbc, so their sum is the transport current
+        collector, capacitive = _npn_vectors(item)
+        saves.append(f"save {collector} {capacitive}")
+        more, measures = _integrals(f"{prefix}{item}", f"{collector} + {capacitive}",
+                                    windows, prefix, item)
+        control += more
+        names += measures
+    return netlist, saves, control, names
+
+
+def read_npn(figures, areas, windows, lengths, prefix="npnq"):
+    """Collector charge of the NPN shadows in each window, per period where clocked."""
+    labels = [f"emitter on {node} in {well}" for well, node in sorted(areas)]
+    return _read(figures, windows, lengths, labels, prefix, "NPN")
 
 
 # --------------------------------------------------------------------------

@@ -9,23 +9,43 @@ import re
 from cacboost import netlists, soa
 from cacboost.schematic import NetlistError
 
+from pumpbench import junctions
+
 ROOT         = netlists.ROOT
 CORE_NETLIST = ROOT / "build" / "xschem" / "pump_core.spice"
+WELL_NETLIST = ROOT / "build" / "xschem" / "well_bias.spice"
+JUNCTIONS    = ROOT / "build" / "junctions" / "pump_core_junctions.spice"
 CORE_PORTS   = ("VDD", "VSS", "PH1", "PH2", "VOUT", "VMID", "OUT1", "OUT2",
                 "A1", "B1", "A2", "B2", "A3", "B3",
                 "PW1", "PW2", "PW3", "NW1", "NW2", "NW3")
 STAGES       = 3
 
-WELL_OPTIONS = ("fixed", "selectors", "envelope")
+WELL_OPTIONS = ("fixed", "selectors", "envelope", "well_bias")
 MODES        = ("power", "boost", "run", "step", "off")
+WELL_MODES   = ("power", "wells", "boost", "run", "step", "off")
 
-# Driver rail of plan section 5.2
-RAIL = 3.0
+# Ports of the well-bias cell, xschem/well_bias.sch
+WELL_PORTS = ("VDD", "VSS", "EN", "VREF", "VDRV", "OUT1", "OUT2", "VOUT",
+              "VMID", "A2", "B2", "A3", "B3", "PW2", "PW3", "NW1", "NW2", "NW3", "WELLS_OK")
+
+# Reference and driver rail of plan section 5.2. With the well-bias cell
+# the rail ramps over 10 us from EN, as its reference does (R19), so the
+# cell's rail comparator first sees a rail that is not yet good.
+VREF      = 1.2
+RAIL      = 3.0
+RAIL_RAMP = 10e-6
 
 # Well switches of the fixed and selector options, small against the stage
 # devices as in the chain benches
 SELECTOR_WIDTH  = netlists.AUXILIARY_WIDTH
 SELECTOR_LENGTH = netlists.AUXILIARY_LENGTH
+
+# Largest time step. The bench clock's edges are breakpoints of the
+# solver, so the step needs no cap at one edge. With well-bias attempt 3 at
+# tt, 30 ns gave the figures of a 3 ns cap within 8 mV on VOUT and 41 mV on
+# the off-mode margin, in a third of the time
+# (doc/records/pump_core_attempt3.rst, section 6).
+MAX_STEP = 30e-9
 
 # The envelope wells sit this far beyond their nodes. Held exactly at the
 # envelope, the solver's tolerance of some microvolts reads as forward bias.
@@ -54,6 +74,9 @@ class SequenceBench:
     divider:         float           = 9e6
     boost_allowance: float           = 120e-6
     off_time:        float           = 150e-6
+    max_step:        float           = MAX_STEP
+    junctions:       pathlib.Path    = JUNCTIONS
+    well_netlist:    pathlib.Path    = WELL_NETLIST
 
     @property
     def amplitude(self):
@@ -65,16 +88,27 @@ class SequenceBench:
         return (self.clock_start + self.boost_allowance + self.run_time + self.step_time
                 + self.off_time)
 
+    @property
+    def modes(self):
+        """Mode names; only the well-bias cell has a wells phase."""
+        return WELL_MODES if self.wells == "well_bias" else MODES
+
     def check(self):
         self.corner.check()
         if self.wells not in WELL_OPTIONS:
             raise NetlistError(f"wells {self.wells!r} is not one of {', '.join(WELL_OPTIONS)}")
+        if not pathlib.Path(self.junctions).is_file():
+            raise NetlistError(f"no junction file at {self.junctions}; make junctions "
+                               f"writes it from the drawn stage")
+        if self.wells == "well_bias" and not pathlib.Path(self.well_netlist).is_file():
+            raise NetlistError(f"no well_bias netlist at {self.well_netlist}; make netlists "
+                               f"exports it from xschem")
         if self.swing is not None and not 0 < self.swing <= self.corner.vdd:
             raise NetlistError(f"swing {self.swing!r} V must lie above 0 and at most "
                                f"VDD {self.corner.vdd:g} V")
         for name in ("power_ramp", "boost_frequency", "run_frequency", "edge", "set_point",
                      "run_time", "step_time", "load_edge", "divider", "boost_allowance",
-                     "off_time"):
+                     "off_time", "max_step"):
             if not getattr(self, name) > 0:
                 raise NetlistError(f"{name} must be positive, not {getattr(self, name)!r}")
         if not self.load >= 0:
@@ -115,6 +149,19 @@ def core_connections(bench):
         # output of stage k+1, the last n-well on its own selector pair
         nodes.update({"PW1": "0", "PW2": "vddcore", "PW3": "out1",
                       "NW1": "out2", "NW2": "vout"})
+    if bench.wells == "well_bias":
+        nodes["PW1"] = "0"
+    return nodes
+
+
+def well_bias_connections():
+    """Bench node of each well_bias port."""
+    nodes = {"VDD": "vddcore", "VSS": "0", "EN": "enable_level", "VREF": "vref",
+             "VDRV": "vdrv", "OUT1": "out1", "OUT2": "out2", "VOUT": "vout", "VMID": "vmid",
+             "WELLS_OK": "wells_ok"}
+    for port in WELL_PORTS:
+        if port not in nodes:
+            nodes[port] = stage_nodes(int(port[-1]))[port[:-1]]
     return nodes
 
 
@@ -153,14 +200,14 @@ def well_cell(bench):
 def _envelope_lines():
     # Reference only: ideal sources hold each well just beyond the envelope
     # of the nodes it must not forward bias, which no buildable bias can
-    # follow. The p-well's nodes include the stage output, which carries
-    # the deep n-well under it.
+    # follow. The p-well's nodes are the NMOS diffusions; its deep n-well
+    # sits on the n-well, above every node.
     lines = []
     for k in range(1, STAGES + 1):
         node = stage_nodes(k)
         a, b = f"v({node['A']})", f"v({node['B']})"
         below, above = f"v({node['IN']})", f"v({node['OUT']})"
-        lines += [f"BPW{k} {node['PW']} 0 V = min(min({a}, {b}), min({below}, {above})) "
+        lines += [f"BPW{k} {node['PW']} 0 V = min(min({a}, {b}), {below}) "
                   f"- {ENVELOPE_OFFSET:g}",
                   f"BNW{k} {node['NW']} 0 V = max(max({a}, {b}), {above}) + {ENVELOPE_OFFSET:g}"]
     return lines
@@ -169,16 +216,26 @@ def _envelope_lines():
 def deep_wells(connections):
     """Deep n-well node of each isolated p-well node.
 
-    pump_stage ties the deep n-well under its NMOS pair to the stage output
-    (layout/pump_stage.py), so the p-well of stage k lies on the output of
-    stage k.
+    pump_stage ties the deep n-well under its NMOS pair to its n-well
+    (layout/pump_stage.py), so the p-well of stage k lies on the n-well bias
+    of stage k.
     """
     wells = {}
     for k in range(1, STAGES + 1):
         well = connections[f"PW{k}"]
         if well != "0":
-            wells[well] = stage_nodes(k)["OUT"]
+            wells[well] = connections[f"NW{k}"]
     return wells
+
+
+def junction_lines(bench, connections):
+    """The core's well junctions, each deep n-well on its stage's n-well."""
+    nodes = ([connections[f"PW{k}"] for k in range(1, STAGES + 1)]
+             + [connections[f"NW{k}"] for k in range(1, STAGES + 1)]
+             + [connections[f"NW{k}"] for k in range(1, STAGES + 1)] + ["0"])
+    return ["* Well junctions of the drawn stage",
+            f".include {pathlib.Path(bench.junctions).resolve()}",
+            f"XJUNCTIONS {' '.join(nodes)} {junctions.CORE_CELL}", ""]
 
 
 # --------------------------------------------------------------------------
@@ -189,6 +246,25 @@ def _time(value):
     return netlists._time(value)
 
 
+def _well_bias_lines(bench):
+    # EN of the cell is high from the clock start to the off mode, at VDD.
+    # The phases wait for WELLS_OK, so the wells phase counts in the boost.
+    start = bench.clock_start
+    return [
+        "* Reference, driver rail and EN of the well-bias cell",
+        f"VREF     vref      0  PWL(0 0 {_time(bench.power_ramp)} {VREF:g})",
+        f"VDRV     vdrv      0  PWL(0 0 {_time(start)} 0 {_time(start + RAIL_RAMP)} "
+        f"{bench.amplitude:g})",
+        "AENABLED [enable_d running_d] enabled_d bench_and",
+        "AENLEVEL [enabled_d] [enabled] bench_range",
+        "BENABLE  enable_level 0  V = v(vddcore) * v(enabled)",
+        "AWELLSOK [wells_ok] [wells_ok_d] bench_wells_ok",
+        "AREADY   [enable_d wells_ok_d] ready_d bench_and",
+        f".model bench_wells_ok   adc_bridge(in_low={bench.corner.vdd / 2:g} "
+        f"in_high={bench.corner.vdd / 2:g})",
+        ""]
+
+
 def _stimulus_lines(bench):
     # The clock is digital: an oscillator at twice the clock toggles a flip
     # flop whose outputs are the complementary phases, so a gated clock
@@ -197,6 +273,7 @@ def _stimulus_lines(bench):
     # known inside the run.
     start = bench.clock_start
     vdd = bench.corner.vdd
+    ready = "ready_d" if bench.wells == "well_bias" else "enable_d"
     return [
         "* Supply and enable",
         f"VSUPPLY  vdd       0  PWL(0 0 {_time(bench.power_ramp)} {vdd:g})",
@@ -204,6 +281,7 @@ def _stimulus_lines(bench):
         f"VENABLE  enable    0  PWL(0 0 {_time(start)} 0 {_time(start + 1e-9)} 1)",
         "VLOGIC   logic     0  1",
         "",
+        *(_well_bias_lines(bench) if bench.wells == "well_bias" else []),
         "* Modes",
         "AINPUTS  [enable logic 0] [enable_d one_d zero_d] bench_input",
         "AABOVE   [vout] [above_d] bench_set_point",
@@ -214,12 +292,12 @@ def _stimulus_lines(bench):
         "",
         "* Gated clock",
         "AALLOW   [boosted_d above_d] allow_d bench_nand",
-        "ATOGGLE  [enable_d allow_d] toggle_d bench_and",
+        f"ATOGGLE  [{ready} allow_d] toggle_d bench_and",
         "ARANGE   [boosted_d] [range] bench_range",
         "AOSCILLATOR range oscillator_d bench_oscillator",
         "AFLIP    toggle_d oscillator_d zero_d zero_d flip_d flop_d bench_toggle",
-        "APHASE1  [flip_d enable_d running_d] phase1_d bench_and",
-        "APHASE2  [flop_d enable_d running_d] phase2_d bench_and",
+        f"APHASE1  [flip_d {ready} running_d] phase1_d bench_and",
+        f"APHASE2  [flop_d {ready} running_d] phase2_d bench_and",
         "APHASES  [phase1_d phase2_d] [phase1_drive phase2_drive] bench_phase",
         "VPHASE1  phase1_drive phase1 0",
         "VPHASE2  phase2_drive phase2 0",
@@ -256,15 +334,38 @@ def windows(bench):
     """Mode windows; the edges after the boost are ngspice control values."""
     start, stop = bench.clock_start, bench.stop
     boost, run = 1 / bench.boost_frequency, 1 / bench.run_frequency
+    if bench.wells != "well_bias":
+        return (soa.Window("power", 0.0,             start,             None),
+                soa.Window("boost", start,           "$&boost_end",     boost),
+                soa.Window("run",   "$&boost_end",   "$&step_start",    run),
+                soa.Window("step",  "$&step_start",  "$&off_start",     run),
+                soa.Window("off",   "$&off_start",   stop,              None))
     return (soa.Window("power", 0.0,             start,             None),
-            soa.Window("boost", start,           "$&boost_end",     boost),
+            soa.Window("wells", start,           "$&wells_end",     None),
+            soa.Window("boost", "$&wells_end",   "$&boost_end",     boost),
             soa.Window("run",   "$&boost_end",   "$&step_start",    run),
             soa.Window("step",  "$&step_start",  "$&off_start",     run),
             soa.Window("off",   "$&off_start",   stop,              None))
 
 
+def window_lengths(bench, figures):
+    """Length in s of each mode window, from the printed mode edges."""
+    boost_start = figures["wells_end"] if bench.wells == "well_bias" else bench.clock_start
+    lengths = {"power": bench.clock_start,
+               "boost": figures["boost_end"] - boost_start,
+               "run":   bench.run_time,
+               "step":  bench.step_time,
+               "off":   figures["off_length"]}
+    if bench.wells == "well_bias":
+        lengths["wells"] = figures["wells_end"] - bench.clock_start
+    return lengths
+
+
 def _mode_lines(bench):
-    return [f"meas tran boost_end when v(vout)={bench.set_point:g} rise=1",
+    wells = ([f"meas tran wells_end when v(wells_ok)={bench.corner.vdd / 2:g} rise=1",
+              "print wells_end"] if bench.wells == "well_bias" else [])
+    return [*wells,
+            f"meas tran boost_end when v(vout)={bench.set_point:g} rise=1",
             f"let step_start = boost_end + {_time(bench.run_time)}",
             f"let off_start = step_start + {_time(bench.step_time)}",
             f"let off_length = {_time(bench.stop)} - off_start",
@@ -323,6 +424,8 @@ def _figure_lines(bench, modes):
     run = next(window for window in modes if window.name == "run")
     step = next(window for window in modes if window.name == "step")
     measure("vout_max_run", "max", "v(vout)", run)
+    measure("out1_avg_run", "avg", "v(out1)", run)
+    measure("out2_avg_run", "avg", "v(out2)", run)
     measure("vout_min_step", "min", "v(vout)", step)
     measure("vout_max_step", "max", "v(vout)", step)
 
@@ -335,6 +438,14 @@ def _figure_lines(bench, modes):
               f"let t90 = t90_cross - {_time(bench.clock_start)}",
               "print t90"]
     names += ["vout_settled", "t90", "boost_end", "off_length"]
+
+    # Current of the well-bias cell from VDD and from the stage outputs
+    if bench.wells == "well_bias":
+        for window in modes:
+            measure(f"idd_well_{window.name}", "avg", "i(VWELLDD)", window)
+            measure(f"iout1_well_{window.name}", "avg", "i(VWELLO1)", window)
+            measure(f"iout2_well_{window.name}", "avg", "i(VWELLO2)", window)
+        names.append("wells_end")
     return lines, names
 
 
@@ -344,9 +455,11 @@ def _figure_lines(bench, modes):
 
 @dataclasses.dataclass(frozen=True)
 class SequenceDeck:
-    text:     str
-    measures: tuple
-    probe:    soa.Probe
+    text:          str
+    measures:      tuple
+    probe:         soa.Probe
+    emitters:      dict
+    own_junctions: tuple
 
 
 def _core_netlist(netlist):
@@ -383,40 +496,82 @@ def sequence_deck(bench, folder, netlist=CORE_NETLIST):
                                f"{bench.amplitude:g} V clock", bench.corner)
     lines += [f".include {netlist}", ""]
     lines += _stimulus_lines(bench)
+    lines += junction_lines(bench, connections)
 
     # Core and wells
     lines += ["* Pump core and well option",
               _instance("XCORE", connections, CORE_PORTS, "pump_core")]
     others = []
-    cell = well_cell(bench)
-    if cell is None:
-        lines += _envelope_lines()
+    own_junctions = []
+    if bench.wells == "well_bias":
+        well_netlist = pathlib.Path(bench.well_netlist).resolve()
+        wells = well_bias_connections()
+        wells.update({"VDD": "vddwell", "OUT1": "wellout1", "OUT2": "wellout2"})
+        lines += [f".include {well_netlist}",
+                  "VWELLDD  vddcore vddwell  0",
+                  "VWELLO1  out1    wellout1 0",
+                  "VWELLO2  out2    wellout2 0",
+                  _instance("XWELLS", wells, WELL_PORTS, "well_bias")]
+        others.append((well_netlist, "well_bias", "xwells", wells))
+        try:
+            found = junctions.provisional_wells(well_netlist, "well_bias", "xwells", wells)
+            own_lines, own_junctions = junctions.provisional_lines("wellbias", found)
+        except junctions.JunctionError as error:
+            raise NetlistError(str(error)) from None
+        lines += own_lines
     else:
-        name, text, wells = cell
-        path = folder / f"{name}.spice"
-        path.write_text(text)
-        lines += [f".include {path.name}", _instance("XWELLS", wells, tuple(wells), name)]
-        others.append((path, name, "xwells", wells))
+        cell = well_cell(bench)
+        if cell is None:
+            lines += _envelope_lines()
+        else:
+            name, text, wells = cell
+            path = folder / f"{name}.spice"
+            path.write_text(text)
+            lines += [f".include {path.name}", _instance("XWELLS", wells, tuple(wells), name)]
+            others.append((path, name, "xwells", wells))
     lines.append("")
 
     modes = windows(bench)
+    deep = deep_wells(connections)
     probe = soa.probe(netlist, "pump_core", "xcore", connections, modes,
-                      wells=deep_wells(connections), others=others)
+                      wells=deep, others=others)
     figure_lines, names = _figure_lines(bench, modes)
 
+    # Well junction charge and the parasitic NPN of each isolated p-well
+    core_diodes = junctions.diode_names()
+    charge_save = junctions.charge_save_lines("xjunctions", core_diodes)
+    charge, charge_names = junctions.charge_lines("xjunctions", modes, core_diodes)
+    if own_junctions:
+        charge_save += junctions.charge_save_lines(None, own_junctions)
+        more, more_names = junctions.charge_lines(None, modes, own_junctions,
+                                                  prefix="cellq")
+        charge += more
+        charge_names += more_names
+    try:
+        areas = junctions.emitters(netlist, "pump_core", "xcore", connections)
+        shadows, npn_save, npn, npn_names = junctions.npn_lines(areas, deep, modes)
+    except junctions.JunctionError as error:
+        raise NetlistError(str(error)) from None
+    lines[-1:-1] = shadows
+    names += charge_names + npn_names
+
     # The analysis runs inside the control block so that every figure is
-    # measured there; no waveform file is written. The largest step is one
-    # clock edge, which resolves every edge of the bench clock.
+    # measured there; no waveform file is written.
     lines += [".control",
               "set num_threads=1",
               *probe.save_lines,
-              f"tran 1e-9 {_time(bench.stop)} 0 {_time(bench.edge)}",
+              *charge_save,
+              *npn_save,
+              f"tran 1e-9 {_time(bench.stop)} 0 {_time(bench.max_step)}",
               *_mode_lines(bench),
               *figure_lines,
               *probe.control_lines,
+              *charge,
+              *npn,
               ".endc",
               ".end"]
-    return SequenceDeck("\n".join(lines) + "\n", tuple(names), probe)
+    return SequenceDeck("\n".join(lines) + "\n", tuple(names), probe, areas,
+                        tuple(own_junctions))
 
 
 # --------------------------------------------------------------------------
@@ -425,16 +580,20 @@ def sequence_deck(bench, folder, netlist=CORE_NETLIST):
 
 @dataclasses.dataclass(frozen=True)
 class SequenceResult:
-    bench:   SequenceBench
-    figures: dict
-    safety:  dict
+    bench:       SequenceBench
+    figures:     dict
+    safety:      dict
+    well_charge: dict    # mode to junctions.ForwardCharge, core and cell wells
+    npn_charge:  dict    # mode to junctions.ForwardCharge, NPN collectors
 
     def mode(self, name):
         """Figures of one mode: VOUT at its end, core current and the soa figures."""
-        return {"vout_end": self.figures[f"vout_end_{name}"],
-                "idd_core": self.figures[f"idd_core_{name}"],
-                "gate3":    self.figures[f"gate3_{name}"],
-                "safety":   self.safety[name]}
+        return {"vout_end":    self.figures[f"vout_end_{name}"],
+                "idd_core":    self.figures[f"idd_core_{name}"],
+                "gate3":       self.figures[f"gate3_{name}"],
+                "safety":      self.safety[name],
+                "well_charge": self.well_charge[name],
+                "npn_charge":  self.npn_charge[name]}
 
 
 def run(bench, folder, netlist=CORE_NETLIST):
@@ -448,7 +607,27 @@ def run(bench, folder, netlist=CORE_NETLIST):
             f"{figures['off_length'] * 1e6:.1f} us; see {pathlib.Path(folder) / 'bench.log'}")
     log = pathlib.Path(folder) / "bench.log"
     safety = soa.read_figures(deck.probe, log)
-    return SequenceResult(bench, figures, safety)
+    modes = windows(bench)
+    lengths = window_lengths(bench, figures)
+    try:
+        wells = junctions.read_charges(figures, modes, lengths, junctions.diode_names())
+        if deck.own_junctions:
+            own = junctions.read_charges(figures, modes, lengths, deck.own_junctions,
+                                         prefix="cellq")
+            wells = {name: _larger_sum(wells[name], own[name]) for name in wells}
+        npn = junctions.read_npn(figures, deck.emitters, modes, lengths)
+    except junctions.JunctionError as error:
+        raise netlists.SimulationError(f"{error}; see {log}") from None
+    return SequenceResult(bench, figures, safety, wells, npn)
+
+
+def _larger_sum(first, second):
+    """Two junction charges added, naming the larger one's diode."""
+    total = first.value + second.value
+    if not total > 0:
+        return junctions.ForwardCharge(0.0, None, 0.0)
+    larger = max((first, second), key=lambda charge: charge.value * charge.share)
+    return junctions.ForwardCharge(total, larger.largest, larger.value * larger.share / total)
 
 
 # --------------------------------------------------------------------------
@@ -466,6 +645,7 @@ class RestartBench:
     divider:   float           = 9e6
     stop:      float           = 16e-6
     window:    tuple           = (14e-6, 16e-6)
+    junctions: pathlib.Path    = JUNCTIONS
 
     @property
     def amplitude(self):
@@ -481,6 +661,9 @@ class RestartBench:
             raise NetlistError("each clock edge must be shorter than half a period")
         if not 0 <= self.window[0] < self.window[1] <= self.stop:
             raise NetlistError(f"window {self.window} lies outside 0 to {self.stop:g} s")
+        if not pathlib.Path(self.junctions).is_file():
+            raise NetlistError(f"no junction file at {self.junctions}; make junctions "
+                               f"writes it from the drawn stage")
 
 
 def restart_deck(bench, folder, netlist=CORE_NETLIST):
@@ -508,8 +691,10 @@ def restart_deck(bench, folder, netlist=CORE_NETLIST):
               f"RDIVTOP vout    vmid    {bench.divider / 2:.6g}",
               f"RDIVBOT vmid    0       {bench.divider / 2:.6g}",
               "",
+              *junction_lines(bench, connections),
               _instance("XCORE", connections, CORE_PORTS, "pump_core")]
-    cell = well_cell(SequenceBench(corner=bench.corner, wells=bench.wells))
+    cell = well_cell(SequenceBench(corner=bench.corner, wells=bench.wells,
+                                   junctions=bench.junctions))
     if cell is None:
         lines += _envelope_lines()
     else:
