@@ -30,6 +30,9 @@ CLOCK_STEP = 1.03
 
 BISECTIONS = 40
 
+# Rounds of the precharge level's fixed point, which contracts by about 0.15 a round
+PRECHARGE_ROUNDS = 20
+
 
 class SizingError(ValueError):
     """No design of the search space meets the specification."""
@@ -164,7 +167,7 @@ def supply_current(design, spec, corner, frequency, load, driver_charge):
     model = pump(design, spec, corner, frequency, load)
     chain = dickson.input_current(model, corner.process) * design.halves
     return (chain + spec.run_quiescent + bleeder_current(design, spec, corner)
-            + 2 * frequency * driver_charge)
+            + tap_supply(design, spec, corner) + 2 * frequency * driver_charge)
 
 
 # --------------------------------------------------------------------------
@@ -216,11 +219,130 @@ def least_bleeder(design, spec, corners):
 
 
 def gate_off(design, spec, corner):
+    # The tap string is switched off with EN, so it draws nothing from the
+    # stage outputs in off and does not enter the decay
     output, node = decay_start(design, spec, corner)
     scale = corner.process.capacitance_scale
     return parts.off_decay(design.bleeder, design.capacitance * scale,
                            design.output_capacitance * scale, spec.divider,
                            output, node).worst()[0]
+
+
+# --------------------------------------------------------------------------
+# P-well taps
+# --------------------------------------------------------------------------
+
+def string_stage(spec):
+    """Stage whose input holds the top of the tap string, the last stage tapped."""
+    return len(spec.tap_segments) + 1
+
+
+def tap_stages(spec):
+    """Stages whose p-well sits on the tap string; stage 1 is on VSS."""
+    return range(2, string_stage(spec) + 1)
+
+
+def tap_ratio(spec, stage):
+    """Share of the string top at the tap of `stage`, as the string is drawn."""
+    return spec.tap_segments[stage - 2] / spec.string_segments
+
+
+def check_served(design, spec):
+    served = string_stage(spec)
+    if design.stages != served:
+        raise ModelError(f"taps of the well-bias cell serve {served} stages, "
+                         f"not {design.stages}")
+
+
+def tap_dips(spec, corner, stage):
+    """Dip of the stage's nodes below its input, by end of the boost, V."""
+    found = {}
+    for end, table, wording in (("start", spec.tap_dips_start, "at the start of the boost"),
+                                ("end",   spec.tap_dips_run,   "in regulation")):
+        values = dict(table).get(corner.name)
+        if values is None:
+            raise ModelError(f"corner {corner.name}: no dip {wording} is given for the "
+                             f"p-well taps")
+        if not 0 <= stage - 2 < len(values):
+            raise ModelError(f"corner {corner.name}: no dip {wording} is given for "
+                             f"PW{stage}")
+        found[end] = values[stage - 2]
+    return found
+
+
+def stage_input(design, vdd, output, stage):
+    """Input of `stage` with the droop shared equally by the stages, V."""
+    return vdd + (stage - 1) * (output - vdd) / design.stages
+
+
+def precharged_input(corner):
+    """A stage input precharged through an NMOS from VDD: VDD less its threshold, V."""
+    level = corner.vdd
+    # The bypass's source is also its reverse body bias, so the level is a
+    # fixed point
+    for _ in range(PRECHARGE_ROUNDS):
+        level = corner.vdd - corner.process.nmos.threshold_at(level)
+    if not level > 0:
+        raise ModelError(f"corner {corner.name}: the precharge leaves no stage input "
+                         f"above 0 V")
+    return level
+
+
+def tap_supply(design, spec, corner):
+    """Supply current that the tap string costs while EN is high, A."""
+    check_served(design, spec)
+    top = string_stage(spec)
+    level = stage_input(design, corner.vdd, spec.setpoint, top)
+    # The string hangs on the output of stage top - 1, which costs top times
+    # over at the supply, as a bleeder does
+    return top * parts.string_current(level, spec.string_resistance)
+
+
+def tap_points(design, spec, corner, figures, stage):
+    """Stage input and string top at the start of the boost and in regulation.
+
+    The precharge brings every stage input to one level at the start. In
+    regulation the pair is taken at the lowest and at the highest output.
+    """
+    top = string_stage(spec)
+    start = precharged_input(corner)
+    highest = max(figures["vout_high"],
+                  spec.setpoint + spec.setpoint_error + figures["overshoot"])
+
+    def at(output):
+        return (stage_input(design, corner.vdd, output, stage),
+                stage_input(design, corner.vdd, output, top))
+
+    return {"start": [(start, start)],
+            "end":   [at(figures["vout_low"]), at(highest)]}
+
+
+def tap_figures(design, spec, corners, figures):
+    """Drawn ratio, window and body and forward figures by corner of each tap.
+
+    The ratios are those of the drawn string and are checked, not chosen.
+    The window holds the ratios that meet both limits at every corner at
+    both ends of the boost.
+    """
+    check_served(design, spec)
+    found = {}
+    for stage in tap_stages(spec):
+        ratio = tap_ratio(spec, stage)
+        windows, body, forward = [], {}, {}
+        for name, corner in corners.items():
+            points = tap_points(design, spec, corner, figures[name], stage)
+            dips = tap_dips(spec, corner, stage)
+            windows += [parts.tap_window(points[end], dips[end], spec.tap_body_max)
+                        for end in points]
+            body[name] = max(parts.tap_body(node, top, ratio)
+                             for end in points for node, top in points[end])
+            forward[name] = max(parts.tap_forward(node, top, ratio, dips[end])
+                                for end in points for node, top in points[end])
+        found[stage] = {"ratio":   ratio,
+                        "window":  parts.common_window(windows),
+                        "body":    body,
+                        "forward": forward}
+    return found
 
 
 # --------------------------------------------------------------------------
@@ -242,6 +364,10 @@ def area(design, spec, driver):
     output = parts.capacitor_footprint(design.output_capacitance, True)[2]
     bleeders = halves * (design.stages - 1) * 4 * parts.resistor_area(design.bleeder)
     divider = parts.resistor_area(spec.divider)
+
+    # One well-bias cell serves both halves, so its string counts once; its
+    # allowance holds the ring
+    taps = parts.resistor_area(spec.string_resistance)
     drivers = 2 * halves * parts.driver_area(driver["nmos"] + driver["pmos"])
 
     # The decoupling sits under the MIM arrays as far as they reach
@@ -249,7 +375,7 @@ def area(design, spec, driver):
     beyond = max(0.0, decoupling - stage_plates - output)
 
     rings = parts.ring_area(output) + parts.ring_area(bleeders + divider)
-    contents = (stages + output + bleeders + divider + drivers + beyond
+    contents = (stages + output + bleeders + divider + taps + drivers + beyond
                 + spec.well_bias_area + spec.other_area + rings)
     routing = spec.routing_share * contents
     outer = parts.ring_area(contents + routing)
@@ -258,6 +384,7 @@ def area(design, spec, driver):
         "output_cap": output,
         "bleeders":   bleeders,
         "divider":    divider,
+        "taps":       taps,
         "drivers":    drivers,
         "decoupling": beyond,
         "well_bias":  spec.well_bias_area,
@@ -393,6 +520,7 @@ class Evaluation:
     driver:       dict
     corners:      dict = dataclasses.field(default_factory=dict)
     boost_clock:  float | None = None
+    taps:         dict = dataclasses.field(default_factory=dict)
     failure:      str = ""
 
     @property
@@ -409,6 +537,10 @@ def evaluate(design, spec, corners, driver=None):
     """Every figure of a design at every corner, stopping at the first broken row."""
     driver = driver or driver_figures(design, spec, corners)
     evaluation = Evaluation(design, area(design, spec, driver), driver)
+    try:
+        check_served(design, spec)
+    except ModelError as error:
+        return _fail(evaluation, str(error))
     if evaluation.area["total"] > spec.area_limit:
         return _fail(evaluation, f"area {evaluation.area['total']:.0f} um2")
     reference = slowest(corners)
@@ -480,6 +612,20 @@ def evaluate(design, spec, corners, driver=None):
         if spec.setpoint + spec.setpoint_error + figures["overshoot"] > spec.vout_boost_max:
             return _fail(evaluation, f"{corner.name}: boost overshoot "
                                      f"{figures['overshoot']:.3f} V")
+
+    # P-well taps at both ends of the boost. The drawn ratios are fixed by the
+    # string, so a ratio outside its window shows as a missed row and does
+    # not reject the point.
+    try:
+        evaluation.taps = tap_figures(design, spec, corners, evaluation.corners)
+    except ModelError as error:
+        return _fail(evaluation, str(error))
+    found = evaluation.taps.values()
+    for name, figures in evaluation.corners.items():
+        figures.update(
+            tap_current=tap_supply(design, spec, corners[name]),
+            tap_body=max((tap["body"][name] for tap in found), default=math.nan),
+            tap_forward=max((tap["forward"][name] for tap in found), default=math.nan))
     return evaluation
 
 
@@ -650,13 +796,24 @@ def constraints_of(evaluation, spec, corners):
             parts.edge_time(load, driver["nmos"], corner.process.nmos, corner.swing, LENGTH),
             parts.edge_time(load, driver["pmos"], corner.process.pmos, corner.swing, LENGTH))
     edge = worst(edges, "max")
-    return [
+    rows = [
         Row("headroom", "min", 0.0, *headroom, 0.0, "V", 1.0),
         Row("driver_charge", "max", spec.driver_charge_max, *charge, spec.driver_charge_max,
             "pC", 1e12),
         Row("gate_off", "max", spec.gate_off_max, *gate, spec.gate_off_max, "V", 1.0),
         Row("edge_10_90", "max", 0.8 * spec.edge, *edge, 0.8 * spec.edge, "ns", 1e9),
     ]
+
+    # P-well taps
+    for stage, tap in evaluation.taps.items():
+        rows += [Row(f"pw{stage}_tap_body", "max", spec.tap_body_max,
+                     *worst(tap["body"], "max"), spec.tap_body_max, "V", 1.0),
+                 Row(f"pw{stage}_tap_forward", "max", 0.0,
+                     *worst(tap["forward"], "max"), 0.0, "V", 1.0)]
+    current = worst({name: values["tap_current"] for name, values in figures.items()}, "max")
+    rows.append(Row("tap_current", "max", spec.tap_current_max, *current,
+                    spec.tap_current_max, "uA", 1e6))
+    return rows
 
 
 def parameters_of(evaluation, spec, corners):
@@ -675,7 +832,7 @@ def parameters_of(evaluation, spec, corners):
     parallel = parts.plate_area(design.capacitance / halves / 2)
     output = parts.plate_area(2 * design.output_capacitance)
     setpoint_time = max(figures["setpoint"] for figures in evaluation.corners.values())
-    return {
+    parameters = {
         "stages":            design.stages,
         "halves":            halves,
         "stage_cap":         design.capacitance / halves,
@@ -705,6 +862,11 @@ def parameters_of(evaluation, spec, corners):
         "vdrv_decap":        driver["decoupling"],
         "boost_duration":    setpoint_time * (1 + spec.boost_duration_share),
     }
+    if evaluation.taps:
+        parameters["tap_string_r"] = spec.string_resistance
+    for stage, tap in evaluation.taps.items():
+        parameters[f"pw{stage}_tap_ratio"] = tap["ratio"]
+    return parameters
 
 
 def neighbours_of(evaluation, spec, corners):

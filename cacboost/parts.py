@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# parts.py    area, oscillator, driver and off-state models
+# parts.py    area, oscillator, driver, off-state and well-tap models
 # --------------------------------------------------------------------------
 
 import dataclasses
@@ -280,3 +280,76 @@ def least_bleeder(limit, capacitance, output_capacitance, divider, output, node,
     if holds(low):
         return low
     return bracket(holds, low, high, 1.001)[1]
+
+
+# --------------------------------------------------------------------------
+# P-well taps
+# --------------------------------------------------------------------------
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ModelError(f"{name} must be a positive number, not {value!r}")
+
+
+def _ratio(ratio):
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not 0 < ratio < 1:
+        raise ModelError(f"a tap ratio must lie between 0 and 1, not {ratio!r}")
+
+
+def _dip(dip):
+    if isinstance(dip, bool) or not isinstance(dip, (int, float)) or not dip >= 0:
+        raise ModelError(f"a dip below the stage input must be 0 or more, not {dip!r}")
+
+
+def tap_body(stage_input, string_top, ratio):
+    """Reverse V_BS of a stage NMOS, V.
+
+    The source sits at the stage input and the p-well on a tap at ratio x
+    the string top, and the g5v0d10v5 rating holds the difference.
+    """
+    _positive("a stage input", stage_input)
+    _positive("a string top", string_top)
+    _ratio(ratio)
+    return stage_input - ratio * string_top
+
+
+def tap_forward(stage_input, string_top, ratio, dip):
+    """P-well above the lowest n+ node of its stage, V; positive is forward."""
+    _positive("a stage input", stage_input)
+    _positive("a string top", string_top)
+    _ratio(ratio)
+    _dip(dip)
+    return ratio * string_top - (stage_input - dip)
+
+
+def tap_window(points, dip, body_max):
+    """Ratios that hold a tap inside both limits at every point, (low, high).
+
+    Each point is a stage input with the string top at the same moment. The
+    body rating sets the least ratio and the dip the greatest. An empty
+    window comes back with low above high.
+    """
+    if not points:
+        raise ModelError("a tap window needs at least one stage input")
+    for stage_input, string_top in points:
+        _positive("a stage input", stage_input)
+        _positive("a string top", string_top)
+    _positive("the body rating", body_max)
+    _dip(dip)
+    low = max((stage_input - body_max) / string_top for stage_input, string_top in points)
+    high = min((stage_input - dip) / string_top for stage_input, string_top in points)
+    return max(0.0, low), min(1.0, high)
+
+
+def common_window(windows):
+    """The part of every window, (greatest low, least high); empty if low lies above high."""
+    if not windows:
+        raise ModelError("no tap window to take the common part of")
+    return max(window[0] for window in windows), min(window[1] for window in windows)
+
+
+def string_current(string_top, resistance):
+    """Current of the tap string from its top while EN is high, A."""
+    _positive("a string top", string_top)
+    _positive("a tap string resistance", resistance)
+    return string_top / resistance

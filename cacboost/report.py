@@ -9,6 +9,8 @@ import tempfile
 
 import pandas
 
+from cacboost import optimise
+
 OUTPUT = pathlib.Path("build") / "sizing"
 FILES = ("report.rst", "corners.csv", "pump_params.spice", "pump_params.json")
 
@@ -46,6 +48,14 @@ PARAMETERS = (
     ("boost_duration",  "us",   1e6,   "boost timer t_boost"),
 )
 
+# Parameters of the p-well tap string, then of each tap by stage
+STRING_PARAMETERS = (
+    ("tap_string_r",        "MOhm", 1e-6,  "p-well tap string from OUT{top}, end to end"),
+)
+TAP_PARAMETERS = (
+    ("pw{stage}_tap_ratio", "",     1,     "p-well {stage} tap, its share of OUT{top}"),
+)
+
 # Per-corner figures of the CSV and the report, with unit and scale
 FIGURES = (
     ("run_clock",     "run clock",             "MHz", 1e-6),
@@ -64,6 +74,9 @@ FIGURES = (
     ("overshoot",     "boost overshoot",       "V",   1),
     ("driver_charge", "driver charge",         "pC",  1e12),
     ("gate_off",      "stage-3 gate, clocks off", "V", 1),
+    ("tap_current",   "tap string at the supply", "uA", 1e6),
+    ("tap_body",      "tap body, largest",     "V",   1),
+    ("tap_forward",   "tap forward bias, largest", "V", 1),
 )
 
 # Column suffix of a unit in the CSV
@@ -74,9 +87,10 @@ AREA_PARTS = (
     ("output_cap", "output capacitor"),
     ("bleeders",   "bleeders"),
     ("divider",    "feedback divider"),
+    ("taps",       "p-well tap string of the well-bias cell"),
     ("drivers",    "clock driver chains"),
     ("decoupling", "VDRV decoupling beyond the MIM arrays"),
-    ("well_bias",  "well-bias cell, allowance"),
+    ("well_bias",  "well-bias cell apart from its tap string, allowance"),
     ("other",      "regulator, sequencer and bias, allowance"),
     ("rings",      "VSS rings of the arrays and the block"),
     ("routing",    "routing"),
@@ -87,6 +101,21 @@ AREA_PARTS = (
 # --------------------------------------------------------------------------
 # Tables
 # --------------------------------------------------------------------------
+
+def parameter_table(sizing):
+    """Every parameter as (name, unit, scale, description), the taps last."""
+    table = list(PARAMETERS)
+    taps = sizing.evaluation.taps
+    if not taps:
+        return table
+    top = optimise.string_stage(sizing.spec) - 1
+    table += [(name, unit, scale, about.format(top=top))
+              for name, unit, scale, about in STRING_PARAMETERS]
+    for stage in taps:
+        table += [(name.format(stage=stage), unit, scale, about.format(stage=stage, top=top))
+                  for name, unit, scale, about in TAP_PARAMETERS]
+    return table
+
 
 def figure_table(sizing):
     """The per-corner figures as a pandas table, one row a corner."""
@@ -146,9 +175,26 @@ def report_text(sizing):
               f"found after {sizing.search.evaluated} were evaluated at every corner. "
               "The parameters are listed in the table below.", ""]
     rows = []
-    for name, unit, scale, about in PARAMETERS:
+    for name, unit, scale, about in parameter_table(sizing):
         rows.append([f"``{name}``", _number(parameters[name] * scale), unit, about])
     lines += _list_table(["Parameter", "Value", "Unit", "Description"], rows, "18 12 8 62")
+
+    if evaluation.taps:
+        top = optimise.string_stage(spec) - 1
+        lines += [f"The p-well of each stage from 2 on sits on a tap of one res_xhigh_po "
+                  f"string of {_number(spec.string_resistance * 1e-6)} MOhm from OUT{top}, "
+                  f"switched off with EN. The ratios are those of the drawn string, and "
+                  f"they are checked, not chosen. The window of each tap holds the ratios "
+                  f"that meet the body rating and the dip of its stage's nodes at every "
+                  f"corner at both ends of the boost. They are listed below.", ""]
+        rows = []
+        for stage, tap in evaluation.taps.items():
+            low, high = tap["window"]
+            inside = "yes" if low <= tap["ratio"] <= high else "no"
+            rows.append([f"PW{stage}", f"OUT{stage - 1}", _number(tap["ratio"]),
+                         _number(low), _number(high), inside])
+        lines += _list_table(["Tap", "Stage input", "Drawn ratio", "Least ratio",
+                              "Greatest ratio", "Inside"], rows, "10 16 18 18 20 18")
 
     lines += ["The next smaller value of each search variable fails as listed below.", ""]
     rows = [[name, text] for name, text in sizing.neighbours.items()]
@@ -215,10 +261,12 @@ def report_text(sizing):
     lines += ["6. Basis", "========", "",
               "The steady state and the boost come from ``cacboost.dickson`` and "
               "``cacboost.boost``, compared with ngspice in ``doc/cacboost_model.rst``. "
-              "The oscillator, the clock driver, the off-state decay and the area come "
-              "from the hand models of ``cacboost.parts``, which no simulation of this "
-              "block has yet checked. The wells phase of the sequence is not modelled, "
-              "so t90 and the peak hold the boost alone.", ""]
+              "The oscillator, the clock driver, the off-state decay, the p-well taps "
+              "and the area come from the hand models of ``cacboost.parts``, which no "
+              "simulation of this block has yet checked. The dips of the stage nodes "
+              "below their inputs are an estimate from the specification, not a model "
+              "figure. The wells phase of the sequence is not modelled, so t90 and the "
+              "peak hold the boost alone.", ""]
     return "\n".join(lines)
 
 
@@ -234,8 +282,9 @@ FILE_UNITS = {"": "", "pF": "F", "MOhm": "ohm", "MHz": "Hz", "us": "s", "um": "u
 def spice_text(sizing):
     lines = [f"* pump_params.spice    written by {GENERATOR} from {sizing.spec.source}",
              "* Do not edit; run the command again.", ""]
-    width = max(len(name) for name, *_ in PARAMETERS)
-    for name, unit, _, about in PARAMETERS:
+    table = parameter_table(sizing)
+    width = max(len(name) for name, *_ in table)
+    for name, unit, _, about in table:
         value = sizing.parameters[name]
         text = str(value) if isinstance(value, int) else f"{value:.6g}"
         unit = FILE_UNITS[unit]
@@ -245,10 +294,11 @@ def spice_text(sizing):
 
 
 def json_text(sizing):
+    parameters = parameter_table(sizing)
     table = {
         "generated_by": f"{GENERATOR} from {sizing.spec.source}",
-        "parameters":   {name: sizing.parameters[name] for name, *_ in PARAMETERS},
-        "units":        {name: FILE_UNITS[unit] for name, unit, *_ in PARAMETERS},
+        "parameters":   {name: sizing.parameters[name] for name, *_ in parameters},
+        "units":        {name: FILE_UNITS[unit] for name, unit, *_ in parameters},
         "rows":         {row.name: {"value": row.value, "limit": row.limit,
                                     "corner": row.corner, "met": row.met}
                          for row in sizing.rows + sizing.constraints},

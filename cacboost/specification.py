@@ -22,6 +22,7 @@ class SpecificationError(ValueError):
 
 # Section, key, attribute, scale to SI, and the test each value must meet
 NUMBER, WHOLE, FLAG, NAMES, NUMBERS, WHOLES = "number", "whole", "flag", "names", "numbers", "wholes"
+BY_CORNER = "by corner"
 
 FIELDS = (
     ("block",       "setpoint_v",            "setpoint",             1.0,    NUMBER, "positive"),
@@ -57,6 +58,13 @@ FIELDS = (
     ("allowances",  "well_bias_area_um2",    "well_bias_area",       1.0,    NUMBER, "zero"),
     ("allowances",  "other_area_um2",        "other_area",           1.0,    NUMBER, "zero"),
     ("allowances",  "routing_share",         "routing_share",        1.0,    NUMBER, "share"),
+    ("taps",        "resistance_mohm",       "string_resistance",    1e6,    NUMBER, "positive"),
+    ("taps",        "segments",              "string_segments",      None,   WHOLE, "positive"),
+    ("taps",        "tap_segments",          "tap_segments",         None,   WHOLES, "positive"),
+    ("taps",        "body_max_v",            "tap_body_max",         1.0,    NUMBER, "positive"),
+    ("taps",        "dip_start_v",           "tap_dips_start",       1.0,    BY_CORNER, "zero"),
+    ("taps",        "dip_run_v",             "tap_dips_run",         1.0,    BY_CORNER, "zero"),
+    ("taps",        "current_max_ua",        "tap_current_max",      1e-6,   NUMBER, "positive"),
     ("oscillator",  "timing_capacitance_pf", "timing_capacitance",   1e-12,  NUMBER, "positive"),
     ("oscillator",  "hysteresis_share",      "hysteresis_share",     1.0,    NUMBER, "share"),
     ("oscillator",  "length_um",             "oscillator_length",    1.0,    NUMBER, "positive"),
@@ -122,6 +130,14 @@ def _field(table, section, key, scale, kind, test):
             raise SpecificationError(f"{where}: a corner is named twice")
         return tuple(value)
 
+    if kind == BY_CORNER:
+        # A table of number lists by corner name, kept as (name, values) pairs
+        if not isinstance(value, dict) or not value:
+            raise SpecificationError(f"{where}: expected a table of number lists by corner")
+        return tuple((name, _field({section: {f"{key}.{name}": items}}, section,
+                                   f"{key}.{name}", scale, NUMBERS, test))
+                     for name, items in value.items())
+
     if kind in (NUMBERS, WHOLES):
         if not isinstance(value, list) or not value:
             raise SpecificationError(f"{where}: expected a list of numbers")
@@ -177,6 +193,27 @@ def _check_together(values):
         if name not in known:
             raise SpecificationError(f"block.corners: {name!r} has no device figures; "
                                      f"the figures hold {', '.join(known)}")
+
+    # Every tap lies inside its string
+    segments = values["string_segments"]
+    for count in values["tap_segments"]:
+        if not count < segments:
+            raise SpecificationError(f"taps.tap_segments: {count} is not below "
+                                     f"taps.segments, {segments}")
+
+    # One dip a tap for every corner
+    taps = len(values["tap_segments"])
+    for section, key, field, _, kind, _ in FIELDS:
+        if kind != BY_CORNER:
+            continue
+        given = dict(values[field])
+        for name in values["corners"]:
+            if name not in given:
+                raise SpecificationError(f"{section}.{key}: no entry for corner {name!r}")
+        for name, dips in given.items():
+            if len(dips) != taps:
+                raise SpecificationError(f"{section}.{key}.{name}: expected {taps} dips, "
+                                         f"one a tap, found {len(dips)}")
 
 
 def load(path=None):

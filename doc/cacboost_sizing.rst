@@ -9,8 +9,9 @@ cacboost size: least-area sizing of the pump
 least area. It sets the stage count N, the stage capacitance, the stage switch widths, the
 run clock f_run, the boost clock cap f_boost with the W/L of T1 to T4, the clock driver's
 last inverters, the VDRV decoupling, the bleeders, the output capacitor and the boost
-timer. It writes a sizing report, a table of figures per corner and the parameter files
-that the schematics and testbenches read.
+timer, and it checks the p-well taps of the drawn well-bias cell. It writes a sizing
+report, a table of figures per corner and the parameter files that the schematics and
+testbenches read.
 
 The search runs over a fixed grid of N, NMOS width (PMOS twice as wide), f_run and output
 capacitor. For each N, width and f_run it finds by bisection the least stage capacitance
@@ -54,7 +55,7 @@ that gives each figure.
    * - efficiency
      - Set point times 20 uA over VDD times the supply current at the regulated clock. The
        supply current is the model's chain current, the run quiescent allowance, the
-       bleeder currents and the driver charge twice a period.
+       bleeder and tap string currents and the driver charge twice a period.
      - ``cacboost.dickson``, plan 6, finding R21
    * - noload_supply_current
      - The same supply current at the clock that regulates zero load against the divider.
@@ -90,12 +91,17 @@ that gives each figure.
        pair and the last stage's nodes through the bleeders (2 R C). Their gap on the last
        stage's gates stays within 5.0 V.
      - finding R14
+   * - pw2_tap_body, pw3_tap_body, pw2_tap_forward, pw3_tap_forward, tap_current
+     - The body rating and the dip limit of each p-well tap at both ends of the boost, and
+       the supply current of the tap string, as section 2.1 gives them.
+     - finding R17, plan 1.2
    * - area
      - Stages as drawn in ``layout/pump_stage.py`` (MIM units of at most 50 um a side with
        their margins, the switch channel, the outer ring), with stage 1's layers in
-       parallel; the output capacitor; res_xhigh_po bleeders and divider at 0.35 um in
-       segments of 100 um; driver chains; decoupling beyond the MIM arrays; the allowances
-       of the well-bias cell and of the regulator, sequencer and bias; rings; routing.
+       parallel; the output capacitor; res_xhigh_po bleeders, tap string and divider at
+       0.35 um in segments of 100 um; driver chains; decoupling beyond the MIM arrays; the
+       allowances of the well-bias cell and of the regulator, sequencer and bias; rings;
+       routing.
      - finding R11
 
 The oscillator follows plan section 5.3. Its clock is the saturation current of the PMOS
@@ -106,6 +112,99 @@ stay from 1 MHz to 16 MHz at every corner, the range that ``cacboost validate`` 
 f_boost is the fastest clock that keeps the peak bound and the boost overshoot. T1 and T4
 give f_boost at the fastest corner, and T2 and T3 give the rest of f_run at the slowest.
 
+2.1 P-well taps
+---------------
+
+The p-wells of stages 2 and 3 sit on taps of one res_xhigh_po_0p35 string in the well-bias
+cell, as ``xschem/well_bias.py`` draws it in attempt 3. The string runs from OUT2, the
+stage-2 output, through nine segments of 2.333 MOhm to a bottom that an NMOS pair switches
+off with EN. PW3 sits three segments up and PW2 one, so PW3 lies at r3 OUT2 with r3 = 3/9
+and PW2 at r2 OUT2 with r2 = 1/9. PW2 thus follows the stage-2 output rather than its own
+stage input OUT1.
+
+The ratios are fixed by the drawn string, so the sizing checks them and does not choose
+them. Each tap must meet the two limits in the table below at every corner, at the start
+of the boost and in regulation. V_in is the input of the tap's own stage, OUT1 for PW2 and
+OUT2 for PW3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Limit
+     - Relation
+     - Row
+   * - body rating
+     - V_in - r OUT2 <= 5.5 V, the V_BS rating of nfet_g5v0d10v5
+     - pw2_tap_body, pw3_tap_body
+   * - dip
+     - r OUT2 <= V_in - dip, so that the p-well stays below the lowest n+ node of its stage
+     - pw2_tap_forward, pw3_tap_forward
+
+At the start of the boost OUT1 and OUT2 both sit at the precharge level, VDD less an NMOS
+threshold with its body effect. In regulation OUT1 and OUT2 are taken at the lowest and at
+the highest output that the sizing predicts at the corner, with the droop shared equally
+by the stages, and each limit counts at the worse of the two. The window of a tap is the
+range of ratios that meets both limits at every corner and both ends. The body rating sets
+its least ratio and the dip its greatest.
+
+A tap outside its window shows as a missed row with its worst corner and figure, and the
+point is not rejected, because no design variable moves the drawn ratios. ``cacboost size``
+then still exits 0 and writes its files, and the command line and the report mark the row
+MISSED. A design whose stage count differs from the stages that the string serves, three
+for two taps, is rejected, as the cell has no tap for it.
+
+The dip is an estimate, not a model figure, because the model merges each stage output
+with the node of the next stage and so has no node below a stage input. The specification
+gives it per corner and per tap from section 4 of the envelope record
+``doc/records/pump_core_envelope.rst``, the run
+``python3 benches/pump_core_sequence.py --step-check attempt3 --jobs 5`` with the well
+junctions of the drawn stage. It takes the boost mode for the start of the boost and the
+larger of the run and step modes for regulation.
+
+While EN is high the string draws OUT2 / R from the stage-2 output, with R = 21 MOhm, the
+whole string. Charge drawn at the stage-2 output costs 3 times over at the supply, as a
+bleeder's does. This current counts in the supply current of the efficiency and no-load
+rows, and it must stay within 3 uA, the plan's budget for the whole well-bias cell. The
+string counts once in the area with the resistor model of the bleeders, and the well-bias
+allowance of 6,000 um2 covers the rest of the cell. With EN low the string draws nothing
+from the stage outputs, so it takes no part in the decay of the gate_off constraint.
+
+The taps of the default sizing, from the ``make sizing`` run
+(``python3 -m cacboost size --out build/sizing/``), are listed in the table below. The
+forward figure is the p-well's position against the lowest node of its stage, where a
+negative value is reverse bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 10 18 24 30
+
+   * - Tap
+     - V_in
+     - Ratio
+     - Window
+     - Largest body
+     - Largest forward
+   * - PW2
+     - OUT1
+     - 1/9
+     - 0.004 to 0.114
+     - 4.70 V, ff_cold_3v6, met
+     - -0.006 V, ss_hot_3v0, met
+   * - PW3
+     - OUT2
+     - 3/9
+     - 0.263 to 0.479
+     - 4.98 V, ff_cold_3v6, met
+     - -0.299 V, ss_hot_3v0, met
+
+PW2 comes nearest to its dip limit at the start of the boost at ss_hot_3v0, where the
+stage-2 nodes fall 1.82 V below the precharge level of 2.054 V and set the greatest ratio
+of the window. A first string of seven segments put PW2 at 1/7, outside that window by
+0.059 V, so the drawn string has nine. PW3 lies inside its window at both ends, nearest to
+the body rating in regulation at ff_cold_3v6. The string costs 1.03 uA at the supply at
+ff_cold_3v6 and takes 3,192 um2.
+
 3. Specification
 ================
 
@@ -113,8 +212,9 @@ The embedded default is ``cacboost/specification.toml``. Its limits are the rows
 ``signoff/pump.limits.toml`` and its corners the lock corners, which
 ``tests/test_specification.py`` holds. ``--spec FILE`` replaces it with a file of the same
 sections, listed in the table below. Every field must be present. A missing, unknown,
-mistyped or out-of-range field, or a corner without device figures, stops the command with
-a message that names the field, and nothing is written.
+mistyped or out-of-range field, a corner without device figures, a tap beyond the end of
+its string, or a dip table that misses a corner or a tap, stops the command with a message
+that names the field, and nothing is written.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +232,10 @@ a message that names the field, and nothing is written.
    * - ``allowances``
      - quiescent currents, comparator trips and delay, the R14, R18 and R21 limits, and the
        areas of the parts that ``cacboost`` does not size
+   * - ``taps``
+     - the tap string's resistance and segment count, the segments below each tap, the
+       body rating, the well-bias current budget, and the dips of the stage nodes by corner
+       in the tables ``taps.dip_start_v`` and ``taps.dip_run_v``
    * - ``oscillator``
      - C2, the Schmitt window as a share of VDD and the length of T1 to T4
    * - ``search``
@@ -166,10 +270,10 @@ points rejected by each constraint.
 5. Results
 ==========
 
-``cacboost size`` on the default specification gives three stages of 2.497 pF a branch,
-NMOS 4 um and PMOS 8 um, a 25 pF output capacitor and 10.54 MOhm bleeder halves, on
-91,066 um2. f_run is 8 MHz at ss_hot_3v0 and f_boost 8.01 MHz at ff_cold_3v6. The rows
-are listed in the table below.
+The ``make sizing`` run (``python3 -m cacboost size --out build/sizing/``) on the default
+specification gives three stages of 2.497 pF a branch, NMOS 4 um and PMOS 8 um, a 25 pF
+output capacitor and 10.54 MOhm bleeder halves, on 94,611 um2. f_run is 8 MHz at
+ss_hot_3v0 and f_boost 8.01 MHz at ff_cold_3v6. The rows are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +311,17 @@ are listed in the table below.
      - met
    * - noload_supply_current
      - 40 uA
-     - 25.6 uA
+     - 26.6 uA
      - ff_hot_3v0
      - met
    * - efficiency
      - 25 %
-     - 43.7 %
+     - 43.3 %
      - ff_hot_3v6
      - met
    * - area
      - 120,000 um2
-     - 91,066 um2
+     - 94,611 um2
      - all
      - met
    * - ripple (stretch)
@@ -232,8 +336,13 @@ and the stage capacitance sits at 1.3 times the least for the headroom, where th
 bleeders that a larger capacitance allows save more area than the capacitors cost. The
 boost clock is held by the peak. Up to 8.01 MHz a window with its pulse holds one
 transition and the peak stays near half its limit, and above it a window holds two, which
-takes the peak past its bound. The boost overshoot sits 4.6 mV inside 9.4 V at that clock. The interleaved arrangement meets every row
-on 108,999 um2 with 95.6 mV of ripple. It is not chosen, as it takes more area.
+takes the peak past its bound. The boost overshoot sits 4.6 mV inside 9.4 V at that clock.
+The interleaved arrangement meets every row on 100,267 um2 with 78.7 mV of ripple. It is
+not chosen, as it takes more area.
+
+Every design constraint is met but pw2_tap_forward, which section 2.1 gives. It misses in
+both arrangements alike, as neither moves the drawn ratios or the precharge level, so
+``tests/test_optimise.py::test_every_row_is_met`` fails on the default sizing.
 
 The sized chain was run in ngspice at tt with kit devices and the block's clock
 (``tests/test_sizing_ngspice.py``). At 20 uA on the clock that the sizing gives for 9.0 V
@@ -253,7 +362,9 @@ The steady state, the supply current, the boost peak and t90 come from the model
 ten generated pumps. The oscillator, the clock driver, the VDRV decoupling, the off-state
 decay and the area are hand models in ``cacboost.parts``. Each has a hand calculation or a
 second integration at one point in ``tests/test_parts.py``, and the stage area lies within
-5 % of the drawn ``pump_stage``. No simulation of the block has checked them yet. The
+5 % of the drawn ``pump_stage``. No simulation of the block has checked them yet. The tap
+figures of section 2.1 rest on the dips of the envelope run, and the sizing does not
+compare them with the run of the drawn cell in ``doc/records/pump_core_attempt3.rst``. The
 driver charge of 0.85 pC a transition lies well under the plan's budget of about 4 pC, so
 the efficiency lies above the plan's estimate by the same token. The wells phase of the
 sequence is not modelled, so t90 and the peak hold the boost alone.

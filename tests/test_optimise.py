@@ -227,3 +227,166 @@ def test_other_arrangement_is_reported(sizing):
     assert sizing.alternative is not None
     assert sizing.alternative.evaluation.design.interleaved != \
         sizing.evaluation.design.interleaved
+
+
+# --------------------------------------------------------------------------
+# P-well taps
+# --------------------------------------------------------------------------
+
+def test_tap_string_current_and_area_hand_calculation(spec, corners):
+    # Three stages at ff_cold_3v6 regulated at 9.0 V: OUT2 = 3.6 + 2 x 5.4 / 3
+    # = 7.2 V on 21 MOhm is 0.342857 uA, costing 3 times over: 1.028571 uA
+    design = optimise.Design(3, 2.5e-12, 4, 8, 8e6, 25e-12, 10.5e6)
+    corner = corners["ff_cold_3v6"]
+    assert optimise.tap_supply(design, spec, corner) == pytest.approx(
+        3 * 7.2 / 21e6, rel=1e-12)
+    assert optimise.tap_supply(design, spec, corner) == pytest.approx(1.028571e-6, abs=1e-12)
+
+    # It is part of the supply current
+    open_string = dataclasses.replace(spec, string_resistance=1e30)
+    step = (optimise.supply_current(design, spec, corner, 1e6, 0.0, 0.0)
+            - optimise.supply_current(design, open_string, corner, 1e6, 0.0, 0.0))
+    assert step == pytest.approx(1.028571e-6, abs=1e-12)
+
+    # 21 MOhm at 2 kOhm/sq and 0.35 um: 3675 um in 37 segments, each 0.83 um
+    # of pitch and 4.6 um of heads beyond its body
+    area = optimise.area(design, spec, optimise.driver_figures(design, spec, corners))
+    assert area["taps"] == pytest.approx(0.83 * (3675 + 37 * 4.6), rel=1e-12)
+    assert area["taps"] == pytest.approx(3191.516, abs=1e-3)
+    assert sum(value for part, value in area.items() if part != "total") == \
+        pytest.approx(area["total"], rel=1e-12)
+
+
+def test_tap_ratios_are_those_of_the_drawn_string(spec):
+    assert optimise.string_stage(spec) == 3
+    assert list(optimise.tap_stages(spec)) == [2, 3]
+    assert optimise.tap_ratio(spec, 2) == pytest.approx(1 / 9, rel=1e-12)
+    assert optimise.tap_ratio(spec, 3) == pytest.approx(3 / 9, rel=1e-12)
+    assert optimise.tap_dips(spec, optimise.corner_table(spec)["tt"], 2) == \
+        {"start": 1.55, "end": 0.52}
+
+
+def test_stage_count_the_cell_does_not_serve_is_rejected(spec, corners):
+    design = optimise.Design(4, 2.5e-12, 4, 8, 8e6, 25e-12, 10.5e6)
+    assert optimise.evaluate(design, spec, corners).failure == \
+        "taps of the well-bias cell serve 3 stages, not 4"
+    with pytest.raises(ModelError, match="serve 3 stages, not 4"):
+        optimise.tap_supply(design, spec, corners["tt"])
+
+
+def test_taps_do_not_enter_the_off_decay(spec, sizing, corners):
+    # R14 with the cell: the string is switched off with EN
+    design = sizing.evaluation.design
+    other = dataclasses.replace(spec, string_resistance=1e3)
+    for corner in corners.values():
+        assert optimise.gate_off(design, other, corner) == optimise.gate_off(design, spec,
+                                                                             corner)
+
+
+def test_tap_rows_of_the_default_sizing_hand_calculation(spec, sizing, corners):
+    rows = {row.name: row for row in sizing.constraints}
+    assert sizing.parameters["tap_string_r"] == 21e6
+    assert sizing.parameters["pw2_tap_ratio"] == pytest.approx(1 / 9, rel=1e-12)
+    assert sizing.parameters["pw3_tap_ratio"] == pytest.approx(3 / 9, rel=1e-12)
+
+    # PW2 at the start of the boost at ss_hot_3v0: OUT1 and OUT2 both at the
+    # precharge level P, so the p-well sits P / 9 against nodes 1.82 V below P
+    level = optimise.precharged_input(corners["ss_hot_3v0"])
+    forward = rows["pw2_tap_forward"]
+    assert forward.corner == "ss_hot_3v0"
+    assert forward.value == pytest.approx(level / 9 - (level - 1.82), abs=1e-12)
+    assert sizing.evaluation.taps[2]["window"][1] == pytest.approx(1 - 1.82 / level,
+                                                                    rel=1e-12)
+
+    # PW3 body in regulation at ff_cold_3v6: 6/9 of OUT2 at the highest output
+    figures = sizing.evaluation.corners["ff_cold_3v6"]
+    highest = max(figures["vout_high"], 9.0 + 0.10 + figures["overshoot"])
+    body = rows["pw3_tap_body"]
+    assert body.corner == "ff_cold_3v6"
+    assert body.value == pytest.approx(6 / 9 * (3.6 + 2 * (highest - 3.6) / 3), abs=1e-12)
+
+    # Each row reports its state against its limit, met or not
+    for name in ("pw2_tap_body", "pw2_tap_forward", "pw3_tap_body", "pw3_tap_forward"):
+        assert rows[name].met == (rows[name].value <= rows[name].limit)
+    assert rows["tap_current"].value == pytest.approx(3 * 7.2 / 21e6, rel=1e-12)
+
+
+def _with_dip(spec, table, corner, stage, value):
+    found = {name: list(values) for name, values in getattr(spec, table)}
+    found[corner][stage - 2] = value
+    return dataclasses.replace(spec, **{table: tuple((name, tuple(values))
+                                                     for name, values in found.items())})
+
+
+def _tap_rows(design, spec, corners):
+    evaluation = optimise.evaluate(design, spec, corners)
+    assert evaluation.feasible, evaluation.failure
+    return evaluation, {row.name: row for row in optimise.constraints_of(evaluation, spec,
+                                                                         corners)}
+
+
+def test_tap_body_rating_just_inside_and_past(spec, sizing, corners):
+    # A missed tap row is reported, and the point stays feasible
+    design = sizing.evaluation.design
+    rating = max(sizing.evaluation.taps[3]["body"].values())
+    _, past = _tap_rows(design, dataclasses.replace(spec, tap_body_max=rating * (1 - 1e-6)),
+                        corners)
+    _, inside = _tap_rows(design, dataclasses.replace(spec, tap_body_max=rating * (1 + 1e-6)),
+                          corners)
+    assert not past["pw3_tap_body"].met
+    assert inside["pw3_tap_body"].met
+
+
+def test_tap_dip_just_inside_and_past(spec, sizing, corners):
+    # PW3 meets its nodes at the start of the boost at ss_hot_3v0 where the
+    # dip is 6/9 of the precharge level
+    design = sizing.evaluation.design
+    limit = 6 / 9 * optimise.precharged_input(corners["ss_hot_3v0"])
+    past = _with_dip(spec, "tap_dips_start", "ss_hot_3v0", 3, limit * (1 + 1e-6))
+    inside = _with_dip(spec, "tap_dips_start", "ss_hot_3v0", 3, limit * (1 - 1e-6))
+    evaluation, rows = _tap_rows(design, past, corners)
+    assert not rows["pw3_tap_forward"].met
+    assert evaluation.taps[3]["window"][1] < 3 / 9
+    evaluation, rows = _tap_rows(design, inside, corners)
+    assert rows["pw3_tap_forward"].met
+    assert evaluation.taps[3]["window"][1] > 3 / 9
+
+
+def test_pw2_dip_just_inside_and_past(spec, sizing, corners):
+    # PW2 follows OUT2, so at the start of the boost it meets the stage-2
+    # nodes where the dip is 8/9 of the precharge level. ff_hot_3v0 is set
+    # well inside so that ss_hot_3v0 alone decides.
+    design = sizing.evaluation.design
+    limit = 8 / 9 * optimise.precharged_input(corners["ss_hot_3v0"])
+    base = _with_dip(spec, "tap_dips_start", "ff_hot_3v0", 2, 1.0)
+    _, past = _tap_rows(design, _with_dip(base, "tap_dips_start", "ss_hot_3v0", 2,
+                                          limit * (1 + 1e-6)), corners)
+    _, inside = _tap_rows(design, _with_dip(base, "tap_dips_start", "ss_hot_3v0", 2,
+                                            limit * (1 - 1e-6)), corners)
+    assert not past["pw2_tap_forward"].met and past["pw2_tap_forward"].corner == "ss_hot_3v0"
+    assert inside["pw2_tap_forward"].met
+
+
+def test_tap_current_just_inside_and_past(spec, sizing, corners):
+    design = sizing.evaluation.design
+    current = 3 * 7.2 / 21e6
+    _, past = _tap_rows(design, dataclasses.replace(spec, tap_current_max=current * (1 - 1e-6)),
+                        corners)
+    _, inside = _tap_rows(design, dataclasses.replace(spec,
+                                                      tap_current_max=current * (1 + 1e-6)),
+                          corners)
+    assert not past["tap_current"].met
+    assert inside["tap_current"].met
+
+
+def test_tap_without_a_dip_for_a_corner_fails(spec, sizing, corners):
+    missing = dataclasses.replace(spec, tap_dips_run=tuple(
+        entry for entry in spec.tap_dips_run if entry[0] != "ff_hot_3v0"))
+    with pytest.raises(ModelError, match="corner ff_hot_3v0: no dip in regulation"):
+        optimise.tap_figures(sizing.evaluation.design, missing, corners,
+                             sizing.evaluation.corners)
+    short = dataclasses.replace(spec, tap_dips_start=tuple(
+        (name, values[:1]) for name, values in spec.tap_dips_start))
+    with pytest.raises(ModelError, match="no dip at the start of the boost is given for PW3"):
+        optimise.tap_figures(sizing.evaluation.design, short, corners,
+                             sizing.evaluation.corners)

@@ -206,3 +206,102 @@ def test_least_bleeder_refuses_an_unreachable_limit():
     # A start gap above the limit holds at t = 0 whatever the bleeder
     with pytest.raises(ModelError, match="no bleeder"):
         parts.least_bleeder(1.0, 2.5e-12, 40e-12, 9e6, 9.4, 7.27)
+
+
+# --------------------------------------------------------------------------
+# P-well taps
+# --------------------------------------------------------------------------
+
+def test_tap_body_just_inside_and_past_the_rating():
+    # PW3 on its own stage input of 7.4 V needs r >= 1 - 5.5 / 7.4
+    least = 1 - 5.5 / 7.4
+    assert parts.tap_body(7.4, 7.4, least * (1 + 1e-6)) < 5.5
+    assert parts.tap_body(7.4, 7.4, least * (1 - 1e-6)) > 5.5
+    assert parts.tap_window([(7.4, 7.4)], 0.0, 5.5)[0] == pytest.approx(least, rel=1e-12)
+
+    # PW2 under a 6.0 V input on a string from 8.0 V needs r >= 0.5 / 8.0
+    assert parts.tap_body(6.0, 8.0, 0.0625 * (1 + 1e-6)) < 5.5
+    assert parts.tap_body(6.0, 8.0, 0.0625 * (1 - 1e-6)) > 5.5
+    assert parts.tap_window([(6.0, 8.0)], 0.0, 5.5)[0] == pytest.approx(0.0625, rel=1e-12)
+
+
+def test_tap_forward_just_inside_and_past_the_dip():
+    # Nodes 1.3 V below a 2.0 V input, string from the same node: the p-well
+    # stays below them up to r = 0.7 / 2.0 = 0.35
+    assert parts.tap_forward(2.0, 2.0, 0.35 * (1 - 1e-6), 1.3) < 0
+    assert parts.tap_forward(2.0, 2.0, 0.35 * (1 + 1e-6), 1.3) > 0
+    assert parts.tap_window([(2.0, 2.0)], 1.3, 5.5)[1] == pytest.approx(0.35, rel=1e-12)
+
+    # Nodes 0.5 V below a 5.0 V input, string from 7.0 V: up to r = 4.5 / 7.0
+    assert parts.tap_forward(5.0, 7.0, 4.5 / 7.0 * (1 - 1e-6), 0.5) < 0
+    assert parts.tap_forward(5.0, 7.0, 4.5 / 7.0 * (1 + 1e-6), 0.5) > 0
+
+
+def test_tap_forward_hand_calculation():
+    # PW2 at 1/7 of OUT2 with OUT1 = OUT2 = 2.054 V and a 1.82 V dip:
+    # 0.29343 - 0.234 = 0.05943 V forward
+    assert parts.tap_forward(2.054, 2.054, 1 / 7, 1.82) == pytest.approx(0.059429, abs=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [(4.97, 6.93), (5.47, 7.43)],
+    [(5.47, 7.43), (4.97, 6.93)],
+])
+def test_tap_window_takes_the_worst_point_in_either_order(points):
+    # Body: (4.97 - 5.5) / 6.93 < 0 and (5.47 - 5.5) / 7.43 < 0, so 0. Dip
+    # 0.53 V: (4.97 - 0.53) / 6.93 = 0.64069 and (5.47 - 0.53) / 7.43 =
+    # 0.66487, the least 0.64069
+    low, high = parts.tap_window(points, 0.53, 5.5)
+    assert low == 0.0
+    assert high == pytest.approx(4.44 / 6.93, rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    [(7.2, 7.2), (7.43, 7.43)],
+    [(7.43, 7.43), (7.2, 7.2)],
+])
+def test_tap_window_body_at_the_highest_point_in_either_order(points):
+    # 1 - 5.5 / 7.2 = 0.23611 and 1 - 5.5 / 7.43 = 0.25976, the greatest
+    low, _ = parts.tap_window(points, 0.5, 5.5)
+    assert low == pytest.approx(1 - 5.5 / 7.43, rel=1e-12)
+
+
+@pytest.mark.parametrize("windows", [
+    [(0.26, 0.37), (0.0, 0.36), (0.1, 0.5)],
+    [(0.1, 0.5), (0.0, 0.36), (0.26, 0.37)],
+])
+def test_common_window_in_either_order(windows):
+    assert parts.common_window(windows) == (0.26, 0.36)
+
+
+def test_common_window_just_inside_and_past_empty():
+    low, high = parts.common_window([(0.3, 0.5), (0.0, 0.3 + 1e-9)])
+    assert low < high
+    low, high = parts.common_window([(0.3, 0.5), (0.0, 0.3 - 1e-9)])
+    assert low > high
+
+
+def test_string_current_hand_calculation():
+    # 7.2 V across 21 MOhm
+    assert parts.string_current(7.2, 21e6) == pytest.approx(0.342857e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: parts.string_current(7.2, -21e6), "tap string resistance must be a positive"),
+    (lambda: parts.string_current(7.2, 0.0), "tap string resistance must be a positive"),
+    (lambda: parts.string_current(-7.2, 21e6), "string top must be a positive"),
+    (lambda: parts.tap_body(5.4, 7.2, 1.2), "between 0 and 1"),
+    (lambda: parts.tap_body(5.4, 7.2, -0.1), "between 0 and 1"),
+    (lambda: parts.tap_body(5.4, 7.2, 0.0), "between 0 and 1"),
+    (lambda: parts.tap_body(5.4, -7.2, 0.2), "string top must be a positive"),
+    (lambda: parts.tap_forward(2.0, 2.0, 1.0, 1.3), "between 0 and 1"),
+    (lambda: parts.tap_forward(2.0, 2.0, 0.3, -1.3), "dip below the stage input"),
+    (lambda: parts.tap_forward(2.0, 2.0, 0.3, "1.3"), "dip below the stage input"),
+    (lambda: parts.tap_window([(2.0, 7.2)], 1.3, -5.5), "body rating must be a positive"),
+    (lambda: parts.tap_window([(0.0, 7.2)], 1.3, 5.5), "stage input must be a positive"),
+    (lambda: parts.tap_window([], 1.3, 5.5), "at least one stage input"),
+    (lambda: parts.common_window([]), "no tap window"),
+])
+def test_tap_refuses_bad_input(call, message):
+    with pytest.raises(ModelError, match=message):
+        call()

@@ -57,6 +57,19 @@ def test_default_reads_in_si_units():
     assert "default" in spec.source
 
 
+def test_default_taps_are_the_drawn_string():
+    # xschem/well_bias.py draws both p-wells on one string from OUT2
+    import well_bias
+    options = well_bias.ATTEMPT[well_bias.CHOSEN]
+    shared = well_bias.SHARED_TAPS
+    spec = specification.load()
+    assert options["shared_taps"]
+    assert spec.string_segments == shared["segments"]
+    assert spec.tap_segments == (shared["PW2"], shared["PW3"])
+    assert spec.string_resistance == pytest.approx(shared["segments"] * options["tap"],
+                                                   rel=1e-12)
+
+
 # --------------------------------------------------------------------------
 # Errors name the field
 # --------------------------------------------------------------------------
@@ -78,6 +91,30 @@ def test_default_reads_in_si_units():
      "search.frequency_range_mhz: expected two rising"),
     ('"ff_hot_3v0"]', '"nokit"]', "block.corners: 'nokit' has no device figures"),
     ('"ff_hot_3v0"]', '"tt"]', "block.corners: a corner is named twice"),
+    ("resistance_mohm     = 21.0", "", "taps.resistance_mohm: field missing"),
+    ("resistance_mohm     = 21.0", "resistance_mohm = -21.0",
+     "taps.resistance_mohm: -21.0 is not above 0"),
+    ("resistance_mohm     = 21.0", "resistance_mohm = [21.0]",
+     "taps.resistance_mohm: expected a number"),
+    ("segments            = 9\n", "", "taps.segments: field missing"),
+    ("tap_segments        = [1, 3]", "", "taps.tap_segments: field missing"),
+    ("tap_segments        = [1, 3]", "tap_segments = [1, 9]",
+     "taps.tap_segments: 9 is not below taps.segments, 9"),
+    ("tap_segments        = [1, 3]", "tap_segments = [0, 3]",
+     "taps.tap_segments: 0 is not above 0"),
+    ("tap_segments        = [1, 3]", "tap_segments = [1, 2.5]",
+     r"taps.tap_segments\[1\]: expected a whole number"),
+    ("tt                  = [1.55, 0.89]\n", "",
+     "taps.dip_start_v: no entry for corner 'tt'"),
+    ("tt                  = [1.55, 0.89]", "tt = [1.55, -0.89]",
+     "taps.dip_start_v.tt: -0.89 is not 0 or above"),
+    ("tt                  = [1.55, 0.89]", "tt = \"1.55\"",
+     "taps.dip_start_v.tt: expected a list"),
+    ("tt                  = [1.55, 0.89]", "tt = [1.55]",
+     "taps.dip_start_v.tt: expected 2 dips, one a tap, found 1"),
+    ("tt                  = [0.52, 0.50]", "tt = [0.52, 0.50, 0.48]",
+     "taps.dip_run_v.tt: expected 2 dips, one a tap, found 3"),
+    ("[taps.dip_run_v]", "[taps.dip_run]", "taps.dip_run: unknown field"),
 ])
 def test_bad_field_is_named(old, new, field):
     with pytest.raises(SpecificationError, match=field):
