@@ -169,8 +169,9 @@ assertion, is marked as an expected failure and stands in ``signoff/pending`` un
 3. Findings of the design review
 ================================
 
-The findings of the first round (R1 to R12) and of the second round on the well bias
-(R13 to R17) and their coverage are listed in the table below.
+The findings of the first round (R1 to R12), of the second round on the well bias (R13 to
+R17) and of the third round that this issue answers (R22, R29 and R30) and their coverage
+are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -293,10 +294,12 @@ The findings of the first round (R1 to R12) and of the second round on the well 
      - high (soa rows)
      - Bypasses to VOUT and to the stage-2 and stage-3 nodes are two NMOS in series, the
        upper gate switched from VDD at rest to the stage-1 output in the run (1.2).
-     - Gate class of the SOA figure in the sequence testbench, ``tests/test_sequence.py``,
-       which scores every gate against both diffusions. The bypasses belong to the
-       ``well_bias`` cell, which is not yet built, so the run that covers them is not yet
-       written.
+     - Gate class of the SOA figure in the sequence testbench with the ``well_bias`` cell,
+       which scores every gate against both diffusions, at tt, ss_cold_3v0 and ff_hot_3v6 in
+       ``tests/test_sequence.py`` and at the six lock corners in
+       ``doc/records/pump_core_attempt3.rst``. The upper gate is the highest of VDD, OUT1 and
+       VMID, since with OUT1 alone an upper bypass gate fell to VDD in the off mode while
+       its stage-3 drain stayed high.
    * - R14
      - With EN low the stages latch and the stage outputs drain faster than VOUT, so the
        stage-3 gates see VOUT less the stage-2 output, above 5.5 V.
@@ -304,10 +307,12 @@ The findings of the first round (R1 to R12) and of the second round on the well 
      - Bleeders and taps sized so that the stage outputs fall no slower than VOUT allows and
        the stage-3 gates stay at 5.0 V or less, or a clamp between outputs; the resistor
        area counted by ``cacboost`` (1.2, 4).
-     - Off mode of the sequence testbench with the fixed ties, at tt, ss_cold_3v0 and
-       ff_hot_3v6 in ``tests/test_sequence.py::test_fixed_ties_hold_off_state_gates`` and at
-       the six lock corners in ``doc/records/pump_core_bleeders.rst``. The ``cacboost``
-       constraint has its hand calculation in ``tests/test_optimise.py``.
+     - Off mode of the sequence testbench with the fixed ties and the ``well_bias`` cell, at
+       tt, ss_cold_3v0 and ff_hot_3v6 in
+       ``tests/test_sequence.py::test_off_state_gates_hold`` and at the six lock corners in
+       ``doc/records/pump_core_bleeders.rst`` and ``pump_core_attempt3.rst``. The cell's
+       tap string is switched off with EN, so it does not drain the stage outputs. The
+       ``cacboost`` constraint has its hand calculation in ``tests/test_optimise.py``.
    * - R15
      - Clamps made of junction stacks move by volts over -40 C to 125 C and leave the
        n-well windows.
@@ -323,17 +328,48 @@ The findings of the first round (R1 to R12) and of the second round on the well 
      - high (soa_boost)
      - A wells phase runs the rail generator with the main phases held low until a
        comparator finds every rail in its window; it counts in t90 and the peak (1.2, 4).
-     - The sequence testbench starts from power-up with every node at 0 V at the lock
-       corners (``tests/test_sequence.py``), but the wells phase and its comparator are not
-       built, so the run that covers R16 is not yet written.
+     - The ``well_bias`` cell holds the phases low until its latch finds VDRV good and the
+       outputs precharged, from VREF ratios (``tests/test_well_bias_cell.py`` against the
+       hand figures 2.700 V and 0.750 V). The sequence testbench runs the wells phase from
+       power-up at the lock corners (``tests/test_sequence.py``,
+       ``doc/records/pump_core_attempt3.rst``). The n-wells are precharged and then follow
+       selectors; no rail generator is built, so the stage PMOS still forward-bias on the
+       first edges (``misses:core_body_well_bias``).
    * - R17
      - Ratio p-well taps meet their windows only once the stage outputs have risen, so they
        forward-bias at the start of the boost.
      - medium (soa_boost margin)
      - Each ratio sized at both ends of the boost and the windows checked at both ends (1.2).
-     - Boost mode of the sequence testbench at the lock corners with the taps. Not yet
-       written; the envelope runs of ``doc/records/pump_core_envelope.rst`` give the windows
-       that the taps must meet in the boost and in the run.
+     - Boost mode of the sequence testbench at the lock corners with the taps of the
+       ``well_bias`` cell (``doc/records/pump_core_attempt3.rst``); the envelope runs of
+       ``doc/records/pump_core_envelope.rst`` give the windows, and ``cacboost`` checks the
+       drawn ratios against them (``doc/cacboost_sizing.rst``).
+   * - R22
+     - The core's testbenches hold no well junctions, so a well reads volts forward where
+       silicon clamps and conducts.
+     - high (soa rows)
+     - Every core testbench holds the p-well, deep n-well and n-well junctions with areas
+       read from the layout (1.2).
+     - ``make junctions`` writes them from the drawn stage (``tests/test_junctions.py``
+       against a hand measure). The kit subcircuits stall ngspice, so each is split into a
+       bottom and a sidewall diode from the kit card, within 0.1 % of its DC current
+       (``doc/pump_core.rst`` section 4). Every sequence deck and the restart case hold
+       them.
+   * - R29
+     - Once the junctions clamp, the forward voltage no longer tells well options apart.
+     - high (choice of well bias)
+     - Rank by the forward charge per period as supply current, and score the n+ diffusions
+       of a conducting p-well as the emitter of the kit's npn_05v5 (1.2).
+     - The testbench integrates the forward conduction of every well junction and of an
+       NPN shadow of each n+ diffusion (``tests/test_well_charge.py`` against the kit
+       devices within 5 %). The comparison table of ``doc/pump_core.rst`` section 8 ranks
+       the options by it.
+   * - R30
+     - The well-bias attempts' own wells are drawn only with the core layout.
+     - medium (method)
+     - Their areas are estimated from the schematic and said as provisional (1.2).
+     - ``pumpbench.junctions.provisional_wells`` draws each n-well net of the cell with the
+       stage primitives; the deck marks them provisional.
 
 4. Cases from the second review
 ===============================
@@ -402,11 +438,11 @@ boost, as listed below.
 The last scheme is not buildable as tried, since its precharge switch is ideal.
 
 The case was measured again on the whole ``pump_core``, with bleeders, the output
-capacitor and its deep n-wells, from power-up through boost, run, load step and off at the
-six lock corners (``doc/pump_core.rst``, ``doc/records/pump_core_fixed.rst``). The fixed ties
-miss the body class in every mode, the cross-coupled selectors too, and every other class
-holds with both. The case stays open. The pump-core row of the pending list is dropped now
-that the schematic exists, and the rule stands on the soa rows, whose reasons give the best
+capacitor and the well junctions, from power-up through boost, run, load step and off at
+the six lock corners (``doc/pump_core.rst``, ``doc/records/pump_core_fixed.rst``). The fixed
+ties miss the body class in every mode, the cross-coupled selectors and the ``well_bias``
+cell too, and every other class holds with the fixed ties, the selectors and the chosen
+cell. The case stays open. The rule stands on the soa rows, whose reasons give the best
 buildable figures, and on the three ``misses:core_body`` rows.
 
 5. Observations from the first slice

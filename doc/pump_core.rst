@@ -9,8 +9,8 @@ pump_core: stages, output capacitor and bleeders
 chain from VDD to VOUT. Stages 1 and 3 have their A capacitor on PH1 and stage 2 has it on
 PH2, so each phase drives one capacitor of every stage. The ``output_cap`` cell holds VOUT,
 and res_xhigh_po bleeders give every series middle node of the stage pairs a DC path. The
-wells and the stage nodes of each stage are ports, so that the well-bias cell of the next
-step sits beside the core. No cell of the core holds an ideal element.
+wells and the stage nodes of each stage are ports, and the ``well_bias`` cell of section 5
+sits beside the core and biases them. No cell of the core holds an ideal element.
 
 The schematic ``xschem/pump_core.sch`` and its symbol are written by
 ``xschem/pump_core.py``, which carries the bleeder resistance as one constant.
@@ -41,8 +41,9 @@ table below.
      - one across each half of each stage pair, A to MA, MA to CKA, B to MB and MB to CKB,
        body on VSS
 
-Each ``pump_stage`` ties the deep n-well under its NMOS pair to its stage output, as the
-drawn stage does (``doc/pump_stage.rst``). The safe-operating figure scores that junction.
+Each ``pump_stage`` ties the deep n-well under its NMOS pair to its n-well NW, as the drawn
+stage does (``doc/pump_stage.rst``). The safe-operating figure scores that junction, and
+the testbenches hold it as a diode (section 4).
 
 2. Ports
 ========
@@ -94,7 +95,130 @@ expression of its terminal voltages and ngspice applies no temperature coefficie
 In these runs the bleeders therefore move with the res corner of the lock but not with
 temperature.
 
-4. Sequence testbench
+4. Well junctions
+=================
+
+Neither the schematic nor Magic's extraction holds the junctions of the wells, so every
+core testbench adds them from one file, ``build/junctions/pump_core_junctions.spice``.
+``make junctions`` writes it with ``pumpbench.junctions`` from the drawn ``pump_stage``.
+The reader takes the isolated p-well as the deep n-well less the n-well, the tub as the
+deep n-well merged with the n-well wall that touches it, and the PMOS n-well as the
+n-well clear of the deep n-well. The three stages are drawn alike and carry the figures
+listed in the table below, from the GDS of this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Junction
+     - Kit subcircuit
+     - Area um2
+     - Perimeter um
+   * - p-well PWk to deep n-well
+     - ``sky130_fd_pr__model__parasitic__diode_pw2dn``
+     - 86.3744
+     - 37.2
+   * - substrate to deep n-well and wall
+     - ``sky130_fd_pr__model__parasitic__diode_ps2dn``
+     - 156.1344
+     - 50.0
+   * - substrate to PMOS n-well NWk
+     - ``sky130_fd_pr__model__parasitic__diode_pd2nw``, the nearest kit model
+     - 106.3392
+     - 42.16
+
+The combined library of the kit holds no ps2nw. Its pd2nw ("Nwell to isolated Pwell") was
+converted from the same nwdiode model and carries the ngspice library's ps2nw figures except
+cj, 9e-5 against 9.155e-5, so it stands in for the n-well to substrate junction. Each deep
+n-well sits on the n-well of its stage, so the subcircuit's DNk ports are wired to NWk.
+
+Used as they are, the kit subcircuits stall ngspice-45 transients, which explains the
+first runs of issue 16 (a time step too small at 43.6 ns, a run stopped after 3,000 s). The
+kit's rs of 900e-12 over an area in um2 makes an inner node of about 1e-11 ohm, and ngspice
+takes the sidewall charge above fcs times php with the bottom junction's F1, a charge step
+near 0.27 V forward wherever pb differs from php or mj from mjsw. The junction file
+therefore writes each kit junction as two ngspice diodes from the kit's own card. The bottom
+diode drops the sidewall terms and rs, with the area as its instance area. The sidewall
+diode takes cjsw, mjsw, php, ctp, tphp and jsw as its bottom terms, eg and xti times n over
+ns, and drops rs, bv and ibv, with the perimeter as its instance area. At -40 C, 27 C and
+125 C the pair gives the kit subcircuit's DC current within 0.1 % from -1 V to 0.65 V and
+its capacitance at 0 V and -1 V (``tests/test_junctions.py``), and on a forward ramp through
+1 kOhm it runs where the kit subcircuit stops on its time step. No series resistor or clamp
+is added, and the 1e-11 ohm that is dropped is no resistance the layout has.
+
+Two scores come with the junctions. The forward conduction of each diode is its current
+less its capacitive current (ngspice's id less capcur), integrated over each mode, per clock
+period in the clocked modes. Each n+ diffusion in an isolated p-well is also the emitter of
+a parasitic NPN with the deep n-well as collector, the structure of the kit's npn_05v5. The
+testbench scores it with a shadow ``sky130_fd_pr__npn_05v5_W1p00L1p00`` of the diffusion's
+area (its ad or as, 1.16 um2 on each stage node and 4.64 um2 on each stage input), which
+sees copies of the three node voltages through controlled sources and so does not load the
+core. The charge it reports is its collector transport current, ic plus cqbc.
+
+The wells of the well-bias cell are not drawn yet. ``pumpbench.junctions.provisional_wells``
+draws each PMOS body net of its schematic in a scratch layout with the stage primitives and
+measures it with the same reader, and the testbench adds those n-well junctions, marked
+provisional in the deck.
+
+5. Well-bias cell
+=================
+
+``xschem/well_bias.sch`` and its symbol are written by ``xschem/well_bias.py``, whose
+``--attempt`` option gives the three attempts of section 8. The committed schematic is
+attempt 3, the choice. Every device is a kit g5v0d10v5 MOS or res_xhigh_po_0p35. The parts
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Function
+   * - precharge bypasses
+     - NMOS from VDD with the gate on VDD, one to OUT1 and NW1, two in series to OUT2, VOUT,
+       A2, B2, A3, B3, NW2 and NW3, the upper gate on GUP (R13)
+   * - GUP
+     - the highest of VDD, OUT1 and VMID, from two self-bodied PMOS selector pairs; in the
+       off mode OUT1 drains ahead of the stage-3 nodes, and VMID, half of VOUT, keeps every
+       upper bypass gate within 5.5 V of its drain
+   * - p-well taps
+     - PW1 on VSS at the core; PW3 at 3/9 and PW2 at 1/9 of OUT2 on one string of nine
+       2.333 MOhm segments (R17); its bottom is switched by two NMOS in series from EN, so the
+       string draws nothing in the off mode (R14); with the string open its taps rise to
+       OUT2, so PW2 hangs on the string through two more NMOS in series that EN opens
+   * - n-well selectors
+     - NW1 the higher of A2 and B2, NW2 the higher of A3 and B3, each pair in the n-well
+       above; NW3 the higher of A3 and B3 from a self-bodied pair
+   * - wells phase
+     - a PMOS-input comparator finds VDRV good (VDRV times 4/9 above VREF, 2.700 V), a
+       second finds the outputs precharged (VMID above 5/8 of VREF, VOUT above 1.500 V); the
+       two set a latch that asserts WELLS_OK and turns the comparator bias and the dividers
+       off, and EN low resets it (R16, R19)
+
+The ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Port
+     - Function
+   * - VDD, VSS
+     - supply and substrate
+   * - EN
+     - enable at VDD; low resets the latch and opens the tap switches
+   * - VREF, VDRV
+     - bandgap reference, 1.2 V, and the driver rail of plan section 5.2
+   * - OUT1, OUT2, VOUT, VMID
+     - stage outputs, output and its VOUT/2 node
+   * - A2, B2, A3, B3
+     - stage-2 and stage-3 nodes, precharged and selected from
+   * - PW2, PW3, NW1, NW2, NW3
+     - wells of the core
+   * - WELLS_OK
+     - output, high once the wells phase has ended
+
+6. Sequence testbench
 =====================
 
 ``pumpbench.sequence`` generates one ngspice deck for each corner and well option, and
@@ -112,8 +236,11 @@ in the table below.
    * - Mode
      - Stimulus
    * - power
-     - VDD ramps from 0 V in 10 us with both phases low and every node at 0 V, until the
-       clock starts at 12 us
+     - VDD ramps from 0 V in 10 us with both phases low and every node at 0 V, until EN
+       rises at 12 us
+   * - wells
+     - with the well-bias cell only: EN high, VDRV ramped from 0 V at EN over 10 us (R19),
+       phases low until the cell asserts WELLS_OK
    * - boost
      - 2 MHz at zero load until VOUT reaches 9.0 V
    * - run
@@ -121,28 +248,35 @@ in the table below.
    * - step
      - as the run, with a 0 to 20 uA load step of 100 ns, for 20 us
    * - off
-     - both phases low and the load off, VOUT decaying through the divider for at least
-       150 us
+     - both phases low, EN low with the cell, and the load off, VOUT decaying through the
+       divider for at least 150 us
 
-The wells come from one of three options. The fixed ties put PW1 on VSS, PW2 on VDD, PW3
+The wells come from the ``well_bias`` cell or from one of three earlier options. The fixed
+ties put PW1 on VSS, PW2 on VDD, PW3
 on OUT1, NW1 on OUT2 and NW2 on VOUT, with a cross-coupled PMOS pair taking NW3 to the
 higher of A3 and B3. The selectors take every p-well to the lower and every n-well to the
 higher of its stage's A and B, through cross-coupled devices of 1 um by 0.5 um. The
-envelope option forces each p-well 10 mV below the lowest of A, B, the stage input and the
-stage output, and each n-well 10 mV above the highest of A, B and the stage output, by
-ideal sources. It is a reference only. The 10 mV keeps the solver's tolerance from reading
+envelope option forces each p-well 10 mV below the lowest of A, B and the stage input, and
+each n-well 10 mV above the highest of A, B and the stage output, by ideal sources. It is a reference only. The 10 mV keeps the solver's tolerance from reading
 as forward bias.
 
-Each run prints, for every mode, the safe-operating figures of section 5, VOUT at the end
-of the mode and the mean current into the core's VDD pin, and for the run the boost time,
-t90 and the output extremes. The records under ``doc/records/`` list them for each option,
-``pump_core_fixed.rst``, ``pump_core_selectors.rst`` and ``pump_core_envelope.rst``, all
-from the run ``python3 benches/pump_core_sequence.py``. Their run column gives the time of
-each deck, 46 s to 60 s on one thread with two decks at a time. The kit's res_xhigh_po model
-evaluates a voltage-dependent body at every step, and the twelve bleeders take about four
-fifths of that time.
+Every deck holds the well junctions of section 4. Each run prints, for every mode, the
+safe-operating figures of section 7, the well and NPN charge, VOUT at the end of the mode,
+the mean current into the core's VDD pin and, with the cell, the cell's current from VDD,
+OUT1 and OUT2, and for the run the boost time, t90 and the output extremes. The records
+under ``doc/records/`` list them for each option and attempt, all from the run
+``python3 benches/pump_core_sequence.py --step-check attempt3 --jobs 5``, five decks at a
+time on one thread each. Their run column gives each deck's time in that run, 13 s to 24 s
+for the earlier options and 47 s to 76 s with the cell, whose res_xhigh_po instances
+evaluate a voltage-dependent body at every step. The slowest deck, attempt 3 at
+ff_hot_3v0, took 80 s alone on one thread (``ngspice -b`` on its ``bench.sp``).
 
-5. Safe-operating figure
+The largest time step is 30 ns. The clock edges are breakpoints of the solver, and at tt a
+3 ns step gave the same t90, VOUT within 8 mV and every margin within 2 mV but the off
+mode's, which it reads 41 mV lower (``pump_core_attempt3.rst`` section 6), in 188 s against
+61 s.
+
+7. Safe-operating figure
 ========================
 
 ``cacboost.soa`` reads every MOS, MIM and resistor of the cell under test from its xschem
@@ -152,7 +286,8 @@ diffusion (NMOS) or higher diffusion (PMOS) at each instant, and the gate is sco
 both diffusions. The margin of a pair is its distance from the nearer end of its rating,
 negative outside. Each isolated p-well, deep n-well and n-well is scored once, with its
 forward end at 0 V. The forward junction charge is the integral of the forward part of
-every MOS's ibs and ibd, per clock period in the clocked modes. The ratings are listed in
+every MOS's ibs and ibd, per clock period in the clocked modes. The well junctions and the
+NPN shadows of section 4 are scored the same way beside it. The ratings are listed in
 the table below, each with the kit page and section it comes from.
 
 .. list-table::
@@ -202,34 +337,89 @@ the table below, each with the kit page and section it comes from.
 
 The body pin of res_xhigh_po has no rating on its page and is not scored.
 
-6. Results
+8. Results
 ==========
+
+8.1 Choice of the well bias
+---------------------------
+
+The cell carries attempt 3. Of the three attempts it is the only one that holds the gate,
+drain-source, junction, MIM and resistor classes in every mode at every lock corner and
+fits the budget of plan section 6 for the cell, about 3 uA and 6,000 um2. Its string and
+comparators cost at most 1.20 uA at the supply in the run, and the estimate of its area
+is 5,757 um2. The three attempts, each a ``--attempt`` option of the generator, are listed
+in the table below with what each changed and what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Attempt
+     - Design
+     - Finding
+   * - 1
+     - bypasses with GUP from VDD and OUT1, separate taps of 2 MOhm segments from OUT1 and
+       OUT2 (PW2 at 1/6, PW3 at 2/7) each switched by one NMOS, comparators and dividers on
+       while EN is high
+     - a tap switch sees 5.87 V from gate to drain in the off mode at ff_hot_3v0, since the
+       open tap rises to its stage output; the cell draws up to 18.60 uA at ff_hot_3v6,
+       15.83 uA of it from VDD in the run, a cause inside the cell that was not traced;
+       10,785 um2
+   * - 2
+     - GUP also from VMID, tap switches as two NMOS in series, bypasses onto the n-wells,
+       the wells phase latched so that the comparator bias and the dividers turn off,
+       the rail divider switched at its top
+     - every class but the body holds; 2.78 uA at the supply and 6,522 um2, both over the
+       budget, since the two strings from OUT1 and OUT2 draw 2.7 uA
+   * - 3
+     - as attempt 2 with both p-wells on one string of 21 MOhm from OUT2 and PW2 let go
+       with EN low
+     - every class but the body holds; 1.20 uA and 5,757 um2
+
+No buildable scheme holds the body class. With the junctions in the testbench a forward
+well no longer reads volts: it clamps and conducts. The fixed ties' stage-2 p-well on VDD
+now reads 0.79 V over its deep n-well on VOUT at power-up, where the testbench without
+the junctions showed 1.32 V. The forward voltage therefore no longer tells the schemes
+apart, and they are ranked by the charge that their MOS and well junctions conduct, per
+clock period and taken as supply current, against the efficiency margin of about 23 uA at
+ff_hot_3v6 (plan section 6).
+
+- Fixed ties. 3.09 uA in the boost and up to 0.17 nA in the run. Their NPN collectors carry
+  up to 178 fC a period in the boost, the only scheme whose parasitic NPN conducts. The
+  boost is fastest with them, since their forward junctions carry the chain up at
+  power-up.
+- Selectors. Up to 64.8 nA in the boost and 28.8 nA in the run and step.
+- Well-bias cell. Up to 44 nA (attempt 1) to 97.5 nA (attempt 3, ff_hot_3v6) in the boost
+  and under 0.11 nA in the run.
+
+Every figure of the cell is under 0.5 % of the efficiency margin, so the choice between
+the attempts falls to the other classes and the budget. No well junction of the cell's
+runs conducts in the boost, run or step, and every NPN collector stays under 0.04 fC a
+period. The least margins of every option and attempt by mode and corner, and the
+comparison with the worst forward voltage of each, are given below.
 
 .. include:: records/pump_core_summary.rst
 
-No buildable option holds the body class, and every option holds the gate, drain-source,
-junction, MIM and resistor classes in every mode at every lock corner. The records name
-the device behind each negative class. The body misses fall in three kinds.
+The body misses of attempt 3 fall in three kinds, listed with their devices in
+``doc/records/pump_core_attempt3.rst``.
 
-- Deep n-wells. Each stage's deep n-well is on its stage output, which rises last. The fixed
-  ties put the stage-2 p-well on VDD and the stage-3 p-well on OUT1, both above their deep
-  n-wells at power-up and in the boost, and the stage-1 selector p-well sits above OUT1
-  early in the boost. These set the worst figure of both options in the power and boost
-  modes. Plan section 1.2 asks for each deep n-well on the n-well bias of its stage, which
-  the drawn ``pump_stage`` does not yet do.
-- Selector lag. A cross-coupled selector conducts only once its node has moved a threshold
-  past the well, so in the run and step modes stage bodies are forward on the edges. This
-  holds for every selector of that option and for the stage-3 n-well pair of the fixed ties.
-- Rest. With the envelope reference, a floating stage output sits a few mV below the
-  substrate at rest, pulled by its own p-well 10 mV below it. This is the only miss of the
-  reference.
+- First edges. The n-well selectors pick the higher of the next stage's nodes, which are
+  not yet in order at the first edges of the boost. A stage PMOS drain then runs up to
+  1.10 V over its n-well, at ss_cold_3v0, until the junction clamps. A rail generator that
+  lifts the n-wells in the wells phase (plan section 1.2) would remove it; none is built.
+- Selector lag. NW3 and GUP come from self-bodied pairs, which conduct only a threshold
+  late, so their own bodies and the stage-3 PMOS run up to 0.68 V forward on the edges of
+  the run at ss_cold_3v0.
+- Off. With the clock stopped the stage-3 nodes fall below VOUT, and the stage-3 PMOS body
+  reads up to 0.71 V forward at ff_hot_3v0.
 
-The forward junction charge tells a conducting junction from a residual. The fixed ties
-carry 2.1 pC to 3.2 pC a period through the MOS junctions in the boost, the largest share in
-a stage-2 NMOS, while in the run their forward bias conducts less than 0.01 fC a period. The
-selectors carry at most 21 fC a period, in the step mode at ff_hot_3v0. Every option brings
-VOUT to 9.0 V well inside the 500 us boost-time row. The fixed ties boost fastest, since
-their forward junctions precharge the chain at power-up.
+The wells phase ends 9.1 us to 9.2 us after EN at every corner, once the rail reaches
+2.7 V, and counts in the boost time, which stays from 26.9 us to 31.9 us against the
+500 us row. The stage-3 gates reach at most 4.82 V in the off mode, inside the 5.0 V of
+R14.
+
+8.2 Envelope reference
+----------------------
 
 The envelope runs set the plan's exploratory figures of section 1.2 and finding R14 against
 the project's own testbench, as listed in the table below. Each measured figure is from
@@ -246,19 +436,19 @@ the project's own testbench, as listed in the table below. Each measured figure 
      - Verdict
    * - stage-2 nodes below the stage-1 output
      - 2.55 V (tt)
-     - 1.08 V in the boost, 0.52 V in the run (tt)
+     - 1.55 V in the boost, 0.52 V in the run (tt)
      - refuted
    * - stage-3 nodes below the stage-2 output
      - 1.73 V (tt)
-     - 1.02 V in the boost, 0.50 V in the run (tt)
+     - 0.89 V in the boost, 0.50 V in the step (tt)
      - refuted
    * - stage-1 nodes above the stage-1 output
      - 3.99 V to 4.87 V
-     - 3.23 V in the boost, 0.91 V in the run (tt)
-     - refuted
+     - 4.07 V in the boost, 0.91 V in the run (tt)
+     - inside in the boost, refuted in the run
    * - stage-2 nodes above the stage-2 output
      - 3.75 V to 4.33 V
-     - 2.35 V in the boost, 0.85 V in the step (tt)
+     - 2.68 V in the boost, 0.86 V in the step (tt)
      - refuted
    * - stage-3 node peak in regulation
      - 10.26 V (tt) to 10.51 V (ff_hot_3v6)
@@ -266,8 +456,8 @@ the project's own testbench, as listed in the table below. Each measured figure 
      - refuted, 0.6 V to 0.8 V lower
    * - first-edge dip of the stage-2 and stage-3 nodes
      - about -0.6 V
-     - -0.29 V to -0.53 V over the lock corners
-     - reproduced in sense, smaller
+     - -0.40 V to -0.82 V over the lock corners
+     - reproduced
    * - stage-3 gate with EN low, 10 MOhm halves, ff_hot_3v6
      - 5.6 V
      - 4.70 V, with 5.13 V at ff_cold_3v6
@@ -284,11 +474,11 @@ and step modes falls from 3.84 V to 3.29 V on the rail, and the stage-3 node pea
 10.02 V to 9.73 V, with the output held in both. Plan section 5.2 quotes 5.46 V against
 4.4 V and 10.51 V against 10.09 V, so the sense holds and the sizes are smaller.
 
-With EN low, the bleeders hold the stage-3 gates with the fixed ties only. With the
-selectors or the envelope the off-mode figure reaches 5.17 V at ff_cold_3v6 with the same
-12.5 MOhm halves, so the bleeder value is to be checked again with the well-bias cell.
+With EN low, the bleeders hold the stage-3 gates within the 5.0 V of R14 with the fixed ties
+and with the well-bias cell, whose tap string opens with EN. With the selectors or the
+envelope the off-mode figure reaches 5.17 V at ff_cold_3v6 with the same 12.5 MOhm halves.
 
-7. Restart near regulation
+9. Restart near regulation
 ==========================
 
 The zero-load restart of ``misses:zero_load_lock`` was rerun on the whole core with 3 ns

@@ -87,8 +87,8 @@ and the PMOS pair sits in its own n-well. Each well has a p+ ring to VSS, and on
 ring to VSS encloses the whole cell. The cell measures 131.705 um by 56.55 um, 7447.9 um2.
 
 The n+ ties in the n-well wall of the NMOS tub are joined to the n-well ties of the PMOS
-pair by a met2 line east of the channel, so the deep n-well sits on NW. The well-bias cell,
-still being designed, is to hold NW at or above every node of the stage, and the p-well to
+pair by a met2 line east of the channel, so the deep n-well sits on NW. The well-bias cell
+(``doc/pump_core.rst`` section 5) holds NW at or above the stage's nodes, and the p-well to
 deep n-well junction then stays reverse biased whenever the n-well bias holds. The wall was
 first tied to OUT. The stage output rises last while the p-well above it is biased from
 elsewhere, and in the core sequence records (``doc/pump_core.rst``, section 6) that tie set

@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | exports the schematic netlists with xschem, writes the GDS of each drawn cell and sizes the pump with `cacboost size`, all into `build/` |
+| `make` | exports the schematic netlists with xschem, writes the GDS of each drawn cell, sizes the pump with `cacboost size` and writes the well junctions of the drawn stage, all into `build/` |
 | `make check` | installs the Python package with its test extras, extracts each drawn cell with `signoff extract` for the project's own benches, then runs the tests with pytest |
 
 The tools below must be on PATH. `make` and the tests stop with an error naming any that is
@@ -58,16 +58,21 @@ fits them to the kit models at the lock corners.
 
 ## 3. Pump core testbench
 
-`benches/pump_core_sequence.py` runs the pump core from power-up through boost, run, a load
-step and off at the six lock corners, for each of three well options, and writes one record
-for each option under `doc/records/`. Each corner is one generated ngspice deck, run on one
-thread, two at a time by default. With `--bleeders` it reruns the fixed ties with other
-bleeder values for the off state. The safe-operating figure of every run comes from
-`cacboost.soa`, which reads the devices from the exported schematic netlist.
-`doc/pump_core.rst` gives the core, the testbench and the results.
+`benches/pump_core_sequence.py` runs the pump core from power-up through the wells phase,
+boost, run, a load step and off at the six lock corners, with each of the three attempts of
+the `well_bias` cell and three earlier well options, and writes one record for each under
+`doc/records/`. Each corner is one generated ngspice deck of `benches/pumpbench/sequence.py`,
+run on one thread, two at a time by default. Every deck holds the well junctions that
+`make junctions` reads from the drawn stage (`benches/pumpbench/junctions.py`). With
+`--bleeders` it reruns the fixed ties with other bleeder values for the off state. The
+safe-operating figure of every run comes from `cacboost.soa`, which reads the devices from
+the exported schematic netlists. `doc/pump_core.rst` gives the core, the well-bias cell,
+the testbench and the results. The tests import `pumpbench` and run the sequence at three
+corners in CI.
 
 ```
 python3 benches/pump_core_sequence.py [--corners NAME ...] [--wells OPTION ...] [--jobs N]
+                                      [--step-check ATTEMPT]
 python3 benches/pump_core_sequence.py --bleeders OHM ... [--corners NAME ...]
 ```
 
@@ -97,7 +102,7 @@ committed.
 | `xschem/` | schematics, symbols and `xschemrc` |
 | `layout/` | layout primitives and cell generators in klayout.db |
 | `rules/` | own KLayout rule decks, where the kit's decks fall short, and their runner |
-| `benches/` | the pump core sequence runs, characterisation, model comparison and tool speed scripts, run outside CI |
+| `benches/` | `pumpbench`, the pump core testbench generators that the tests import, and the sequence runs, characterisation, model comparison and tool speed scripts, run outside CI |
 | `signoff/` | `pump.toml`, the locked `pump.limits.toml` and `pending` |
 | `doc/` | cell datasheets, design review table and reports; `records/` holds the records that the bench scripts write |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` files from elsewhere, `faults/` planted patches |
