@@ -413,9 +413,12 @@ The body misses of attempt 3 fall in three kinds, listed with their devices in
 - Off. With the clock stopped the stage-3 nodes fall below VOUT, and the stage-3 PMOS body
   reads up to 0.71 V forward at ff_hot_3v0.
 
-The wells phase ends 9.1 us to 9.2 us after EN at every corner, once the rail reaches
-2.7 V, and counts in the boost time, which stays from 26.9 us to 31.9 us against the
-500 us row. The stage-3 gates reach at most 4.82 V in the off mode, inside the 5.0 V of
+The junctions leave the boost of the earlier options as it was. Against their records
+before the junctions (commit 6672b7e, the run ``python3 benches/pump_core_sequence.py``),
+the fixed ties now reach 9.0 V 0.5 us to 1.0 us sooner and the selectors' t90 moves by at
+most 0.3 us. The wells phase ends 9.1 us to 9.2 us after EN at every corner, once the rail
+reaches 2.7 V, and counts in the boost time of the cell, which stays from 26.9 us to
+31.9 us against the 500 us row. The stage-3 gates reach at most 4.82 V in the off mode, inside the 5.0 V of
 R14.
 
 8.2 Envelope reference
