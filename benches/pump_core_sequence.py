@@ -139,16 +139,10 @@ def _volts(value):
     return "" if value is None else f"{value:+.3f}"
 
 
-def _charge(charge):
-    if charge.per_period:
-        return f"{charge.value * 1e15:.3g} fC/T"
-    return f"{charge.value * 1e12:.3g} pC"
-
-
-def _charge_of(charge, per_period):
+def _charge(value, per_period):
     if per_period:
-        return f"{charge.value * 1e15:.3g} fC/T"
-    return f"{charge.value * 1e12:.3g} pC"
+        return f"{value * 1e15:.3g} fC/T"
+    return f"{value * 1e12:.3g} pC"
 
 
 def safety_rows(results, wells, corners):
@@ -161,9 +155,9 @@ def safety_rows(results, wells, corners):
                        for klass in soa.CLASSES]
             clocked = figures.charge.per_period
             rows.append([name, mode, _volts(figures.soa_margin_v), *classes,
-                         _volts(figures.forward_bias_v), _charge(figures.charge),
-                         _charge_of(result.well_charge[mode], clocked),
-                         _charge_of(result.npn_charge[mode], clocked),
+                         _volts(figures.forward_bias_v), _charge(figures.charge.value, clocked),
+                         _charge(result.well_charge[mode].value, clocked),
+                         _charge(result.npn_charge[mode].value, clocked),
                          f"{result.figures[f'vout_end_{mode}']:.3f}",
                          f"{result.figures[f'idd_core_{mode}'] * 1e6:.2f}"])
     header = ["corner", "mode", "margin", *[SHORT[klass] for klass in soa.CLASSES],
@@ -259,13 +253,13 @@ def record(results, wells, corners, command):
              "``pump_core`` netlist with the well junctions of the drawn stage, one ngspice",
              "thread. The modes are power-up (VDD from 0 V in 10 us, phases low),"]
     if attempt:
-        lines += [f"wells (EN high at 12 us, phases held low until the cell asserts WELLS_OK,",
-                  f"with VDRV ramped from 0 V over 10 us),",
-                  f"boost at 2 MHz and zero load until VOUT reaches 9.0 V, run at 8 MHz gated",
-                  f"around 9.0 V for 20 us at 0 uA, 20 us after a 0 to 20 uA step, and off (EN",
-                  f"low, phases low, load off) for at least 150 us. The cell is",
+        lines += ["wells (EN high at 12 us, phases held low until the cell asserts WELLS_OK,",
+                  "with VDRV ramped from 0 V over 10 us),",
+                  "boost at 2 MHz and zero load until VOUT reaches 9.0 V, run at 8 MHz gated",
+                  "around 9.0 V for 20 us at 0 uA, 20 us after a 0 to 20 uA step, and off (EN",
+                  "low, phases low, load off) for at least 150 us. The cell is",
                   f"``xschem/well_bias.py --attempt {wells[-1]}``. The clock's high level is",
-                  f"min(VDD, 3.0 V).", ""]
+                  "min(VDD, 3.0 V).", ""]
     else:
         lines += ["boost at 2 MHz and zero load until VOUT reaches 9.0 V, run at 8 MHz gated",
                   "around 9.0 V for 20 us at 0 uA, 20 us after a 0 to 20 uA step, and off",
@@ -322,14 +316,9 @@ def current_rows(results, wells, corners):
     rows = []
     for name in corners:
         result, _ = results[(wells, name, "rail")]
-        figures = result.figures
-        row = [name]
-        for mode in ("run", "step", "off"):
-            row += [f"{figures[f'idd_well_{mode}'] * 1e6:.3f}" if mode == "run" else None,
-                    f"{cell_current(result, mode) * 1e6:.2f}"]
-        rows.append([entry for entry in row if entry is not None]
-                    + [f"{forward_current(result, 'boost') * 1e9:.3g}",
-                       f"{forward_current(result, 'run') * 1e9:.3g}"])
+        rows.append([name, f"{result.figures['idd_well_run'] * 1e6:.3f}",
+                     *[f"{cell_current(result, mode) * 1e6:.2f}" for mode in ("run", "step", "off")],
+                     *[f"{forward_current(result, mode) * 1e9:.3g}" for mode in ("boost", "run")]])
     header = ["corner", "VDD run uA", "supply run uA", "supply step uA", "supply off uA",
               "forward boost nA", "forward run nA"]
     return header, rows

@@ -228,11 +228,24 @@ GROUND_NAMES = ("0", "gnd")
 
 @dataclass(frozen=True)
 class KitDevice:
-    path:   str
-    model:  str
-    nodes:  dict
-    count:  int
-    where:  str
+    path:       str
+    model:      str
+    nodes:      dict
+    count:      int
+    where:      str
+    parameters: tuple = ()    # (key, value) as the instance line writes them
+
+    def number(self, key, default=None):
+        """A plain-number parameter of the instance line."""
+        return _number(dict(self.parameters), key.lower(), self.where, default)
+
+    def whole(self, key):
+        """A whole-count parameter, 1 when not given."""
+        return _whole(dict(self.parameters), key.lower(), self.where)
+
+    def text(self, key):
+        """A parameter as written, quotes and all, or None."""
+        return dict(self.parameters).get(key.lower())
 
 
 @dataclass
@@ -343,7 +356,8 @@ def _expand(netlist, definitions, global_nets, definition, prefix, nodes, count,
         names = _terminals(short, len(terminals))
         devices.append(KitDevice(path=path, model=short,
                                  nodes={name: bench_node(node) for name, node in zip(names, terminals)},
-                                 count=total, where=where))
+                                 count=total, where=where,
+                                 parameters=tuple(parameters.items())))
 
 
 def flatten_cell(path, cell, instance, ports):

@@ -290,8 +290,8 @@ def test_split_junction_runs_a_forward_ramp(tmp_path):
 
 
 def test_kit_subcircuit_stalls_on_the_same_ramp(tmp_path):
-    # The case the split models exist for; should a later ngspice run it,
-    # the split can be reviewed
+    # The case the split models exist for. Should a later ngspice run it,
+    # this test fails and the kit subcircuits may take the split's place.
     area, perimeter = DRAWN["pw2dn"]
     deck = ramp_deck([f"XKIT anode 0 {KIT['pw2dn'][0]} area={area} perim={perimeter}"])
     with pytest.raises(SimulationError):

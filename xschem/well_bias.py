@@ -12,8 +12,8 @@ if str(HERE) not in sys.path:
 
 import pump_core  # noqa: E402
 
-# One chosen attempt is committed as xschem/well_bias.sch; the others are
-# written into a build folder by benches/pump_core_sequence.py --attempts.
+# One chosen attempt is committed as xschem/well_bias.sch; each attempt is
+# written into a build folder by benches/pump_core_sequence.py --wells.
 CHOSEN   = 3
 ATTEMPTS = (1, 2, 3)
 
@@ -55,8 +55,8 @@ TAPS = {"PW2": (5, 1), "PW3": (5, 2)}
 SHARED_TAPS = {"PW3": 3, "PW2": 1, "segments": 9}
 
 # Attempts
-#   tap       ohm a tap segment
-#   divider   ohm a segment of the rail and reference dividers
+#   tap              ohm a tap segment
+#   divider          ohm a segment of the rail and reference dividers
 #   gate_from_mid    GUP also held at or above VMID
 #   latched          sense bias and dividers off once WELLS_OK is latched
 #   stacked_switch   tap switches as two NMOS in series
@@ -105,7 +105,7 @@ class Cell:
         """Segments in series from upper to lower, inner nodes name_1, name_2.
 
         Up to SEGMENTS_A_RESISTOR segments share one instance, which keeps a
-        string of seven from OUT2 under the resistor's 5.0 V rating and the
+        string of nine from OUT2 under the resistor's 5.0 V rating and the
         run time down.
         """
         sizes = [SEGMENTS_A_RESISTOR] * (segments // SEGMENTS_A_RESISTOR)
@@ -191,7 +191,7 @@ def shared_taps(cell, length):
     cell.nmos("MSWLPW2", "PW2_SWITCH", "EN", "PW2")
 
 
-def n_well_selectors(cell, attempt):
+def n_well_selectors(cell):
     """N-wells from the higher node of the next stage, in the well above."""
     cell.pmos("MNW1A", "NW1", "B2", "A2", "NW2")
     cell.pmos("MNW1B", "NW1", "A2", "B2", "NW2")
@@ -281,7 +281,7 @@ def build(attempt):
         shared_taps(cell, tap_length)
     else:
         p_well_taps(cell, TAPS, tap_length, options["stacked_switch"])
-    n_well_selectors(cell, attempt)
+    n_well_selectors(cell)
     wells_phase(cell, tap_length, divider_length, options["latched"])
     return cell, (tap_length, divider_length)
 

@@ -12,14 +12,17 @@ import klayout.db as db
 
 from cacboost import netlists, schematic
 
-LAYOUT = netlists.ROOT / "layout"
-if str(LAYOUT) not in sys.path:
-    sys.path.append(str(LAYOUT))
+for folder in ("layout", "xschem"):
+    if str(netlists.ROOT / folder) not in sys.path:
+        sys.path.append(str(netlists.ROOT / folder))
 
 import hv_nmos     # noqa: E402
 import hv_pmos     # noqa: E402
+import pump_core   # noqa: E402
 import pump_stage  # noqa: E402
 import tech        # noqa: E402
+
+from cacboost import parts  # noqa: E402
 
 STAGE_CELL = "pump_stage"
 CORE_CELL  = "pump_core_junctions"
@@ -291,26 +294,33 @@ def stage_wells(gds, cell=STAGE_CELL):
 # Provisional wells of an undrawn cell
 # --------------------------------------------------------------------------
 
-def cell_ports(path, text, cell):
-    for _, line in schematic._logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise JunctionError(f"{path}: no .subckt {cell}")
+def cell_devices(netlist, cell, instance=None, ports=None):
+    """Flattened kit devices of a cell; its ports map to themselves unless given."""
+    path = pathlib.Path(netlist)
+    try:
+        if ports is None:
+            text = path.read_text(errors="replace")
+            for _, line in schematic._logical_lines(text):
+                words = line.split()
+                if words[0].lower() == ".subckt" and len(words) > 1 \
+                        and words[1].lower() == cell.lower():
+                    ports = {word: word for word in words[2:] if "=" not in word}
+                    break
+            else:
+                raise JunctionError(f"{path}: no .subckt {cell}")
+        return schematic.flatten_cell(path, cell, instance or cell, ports)
+    except OSError as error:
+        raise JunctionError(f"cannot read {path}: {error}") from None
+    except schematic.NetlistError as error:
+        raise JunctionError(str(error)) from None
 
 
-def mos_sizes(lines, device):
-    """W, L and nf of a flattened MOS device, read again from its line.
-
-    flatten_cell keeps no sizes, so the instance line it names is parsed a
-    second time.
-    """
-    number = int(device.where.rsplit(":", 1)[1])
-    words = lines[number].split()
-    _, parameters = schematic._split_parameters(words[1:], device.where)
-    return (schematic._number(parameters, "w", device.where),
-            schematic._number(parameters, "l", device.where),
-            schematic._whole(parameters, "nf", device.where))
+def mos_sizes(device):
+    """W, L and nf of a flattened MOS device."""
+    try:
+        return device.number("w"), device.number("l"), device.whole("nf")
+    except schematic.NetlistError as error:
+        raise JunctionError(str(error)) from None
 
 
 def row(layout, name, devices, make):
@@ -337,32 +347,24 @@ def provisional_wells(netlist, cell, instance=None, ports=None):
     are not held, so the figures are marked provisional.
     """
     path = pathlib.Path(netlist)
-    try:
-        text = path.read_text(errors="replace")
-        names = cell_ports(path, text, cell)
-        if ports is None:
-            ports = {port: port for port in names}
-        devices = schematic.flatten_cell(path, cell, instance or cell, ports)
-        lines = dict(schematic._logical_lines(text))
+    return _wells_of(cell_devices(path, cell, instance, ports), path, cell)
 
-        # Devices of each well net
-        p_wells, n_wells = {}, {}
-        for device in devices:
-            if not re.match(r"[np]fet_", device.model):
-                continue
-            if device.model not in (ISOLATED_NMOS, WELL_PMOS):
-                raise JunctionError(f"{device.where}: {device.path} is {device.model}; "
-                                    f"provisional wells draw only {ISOLATED_NMOS} and "
-                                    f"{WELL_PMOS}")
-            body = device.nodes["b"]
-            if device.model == ISOLATED_NMOS and body in GROUND_NETS:
-                continue
-            wells = p_wells if device.model == ISOLATED_NMOS else n_wells
-            wells.setdefault(body, []).extend([mos_sizes(lines, device)] * device.count)
-    except OSError as error:
-        raise JunctionError(f"cannot read {path}: {error}") from None
-    except schematic.NetlistError as error:
-        raise JunctionError(str(error)) from None
+
+def _wells_of(devices, path, cell):
+    # Devices of each well net
+    p_wells, n_wells = {}, {}
+    for device in devices:
+        if not re.match(r"[np]fet_", device.model):
+            continue
+        if device.model not in (ISOLATED_NMOS, WELL_PMOS):
+            raise JunctionError(f"{device.where}: {device.path} is {device.model}; "
+                                f"provisional wells draw only {ISOLATED_NMOS} and "
+                                f"{WELL_PMOS}")
+        body = device.nodes["b"]
+        if device.model == ISOLATED_NMOS and body in GROUND_NETS:
+            continue
+        wells = p_wells if device.model == ISOLATED_NMOS else n_wells
+        wells.setdefault(body, []).extend([mos_sizes(device)] * device.count)
     if not p_wells and not n_wells:
         raise JunctionError(f"{path}: {cell} holds no isolated p-well and no PMOS n-well")
 
@@ -494,42 +496,28 @@ def provisional_area(netlist, cell):
     PMOS the n-wells of provisional_wells. Routing and guard rings are not
     counted.
     """
-    from cacboost import parts
-    sys.path.insert(0, str(netlists.ROOT / "xschem"))
-    import pump_core
-
     path = pathlib.Path(netlist)
-    wells = provisional_wells(path, cell)
-    try:
-        text = path.read_text(errors="replace")
-        ports = cell_ports(path, text, cell)
-        devices = schematic.flatten_cell(path, cell, cell, {port: port for port in ports})
-        lines = dict(schematic._logical_lines(text))
-        layout = db.Layout()
-        layout.dbu = 0.001
-        resistors = nmos = 0.0
-        for index, device in enumerate(devices):
-            number = int(device.where.rsplit(":", 1)[1])
-            words = lines[number].split()
-            _, parameters = schematic._split_parameters(words[1:], device.where)
-            if device.model == "res_xhigh_po_0p35":
-                length = schematic._number(parameters, "l", device.where)
-                resistance = pump_core.bleeder_resistance(length)
-                resistors += parts.resistor_area(resistance) * device.count
-            elif device.model == ISOLATED_NMOS:
-                if device.nodes["b"] not in GROUND_NETS:
-                    raise JunctionError(f"{device.where}: {device.path} sits in an isolated "
-                                        f"p-well, which the estimate does not draw")
-                w, l, nf = mos_sizes(lines, device)
-                drawn, _ = hv_nmos.transistor(layout, f"nmos{index}", w, l, nf)
-                nmos += drawn.dbbox().area() * device.count
-            elif device.model != WELL_PMOS:
-                raise JunctionError(f"{device.where}: {device.path} is {device.model}, which "
-                                    f"the estimate does not draw")
-    except OSError as error:
-        raise JunctionError(f"cannot read {path}: {error}") from None
-    except schematic.NetlistError as error:
-        raise JunctionError(str(error)) from None
+    devices = cell_devices(path, cell)
+    wells = _wells_of(devices, path, cell)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    resistors = nmos = 0.0
+    for index, device in enumerate(devices):
+        if device.model == "res_xhigh_po_0p35":
+            try:
+                length = device.number("l")
+            except schematic.NetlistError as error:
+                raise JunctionError(str(error)) from None
+            resistors += parts.resistor_area(pump_core.bleeder_resistance(length)) * device.count
+        elif device.model == ISOLATED_NMOS:
+            if device.nodes["b"] not in GROUND_NETS:
+                raise JunctionError(f"{device.where}: {device.path} sits in an isolated "
+                                    f"p-well, which the estimate does not draw")
+            drawn, _ = hv_nmos.transistor(layout, f"nmos{index}", *mos_sizes(device))
+            nmos += drawn.dbbox().area() * device.count
+        elif device.model != WELL_PMOS:
+            raise JunctionError(f"{device.where}: {device.path} is {device.model}, which "
+                                f"the estimate does not draw")
     n_wells = sum(shape.area for shape in wells.n_wells.values())
     return CellArea(resistors, nmos, n_wells, str(path))
 
@@ -660,29 +648,17 @@ def emitters(netlist, cell, instance, ports):
     Returns {(p-well node, diffusion node): area}. The drain and source
     areas are the ad and as of each nfet_g5v0d10v5 whose body is not VSS.
     """
-    path = pathlib.Path(netlist)
-    try:
-        text = path.read_text(errors="replace")
-        devices = schematic.flatten_cell(path, cell, instance, ports)
-        lines = dict(schematic._logical_lines(text))
-        areas = {}
-        for device in devices:
-            if device.model != ISOLATED_NMOS or device.nodes["b"] in GROUND_NETS:
-                continue
-            number = int(device.where.rsplit(":", 1)[1])
-            words = lines[number].split()
-            _, parameters = schematic._split_parameters(words[1:], device.where)
-            w, l, nf = mos_sizes(lines, device)
-            for terminal, key in (("d", "ad"), ("s", "as")):
-                if key not in parameters:
-                    raise JunctionError(f"{device.where}: {device.path} gives no {key}")
-                area = _diffusion_area(str(parameters[key]), w, l, nf, device.where)
-                node = (device.nodes["b"], device.nodes[terminal])
-                areas[node] = areas.get(node, 0.0) + area * device.count
-    except OSError as error:
-        raise JunctionError(f"cannot read {path}: {error}") from None
-    except schematic.NetlistError as error:
-        raise JunctionError(str(error)) from None
+    areas = {}
+    for device in cell_devices(netlist, cell, instance, ports):
+        if device.model != ISOLATED_NMOS or device.nodes["b"] in GROUND_NETS:
+            continue
+        w, l, nf = mos_sizes(device)
+        for terminal, key in (("d", "ad"), ("s", "as")):
+            if device.text(key) is None:
+                raise JunctionError(f"{device.where}: {device.path} gives no {key}")
+            area = _diffusion_area(device.text(key), w, l, nf, device.where)
+            node = (device.nodes["b"], device.nodes[terminal])
+            areas[node] = areas.get(node, 0.0) + area * device.count
     return areas
 
 

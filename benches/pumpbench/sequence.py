@@ -155,10 +155,13 @@ def core_connections(bench):
 
 
 def well_bias_connections():
-    """Bench node of each well_bias port."""
-    nodes = {"VDD": "vddcore", "VSS": "0", "EN": "enable_level", "VREF": "vref",
-             "VDRV": "vdrv", "OUT1": "out1", "OUT2": "out2", "VOUT": "vout", "VMID": "vmid",
-             "WELLS_OK": "wells_ok"}
+    """Bench node of each well_bias port.
+
+    VDD, OUT1 and OUT2 come through the sense sources of _well_bias_lines.
+    """
+    nodes = {"VDD": "vddwell", "VSS": "0", "EN": "enable_level", "VREF": "vref",
+             "VDRV": "vdrv", "OUT1": "wellout1", "OUT2": "wellout2", "VOUT": "vout",
+             "VMID": "vmid", "WELLS_OK": "wells_ok"}
     for port in WELL_PORTS:
         if port not in nodes:
             nodes[port] = stage_nodes(int(port[-1]))[port[:-1]]
@@ -251,7 +254,7 @@ def _well_bias_lines(bench):
     # The phases wait for WELLS_OK, so the wells phase counts in the boost.
     start = bench.clock_start
     return [
-        "* Reference, driver rail and EN of the well-bias cell",
+        "* Reference, driver rail, EN and current sense of the well-bias cell",
         f"VREF     vref      0  PWL(0 0 {_time(bench.power_ramp)} {VREF:g})",
         f"VDRV     vdrv      0  PWL(0 0 {_time(start)} 0 {_time(start + RAIL_RAMP)} "
         f"{bench.amplitude:g})",
@@ -260,6 +263,9 @@ def _well_bias_lines(bench):
         "BENABLE  enable_level 0  V = v(vddcore) * v(enabled)",
         "AWELLSOK [wells_ok] [wells_ok_d] bench_wells_ok",
         "AREADY   [enable_d wells_ok_d] ready_d bench_and",
+        "VWELLDD  vddcore  vddwell  0",
+        "VWELLO1  out1     wellout1 0",
+        "VWELLO2  out2     wellout2 0",
         f".model bench_wells_ok   adc_bridge(in_low={bench.corner.vdd / 2:g} "
         f"in_high={bench.corner.vdd / 2:g})",
         ""]
@@ -506,11 +512,7 @@ def sequence_deck(bench, folder, netlist=CORE_NETLIST):
     if bench.wells == "well_bias":
         well_netlist = pathlib.Path(bench.well_netlist).resolve()
         wells = well_bias_connections()
-        wells.update({"VDD": "vddwell", "OUT1": "wellout1", "OUT2": "wellout2"})
         lines += [f".include {well_netlist}",
-                  "VWELLDD  vddcore vddwell  0",
-                  "VWELLO1  out1    wellout1 0",
-                  "VWELLO2  out2    wellout2 0",
                   _instance("XWELLS", wells, WELL_PORTS, "well_bias")]
         others.append((well_netlist, "well_bias", "xwells", wells))
         try:
