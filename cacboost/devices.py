@@ -7,6 +7,7 @@ import functools
 import json
 import math
 import pathlib
+import re
 
 FIGURES = pathlib.Path(__file__).with_name("device_figures.json")
 
@@ -18,6 +19,31 @@ LENGTH     = 0.5
 
 class ModelError(ValueError):
     """An input that the cacboost model refuses, or figures it cannot read."""
+
+
+# --------------------------------------------------------------------------
+# Corner names
+# --------------------------------------------------------------------------
+
+# A corner is named process_temperature_supply, such as ff_cold_3v0; tt
+# alone is the typical corner at room temperature and 3.3 V
+PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 125.0}
+TYPICAL      = ("tt", 27.0, 3.3)
+CORNER_NAME  = re.compile(r"^(tt|ss|ff|sf|fs)_(cold|room|hot)_(\d)v(\d)$")
+
+
+def parse_corner(name):
+    """Process, temperature and supply that a corner name gives."""
+    if name == "tt":
+        return TYPICAL
+    match = CORNER_NAME.match(name) if isinstance(name, str) else None
+    if not match:
+        raise ModelError(f"corner {name!r} is not tt or process_temperature_supply, such "
+                         f"as ff_cold_3v0, with a process of {', '.join(PROCESSES)}, a "
+                         f"temperature of {', '.join(TEMPERATURES)} and a supply such as 3v6")
+    process, temperature, volts, tenths = match.groups()
+    return process, TEMPERATURES[temperature], int(volts) + int(tenths) / 10
 
 
 # --------------------------------------------------------------------------
@@ -69,7 +95,11 @@ def _transistor(entry, where):
 
 
 def process(corner="tt", path=FIGURES):
-    """Device figures of one corner, as fitted by cacboost.device_fit."""
+    """Device figures of one corner, as fitted by cacboost.device_fit.
+
+    A corner that the file does not hold takes the figures of the fitted
+    corner of the same process and temperature, at its own supply.
+    """
     path = pathlib.Path(path)
     try:
         stamp = path.stat().st_mtime_ns
@@ -88,8 +118,7 @@ def _process(corner, path, stamp):
     except json.JSONDecodeError as error:
         raise ModelError(f"{path}: not valid JSON ({error})") from None
     except KeyError:
-        known = ", ".join(table.get("corners", {})) if isinstance(table, dict) else "none"
-        raise ModelError(f"{path}: no figures for corner {corner!r}; it holds {known}") from None
+        return _resolved(corner, table, path, stamp)
     except TypeError:
         raise ModelError(f"{path}: no corner table") from None
     where = f"{path}, corner {corner}"
@@ -112,3 +141,18 @@ def corners(path=FIGURES):
         return tuple(json.loads(pathlib.Path(path).read_text())["corners"])
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise ModelError(f"cannot read the corners of {path}: {error}") from None
+
+
+def _resolved(corner, table, path, stamp):
+    """Figures of a corner not fitted, from its process and temperature."""
+    process_name, temperature, vdd = parse_corner(corner)
+    fitted = table.get("corners", {}) if isinstance(table, dict) else {}
+    for name in fitted:
+        try:
+            same = parse_corner(name)[:2] == (process_name, temperature)
+        except ModelError:
+            continue
+        if same:
+            return dataclasses.replace(_process(name, path, stamp), name=corner, vdd=vdd)
+    raise ModelError(f"{path}: no figures for corner {corner!r}, nor for {process_name} at "
+                     f"{temperature:g} C; it holds {', '.join(fitted) or 'none'}")

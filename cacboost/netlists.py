@@ -12,6 +12,7 @@ import subprocess
 import tempfile
 import tomllib
 
+from cacboost import devices
 from cacboost.schematic import DEVICES, NetlistError, read_cell
 
 ROOT          = pathlib.Path(__file__).resolve().parent.parent
@@ -178,6 +179,26 @@ def lock_corners(path=LIMITS):
     if not corners:
         raise NetlistError(f"{path} names no corner")
     return corners
+
+
+def named_corner(name, path=LIMITS):
+    """A lock corner by name, or a characterisation corner from its name.
+
+    A characterisation corner, such as ff_cold_3v0, takes the passives of
+    the lock corner of the same process and temperature, nominal where the
+    lock has none.
+    """
+    corners = lock_corners(path)
+    if name in corners:
+        return corners[name]
+    try:
+        process, temperature, vdd = devices.parse_corner(name)
+    except devices.ModelError as error:
+        raise NetlistError(str(error)) from None
+    for known, corner in corners.items():
+        if (corner.process, corner.temp) == (process, temperature):
+            return dataclasses.replace(corner, vdd=vdd)
+    return Corner(process, vdd, temperature)
 
 
 def chosen_corners(names=None, path=LIMITS):
