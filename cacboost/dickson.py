@@ -6,6 +6,8 @@ import dataclasses
 import functools
 import math
 
+import numpy as np
+
 from cacboost import devices
 from cacboost.devices import ModelError
 
@@ -137,6 +139,126 @@ def switch_resistance(pump, figures=None):
             + figures.pmos.on_resistance(pump.pmos_width, pump.length, drive))
 
 
+def pair_strength(pump, figures=None):
+    """k W / L of the PMOS and the next NMOS in series, A/V2."""
+    figures = figures or process(pump)
+    nmos = figures.nmos.gain * pump.nmos_width / pump.length
+    pmos = figures.pmos.gain * pump.pmos_width / pump.length
+    return nmos * pmos / (nmos + pmos)
+
+
+# --------------------------------------------------------------------------
+# Transfer through a switch pair
+# --------------------------------------------------------------------------
+
+# Subthreshold slope factor of the smooth device law
+SLOPE = 1.3
+
+# Gauss-Legendre nodes and weights on 0 to 1
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(10)
+GAUSS = tuple(zip((0.5 * (_NODES + 1)).tolist(), (0.5 * _WEIGHTS).tolist()))
+
+
+def tail_voltage(figures):
+    """n kT / q at the corner's temperature, V."""
+    return SLOPE * 8.617333262e-5 * (figures.temperature + 273.15)
+
+
+def _soft(voltage, tail):
+    """Overdrive carried smoothly into weak inversion, V."""
+    x = voltage / (2 * tail)
+    if x > 30:
+        return voltage
+    return 2 * tail * math.log1p(math.exp(x))
+
+
+def switch_current(gap, overdrive, strength, tail):
+    """Current of a switch with `gap` across it and `overdrive` at its source, A.
+
+    The smooth square law gives the triode law while the overdrive at the
+    drain end is positive, saturation once it is negative, and a
+    weak-inversion tail below threshold.
+    """
+    near = _soft(overdrive, tail)
+    far = _soft(overdrive - gap, tail)
+    return 0.5 * strength * (near * near - far * far)
+
+
+def transfer_time(end, swing, overdrive, slope, strength, capacitance, tail):
+    """Time for a transfer's gap to close from end + swing to `end` V, s.
+
+    The overdrive is the one at the end and grows by `slope` for each volt
+    of gap above it. The gap is integrated on a logarithmic scale, where
+    the time per step stays smooth as the gap closes.
+    """
+    if not end > 0:
+        return math.inf
+    ratio = math.log1p(swing / end)
+    total = 0.0
+    for node, weight in GAUSS:
+        gap = end * math.exp(ratio * node)
+        current = switch_current(gap, overdrive + slope * (gap - end), strength, tail)
+        if current <= 0:
+            return math.inf
+        total += weight * gap / current
+    return capacitance * ratio * total
+
+
+def end_gap(time, swing, overdrive, slope, strength, capacitance, tail, guess=None):
+    """Gap a transfer leaves when it moves its charge in `time`, V.
+
+    `overdrive` gives the end overdrive for an end gap, which may lower the
+    threshold as the gap widens. None when no gap would do, since even in
+    saturation the switch passes too little before its drive falls to the
+    end overdrive. The time falls as the gap grows; regula falsi on the
+    logarithm of the gap, bracketed near `guess` where one is given.
+    """
+    def excess(log_gap):
+        gap = math.exp(log_gap)
+        taken = transfer_time(gap, swing, overdrive(gap), slope, strength, capacitance, tail)
+        return math.log(taken / time) if taken > 0 else -math.inf
+
+    if not swing > 0:
+        return GAP_LEAST
+    least, most = math.log(GAP_LEAST), math.log(GAP_LIMIT)
+    if guess is not None and GAP_LEAST < guess < GAP_LIMIT:
+        low, high = max(math.log(guess) - 1.0, least), min(math.log(guess) + 1.0, most)
+    else:
+        low, high = least, most
+    excess_low, excess_high = excess(low), excess(high)
+    if excess_high > 0 and high < most:
+        high, excess_high = most, excess(most)
+    if excess_high > 0:
+        return None
+    if excess_low <= 0 and low > least:
+        low, excess_low = least, excess(least)
+    if excess_low <= 0:
+        return GAP_LEAST
+
+    side = 0
+    for _ in range(60):
+        middle = (low * excess_high - high * excess_low) / (excess_high - excess_low)
+        value = excess(middle)
+        if abs(value) < 1e-4 or high - low < 1e-6:
+            break
+        if value > 0:
+            low, excess_low = middle, value
+            if side == 1:
+                excess_high /= 2
+            side = 1
+        else:
+            high, excess_high = middle, value
+            if side == -1:
+                excess_low /= 2
+            side = -1
+    return math.exp(middle)
+
+
+# Gaps searched for the end of a transfer, V
+GAP_LEAST = 1e-9
+GAP_LIMIT = 20.0
+
+
 def reversion_strengths(pump, figures=None):
     """k / (12 slew) of the NMOS and PMOS, so that each returns strength x V_ov^3."""
     if pump.kind != "cross" or pump.edge == 0:
@@ -182,45 +304,131 @@ ROUNDS     = 40
 CONVERGED  = 1e-7
 
 
+def _transfers(pump, gains, figures):
+    """Threshold, strength, series capacitance and gap slope of each transfer.
+
+    Transfer 0 refills stage 1 from VDD through its NMOS; transfer k moves
+    charge from stage k through its PMOS and the next stage's NMOS; the
+    last passes the PMOS of the last stage into the output capacitor. The
+    drive of a stage falls by twice the charge moved over C', so a gap that
+    closes from one side only closes more slowly than the drive falls. A
+    threshold is given as a function of the transfer's end gap.
+    """
+    node = node_capacitance(pump, figures)
+    output = output_capacitance(pump, figures)
+    nmos = figures.nmos.gain * pump.nmos_width / pump.length
+    pmos = figures.pmos.gain * pump.pmos_width / pump.length
+    stages = pump.stages
+    transfers = []
+    for k in range(stages + 1):
+        if k == 0:
+            # The NMOS source is the refilled node, a gap below VDD
+            if pump.wells == "fixed":
+                def refill(gap):
+                    return figures.nmos.threshold_at(pump.vdd - gap)
+            else:
+                refill = _constant(figures.nmos.threshold_at(0.0))
+            transfers.append((refill, nmos, node, 2.0))
+            continue
+        pmos_reverse = body_biases(pump, gains, k - 1)[1]
+        threshold = figures.pmos.threshold_at(pmos_reverse)
+        if k == stages:
+            series = node * output / (node + output)
+            transfers.append((_constant(threshold), pmos, series, 2 * series / node))
+            continue
+        nmos_reverse = body_biases(pump, gains, k)[0]
+        threshold = max(threshold, figures.nmos.threshold_at(nmos_reverse))
+        transfers.append((_constant(threshold), nmos * pmos / (nmos + pmos), node / 2, 1.0))
+    return transfers
+
+
+def _constant(value):
+    return lambda gap: value
+
+
 def _cross_gains(pump, load, figures):
-    """Gain of each stage with `load` and the divider current drawn."""
+    """Gain of each stage with `load` and the divider current drawn.
+
+    In steady state the branch that rises starts alpha V_clk + dV above the
+    other and ends alpha V_clk - dV above it, with dV the charge moved over
+    C'. Each transfer leaves the gap at which its switches move that charge
+    within the half period, and a stage gains the end drive less its gap.
+    The body bias of the thresholds is taken at the gains without the gaps,
+    which keeps the solve from feeding a starved transfer's gap back into
+    its neighbours' thresholds; the refill from VDD takes its own gap.
+    """
     capacitance = node_capacitance(pump, figures)
     ideal = alpha(pump, figures) * pump.clock
-    resistance = 0.0 if pump.switch_drop is not None else switch_resistance(pump, figures)
-    fixed_drop = pump.switch_drop or 0.0
+    fixed_drop = pump.switch_drop
+    tail = tail_voltage(figures)
+    conduction = pump.half_period - pump.edge / 2
 
     strength_n, strength_p = reversion_strengths(pump, figures)
 
-    gains = [ideal] * pump.stages
-    current = load
+    current = load + divider_current(pump, pump.vdd + pump.stages * ideal)
+    gains = [max(ideal - current / (2 * pump.frequency * capacitance), 0.0)] * pump.stages
+    guesses = [None] * (pump.stages + 1)
     for _ in range(ROUNDS):
-        current = load + divider_current(pump, pump.vdd + sum(gains))
+        current = load + divider_current(pump, max(pump.vdd + sum(gains), 0.0))
         transfer = current / (2 * pump.frequency)
-        top = ideal - fixed_drop - current * resistance
-        if top - transfer / capacitance <= 0:
-            raise ModelError(f"an output current of {current:g} A exceeds what a stage "
-                             f"delivers at {pump.frequency:g} Hz")
-        change = 0.0
+
+        # Charge of each stage with its reversion
+        moved = []
         for k in range(pump.stages):
             nmos, pmos = body_biases(pump, gains, k)
-            threshold_n = figures.nmos.threshold_at(nmos)
-            threshold_p = figures.pmos.threshold_at(pmos)
+            a = max(gains[k] - figures.nmos.threshold_at(nmos), 0.0)
+            b = max(gains[k] - figures.pmos.threshold_at(pmos), 0.0)
+            moved.append(transfer + strength_n * a ** 3 + strength_p * b ** 3)
+        droops = [ideal - charge / capacitance for charge in moved]
 
-            # Newton on gain - top + (transfer + reversion) / C, which rises
-            # with the gain; kept inside 0 to top
-            gain = min(gains[k], top)
-            for _ in range(ROUNDS):
-                a = max(gain - threshold_n, 0.0)
-                b = max(gain - threshold_p, 0.0)
-                reversion = strength_n * a ** 3 + strength_p * b ** 3
-                slope = 1.0 + 3 * (strength_n * a * a + strength_p * b * b) / capacitance
-                balance = gain - top + (transfer + reversion) / capacitance
-                step = balance / slope
-                gain = min(max(gain - step, 0.0), top)
-                if abs(step) < CONVERGED / 10:
-                    break
-            change = max(change, abs(gain - gains[k]))
-            gains[k] = gain
+        if fixed_drop is not None:
+            updated = [droop - fixed_drop for droop in droops]
+            if min(updated) <= 0:
+                raise ModelError(f"an output current of {current:g} A exceeds what a stage "
+                                 f"delivers at {pump.frequency:g} Hz")
+        else:
+            # Gap left by each transfer
+            gaps = []
+            for k, (threshold, strength, series, slope) in enumerate(
+                    _transfers(pump, [max(droop, 0.0) for droop in droops], figures)):
+                charge = moved[min(k, pump.stages - 1)]
+                drive = droops[min(k, pump.stages - 1)]
+                gap = end_gap(conduction, charge / series,
+                              lambda gap: drive - threshold(gap), slope, strength, series,
+                              tail, guesses[k])
+                if gap is None:
+                    raise ModelError(f"an output current of {current:g} A exceeds what a "
+                                     f"stage delivers at {pump.frequency:g} Hz: the drive "
+                                     f"left at the end of a half period, {drive:.3g} V, "
+                                     f"passes too little above the "
+                                     f"{threshold(GAP_LIMIT):.3g} V threshold")
+                gaps.append(gap)
+            guesses = gaps
+            losses = gaps[:pump.stages]
+            losses[-1] += gaps[-1]
+
+            # Newton on gain - ideal + (transfer + reversion) / C + gap with
+            # the gaps held, since the reversion grows as the cube of the gain
+            updated = []
+            for k in range(pump.stages):
+                nmos, pmos = body_biases(pump, gains, k)
+                threshold_n = figures.nmos.threshold_at(nmos)
+                threshold_p = figures.pmos.threshold_at(pmos)
+                gain = droops[k] - losses[k]
+                for _ in range(ROUNDS):
+                    a = max(gain - threshold_n, 0.0)
+                    b = max(gain - threshold_p, 0.0)
+                    reversion = strength_n * a ** 3 + strength_p * b ** 3
+                    slope = 1.0 + 3 * (strength_n * a * a + strength_p * b * b) / capacitance
+                    balance = gain - ideal + (transfer + reversion) / capacitance + losses[k]
+                    step = balance / slope
+                    gain -= step
+                    if abs(step) < CONVERGED / 10:
+                        break
+                updated.append(gain)
+
+        change = max(abs(new - old) for new, old in zip(updated, gains))
+        gains = updated
         if change < CONVERGED:
             break
     return gains, current

@@ -12,6 +12,9 @@ from cacboost.devices import ModelError
 
 LENGTH = devices.LENGTH
 
+# Manufacturing grid of a drawn width, um
+GRID   = 0.005
+
 # Stage capacitance searched for the headroom, F at tt
 CAPACITANCE_RANGE = (0.2e-12, 20e-12)
 
@@ -187,7 +190,10 @@ def driver_sizes(design, spec, corners):
                                   corner.swing, LENGTH) for corner in corners.values())
     pmos = max(parts.driver_width(phase_load(design, corner), edge, corner.process.pmos,
                                   corner.swing, LENGTH) for corner in corners.values())
-    return nmos, pmos
+
+    # Widths go up to the kit's 5 nm grid, as drawn; the exact width would
+    # meet the edge only to the last bit of its rounding
+    return (math.ceil(nmos / GRID - 1e-9) * GRID, math.ceil(pmos / GRID - 1e-9) * GRID)
 
 
 def driver_charge(design, nmos, pmos, corner):
