@@ -397,7 +397,14 @@ def _outcome(setup, steady, boosted):
             ngspice["peak_ma"] = boost_figure(setup, figures) * 1e3
         except RunError as failure:
             reasons.append(str(failure))
-    return Outcome(setup.generated, model_figures(setup.model), ngspice, tuple(reasons),
+
+    # A pump the model refuses keeps its ngspice figures and misses
+    try:
+        model = model_figures(setup.model)
+    except ModelError as error:
+        model = {}
+        reasons.append(f"model: {error}")
+    return Outcome(setup.generated, model, ngspice, tuple(reasons),
                    (("steady", steady[2]), ("boost", boosted[2])))
 
 
@@ -469,12 +476,11 @@ def _print_outcome(outcome):
     for name in FIGURES:
         if name in outcome.model and name in outcome.ngspice:
             print("    " + Comparison(name, outcome.model[name], outcome.ngspice[name]).line())
-        elif name in outcome.model:
-            scale, unit = UNITS[name]
-            print(f"    {name:<8} model {outcome.model[name] * scale:8.4g} {unit:<2}  "
-                  f"ngspice {'none':>8}              MISS")
-        else:
-            print(f"    {name:<8} model {'none':>8}              MISS")
+            continue
+        scale, unit = UNITS[name]
+        values = [f"{source[name] * scale:8.4g} {unit:<2}" if name in source
+                  else f"{'none':>8}   " for source in (outcome.model, outcome.ngspice)]
+        print(f"    {name:<8} model {values[0]}  ngspice {values[1]}            MISS")
     for reason in outcome.reasons:
         print(f"    MISS: {reason}")
 
@@ -523,8 +529,29 @@ def run_validate(options):
                "seconds": elapsed, "jobs": options.jobs,
                "pumps": [_record(outcome) for outcome in outcomes]}
     record = pathlib.Path(options.folder) / "validate.json"
-    record.write_text(json.dumps(summary, indent=1) + "\n")
+    try:
+        write_record(record, summary)
+    except OSError as error:
+        print(f"cacboost validate: error: cannot write {record}: {error}", file=sys.stderr)
+        return 2
     return 0 if passed >= required else 1
+
+
+def write_record(path, summary):
+    """Write the summary to `path` whole, or leave what was there."""
+    # A run stopped while writing must not leave half a record for the
+    # tests to read, so the text goes to a file beside it that then takes
+    # its name
+    path = pathlib.Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    try:
+        with open(temporary, "w") as stream:
+            json.dump(summary, stream, indent=1)
+            stream.write("\n")
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 def main(arguments=None):

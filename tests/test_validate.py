@@ -157,6 +157,74 @@ def test_settled_stand_in_passes(tmp_path, monkeypatch):
 
 
 # --------------------------------------------------------------------------
+# Pumps the model refuses
+# --------------------------------------------------------------------------
+
+# Every stage output of a chain of up to five stages at the same level, so
+# that one stand-in serves all the pumps
+LEVELS = dict(PRINTED, **{f"out{k}_mean_{window}": "7.86"
+                          for k in range(1, 6) for window in (0, 1)})
+MATCHED = {"vout_v": 7.86, "iin_a": 3.48e-05, "peak_ma": 0.98}
+
+
+@pytest.mark.parametrize("where", ["figures", "setup"])
+def test_refused_pump_is_printed_and_counted_as_a_miss(tmp_path, monkeypatch, where):
+    refused = validation.PUMPS[2]
+    message = "a refusal planted by the test"
+    original = validation.setup
+
+    def figures(pump):
+        if (pump.stages, pump.frequency, pump.load) == (refused.stages, refused.frequency,
+                                                        refused.load):
+            raise validation.ModelError(message)
+        return dict(MATCHED)
+
+    def setup(generated, folder, *arguments, **options):
+        if generated.name == refused.name:
+            raise validation.ModelError(message)
+        return original(generated, folder, *arguments, **options)
+
+    monkeypatch.setattr(validation, "model_figures", figures)
+    if where == "setup":
+        monkeypatch.setattr(validation, "setup", setup)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, LEVELS))
+    status, text = validate(["--folder", str(tmp_path / "runs")])
+
+    # Nine of ten still pass, so the count alone sets the exit
+    assert status == 0, text
+    assert "9 of 10 within 15 %" in text
+    assert f"miss {refused.name}: model: {message}" in text
+    lines = text.splitlines()
+    for generated in validation.PUMPS:
+        assert any(line.startswith(generated.name + " ") for line in lines), generated.name
+    record = json.loads((tmp_path / "runs" / "validate.json").read_text())
+    row = next(pump for pump in record["pumps"] if pump["name"] == refused.name)
+    assert not row["passed"] and row["summary"] == f"model: {message}"
+
+
+# --------------------------------------------------------------------------
+# Record
+# --------------------------------------------------------------------------
+
+def test_record_is_written_whole_or_not_at_all(tmp_path, monkeypatch):
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    record = folder / "validate.json"
+    record.write_text("old\n")
+
+    def broken(summary, stream, **options):
+        stream.write('{"passed": ')
+        raise RuntimeError("stopped while writing")
+
+    monkeypatch.setattr(json, "dump", broken)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, PRINTED))
+    with pytest.raises(RuntimeError, match="stopped while writing"):
+        validate(["--only", "pump01", "--folder", str(folder)])
+    assert record.read_text() == "old\n"
+    assert sorted(path.name for path in folder.iterdir()) == ["pump01", "validate.json"]
+
+
+# --------------------------------------------------------------------------
 # Usage
 # --------------------------------------------------------------------------
 
