@@ -174,6 +174,16 @@ PUMPS = (
     Generated("pump10", 5, 8.0e-12, 10e6,  0.0),
 )
 
+# Four pumps of a random draw outside the list, all with heavy loads. They
+# run beside the ten and are printed and recorded, but the pass count and
+# the exit status take the ten only.
+EXTRA = (
+    Generated("draw02", 4, 1.877e-12, 3.503e6, 28.86e-6),
+    Generated("draw03", 2, 1.005e-12, 3.363e6, 17.42e-6),
+    Generated("draw05", 4, 2.506e-12, 2.760e6, 28.97e-6),
+    Generated("draw08", 2, 1.221e-12, 3.190e6, 25.99e-6),
+)
+
 # Every pump at tt with the block's clock: complementary phases with no
 # gap, 3 ns edges and a high level of VDD or the driver rail VDRV, whichever
 # is lower. The stage cells keep the switch sizes of pump_stage.
@@ -453,11 +463,13 @@ def _workers(text):
 def validate_parser(commands):
     parser = commands.add_parser(
         "validate", help="model against ngspice on ten generated pumps",
-        description=f"Run ten generated cross-coupled pumps in ngspice at {CORNER} and set the "
-                    f"model's output, supply current and boost peak beside them. A pump "
-                    f"passes with all three within {TOLERANCE * 100:.0f} %. The command exits "
-                    f"0 when {REQUIRED_SHARE * 100:.0f} % of the pumps run pass, 1 when fewer "
-                    f"do, and 2 on a usage error or without ngspice.")
+        description=f"Run ten generated cross-coupled pumps, and {len(EXTRA)} extra ones "
+                    f"with heavy loads, in ngspice at {CORNER} and set the model's output, "
+                    f"supply current and boost peak beside them. A pump passes with all "
+                    f"three within {TOLERANCE * 100:.0f} %. The command exits 0 when "
+                    f"{REQUIRED_SHARE * 100:.0f} % of the ten run pass, 1 when fewer do, and "
+                    f"2 on a usage error or without ngspice. The extra pumps are printed "
+                    f"and recorded but not counted.")
     parser.add_argument("--jobs", type=_workers, default=len(os.sched_getaffinity(0)),
                         help="ngspice runs at once, one thread each (default the cores "
                              "available)")
@@ -465,14 +477,17 @@ def validate_parser(commands):
                         help="folder of the runs, one folder a pump and run "
                              "(default build/sim/validate)")
     parser.add_argument("--only", action="append", metavar="NAME",
-                        help="run this pump only; may be given more than once")
+                        help="run this pump only, one of the ten or an extra one; may be "
+                             "given more than once")
     parser.set_defaults(run=run_validate)
 
 
-def _print_outcome(outcome):
+def _print_outcome(outcome, extra):
     seconds = "  ".join(f"{run} {value:.1f} s" for run, value in outcome.seconds)
     mark = "within" if outcome.passed else "MISS"
-    print("  ".join(part for part in (outcome.generated.line(), seconds, mark) if part))
+    label = "extra" if extra else ""
+    print("  ".join(part for part in (outcome.generated.line(), seconds, mark, label)
+                    if part))
     for name in FIGURES:
         if name in outcome.model and name in outcome.ngspice:
             print("    " + Comparison(name, outcome.model[name], outcome.ngspice[name]).line())
@@ -485,9 +500,9 @@ def _print_outcome(outcome):
         print(f"    MISS: {reason}")
 
 
-def _record(outcome):
+def _record(outcome, extra):
     generated = outcome.generated
-    return {"name": generated.name, "stages": generated.stages,
+    return {"name": generated.name, "extra": extra, "stages": generated.stages,
             "capacitance": generated.capacitance, "frequency": generated.frequency,
             "load": generated.load, "model": outcome.model, "ngspice": outcome.ngspice,
             "passed": outcome.passed, "summary": outcome.summary(),
@@ -495,16 +510,17 @@ def _record(outcome):
 
 
 def run_validate(options):
-    names = [generated.name for generated in PUMPS]
+    names = [generated.name for generated in PUMPS + EXTRA]
     unknown = [name for name in options.only or () if name not in names]
     if unknown:
         print(f"cacboost validate: error: no generated pump {', '.join(unknown)}; "
-              f"the pumps are {names[0]} to {names[-1]}", file=sys.stderr)
+              f"the pumps are {PUMPS[0].name} to {PUMPS[-1].name} and the extra "
+              f"{', '.join(generated.name for generated in EXTRA)}", file=sys.stderr)
         return 2
     if shutil.which("ngspice") is None:
         print("cacboost validate: error: ngspice not found on PATH", file=sys.stderr)
         return 2
-    pumps = [generated for generated in PUMPS
+    pumps = [generated for generated in PUMPS + EXTRA
              if not options.only or generated.name in options.only]
 
     began = time.monotonic()
@@ -515,19 +531,30 @@ def run_validate(options):
         return 2
     elapsed = time.monotonic() - began
 
-    for outcome in outcomes:
-        _print_outcome(outcome)
-    passed = sum(outcome.passed for outcome in outcomes)
-    print(f"{passed} of {len(outcomes)} within {TOLERANCE * 100:.0f} %, "
-          f"{elapsed:.0f} s with {options.jobs} workers")
-    for outcome in outcomes:
-        if not outcome.passed:
-            print(f"miss {outcome.generated.name}: {outcome.summary()}")
+    # The ten, then the extra pumps
+    extra = {generated.name for generated in EXTRA}
+    marked = [(outcome, outcome.generated.name in extra) for outcome in outcomes]
+    counted = [outcome for outcome, beside in marked if not beside]
+    extras = [outcome for outcome, beside in marked if beside]
+    for outcome, beside in marked:
+        _print_outcome(outcome, beside)
 
-    required = required_passes(len(outcomes))
-    summary = {"passed": passed, "count": len(outcomes), "required": required,
-               "seconds": elapsed, "jobs": options.jobs,
-               "pumps": [_record(outcome) for outcome in outcomes]}
+    passed = sum(outcome.passed for outcome in counted)
+    print(f"{passed} of {len(counted)} within {TOLERANCE * 100:.0f} %, "
+          f"{elapsed:.0f} s with {options.jobs} workers")
+    if extras:
+        print(f"extra {sum(outcome.passed for outcome in extras)} of {len(extras)} within "
+              f"{TOLERANCE * 100:.0f} %, not counted")
+    for outcome, beside in marked:
+        if not outcome.passed:
+            label = " (extra)" if beside else ""
+            print(f"miss {outcome.generated.name}{label}: {outcome.summary()}")
+
+    required = required_passes(len(counted))
+    summary = {"passed": passed, "count": len(counted), "required": required,
+               "extra_passed": sum(outcome.passed for outcome in extras),
+               "extra_count": len(extras), "seconds": elapsed, "jobs": options.jobs,
+               "pumps": [_record(outcome, beside) for outcome, beside in marked]}
     record = pathlib.Path(options.folder) / "validate.json"
     try:
         write_record(record, summary)

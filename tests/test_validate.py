@@ -203,6 +203,55 @@ def test_refused_pump_is_printed_and_counted_as_a_miss(tmp_path, monkeypatch, wh
 
 
 # --------------------------------------------------------------------------
+# Extra pumps
+# --------------------------------------------------------------------------
+
+def matched_except_extras(pump):
+    """Model figures that match the stand-in for the ten and miss it for the extras."""
+    drawn = {(generated.stages, generated.frequency, generated.load)
+             for generated in validation.EXTRA}
+    share = 2.0 if (pump.stages, pump.frequency, pump.load) in drawn else 1.0
+    return {name: value * share for name, value in MATCHED.items()}
+
+
+def test_extras_run_beside_the_ten_and_are_not_counted(tmp_path, monkeypatch):
+    monkeypatch.setattr(validation, "model_figures", matched_except_extras)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, LEVELS))
+    status, text = validate(["--folder", str(tmp_path / "runs")])
+    assert status == 0, text
+    assert "10 of 10 within 15 %" in text
+    assert "extra 0 of 4 within 15 %, not counted" in text
+    lines = text.splitlines()
+    for generated in validation.EXTRA:
+        head = next(line for line in lines if line.startswith(generated.name + " "))
+        assert head.endswith("MISS  extra")
+        assert f"miss {generated.name} (extra): vout_v model" in text
+    record = json.loads((tmp_path / "runs" / "validate.json").read_text())
+    assert (record["passed"], record["count"]) == (10, 10)
+    assert (record["extra_passed"], record["extra_count"]) == (0, 4)
+    extras = [pump["name"] for pump in record["pumps"] if pump["extra"]]
+    assert extras == [generated.name for generated in validation.EXTRA]
+
+
+def test_one_extra_runs_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(validation, "model_figures", matched_except_extras)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, LEVELS))
+    status, text = validate(["--only", "draw02", "--folder", str(tmp_path / "runs")])
+    assert status == 0, text
+    assert "0 of 0 within 15 %" in text
+    assert "extra 0 of 1 within 15 %, not counted" in text
+    assert "miss draw02 (extra): " in text
+    assert not any(line.startswith("pump") for line in text.splitlines())
+
+
+def test_extras_are_named_and_apart_from_the_ten():
+    assert [pump.name for pump in validation.EXTRA] == ["draw02", "draw03", "draw05",
+                                                         "draw08"]
+    assert not {pump.name for pump in validation.EXTRA} & {pump.name
+                                                           for pump in validation.PUMPS}
+
+
+# --------------------------------------------------------------------------
 # Record
 # --------------------------------------------------------------------------
 
