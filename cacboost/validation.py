@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import json
 import math
 import os
@@ -224,11 +225,11 @@ def required_passes(count):
 # Runs of one generated pump
 # --------------------------------------------------------------------------
 
-# Steady run from the start near regulation: eight output time constants,
-# then two windows of one time constant each and at least 8 periods. The
-# output means of the two windows may differ by 0.2 % at most. With windows
-# of one time constant the output then lies within about 0.1 % of its
-# settled level.
+# Steady run from the model's stage outputs at the load: eight output time
+# constants, then two windows of one time constant each and at least 8
+# periods. The output means of the two windows may differ by 0.2 % at most.
+# With windows of one time constant the output then lies within about 0.1 %
+# of its settled level.
 SETTLE_CONSTANTS = 8
 WINDOW_LEAST     = 8
 DRIFT            = 0.002
@@ -257,6 +258,7 @@ class Setup:
     periods:   int     # clock periods of the steady run
     reach:     int     # transitions of the boost run
     tail:      float   # start of the boost run's last quarter, s
+    start:     tuple   # stage outputs the steady run starts from, V; empty for the estimate
 
 
 def model_pump(generated, stage, bench):
@@ -294,8 +296,10 @@ def setup(generated, folder):
     window = max(math.ceil(constant), WINDOW_LEAST)
     bounds = [(lead + k * window) / frequency for k in range(3)]
     windows = ((bounds[0], bounds[1]), (bounds[1], bounds[2]))
+    start = start_outputs(model)
     steady = dataclasses.replace(base, load=generated.load, stop=bounds[2],
-                                 output_windows=windows, supply_window=windows[1])
+                                 start_outputs=start, output_windows=windows,
+                                 supply_window=windows[1])
 
     # Zero-load boost at the pump's own frequency
     boosted = boost.boost(model)
@@ -309,7 +313,21 @@ def setup(generated, folder):
 
     return Setup(generated, model, netlists.stage_bench(steady, cell),
                  netlists.stage_bench(boosting, cell), windows, lead + 2 * window, reach,
-                 tail)
+                 tail, start)
+
+
+def start_outputs(model):
+    """Stage outputs of the model at its load, for the steady run's start.
+
+    Empty where the model refuses the pump, so that the bench takes its own
+    estimate, which leaves out the switch resistance.
+    """
+    try:
+        dickson.check(model)
+        gains = dickson.steady(model, model.load, dickson.process(model)).levels
+    except ModelError:
+        return ()
+    return tuple(model.vdd + level for level in itertools.accumulate(gains))
 
 
 def steady_figures(setup, figures):

@@ -383,3 +383,41 @@ def test_run_lengths_follow_the_counts(tmp_path):
         assert end - middle >= max(constant, validation.WINDOW_LEAST * period) * (1 - 1e-9)
         assert (end - middle) / period == pytest.approx(round((end - middle) / period))
         assert case.reach >= 4 * boost.transitions_per_window(generated.frequency)
+
+
+# --------------------------------------------------------------------------
+# Start of the steady run
+# --------------------------------------------------------------------------
+
+def start_conditions(case):
+    line = next(line for line in case.steady.text.splitlines() if line.startswith(".ic "))
+    return dict(entry[2:].split(")=") for entry in line.split()[1:])
+
+
+def test_steady_run_starts_from_the_model_outputs(tmp_path):
+    generated = next(pump for pump in validation.EXTRA if pump.name == "draw05")
+    case = validation.setup(generated, tmp_path)
+    model = case.model
+    gains = dickson.steady(model, model.load, dickson.process(model)).levels
+    levels = [model.vdd + sum(gains[:k]) for k in range(1, generated.stages + 1)]
+    assert case.start == pytest.approx(levels, abs=1e-12)
+
+    # The deck carries them, and they are not the bench's own estimate
+    written = start_conditions(case)
+    for node, level in zip(("out1", "out2", "out3", "vout"), levels):
+        assert written[node] == f"{level:.4f}"
+    bench = netlists.StageBench(stages=generated.stages, corner=netlists.named_corner("tt"),
+                                frequency=generated.frequency,
+                                swing=validation.clock_swing(model.vdd), load=generated.load)
+    estimate = netlists._estimated_outputs(bench, netlists.read_stage(tmp_path /
+                                                                      "pump_stage.spice"))
+    assert abs(estimate[-1] - levels[-1]) > 0.05
+
+
+def test_steady_run_takes_the_estimate_where_the_model_refuses(tmp_path):
+    generated = next(pump for pump in validation.EXTRA if pump.name == "draw08")
+    case = validation.setup(generated, tmp_path)
+    with pytest.raises(validation.ModelError):
+        dickson.output_voltage(case.model)
+    assert case.start == ()
+    assert set(start_conditions(case)) >= {"out1", "vout"}
