@@ -14,7 +14,7 @@ import shutil
 import sys
 import time
 
-from cacboost import boost, dickson, netlists
+from cacboost import boost, devices, dickson, netlists
 from cacboost.devices import ModelError
 
 # A figure passes within 15 % of ngspice
@@ -83,7 +83,7 @@ def _benches(bench, lock, steady_stop, boost_stop):
 
 def cross_case(corner="tt", netlist=netlists.STAGE_NETLIST):
     """Three pump_stage instances from the schematic, and the model of them."""
-    lock = netlists.lock_corners()[corner]
+    lock = netlists.named_corner(corner)
     stage = netlists.read_stage(netlist)
     steady, boosting = _benches(netlists.StageBench, lock, CROSS_STEADY, CROSS_BOOST)
     pump = dickson.Pump(stages=steady.stages, capacitance=netlists.pair_capacitance(stage, "A"),
@@ -98,7 +98,7 @@ def cross_case(corner="tt", netlist=netlists.STAGE_NETLIST):
 
 def classic_case(corner="tt"):
     """A three-stage classic diode chain, and the model of it."""
-    lock = netlists.lock_corners()[corner]
+    lock = netlists.named_corner(corner)
     steady, boosting = _benches(netlists.ClassicBench, lock, CLASSIC_STEADY, CLASSIC_BOOST)
     pump = dickson.Pump(stages=steady.stages, capacitance=steady.capacitance,
                         frequency=RUN_FREQUENCY, vdd=lock.vdd, load=LOAD, edge=EDGE,
@@ -121,9 +121,7 @@ def compare(kind, folder, corner="tt"):
     if kind not in CASES:
         raise netlists.NetlistError(f"no validation case {kind!r}; the cases are "
                                     f"{', '.join(CASES)}")
-    if corner not in netlists.lock_corners():
-        raise netlists.NetlistError(f"no lock corner {corner!r}; the corners are "
-                                    f"{', '.join(netlists.lock_corners())}")
+    resolve_corner(corner)
     pump, (steady_deck, boost_deck), output_name = CASES[kind](corner)
     folder = pathlib.Path(folder)
     steady = netlists.run_deck(steady_deck, folder / "steady")
@@ -185,9 +183,10 @@ EXTRA = (
     Generated("draw08", 2, 1.221e-12, 3.190e6, 25.99e-6),
 )
 
-# Every pump at tt with the block's clock: complementary phases with no
-# gap, 3 ns edges and a high level of VDD or the driver rail VDRV, whichever
-# is lower. The stage cells keep the switch sizes of pump_stage.
+# Every pump at one corner, tt unless another is named, with the block's
+# clock: complementary phases with no gap, 3 ns edges and a high level of
+# the corner's VDD or the driver rail VDRV, whichever is lower. The stage
+# cells keep the switch sizes of pump_stage.
 CORNER      = "tt"
 DRIVER_RAIL = 3.0
 CLOCK_EDGE  = 3e-9
@@ -203,6 +202,17 @@ REQUIRED_SHARE = 0.8
 
 def clock_swing(vdd):
     return min(vdd, DRIVER_RAIL)
+
+
+def resolve_corner(name):
+    """Kit corner of a lock or characterisation corner name, once the model has it too."""
+    try:
+        kit = netlists.named_corner(name)
+        devices.process(name)
+    except (netlists.NetlistError, ModelError) as error:
+        raise netlists.NetlistError(f"{error}; the lock corners are "
+                                    f"{', '.join(netlists.lock_corners())}") from None
+    return kit
 
 
 def output_constant(stages, capacitance, frequency, output_capacitance):
@@ -261,21 +271,21 @@ class Setup:
     start:     tuple   # stage outputs the steady run starts from, V; empty for the estimate
 
 
-def model_pump(generated, stage, bench):
+def model_pump(generated, stage, bench, corner=CORNER):
     """The model of a generated chain on `bench`, with the cell's drawn sizes."""
     return dickson.Pump(stages=generated.stages,
                         capacitance=netlists.pair_capacitance(stage, "A"),
                         frequency=generated.frequency, vdd=bench.corner.vdd,
                         load=generated.load, swing=bench.amplitude, edge=bench.edge,
                         output_capacitance=bench.output_capacitance,
-                        divider=2 * bench.divider, wells=bench.wells, corner=CORNER,
+                        divider=2 * bench.divider, wells=bench.wells, corner=corner,
                         nmos_width=stage.device("MN1").w, pmos_width=stage.device("MP1").w,
                         length=stage.device("MN1").l)
 
 
-def setup(generated, folder):
-    """Stage cell, decks and model of one generated pump."""
-    lock = netlists.lock_corners()[CORNER]
+def setup(generated, folder, corner=CORNER):
+    """Stage cell, decks and model of one generated pump at a corner."""
+    lock = netlists.named_corner(corner)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "pump_stage.spice"
@@ -286,7 +296,7 @@ def setup(generated, folder):
                                frequency=generated.frequency, edge=CLOCK_EDGE,
                                swing=clock_swing(lock.vdd),
                                output_capacitance=generated.output_capacitance)
-    model = model_pump(generated, stage, base)
+    model = model_pump(generated, stage, base, corner)
     frequency = generated.frequency
 
     # Steady run at the load
@@ -436,13 +446,13 @@ def _outcome(setup, steady, boosted):
                    (("steady", steady[2]), ("boost", boosted[2])))
 
 
-def validate(pumps, folder, jobs):
-    """Both runs of each pump, one ngspice a worker, and the model beside them."""
+def validate(pumps, folder, jobs, corner=CORNER):
+    """Both runs of each pump at a corner, one ngspice a worker, and the model beside them."""
     folder = pathlib.Path(folder)
     outcomes, setups = {}, []
     for generated in pumps:
         try:
-            setups.append(setup(generated, folder / generated.name))
+            setups.append(setup(generated, folder / generated.name, corner))
         except ModelError as error:
             outcomes[generated.name] = Outcome(generated, {}, {}, (f"model: {error}",))
 
@@ -482,12 +492,16 @@ def validate_parser(commands):
     parser = commands.add_parser(
         "validate", help="model against ngspice on ten generated pumps",
         description=f"Run ten generated cross-coupled pumps, and {len(EXTRA)} extra ones "
-                    f"with heavy loads, in ngspice at {CORNER} and set the model's output, "
+                    f"with heavy loads, in ngspice at one corner and set the model's output, "
                     f"supply current and boost peak beside them. A pump passes with all "
                     f"three within {TOLERANCE * 100:.0f} %. The command exits 0 when "
                     f"{REQUIRED_SHARE * 100:.0f} % of the ten run pass, 1 when fewer do, and "
                     f"2 on a usage error or without ngspice. The extra pumps are printed "
                     f"and recorded but not counted.")
+    parser.add_argument("--corner", default=CORNER, metavar="NAME",
+                        help=f"a lock corner, or a characterisation corner named "
+                             f"process_temperature_supply such as ff_cold_3v0 "
+                             f"(default {CORNER})")
     parser.add_argument("--jobs", type=_workers, default=len(os.sched_getaffinity(0)),
                         help="ngspice runs at once, one thread each (default the cores "
                              "available)")
@@ -535,6 +549,11 @@ def run_validate(options):
               f"the pumps are {PUMPS[0].name} to {PUMPS[-1].name} and the extra "
               f"{', '.join(generated.name for generated in EXTRA)}", file=sys.stderr)
         return 2
+    try:
+        corner = resolve_corner(options.corner)
+    except netlists.NetlistError as error:
+        print(f"cacboost validate: error: {error}", file=sys.stderr)
+        return 2
     if shutil.which("ngspice") is None:
         print("cacboost validate: error: ngspice not found on PATH", file=sys.stderr)
         return 2
@@ -543,7 +562,7 @@ def run_validate(options):
 
     began = time.monotonic()
     try:
-        outcomes = validate(pumps, options.folder, options.jobs)
+        outcomes = validate(pumps, options.folder, options.jobs, options.corner)
     except netlists.NetlistError as error:
         print(f"cacboost validate: error: {error}", file=sys.stderr)
         return 2
@@ -558,7 +577,7 @@ def run_validate(options):
         _print_outcome(outcome, beside)
 
     passed = sum(outcome.passed for outcome in counted)
-    print(f"{passed} of {len(counted)} within {TOLERANCE * 100:.0f} %, "
+    print(f"{passed} of {len(counted)} within {TOLERANCE * 100:.0f} % at {options.corner}, "
           f"{elapsed:.0f} s with {options.jobs} workers")
     if extras:
         print(f"extra {sum(outcome.passed for outcome in extras)} of {len(extras)} within "
@@ -569,7 +588,8 @@ def run_validate(options):
             print(f"miss {outcome.generated.name}{label}: {outcome.summary()}")
 
     required = required_passes(len(counted))
-    summary = {"passed": passed, "count": len(counted), "required": required,
+    summary = {"corner": options.corner, "kit_corner": dataclasses.asdict(corner),
+               "passed": passed, "count": len(counted), "required": required,
                "extra_passed": sum(outcome.passed for outcome in extras),
                "extra_count": len(extras), "seconds": elapsed, "jobs": options.jobs,
                "pumps": [_record(outcome, beside) for outcome, beside in marked]}

@@ -274,6 +274,54 @@ def test_record_is_written_whole_or_not_at_all(tmp_path, monkeypatch):
 
 
 # --------------------------------------------------------------------------
+# Corners
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, temperature, supply, swing, process", [
+    ("ff_cold_3v6", "-40", "3.6", "3", "ff"),     # lock corner
+    ("ss_hot_3v0",  "125", "3",   "3", "ss"),     # lock corner
+    ("ff_cold_3v0", "-40", "3",   "3", "ff"),     # characterisation corner
+    ("ss_hot_3v6",  "125", "3.6", "3", "ss"),     # characterisation corner
+])
+def test_corner_reaches_the_decks_and_the_model(tmp_path, monkeypatch, corner, temperature,
+                                                supply, swing, process):
+    monkeypatch.setenv("PATH", stand_in(tmp_path, PRINTED))
+    folder = tmp_path / "runs"
+    status, text = validate(["--only", "pump01", "--corner", corner, "--folder", str(folder)])
+    assert status in (0, 1), text
+    assert f"of 1 within 15 % at {corner}," in text
+    for run in ("steady", "boost"):
+        deck = (folder / "pump01" / run / "bench.sp").read_text().splitlines()
+        assert f".temp {temperature}" in deck
+        assert f"VDD     vdd    0  {supply}" in deck
+        assert any(line.startswith(f"VPHASE1 phase1 0  PULSE(0 {swing} ") for line in deck)
+        assert any(line.endswith(f"parameters_fet_{process}.spice") for line in deck)
+    record = json.loads((folder / "validate.json").read_text())
+    assert record["corner"] == corner
+    assert record["kit_corner"]["vdd"] == pytest.approx(float(supply))
+
+    model = validation.setup(validation.PUMPS[0], tmp_path / "setup", corner).model
+    assert (model.corner, model.vdd, model.clock) == (corner, float(supply), float(swing))
+
+
+def test_comparison_takes_a_characterisation_corner(stage_netlist):
+    for case in validation.CASES.values():
+        pump, decks, _ = case("ss_cold_3v6")
+        assert (pump.corner, pump.vdd) == ("ss_cold_3v6", 3.6)
+        for deck in decks:
+            assert ".temp -40" in deck.text.splitlines()
+
+
+@pytest.mark.parametrize("corner", ["ff_warm_3v0", "nokit", "sf_room_3v3"])
+def test_unknown_corner_is_refused(tmp_path, capsys, corner):
+    status = validation.main(["validate", "--corner", corner, "--folder", str(tmp_path)])
+    assert status == 2
+    error = capsys.readouterr().err
+    assert f"corner {corner!r}" in error and "lock corners are tt" in error
+    assert not any(tmp_path.iterdir())
+
+
+# --------------------------------------------------------------------------
 # Usage
 # --------------------------------------------------------------------------
 
