@@ -257,12 +257,25 @@ The stage-transfer model takes each diode transfer as complete within its half p
 1 pF to 8 pF, 1 MHz to 16 MHz and 0 uA to 40 uA. Each stage is a generated ``pump_stage``
 cell with W 8 um and W 16 um switches, and every pump runs at tt and 3.3 V with the block's
 clock (complementary, no gap, 3 ns edges, 3.0 V high level of the driver rail) and a 40 pF
-series MIM output capacitor. The steady run at the pump's load starts near regulation and
-lasts eight output time constants before two windows, whose output means must agree within
-0.2 %. The boost run starts precharged at zero load and lasts four times as many
-transitions as the end of the model's peak window, and its largest window must not start in
-the last quarter. A pump passes when its output, supply current and peak are all within
-15 %. The list is fixed in ``cacboost/validation.py``.
+series MIM output capacitor. The steady run at the pump's load starts from the model's stage
+outputs at that load and lasts eight output time constants before two windows, whose output
+means must agree within 0.2 %. The boost run starts precharged at zero load and lasts four
+times as many transitions as the end of the model's peak window, and its largest window must
+not start in the last quarter. A pump passes when its output, supply current and peak are
+all within 15 %. The list is fixed in ``cacboost/validation.py``.
+
+Four extra pumps from a random draw, draw02, draw03, draw05 and draw08, all with heavy
+loads, run beside the ten. They are printed and recorded in ``validate.json`` with a flag
+that marks them as extra, but the pass count and the exit status take the ten only. A pump
+that the model refuses is printed with the model's message and counts as a miss; its steady
+run then starts from the testbench's own estimate. Each pump that misses, of the ten or
+extra, has a ``cacboost:misses`` row in ``signoff/pending``.
+
+``--corner`` runs the pumps at another corner. It takes a lock corner, or a
+characterisation corner named process_temperature_supply such as ``ff_cold_3v0``, which
+takes the kit corner and the device figures of the same process and temperature at its
+own supply. The clock's high level is then the corner's VDD or the driver rail, whichever
+is lower. A name that does not resolve is a usage error. The figures below are at tt.
 
 A run of ``cacboost validate`` on two cores gave the errors of the model against ngspice
 listed below. ``benches/tool_speed.py`` times the command (``doc/cacboost_sizing.rst``).

@@ -49,7 +49,7 @@ The other commands are listed in the table below.
 
 | command | what it does |
 |---|---|
-| `cacboost validate [--jobs N] [--only NAME]` | runs ten generated pumps in ngspice and sets the model's output, supply current and boost peak beside them; a pump passes with all three within 15 %, and the command exits 1 when fewer than 8 pass |
+| `cacboost validate [--corner NAME] [--jobs N] [--only NAME]` | runs ten generated pumps, and four extra ones with heavy loads, in ngspice at a corner (tt by default) and sets the model's output, supply current and boost peak beside them; a pump passes with all three within 15 %, and the command exits 1 when fewer than 8 of the ten pass |
 | `cacboost model --stages --cap --freq --load --vdd` | prints the output, output resistance, supply current, efficiency, boost peak and t90 of one pump, or one JSON object with `--json` |
 
 `doc/cacboost_model.rst` gives the model's relations, its options and its comparison with
