@@ -608,6 +608,7 @@ def write_record(path, summary):
     # tests to read, so the text goes to a file beside it that then takes
     # its name
     path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     try:
         with open(temporary, "w") as stream:
