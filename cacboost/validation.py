@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import json
 import math
 import os
@@ -13,7 +14,7 @@ import shutil
 import sys
 import time
 
-from cacboost import boost, dickson, netlists
+from cacboost import boost, devices, dickson, netlists
 from cacboost.devices import ModelError
 
 # A figure passes within 15 % of ngspice
@@ -82,7 +83,7 @@ def _benches(bench, lock, steady_stop, boost_stop):
 
 def cross_case(corner="tt", netlist=netlists.STAGE_NETLIST):
     """Three pump_stage instances from the schematic, and the model of them."""
-    lock = netlists.lock_corners()[corner]
+    lock = netlists.named_corner(corner)
     stage = netlists.read_stage(netlist)
     steady, boosting = _benches(netlists.StageBench, lock, CROSS_STEADY, CROSS_BOOST)
     pump = dickson.Pump(stages=steady.stages, capacitance=netlists.pair_capacitance(stage, "A"),
@@ -97,7 +98,7 @@ def cross_case(corner="tt", netlist=netlists.STAGE_NETLIST):
 
 def classic_case(corner="tt"):
     """A three-stage classic diode chain, and the model of it."""
-    lock = netlists.lock_corners()[corner]
+    lock = netlists.named_corner(corner)
     steady, boosting = _benches(netlists.ClassicBench, lock, CLASSIC_STEADY, CLASSIC_BOOST)
     pump = dickson.Pump(stages=steady.stages, capacitance=steady.capacitance,
                         frequency=RUN_FREQUENCY, vdd=lock.vdd, load=LOAD, edge=EDGE,
@@ -120,9 +121,7 @@ def compare(kind, folder, corner="tt"):
     if kind not in CASES:
         raise netlists.NetlistError(f"no validation case {kind!r}; the cases are "
                                     f"{', '.join(CASES)}")
-    if corner not in netlists.lock_corners():
-        raise netlists.NetlistError(f"no lock corner {corner!r}; the corners are "
-                                    f"{', '.join(netlists.lock_corners())}")
+    resolve_corner(corner)
     pump, (steady_deck, boost_deck), output_name = CASES[kind](corner)
     folder = pathlib.Path(folder)
     steady = netlists.run_deck(steady_deck, folder / "steady")
@@ -174,9 +173,20 @@ PUMPS = (
     Generated("pump10", 5, 8.0e-12, 10e6,  0.0),
 )
 
-# Every pump at tt with the block's clock: complementary phases with no
-# gap, 3 ns edges and a high level of VDD or the driver rail VDRV, whichever
-# is lower. The stage cells keep the switch sizes of pump_stage.
+# Four pumps of a random draw outside the list, all with heavy loads. They
+# run beside the ten and are printed and recorded, but the pass count and
+# the exit status take the ten only.
+EXTRA = (
+    Generated("draw02", 4, 1.877e-12, 3.503e6, 28.86e-6),
+    Generated("draw03", 2, 1.005e-12, 3.363e6, 17.42e-6),
+    Generated("draw05", 4, 2.506e-12, 2.760e6, 28.97e-6),
+    Generated("draw08", 2, 1.221e-12, 3.190e6, 25.99e-6),
+)
+
+# Every pump at one corner, tt unless another is named, with the block's
+# clock: complementary phases with no gap, 3 ns edges and a high level of
+# the corner's VDD or the driver rail VDRV, whichever is lower. The stage
+# cells keep the switch sizes of pump_stage.
 CORNER      = "tt"
 DRIVER_RAIL = 3.0
 CLOCK_EDGE  = 3e-9
@@ -192,6 +202,17 @@ REQUIRED_SHARE = 0.8
 
 def clock_swing(vdd):
     return min(vdd, DRIVER_RAIL)
+
+
+def resolve_corner(name):
+    """Kit corner of a lock or characterisation corner name, once the model has it too."""
+    try:
+        kit = netlists.named_corner(name)
+        devices.process(name)
+    except (netlists.NetlistError, ModelError) as error:
+        raise netlists.NetlistError(f"{error}; the lock corners are "
+                                    f"{', '.join(netlists.lock_corners())}") from None
+    return kit
 
 
 def output_constant(stages, capacitance, frequency, output_capacitance):
@@ -214,11 +235,11 @@ def required_passes(count):
 # Runs of one generated pump
 # --------------------------------------------------------------------------
 
-# Steady run from the start near regulation: eight output time constants,
-# then two windows of one time constant each and at least 8 periods. The
-# output means of the two windows may differ by 0.2 % at most. With windows
-# of one time constant the output then lies within about 0.1 % of its
-# settled level.
+# Steady run from the model's stage outputs at the load: eight output time
+# constants, then two windows of one time constant each and at least 8
+# periods. The output means of the two windows may differ by 0.2 % at most.
+# With windows of one time constant the output then lies within about 0.1 %
+# of its settled level.
 SETTLE_CONSTANTS = 8
 WINDOW_LEAST     = 8
 DRIFT            = 0.002
@@ -247,23 +268,24 @@ class Setup:
     periods:   int     # clock periods of the steady run
     reach:     int     # transitions of the boost run
     tail:      float   # start of the boost run's last quarter, s
+    start:     tuple   # stage outputs the steady run starts from, V; empty for the estimate
 
 
-def model_pump(generated, stage, bench):
+def model_pump(generated, stage, bench, corner=CORNER):
     """The model of a generated chain on `bench`, with the cell's drawn sizes."""
     return dickson.Pump(stages=generated.stages,
                         capacitance=netlists.pair_capacitance(stage, "A"),
                         frequency=generated.frequency, vdd=bench.corner.vdd,
                         load=generated.load, swing=bench.amplitude, edge=bench.edge,
                         output_capacitance=bench.output_capacitance,
-                        divider=2 * bench.divider, wells=bench.wells, corner=CORNER,
+                        divider=2 * bench.divider, wells=bench.wells, corner=corner,
                         nmos_width=stage.device("MN1").w, pmos_width=stage.device("MP1").w,
                         length=stage.device("MN1").l)
 
 
-def setup(generated, folder):
-    """Stage cell, decks and model of one generated pump."""
-    lock = netlists.lock_corners()[CORNER]
+def setup(generated, folder, corner=CORNER):
+    """Stage cell, decks and model of one generated pump at a corner."""
+    lock = netlists.named_corner(corner)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "pump_stage.spice"
@@ -274,7 +296,7 @@ def setup(generated, folder):
                                frequency=generated.frequency, edge=CLOCK_EDGE,
                                swing=clock_swing(lock.vdd),
                                output_capacitance=generated.output_capacitance)
-    model = model_pump(generated, stage, base)
+    model = model_pump(generated, stage, base, corner)
     frequency = generated.frequency
 
     # Steady run at the load
@@ -284,8 +306,10 @@ def setup(generated, folder):
     window = max(math.ceil(constant), WINDOW_LEAST)
     bounds = [(lead + k * window) / frequency for k in range(3)]
     windows = ((bounds[0], bounds[1]), (bounds[1], bounds[2]))
+    start = start_outputs(model)
     steady = dataclasses.replace(base, load=generated.load, stop=bounds[2],
-                                 output_windows=windows, supply_window=windows[1])
+                                 start_outputs=start, output_windows=windows,
+                                 supply_window=windows[1])
 
     # Zero-load boost at the pump's own frequency
     boosted = boost.boost(model)
@@ -299,7 +323,21 @@ def setup(generated, folder):
 
     return Setup(generated, model, netlists.stage_bench(steady, cell),
                  netlists.stage_bench(boosting, cell), windows, lead + 2 * window, reach,
-                 tail)
+                 tail, start)
+
+
+def start_outputs(model):
+    """Stage outputs of the model at its load, for the steady run's start.
+
+    Empty where the model refuses the pump, so that the bench takes its own
+    estimate, which leaves out the switch resistance.
+    """
+    try:
+        dickson.check(model)
+        gains = dickson.steady(model, model.load, dickson.process(model)).levels
+    except ModelError:
+        return ()
+    return tuple(model.vdd + level for level in itertools.accumulate(gains))
 
 
 def steady_figures(setup, figures):
@@ -397,17 +435,24 @@ def _outcome(setup, steady, boosted):
             ngspice["peak_ma"] = boost_figure(setup, figures) * 1e3
         except RunError as failure:
             reasons.append(str(failure))
-    return Outcome(setup.generated, model_figures(setup.model), ngspice, tuple(reasons),
+
+    # A pump the model refuses keeps its ngspice figures and misses
+    try:
+        model = model_figures(setup.model)
+    except ModelError as error:
+        model = {}
+        reasons.append(f"model: {error}")
+    return Outcome(setup.generated, model, ngspice, tuple(reasons),
                    (("steady", steady[2]), ("boost", boosted[2])))
 
 
-def validate(pumps, folder, jobs):
-    """Both runs of each pump, one ngspice a worker, and the model beside them."""
+def validate(pumps, folder, jobs, corner=CORNER):
+    """Both runs of each pump at a corner, one ngspice a worker, and the model beside them."""
     folder = pathlib.Path(folder)
     outcomes, setups = {}, []
     for generated in pumps:
         try:
-            setups.append(setup(generated, folder / generated.name))
+            setups.append(setup(generated, folder / generated.name, corner))
         except ModelError as error:
             outcomes[generated.name] = Outcome(generated, {}, {}, (f"model: {error}",))
 
@@ -446,11 +491,17 @@ def _workers(text):
 def validate_parser(commands):
     parser = commands.add_parser(
         "validate", help="model against ngspice on ten generated pumps",
-        description=f"Run ten generated cross-coupled pumps in ngspice at {CORNER} and set the "
-                    f"model's output, supply current and boost peak beside them. A pump "
-                    f"passes with all three within {TOLERANCE * 100:.0f} %. The command exits "
-                    f"0 when {REQUIRED_SHARE * 100:.0f} % of the pumps run pass, 1 when fewer "
-                    f"do, and 2 on a usage error or without ngspice.")
+        description=f"Run ten generated cross-coupled pumps, and {len(EXTRA)} extra ones "
+                    f"with heavy loads, in ngspice at one corner and set the model's output, "
+                    f"supply current and boost peak beside them. A pump passes with all "
+                    f"three within {TOLERANCE * 100:.0f} %. The command exits 0 when "
+                    f"{REQUIRED_SHARE * 100:.0f} % of the ten run pass, 1 when fewer do, and "
+                    f"2 on a usage error or without ngspice. The extra pumps are printed "
+                    f"and recorded but not counted.")
+    parser.add_argument("--corner", default=CORNER, metavar="NAME",
+                        help=f"a lock corner, or a characterisation corner named "
+                             f"process_temperature_supply such as ff_cold_3v0 "
+                             f"(default {CORNER})")
     parser.add_argument("--jobs", type=_workers, default=len(os.sched_getaffinity(0)),
                         help="ngspice runs at once, one thread each (default the cores "
                              "available)")
@@ -458,30 +509,32 @@ def validate_parser(commands):
                         help="folder of the runs, one folder a pump and run "
                              "(default build/sim/validate)")
     parser.add_argument("--only", action="append", metavar="NAME",
-                        help="run this pump only; may be given more than once")
+                        help="run this pump only, one of the ten or an extra one; may be "
+                             "given more than once")
     parser.set_defaults(run=run_validate)
 
 
-def _print_outcome(outcome):
+def _print_outcome(outcome, extra):
     seconds = "  ".join(f"{run} {value:.1f} s" for run, value in outcome.seconds)
     mark = "within" if outcome.passed else "MISS"
-    print("  ".join(part for part in (outcome.generated.line(), seconds, mark) if part))
+    label = "extra" if extra else ""
+    print("  ".join(part for part in (outcome.generated.line(), seconds, mark, label)
+                    if part))
     for name in FIGURES:
         if name in outcome.model and name in outcome.ngspice:
             print("    " + Comparison(name, outcome.model[name], outcome.ngspice[name]).line())
-        elif name in outcome.model:
-            scale, unit = UNITS[name]
-            print(f"    {name:<8} model {outcome.model[name] * scale:8.4g} {unit:<2}  "
-                  f"ngspice {'none':>8}              MISS")
-        else:
-            print(f"    {name:<8} model {'none':>8}              MISS")
+            continue
+        scale, unit = UNITS[name]
+        values = [f"{source[name] * scale:8.4g} {unit:<2}" if name in source
+                  else f"{'none':>8}   " for source in (outcome.model, outcome.ngspice)]
+        print(f"    {name:<8} model {values[0]}  ngspice {values[1]}            MISS")
     for reason in outcome.reasons:
         print(f"    MISS: {reason}")
 
 
-def _record(outcome):
+def _record(outcome, extra):
     generated = outcome.generated
-    return {"name": generated.name, "stages": generated.stages,
+    return {"name": generated.name, "extra": extra, "stages": generated.stages,
             "capacitance": generated.capacitance, "frequency": generated.frequency,
             "load": generated.load, "model": outcome.model, "ngspice": outcome.ngspice,
             "passed": outcome.passed, "summary": outcome.summary(),
@@ -489,42 +542,82 @@ def _record(outcome):
 
 
 def run_validate(options):
-    names = [generated.name for generated in PUMPS]
+    names = [generated.name for generated in PUMPS + EXTRA]
     unknown = [name for name in options.only or () if name not in names]
     if unknown:
         print(f"cacboost validate: error: no generated pump {', '.join(unknown)}; "
-              f"the pumps are {names[0]} to {names[-1]}", file=sys.stderr)
+              f"the pumps are {PUMPS[0].name} to {PUMPS[-1].name} and the extra "
+              f"{', '.join(generated.name for generated in EXTRA)}", file=sys.stderr)
+        return 2
+    try:
+        corner = resolve_corner(options.corner)
+    except netlists.NetlistError as error:
+        print(f"cacboost validate: error: {error}", file=sys.stderr)
         return 2
     if shutil.which("ngspice") is None:
         print("cacboost validate: error: ngspice not found on PATH", file=sys.stderr)
         return 2
-    pumps = [generated for generated in PUMPS
+    pumps = [generated for generated in PUMPS + EXTRA
              if not options.only or generated.name in options.only]
 
     began = time.monotonic()
     try:
-        outcomes = validate(pumps, options.folder, options.jobs)
+        outcomes = validate(pumps, options.folder, options.jobs, options.corner)
     except netlists.NetlistError as error:
         print(f"cacboost validate: error: {error}", file=sys.stderr)
         return 2
     elapsed = time.monotonic() - began
 
-    for outcome in outcomes:
-        _print_outcome(outcome)
-    passed = sum(outcome.passed for outcome in outcomes)
-    print(f"{passed} of {len(outcomes)} within {TOLERANCE * 100:.0f} %, "
-          f"{elapsed:.0f} s with {options.jobs} workers")
-    for outcome in outcomes:
-        if not outcome.passed:
-            print(f"miss {outcome.generated.name}: {outcome.summary()}")
+    # The ten, then the extra pumps
+    extra = {generated.name for generated in EXTRA}
+    marked = [(outcome, outcome.generated.name in extra) for outcome in outcomes]
+    counted = [outcome for outcome, beside in marked if not beside]
+    extras = [outcome for outcome, beside in marked if beside]
+    for outcome, beside in marked:
+        _print_outcome(outcome, beside)
 
-    required = required_passes(len(outcomes))
-    summary = {"passed": passed, "count": len(outcomes), "required": required,
-               "seconds": elapsed, "jobs": options.jobs,
-               "pumps": [_record(outcome) for outcome in outcomes]}
+    passed = sum(outcome.passed for outcome in counted)
+    print(f"{passed} of {len(counted)} within {TOLERANCE * 100:.0f} % at {options.corner}, "
+          f"{elapsed:.0f} s with {options.jobs} workers")
+    if extras:
+        print(f"extra {sum(outcome.passed for outcome in extras)} of {len(extras)} within "
+              f"{TOLERANCE * 100:.0f} %, not counted")
+    for outcome, beside in marked:
+        if not outcome.passed:
+            label = " (extra)" if beside else ""
+            print(f"miss {outcome.generated.name}{label}: {outcome.summary()}")
+
+    required = required_passes(len(counted))
+    summary = {"corner": options.corner, "kit_corner": dataclasses.asdict(corner),
+               "passed": passed, "count": len(counted), "required": required,
+               "extra_passed": sum(outcome.passed for outcome in extras),
+               "extra_count": len(extras), "seconds": elapsed, "jobs": options.jobs,
+               "pumps": [_record(outcome, beside) for outcome, beside in marked]}
     record = pathlib.Path(options.folder) / "validate.json"
-    record.write_text(json.dumps(summary, indent=1) + "\n")
+    try:
+        write_record(record, summary)
+    except OSError as error:
+        print(f"cacboost validate: error: cannot write {record}: {error}", file=sys.stderr)
+        return 2
     return 0 if passed >= required else 1
+
+
+def write_record(path, summary):
+    """Write the summary to `path` whole, or leave what was there."""
+    # A run stopped while writing must not leave half a record for the
+    # tests to read, so the text goes to a file beside it that then takes
+    # its name
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    try:
+        with open(temporary, "w") as stream:
+            json.dump(summary, stream, indent=1)
+            stream.write("\n")
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 def main(arguments=None):

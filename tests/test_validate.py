@@ -157,6 +157,171 @@ def test_settled_stand_in_passes(tmp_path, monkeypatch):
 
 
 # --------------------------------------------------------------------------
+# Pumps the model refuses
+# --------------------------------------------------------------------------
+
+# Every stage output of a chain of up to five stages at the same level, so
+# that one stand-in serves all the pumps
+LEVELS = dict(PRINTED, **{f"out{k}_mean_{window}": "7.86"
+                          for k in range(1, 6) for window in (0, 1)})
+MATCHED = {"vout_v": 7.86, "iin_a": 3.48e-05, "peak_ma": 0.98}
+
+
+@pytest.mark.parametrize("where", ["figures", "setup"])
+def test_refused_pump_is_printed_and_counted_as_a_miss(tmp_path, monkeypatch, where):
+    refused = validation.PUMPS[2]
+    message = "a refusal planted by the test"
+    original = validation.setup
+
+    def figures(pump):
+        if (pump.stages, pump.frequency, pump.load) == (refused.stages, refused.frequency,
+                                                        refused.load):
+            raise validation.ModelError(message)
+        return dict(MATCHED)
+
+    def setup(generated, folder, *arguments, **options):
+        if generated.name == refused.name:
+            raise validation.ModelError(message)
+        return original(generated, folder, *arguments, **options)
+
+    monkeypatch.setattr(validation, "model_figures", figures)
+    if where == "setup":
+        monkeypatch.setattr(validation, "setup", setup)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, LEVELS))
+    status, text = validate(["--folder", str(tmp_path / "runs")])
+
+    # Nine of ten still pass, so the count alone sets the exit
+    assert status == 0, text
+    assert "9 of 10 within 15 %" in text
+    assert f"miss {refused.name}: model: {message}" in text
+    lines = text.splitlines()
+    for generated in validation.PUMPS:
+        assert any(line.startswith(generated.name + " ") for line in lines), generated.name
+    record = json.loads((tmp_path / "runs" / "validate.json").read_text())
+    row = next(pump for pump in record["pumps"] if pump["name"] == refused.name)
+    assert not row["passed"] and row["summary"] == f"model: {message}"
+
+
+# --------------------------------------------------------------------------
+# Extra pumps
+# --------------------------------------------------------------------------
+
+def matched_except_extras(pump):
+    """Model figures that match the stand-in for the ten and miss it for the extras."""
+    drawn = {(generated.stages, generated.frequency, generated.load)
+             for generated in validation.EXTRA}
+    share = 2.0 if (pump.stages, pump.frequency, pump.load) in drawn else 1.0
+    return {name: value * share for name, value in MATCHED.items()}
+
+
+def test_extras_run_beside_the_ten_and_are_not_counted(tmp_path, monkeypatch):
+    monkeypatch.setattr(validation, "model_figures", matched_except_extras)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, LEVELS))
+    status, text = validate(["--folder", str(tmp_path / "runs")])
+    assert status == 0, text
+    assert "10 of 10 within 15 %" in text
+    assert "extra 0 of 4 within 15 %, not counted" in text
+    lines = text.splitlines()
+    for generated in validation.EXTRA:
+        head = next(line for line in lines if line.startswith(generated.name + " "))
+        assert head.endswith("MISS  extra")
+        assert f"miss {generated.name} (extra): vout_v model" in text
+    record = json.loads((tmp_path / "runs" / "validate.json").read_text())
+    assert (record["passed"], record["count"]) == (10, 10)
+    assert (record["extra_passed"], record["extra_count"]) == (0, 4)
+    extras = [pump["name"] for pump in record["pumps"] if pump["extra"]]
+    assert extras == [generated.name for generated in validation.EXTRA]
+
+
+def test_one_extra_runs_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(validation, "model_figures", matched_except_extras)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, LEVELS))
+    status, text = validate(["--only", "draw02", "--folder", str(tmp_path / "runs")])
+    assert status == 0, text
+    assert "0 of 0 within 15 %" in text
+    assert "extra 0 of 1 within 15 %, not counted" in text
+    assert "miss draw02 (extra): " in text
+    assert not any(line.startswith("pump") for line in text.splitlines())
+
+
+def test_extras_are_named_and_apart_from_the_ten():
+    assert [pump.name for pump in validation.EXTRA] == ["draw02", "draw03", "draw05",
+                                                         "draw08"]
+    assert not {pump.name for pump in validation.EXTRA} & {pump.name
+                                                           for pump in validation.PUMPS}
+
+
+# --------------------------------------------------------------------------
+# Record
+# --------------------------------------------------------------------------
+
+def test_record_is_written_whole_or_not_at_all(tmp_path, monkeypatch):
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    record = folder / "validate.json"
+    record.write_text("old\n")
+
+    def broken(summary, stream, **options):
+        stream.write('{"passed": ')
+        raise RuntimeError("stopped while writing")
+
+    monkeypatch.setattr(json, "dump", broken)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, PRINTED))
+    with pytest.raises(RuntimeError, match="stopped while writing"):
+        validate(["--only", "pump01", "--folder", str(folder)])
+    assert record.read_text() == "old\n"
+    assert sorted(path.name for path in folder.iterdir()) == ["pump01", "validate.json"]
+
+
+# --------------------------------------------------------------------------
+# Corners
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, temperature, supply, swing, process", [
+    ("ff_cold_3v6", "-40", "3.6", "3", "ff"),     # lock corner
+    ("ss_hot_3v0",  "125", "3",   "3", "ss"),     # lock corner
+    ("ff_cold_3v0", "-40", "3",   "3", "ff"),     # characterisation corner
+    ("ss_hot_3v6",  "125", "3.6", "3", "ss"),     # characterisation corner
+])
+def test_corner_reaches_the_decks_and_the_model(tmp_path, monkeypatch, corner, temperature,
+                                                supply, swing, process):
+    monkeypatch.setenv("PATH", stand_in(tmp_path, PRINTED))
+    folder = tmp_path / "runs"
+    status, text = validate(["--only", "pump01", "--corner", corner, "--folder", str(folder)])
+    assert status in (0, 1), text
+    assert f"of 1 within 15 % at {corner}," in text
+    for run in ("steady", "boost"):
+        deck = (folder / "pump01" / run / "bench.sp").read_text().splitlines()
+        assert f".temp {temperature}" in deck
+        assert f"VDD     vdd    0  {supply}" in deck
+        assert any(line.startswith(f"VPHASE1 phase1 0  PULSE(0 {swing} ") for line in deck)
+        assert any(line.endswith(f"parameters_fet_{process}.spice") for line in deck)
+    record = json.loads((folder / "validate.json").read_text())
+    assert record["corner"] == corner
+    assert record["kit_corner"]["vdd"] == pytest.approx(float(supply))
+
+    model = validation.setup(validation.PUMPS[0], tmp_path / "setup", corner).model
+    assert (model.corner, model.vdd, model.clock) == (corner, float(supply), float(swing))
+
+
+def test_comparison_takes_a_characterisation_corner(stage_netlist):
+    for case in validation.CASES.values():
+        pump, decks, _ = case("ss_cold_3v6")
+        assert (pump.corner, pump.vdd) == ("ss_cold_3v6", 3.6)
+        for deck in decks:
+            assert ".temp -40" in deck.text.splitlines()
+
+
+@pytest.mark.parametrize("corner", ["ff_warm_3v0", "nokit", "sf_room_3v3"])
+def test_unknown_corner_is_refused(tmp_path, capsys, corner):
+    status = validation.main(["validate", "--corner", corner, "--folder", str(tmp_path)])
+    assert status == 2
+    error = capsys.readouterr().err
+    assert f"corner {corner!r}" in error and "lock corners are tt" in error
+    assert not any(tmp_path.iterdir())
+
+
+# --------------------------------------------------------------------------
 # Usage
 # --------------------------------------------------------------------------
 
@@ -266,3 +431,41 @@ def test_run_lengths_follow_the_counts(tmp_path):
         assert end - middle >= max(constant, validation.WINDOW_LEAST * period) * (1 - 1e-9)
         assert (end - middle) / period == pytest.approx(round((end - middle) / period))
         assert case.reach >= 4 * boost.transitions_per_window(generated.frequency)
+
+
+# --------------------------------------------------------------------------
+# Start of the steady run
+# --------------------------------------------------------------------------
+
+def start_conditions(case):
+    line = next(line for line in case.steady.text.splitlines() if line.startswith(".ic "))
+    return dict(entry[2:].split(")=") for entry in line.split()[1:])
+
+
+def test_steady_run_starts_from_the_model_outputs(tmp_path):
+    generated = next(pump for pump in validation.EXTRA if pump.name == "draw05")
+    case = validation.setup(generated, tmp_path)
+    model = case.model
+    gains = dickson.steady(model, model.load, dickson.process(model)).levels
+    levels = [model.vdd + sum(gains[:k]) for k in range(1, generated.stages + 1)]
+    assert case.start == pytest.approx(levels, abs=1e-12)
+
+    # The deck carries them, and they are not the bench's own estimate
+    written = start_conditions(case)
+    for node, level in zip(("out1", "out2", "out3", "vout"), levels):
+        assert written[node] == f"{level:.4f}"
+    bench = netlists.StageBench(stages=generated.stages, corner=netlists.named_corner("tt"),
+                                frequency=generated.frequency,
+                                swing=validation.clock_swing(model.vdd), load=generated.load)
+    estimate = netlists._estimated_outputs(bench, netlists.read_stage(tmp_path /
+                                                                      "pump_stage.spice"))
+    assert abs(estimate[-1] - levels[-1]) > 0.05
+
+
+def test_steady_run_takes_the_estimate_where_the_model_refuses(tmp_path):
+    generated = next(pump for pump in validation.EXTRA if pump.name == "draw08")
+    case = validation.setup(generated, tmp_path)
+    with pytest.raises(validation.ModelError):
+        dickson.output_voltage(case.model)
+    assert case.start == ()
+    assert set(start_conditions(case)) >= {"out1", "vout"}
