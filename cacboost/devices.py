@@ -16,6 +16,19 @@ NMOS_WIDTH = 8.0
 PMOS_WIDTH = 16.0
 LENGTH     = 0.5
 
+# Diode-connected NMOS that a classic chain may use, with the least drawn
+# width per finger and length, um. The 1.8 V devices keep the least of the
+# kit model bins, except that the kit's KLayout deck holds every lvtn gate
+# to 0.35 um (poly.1b) though the lvt bins reach 0.15 um.
+DIODES = {
+    "nfet_g5v0d10v5": (0.42, 0.5),
+    "nfet_01v8":      (0.42, 0.15),
+    "nfet_01v8_lvt":  (0.42, 0.35),
+}
+
+# The thick-oxide diode takes the NMOS switch figures of the stage
+STAGE_DIODE = "nfet_g5v0d10v5"
+
 
 class ModelError(ValueError):
     """An input that the cacboost model refuses, or figures it cannot read."""
@@ -81,6 +94,18 @@ class Process:
     pmos:          Transistor
     top_per_width: float   # F per um of switch width on a stage top node
     capacitance_scale: float = 1.0   # MIM capacitance against tt
+    diodes:        tuple = ()        # (device, Transistor) of the 1.8 V diodes
+
+    def diode(self, device):
+        """Figures of a classic chain's diode device."""
+        if device == STAGE_DIODE:
+            return self.nmos
+        for name, figures in self.diodes:
+            if name == device:
+                return figures
+        raise ModelError(f"corner {self.name} holds no figures for the diode {device!r}; "
+                         f"it holds {', '.join([STAGE_DIODE] + [name for name, _ in self.diodes])}"
+                         f"; python3 -m cacboost.device_fit fits them")
 
 
 def _transistor(entry, where):
@@ -132,7 +157,20 @@ def _process(corner, path, stamp):
     if top <= 0 or scale <= 0:
         raise ModelError(f"{where}: top_per_width and capacitance_scale must be positive")
     return Process(corner, temperature, vdd, _transistor(entry.get("nmos"), f"{where}, nmos"),
-                   _transistor(entry.get("pmos"), f"{where}, pmos"), top, scale)
+                   _transistor(entry.get("pmos"), f"{where}, pmos"), top, scale,
+                   _diodes(entry.get("diodes", {}), where))
+
+
+def _diodes(table, where):
+    """The diodes table of a corner, in the order of DIODES."""
+    if not isinstance(table, dict):
+        raise ModelError(f"{where}: the diodes entry is not a table of devices")
+    unknown = [name for name in table if name not in DIODES or name == STAGE_DIODE]
+    if unknown:
+        raise ModelError(f"{where}: diodes holds {', '.join(unknown)}; it may hold "
+                         f"{', '.join(name for name in DIODES if name != STAGE_DIODE)}")
+    return tuple((name, _transistor(table[name], f"{where}, diode {name}"))
+                 for name in DIODES if name in table)
 
 
 def corners(path=FIGURES):
