@@ -21,12 +21,33 @@ GENERATOR = "python3 -m cacboost.device_fit"
 # Fit points
 # --------------------------------------------------------------------------
 
-# Saturation sweep at a 2 V drain-source voltage, with the body this many
-# volts behind the source
-DRAIN        = 2.0
-BODY_BIASES  = (0.0, 1.0, 2.0, 3.0, 4.0)
 GATE_STEP    = 0.05
-GATE_TOP     = 4.5
+
+
+@dataclasses.dataclass(frozen=True)
+class Sweep:
+    kind:    str     # n or p
+    width:   float   # um, at the length of devices.LENGTH
+    fingers: int
+    drain:   float   # V, drain to source
+    top:     float   # V, last gate voltage
+    biases:  tuple   # V of the body behind the source, one sweep each
+
+
+# Saturation sweeps of each fitted device. The thick-oxide switches run at
+# a 2 V drain with up to 4 V of body bias. The 1.8 V diodes run at a 1 V
+# drain, about their drop, with the gate and body bias held to 1.8 V.
+THIN_BIASES = (0.0, 0.45, 0.9, 1.35, 1.8)
+SWEEPS = {
+    "nfet_g5v0d10v5": Sweep("n", devices.NMOS_WIDTH, 2, 2.0, 4.5, (0.0, 1.0, 2.0, 3.0, 4.0)),
+    "pfet_g5v0d10v5": Sweep("p", devices.PMOS_WIDTH, 4, 2.0, 4.5, (0.0, 1.0, 2.0, 3.0, 4.0)),
+    "nfet_01v8":      Sweep("n", devices.NMOS_WIDTH, 2, 1.0, 1.8, THIN_BIASES),
+    "nfet_01v8_lvt":  Sweep("n", devices.NMOS_WIDTH, 2, 1.0, 1.8, THIN_BIASES),
+}
+
+# Switches of the stage, and the diodes that the corner's diodes table holds
+SWITCHES = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5"}
+DIODES   = tuple(name for name in devices.DIODES if name != devices.STAGE_DIODE)
 
 # Square-law fit window in current per square, around the currents that the
 # reversion and transfer of a stage carry
@@ -55,25 +76,27 @@ RAMP         = 1e-6
 # Decks
 # --------------------------------------------------------------------------
 
-def _instance(name, drain, gate, source, body, kind, width, fingers):
-    return netlists.mos_line(name, drain, gate, source, body, kind, width, devices.LENGTH, fingers)
+def _instance(name, drain, gate, source, body, kind, width, fingers, device=None):
+    return netlists.mos_line(name, drain, gate, source, body, kind, width, devices.LENGTH,
+                             fingers, device)
 
 
 SIZES = {"n": (devices.NMOS_WIDTH, 2), "p": (devices.PMOS_WIDTH, 4)}
 
 
-def sweep_deck(corner, kind):
-    sign = 1 if kind == "n" else -1
-    width, fingers = SIZES[kind]
-    lines = netlists.deck_head(f"{kind}fet_g5v0d10v5 saturation sweeps", corner)
-    lines += [_instance("XM", "d", "g", "0", "b", kind, width, fingers),
-              f"VD d 0 {sign * DRAIN:g}",
+def sweep_deck(corner, device):
+    sweep = SWEEPS[device]
+    sign = 1 if sweep.kind == "n" else -1
+    lines = netlists.deck_head(f"{device} saturation sweeps", corner)
+    lines += [_instance("XM", "d", "g", "0", "b", sweep.kind, sweep.width, sweep.fingers,
+                        device),
+              f"VD d 0 {sign * sweep.drain:g}",
               "VG g 0 0",
               "VB b 0 0",
               ".control"]
-    for index, bias in enumerate(BODY_BIASES):
+    for index, bias in enumerate(sweep.biases):
         lines += [f"alter VB dc = {-sign * bias:g}",
-                  f"dc VG 0 {sign * GATE_TOP:g} {sign * GATE_STEP:g}",
+                  f"dc VG 0 {sign * sweep.top:g} {sign * GATE_STEP:g}",
                   f"wrdata sweep{index}.txt i(VD)"]
     lines += [".endc", ".end"]
     return netlists.Deck("\n".join(lines) + "\n")
@@ -140,11 +163,11 @@ def _read_sweep(path):
     return np.abs(table[:, 0]), np.abs(table[:, 1])
 
 
-def fit_transistor(folder, kind):
-    width, _ = SIZES[kind]
-    squares = width / devices.LENGTH
+def fit_transistor(folder, device):
+    sweep = SWEEPS[device]
+    squares = sweep.width / devices.LENGTH
     thresholds, gains = [], []
-    for index, bias in enumerate(BODY_BIASES):
+    for index, bias in enumerate(sweep.biases):
         gate, current = _read_sweep(folder / f"sweep{index}.txt")
         density = current / squares
         chosen = (density > FIT_LOW) & (density < FIT_HIGH)
@@ -156,7 +179,7 @@ def fit_transistor(folder, kind):
         gains.append(2 * slope ** 2 / squares)
 
     # Body effect with the surface potential held
-    roots = np.sqrt(POTENTIAL + np.array(BODY_BIASES)) - math.sqrt(POTENTIAL)
+    roots = np.sqrt(POTENTIAL + np.array(sweep.biases)) - math.sqrt(POTENTIAL)
     shifts = np.array(thresholds) - thresholds[0]
     body = float(np.dot(roots, shifts) / np.dot(roots, roots))
     return devices.Transistor(float(np.mean(gains)), float(thresholds[0]), body, POTENTIAL)
@@ -166,13 +189,14 @@ def fit_corner(job):
     name, corner, root = job
     folder = pathlib.Path(root) / name
     fitted = {}
-    for kind in "np":
-        run = folder / f"{kind}fet"
-        netlists.run_deck(sweep_deck(corner, kind), run)
-        fitted[kind] = fit_transistor(run, kind)
+    for device in list(SWITCHES.values()) + list(DIODES):
+        run = folder / device
+        netlists.run_deck(sweep_deck(corner, device), run)
+        fitted[device] = fit_transistor(run, device)
 
     figures = netlists.run_deck(stage_deck(corner, corner.vdd), folder / "stage")
-    process = devices.Process(name, corner.temp, corner.vdd, fitted["n"], fitted["p"], 1.0)
+    process = devices.Process(name, corner.temp, corner.vdd, fitted[SWITCHES["nmos"]],
+                              fitted[SWITCHES["pmos"]], 1.0)
 
     # Per rising edge of one capacitor, less the model's reversion at 1 ns
     rises = 2 * STAGE_CLOCK
@@ -187,8 +211,9 @@ def fit_corner(job):
                                        f"of reversion)")
     entry = {"temperature": corner.temp, "vdd": corner.vdd, "top_per_width": top,
              "plate_capacitance": capacitance(corner, folder / "capacitor")}
-    for kind, label in (("n", "nmos"), ("p", "pmos")):
-        entry[label] = dataclasses.asdict(fitted[kind])
+    for label, device in SWITCHES.items():
+        entry[label] = dataclasses.asdict(fitted[device])
+    entry["diodes"] = {device: dataclasses.asdict(fitted[device]) for device in DIODES}
     return name, entry
 
 
@@ -203,17 +228,27 @@ def main(arguments=None):
     parser.add_argument("--out", default=str(devices.FIGURES))
     parser.add_argument("--runs", default=str(netlists.RUNS / "device_fit"))
     parser.add_argument("--corner", action="append",
-                        help="fit only this lock corner (repeatable)")
+                        help="fit this corner, a lock corner or a characterisation corner "
+                             "such as ff_cold_3v0 written in the same table (repeatable, "
+                             "default every lock corner)")
+    parser.add_argument("--jobs", type=int,
+                        help="corners fitted at once (default one a core)")
     options = parser.parse_args(arguments)
 
-    corners = netlists.lock_corners()
     try:
-        names = list(netlists.chosen_corners(options.corner))
+        corners = netlists.lock_corners()
+        names = list(dict.fromkeys(options.corner or corners))
+        chosen = {name: netlists.named_corner(name) for name in names}
     except netlists.NetlistError as error:
         parser.error(str(error))
+    if options.jobs is not None and options.jobs < 1:
+        parser.error(f"--jobs must be at least 1, not {options.jobs}")
 
-    workers = min(len(names), len(os.sched_getaffinity(0)))
-    jobs = [(name, corners[name], options.runs) for name in names]
+    # Lock corners first, then the characterisation corners as named
+    names = ([name for name in corners if name in chosen]
+             + [name for name in names if name not in corners])
+    workers = min(len(names), options.jobs or len(os.sched_getaffinity(0)))
+    jobs = [(name, chosen[name], options.runs) for name in names]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         fitted = dict(pool.map(fit_corner, jobs))
 

@@ -402,14 +402,17 @@ def _estimated_outputs(bench, stage):
     return tuple(vdd + k * (bench.amplitude - droop) for k in range(1, bench.stages + 1))
 
 
-def mos_line(name, drain, gate, source, body, kind, width, length, fingers=1):
-    """A g5v0d10v5 instance with the diffusion sizes that xschem writes for it."""
-    model = "nfet" if kind == "n" else "pfet"
+def mos_line(name, drain, gate, source, body, kind, width, length, fingers=1, device=None):
+    """A kit MOS instance with the diffusion sizes that xschem writes for it.
+
+    The device is the g5v0d10v5 of `kind` unless named, such as nfet_01v8.
+    """
+    device = device or ("nfet" if kind == "n" else "pfet") + "_g5v0d10v5"
     finger = width / fingers
     drains = (fingers + 1) // 2
     sources = (fingers + 2) // 2
     extent = DIFFUSION_EXTENT
-    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model}_g5v0d10v5 "
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{device} "
             f"L={length:g} W={width:g} nf={fingers} "
             f"ad={drains * finger * extent:.6g} as={sources * finger * extent:.6g} "
             f"pd={2 * drains * (finger + extent):.6g} ps={2 * sources * (finger + extent):.6g} "
