@@ -64,10 +64,12 @@ class Boost:
 
 
 def _divider_drain(pump, output_capacitance):
-    """Share of the output that the divider takes in one half period."""
-    if pump.divider is None:
-        return 0.0
-    return pump.half_period / (pump.divider * output_capacitance)
+    """Share of the output that the divider and a load resistance take in one half period."""
+    conductance = 0.0
+    for resistance in (pump.divider, pump.load_resistance):
+        if resistance is not None:
+            conductance += 1.0 / resistance
+    return pump.half_period * conductance / output_capacitance
 
 
 def _cross_transitions(pump, figures):

@@ -9,8 +9,10 @@ import math
 from cacboost import devices
 from cacboost.devices import ModelError
 
-KINDS = ("cross", "classic")
-WELLS = ("fixed", "switched")
+KINDS  = ("cross", "classic")
+WELLS  = ("fixed", "switched")
+DIODES = tuple(devices.DIODES)
+BODIES = ("vss", "anode")
 
 
 # --------------------------------------------------------------------------
@@ -38,6 +40,9 @@ class Pump:
     nmos_width:         float        = devices.NMOS_WIDTH
     pmos_width:         float        = devices.PMOS_WIDTH
     length:             float        = devices.LENGTH
+    diode:              str          = devices.STAGE_DIODE
+    diode_body:         str          = "vss"   # vss, or anode in an isolated p-well
+    load_resistance:    float | None = None    # ohm from the output to VSS, a resistive load
 
     @property
     def clock(self):
@@ -79,6 +84,40 @@ def check(pump):
         raise ModelError(f"kind must be one of {', '.join(KINDS)}, not {pump.kind!r}")
     if pump.wells not in WELLS:
         raise ModelError(f"wells must be one of {', '.join(WELLS)}, not {pump.wells!r}")
+    _check_load_resistance(pump)
+    _check_diode(pump)
+
+
+def _check_load_resistance(pump):
+    value = pump.load_resistance
+    if value is None:
+        return
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise ModelError(f"load_resistance must be a positive, finite resistance in ohm, "
+                         f"not {value!r}")
+
+
+def _check_diode(pump):
+    if not isinstance(pump.diode, str) or pump.diode not in DIODES:
+        raise ModelError(f"diode must be one of {', '.join(DIODES)}, not {pump.diode!r}")
+    if not isinstance(pump.diode_body, str) or pump.diode_body not in BODIES:
+        raise ModelError(f"diode_body must be one of {', '.join(BODIES)}, "
+                         f"not {pump.diode_body!r}")
+    if pump.kind != "classic":
+        if (pump.diode, pump.diode_body) != (devices.STAGE_DIODE, "vss"):
+            raise ModelError(f"diode and diode_body describe the diodes of a classic chain; "
+                             f"a {pump.kind} pump takes neither")
+        return
+
+    # A classic chain's diode keeps the least drawn size of its device
+    least_width, least_length = devices.DIODES[pump.diode]
+    if pump.length < least_length - 1e-9:
+        raise ModelError(f"length {pump.length:g} um is below the least {least_length:g} um "
+                         f"of the diode {pump.diode}")
+    if pump.nmos_width < least_width - 1e-9:
+        raise ModelError(f"nmos_width {pump.nmos_width:g} um is below the least "
+                         f"{least_width:g} um of the diode {pump.diode}")
 
 
 # --------------------------------------------------------------------------
@@ -229,16 +268,36 @@ def _cross_gains(pump, load, figures):
 def diode_drop(pump, source, figures=None):
     """Drop of a classic stage's diode whose source sits at `source`, V.
 
-    The body is on VSS. At the end of a transfer the square-law current
-    still left leaves C / (k t) above the threshold.
+    At the end of a transfer the square-law current still left leaves
+    C / (k t) above the threshold. With the body on VSS the threshold grows
+    with the source voltage. With the body on the anode the body sits the
+    drop itself above the source, a forward bias the same at every stage.
     """
     if pump.switch_drop is not None:
         return pump.switch_drop
     figures = figures or process(pump)
-    strength = figures.nmos.gain * pump.nmos_width / pump.length
+    diode = figures.diode(pump.diode)
+    strength = diode.gain * pump.nmos_width / pump.length
     conduction = pump.half_period - pump.edge
     residual = node_capacitance(pump, figures) / (strength * conduction)
-    return figures.nmos.threshold_at(source) + residual
+    if pump.diode_body == "anode":
+        return _anode_drop(diode, residual)
+    return diode.threshold_at(source) + residual
+
+
+@functools.lru_cache(maxsize=256)
+def _anode_drop(diode, residual):
+    """Drop d = V_t(-d) + residual of a diode whose body is on its anode, V."""
+    # The threshold falls by at most 0.8 gamma a volt of drop, about a third
+    # for the fitted devices, so the fixed point is unique and the
+    # iteration contracts
+    drop = diode.threshold + residual
+    for _ in range(ROUNDS):
+        updated = diode.threshold_at(-drop) + residual
+        if abs(updated - drop) < CONVERGED / 10:
+            break
+        drop = updated
+    return updated
 
 
 def _classic_levels(pump, load, figures):
@@ -247,8 +306,9 @@ def _classic_levels(pump, load, figures):
     step = alpha(pump, figures) * pump.clock - load / (pump.frequency * capacitance)
     levels = []
     for k in range(pump.stages + 1):
-        # Each diode charges the next node to the level before it less a
-        # threshold that grows with the diode's own source voltage
+        # Each diode charges the next node to the level before it less its
+        # drop, whose threshold grows with the node's own level when the
+        # body is on VSS
         high = levels[-1] + step if levels else pump.vdd
         level = high
         for _ in range(ROUNDS):
@@ -264,7 +324,63 @@ def _classic_levels(pump, load, figures):
 
 
 def divider_current(pump, output):
-    return 0.0 if pump.divider is None else output / pump.divider
+    """Current of the divider and the load resistance at `output`, A."""
+    current = 0.0
+    for resistance in (pump.divider, pump.load_resistance):
+        if resistance is not None:
+            current += output / resistance
+    return current
+
+
+def _classic_steady(pump, load, figures):
+    """Node levels and output current with `load` drawn besides the resistances."""
+    def excess(output):
+        # Chain output less the output assumed, and the levels; the excess
+        # falls as the assumed output rises. None past what the chain delivers.
+        try:
+            levels = _classic_levels(pump, load + divider_current(pump, output), figures)
+        except ModelError:
+            return None, None
+        return levels[-1] - output, levels
+
+    # At VDD the resistances draw least
+    current = load + divider_current(pump, pump.vdd)
+    levels = _classic_levels(pump, current, figures)
+    if levels[-1] <= pump.vdd:
+        raise ModelError(f"a load of {current:g} A takes the classic chain below VDD")
+    if pump.divider is None and pump.load_resistance is None:
+        return levels, current
+
+    # Regula falsi between VDD and the output at the current drawn at VDD.
+    # A plain fixed point diverges once the load resistance falls below the
+    # chain's output resistance.
+    low, low_excess = pump.vdd, levels[-1] - pump.vdd
+    high = levels[-1]
+    high_excess, high_levels = excess(high)
+    if high_excess is not None and abs(high_excess) < CONVERGED:
+        return high_levels, load + divider_current(pump, high)
+    side = 0
+    for _ in range(4 * ROUNDS):
+        if high_excess is None:
+            trial = 0.5 * (low + high)
+        else:
+            trial = high - high_excess * (high - low) / (high_excess - low_excess)
+        trial_excess, trial_levels = excess(trial)
+        if trial_excess is not None and abs(trial_excess) < CONVERGED:
+            return trial_levels, load + divider_current(pump, trial)
+        if trial_excess is None or trial_excess < 0:
+            high, high_excess, high_levels = trial, trial_excess, trial_levels
+            # Illinois step: halve the end that has stayed
+            if side == -1:
+                low_excess /= 2
+            side = -1
+        else:
+            low, low_excess = trial, trial_excess
+            if side == 1 and high_excess is not None:
+                high_excess /= 2
+            side = 1
+    raise ModelError(f"no steady state of the classic chain found between {low:g} V and "
+                     f"{high:g} V")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -280,15 +396,7 @@ def steady(pump, load, figures):
     if pump.kind == "cross":
         gains, current = _cross_gains(pump, load, figures)
         return Steady(pump.vdd + sum(gains), current, tuple(gains))
-    output = pump.vdd
-    for _ in range(ROUNDS):
-        current = load + divider_current(pump, output)
-        levels = _classic_levels(pump, current, figures)
-        if levels[-1] <= pump.vdd:
-            raise ModelError(f"a load of {current:g} A takes the classic chain below VDD")
-        if abs(levels[-1] - output) < CONVERGED:
-            break
-        output = levels[-1]
+    levels, current = _classic_steady(pump, load, figures)
     return Steady(levels[-1], current, tuple(levels))
 
 
