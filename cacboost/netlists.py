@@ -731,13 +731,18 @@ def _analysis_lines(bench):
 # Drop a diode is taken to lose when the start values are estimated
 CLASSIC_DROP = 1.0
 
+DIODE_BODIES = ("vss", "anode")
+
 
 @dataclasses.dataclass(frozen=True)
 class ClassicBench(ClockedBench):
-    capacitance:        float  = 2.5e-12
-    width:              float  = 8.0
-    fingers:            int    = 2
-    length:             float  = 0.5
+    capacitance:        float        = 2.5e-12
+    width:              float        = 8.0
+    fingers:            int          = 2
+    length:             float        = 0.5
+    diode:              str          = devices.STAGE_DIODE
+    diode_body:         str          = "vss"
+    load_resistance:    float | None = None   # ohm from the output to VSS
 
     def check(self):
         super().check()
@@ -745,16 +750,33 @@ class ClassicBench(ClockedBench):
             raise NetlistError("a classic chain starts near regulation or precharged")
         if not self.capacitance > 0:
             raise NetlistError("capacitance must be positive")
-        if self.width / self.fingers < 0.42 or self.length < 0.5:
-            raise NetlistError("diode devices below the kit's least width or length")
+        if self.diode not in devices.DIODES:
+            raise NetlistError(f"diode must be one of {', '.join(devices.DIODES)}, "
+                               f"not {self.diode!r}")
+        if self.diode_body not in DIODE_BODIES:
+            raise NetlistError(f"diode_body must be one of {', '.join(DIODE_BODIES)}, "
+                               f"not {self.diode_body!r}")
+        least_width, least_length = devices.DIODES[self.diode]
+        if self.width / self.fingers < least_width or self.length < least_length:
+            raise NetlistError(f"{self.diode} diodes of W {self.width:g} um in "
+                               f"{self.fingers} fingers and L {self.length:g} um are below "
+                               f"the least {least_width:g} um a finger or {least_length:g} um")
+        if self.load_resistance is not None and not (
+                isinstance(self.load_resistance, (int, float))
+                and 0 < self.load_resistance < math.inf):
+            raise NetlistError(f"load_resistance must be a positive, finite resistance, "
+                               f"not {self.load_resistance!r}")
 
 
 def classic_bench(bench=ClassicBench()):
     """ngspice deck of a classic Dickson chain of diode-connected kit NMOS.
 
-    Each diode's body is on VSS, as in a chain on a common p-substrate, so
-    its threshold grows along the chain. Stage capacitors are single
-    cap_mim_m3_1 devices; no voltage rating is held in this bench.
+    With the body on VSS, as in a chain on a common p-substrate, each
+    diode's threshold grows along the chain. With the body on the anode the
+    deck ties the fourth terminal to the gate and drain; the isolated p-well
+    that this needs in silicon, and its deep n-well, are not drawn. Stage
+    capacitors are single cap_mim_m3_1 devices; no voltage rating is held in
+    this bench.
     """
     bench.check()
     vdd = bench.corner.vdd
@@ -769,13 +791,16 @@ def classic_bench(bench=ClassicBench()):
     # Diodes and stage capacitors
     for k in range(1, bench.stages + 2):
         anode, cathode = nodes[k - 1], nodes[k]
-        lines.append(mos_line(f"XD{k}", anode, anode, cathode, "0", "n", bench.width,
-                              bench.length, bench.fingers))
+        body = anode if bench.diode_body == "anode" else "0"
+        lines.append(mos_line(f"XD{k}", anode, anode, cathode, body, "n", bench.width,
+                              bench.length, bench.fingers, bench.diode))
     for k in range(1, bench.stages + 1):
         clock = "phase1" if k % 2 else "phase2"
         lines.append(f"XC{k} n{k} {clock} sky130_fd_pr__cap_mim_m3_1 W={side:.4f} L={side:.4f}")
     lines.append("")
     lines += _output_lines(bench)
+    if bench.load_resistance is not None:
+        lines[-1:-1] = [f"RLOAD   vout 0    {bench.load_resistance:.6g}"]
 
     # Initial conditions
     if bench.start == "precharged":
@@ -785,6 +810,11 @@ def classic_bench(bench=ClassicBench()):
         # its nodes start low and the phase 2 nodes high
         ideal = vdd + bench.stages * bench.amplitude
         current = bench.load + ideal / (2 * bench.divider)
+        if bench.load_resistance is not None:
+            # The load resistance draws at the output it leaves
+            droop = bench.stages / (bench.frequency * bench.capacitance)
+            unloaded = vdd - CLASSIC_DROP + bench.stages * (bench.amplitude - CLASSIC_DROP)
+            current += (unloaded - droop * current) / (bench.load_resistance + droop)
         step = bench.amplitude - CLASSIC_DROP - current / (bench.frequency * bench.capacitance)
         values = {}
         for k in range(1, bench.stages + 1):
