@@ -59,7 +59,8 @@ def _model_parser(commands):
     required.add_argument("--cap", type=spice_number, required=True,
                           help="capacitance of one stage capacitor, F")
     required.add_argument("--freq", type=spice_number, required=True, help="clock, Hz")
-    required.add_argument("--load", type=spice_number, required=True, help="load, A")
+    required.add_argument("--load", type=spice_number,
+                          help="load current, A (default 0 with --load-res, else required)")
     required.add_argument("--vdd", type=spice_number, required=True, help="supply, V")
 
     optional = parser.add_argument_group("stage and clock")
@@ -77,6 +78,15 @@ def _model_parser(commands):
     optional.add_argument("--output-cap", type=spice_number,
                           default=dickson.Pump.output_capacitance, help="F")
     optional.add_argument("--divider", type=spice_number, help="output to VSS, ohm")
+    optional.add_argument("--load-res", type=spice_number, metavar="OHM",
+                          help="resistive load from the output to VSS, ohm, drawn beside "
+                               "--load")
+    optional.add_argument("--diode", metavar="DEVICE",
+                          help=f"diode device of a classic chain, one of "
+                               f"{', '.join(dickson.DIODES)} (default {dickson.DIODES[0]})")
+    optional.add_argument("--diode-body", choices=dickson.BODIES,
+                          help="body of a classic chain's diodes: vss, or anode, which "
+                               "needs each diode in its own isolated p-well (default vss)")
     optional.add_argument("--wells", choices=dickson.WELLS, default="fixed")
     optional.add_argument("--corner", default="tt", help="a corner of the device figures")
     optional.add_argument("--json", action="store_true", help="print one JSON object")
@@ -101,13 +111,26 @@ def model_figures(pump, boost_frequency=None):
 
 
 def run_model(options):
+    if options.load is None and options.load_res is None:
+        raise ModelError("--load is required unless --load-res gives a resistive load")
+    described = [option for option, value in (("--diode", options.diode),
+                                              ("--diode-body", options.diode_body))
+                 if value is not None]
+    if described and options.kind != "classic":
+        verb = "applies" if len(described) == 1 else "apply"
+        raise ModelError(f"{' and '.join(described)} {verb} to the diodes of a classic chain "
+                         f"only; --kind {options.kind} has none")
     pump = dickson.Pump(stages=options.stages, capacitance=options.cap,
-                        frequency=options.freq, vdd=options.vdd, load=options.load,
+                        frequency=options.freq, vdd=options.vdd,
+                        load=0.0 if options.load is None else options.load,
                         kind=options.kind, swing=options.swing, edge=options.edge,
                         alpha=options.alpha, switch_drop=options.switch_drop,
                         quiescent=options.quiescent, bottom=options.bottom,
                         output_capacitance=options.output_cap, divider=options.divider,
-                        wells=options.wells, corner=options.corner)
+                        wells=options.wells, corner=options.corner,
+                        diode=options.diode or dickson.Pump.diode,
+                        diode_body=options.diode_body or dickson.Pump.diode_body,
+                        load_resistance=options.load_res)
     if options.boost_freq is not None and not options.boost_freq > 0:
         raise ModelError(f"boost frequency must be a positive number, not {options.boost_freq!r}")
     figures = model_figures(pump, options.boost_freq)
