@@ -118,3 +118,25 @@ def test_faster_clock_raises_the_peak():
 def test_boost_refuses_a_bad_design_point():
     with pytest.raises(ModelError, match="capacitance"):
         boost.boost(dataclasses.replace(DOUBLER, capacitance=-1e-12))
+
+
+# --------------------------------------------------------------------------
+# Load resistance in the boost
+# --------------------------------------------------------------------------
+
+def test_load_resistance_drains_the_output_hand_calculation():
+    # A 10 MOhm load takes 0.5 us / (10 MOhm x 2.2222 pF) = 2.25 % of the
+    # output each half period, so the first transfer's 4.35 V leaves 4.252125 V
+    result = boost.boost(dataclasses.replace(DOUBLER, load_resistance=10e6))
+    assert result.outputs[0] == pytest.approx(4.35 * (1 - 0.0225), rel=1e-9)
+
+
+@pytest.mark.parametrize("kind", ["cross", "classic"])
+def test_load_resistance_drains_like_the_divider(kind):
+    # 20 MOhm of divider beside 20 MOhm of load resistance is 10 MOhm of divider
+    point = dataclasses.replace(DOUBLER, kind=kind, switch_drop=0.3 if kind == "classic" else 0.0)
+    both = boost.boost(dataclasses.replace(point, divider=20e6, load_resistance=20e6))
+    single = boost.boost(dataclasses.replace(point, divider=10e6))
+    assert both.outputs == pytest.approx(single.outputs, rel=1e-12)
+    assert both.settled == pytest.approx(single.settled, rel=1e-6)
+    assert both.settled < boost.boost(point).settled

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from cacboost import cli
+from cacboost import cli, dickson
 
 POINT = ["model", "--stages", "3", "--cap", "2p", "--freq", "5meg", "--load", "10u",
          "--vdd", "3.0", "--alpha", "0.95", "--switch-drop", "50m", "--edge", "0"]
@@ -102,6 +102,65 @@ def test_unknown_corner_exits_with_a_message(capsys):
     assert cli.main(["model", "--stages", "3", "--cap", "2p", "--freq", "5meg",
                      "--load", "10u", "--vdd", "3", "--corner", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+# --------------------------------------------------------------------------
+# Described classic chains and resistive loads
+# --------------------------------------------------------------------------
+
+CLASSIC = ["model", "--stages", "3", "--cap", "2.5p", "--freq", "8meg", "--vdd", "3.3",
+           "--swing", "3.0", "--kind", "classic"]
+
+
+def test_described_classic_chain_follows_the_model(capsys):
+    assert cli.main(CLASSIC + ["--load", "20u", "--diode", "nfet_01v8_lvt",
+                               "--diode-body", "anode", "--json"]) == 0
+    figures = json.loads(capsys.readouterr().out)
+    pump = dickson.Pump(stages=3, capacitance=2.5e-12, frequency=8e6, vdd=3.3, swing=3.0,
+                        load=20e-6, kind="classic", diode="nfet_01v8_lvt", diode_body="anode")
+    assert figures["vout_v"] == pytest.approx(dickson.output_voltage(pump), rel=1e-12)
+
+
+def test_load_resistance_alone_sets_a_zero_load_current(capsys):
+    assert cli.main(CLASSIC + ["--load-res", "300k", "--json"]) == 0
+    figures = json.loads(capsys.readouterr().out)
+    pump = dickson.Pump(stages=3, capacitance=2.5e-12, frequency=8e6, vdd=3.3, swing=3.0,
+                        kind="classic", load_resistance=300e3)
+    assert figures["vout_v"] == pytest.approx(dickson.output_voltage(pump), rel=1e-12)
+    assert figures["iin_a"] == pytest.approx(dickson.input_current(pump), rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (CLASSIC + ["--load", "20u", "--diode", "nfet_01v9"],
+     "diode must be one of nfet_g5v0d10v5, nfet_01v8, nfet_01v8_lvt, not 'nfet_01v9'"),
+    (CLASSIC + ["--load-res=-300k"], "load_resistance must be a positive, finite"),
+    (CLASSIC + ["--load-res", "0"],  "load_resistance must be a positive, finite"),
+    (CLASSIC + ["--load", "20u", "--load-res", "0"], "load_resistance must be a positive"),
+    (POINT + ["--diode", "nfet_01v8"], "--diode applies to the diodes of a classic chain "
+                                       "only; --kind cross has none"),
+    (POINT + ["--diode-body", "anode", "--diode", "nfet_01v8"],
+     "--diode and --diode-body apply to the diodes of a classic chain only"),
+    (CLASSIC, "--load is required unless --load-res"),
+])
+def test_described_pump_refused_with_a_message(capsys, arguments, message):
+    assert cli.main(arguments) == 2
+    printed = capsys.readouterr()
+    assert message in printed.err
+    assert printed.out == ""
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (CLASSIC + ["--load", "20u", "--diode-body", "well"],
+     "argument --diode-body: invalid choice: 'well' (choose from 'vss', 'anode')"),
+    (CLASSIC + ["--load-res", "nan"], "argument --load-res: 'nan' is not a number"),
+])
+def test_described_pump_option_refused_by_the_parser(capsys, arguments, message):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(arguments)
+    assert stop.value.code == 2
+    printed = capsys.readouterr()
+    assert message in printed.err
+    assert printed.out == ""
 
 
 def test_installed_command_exits_non_zero_on_bad_input(root):

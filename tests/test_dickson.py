@@ -152,6 +152,132 @@ def test_reversion_lowers_the_output_and_raises_the_input_current():
 
 
 # --------------------------------------------------------------------------
+# Diode device and body
+# --------------------------------------------------------------------------
+
+# A 1.8 V diode of made-up figures beside the hand figures' NMOS
+THIN = devices.Transistor(200e-6, 0.55, 0.4, 0.8)
+LOW  = devices.Transistor(200e-6, 0.35, 0.4, 0.8)
+DIODE_FIGURES = dataclasses.replace(FIGURES, diodes=(("nfet_01v8", THIN),
+                                                     ("nfet_01v8_lvt", LOW)))
+
+# The classic hand point with its drop from the figures, zero-time edges
+DIODE_POINT = dataclasses.replace(POINT, kind="classic", switch_drop=None)
+
+
+def test_diode_drop_hand_calculation():
+    # residual C' / (k t) = 2.105263 pF / (100 uA/V2 x 8 / 0.5 x 100 ns) = 13.158 mV
+    # body on VSS, source at 3.0 V: 0.7 + 0.4 x (sqrt(3.8) - sqrt(0.8)) + 0.013158
+    #                             = 0.7 + 0.421973 + 0.013158 = 1.135131 V
+    # body on the anode: the drop forward-biases the body past 0.4 V, where
+    # the figures hold it, so 0.7 + 0.4 x (sqrt(0.4) - sqrt(0.8)) + 0.013158
+    #                    = 0.7 - 0.104789 + 0.013158 = 0.608369 V at any source
+    vss = dickson.diode_drop(DIODE_POINT, 3.0, DIODE_FIGURES)
+    assert close(vss, 1.135131, 1e-6)
+    anode = dataclasses.replace(DIODE_POINT, diode_body="anode")
+    for source in (0.0, 3.0, 9.0):
+        assert close(dickson.diode_drop(anode, source, DIODE_FIGURES), 0.608369, 1e-6)
+
+
+def test_diode_drop_takes_the_figures_of_its_device():
+    # nfet_01v8: residual 2.105263 pF / (200 uA/V2 x 16 x 100 ns) = 6.579 mV
+    # body on the anode: 0.55 - 0.104789 + 0.006579 = 0.451790 V
+    # nfet_01v8_lvt: the drop stays below 0.4 V, so d = 0.35 + 0.4 x
+    # (sqrt(0.8 - d) - sqrt(0.8)) + 0.006579; with x = sqrt(0.8 - d),
+    # x^2 + 0.4 x - 0.801192 = 0 gives x = 0.717165 and d = 0.285674 V
+    thin = dataclasses.replace(DIODE_POINT, diode="nfet_01v8", diode_body="anode")
+    assert close(dickson.diode_drop(thin, 5.0, DIODE_FIGURES), 0.451790, 1e-5)
+    low = dataclasses.replace(thin, diode="nfet_01v8_lvt")
+    assert close(dickson.diode_drop(low, 5.0, DIODE_FIGURES), 0.285674, 1e-5)
+
+
+def test_diode_without_figures_is_an_error():
+    thin = dataclasses.replace(DIODE_POINT, diode="nfet_01v8")
+    with pytest.raises(ModelError, match="no figures for the diode 'nfet_01v8'.*device_fit"):
+        dickson.output_voltage(thin, FIGURES)
+
+
+# Three stages at 8 MHz with the 3.0 V driver clock on the committed tt figures
+CHAIN = dickson.Pump(stages=3, capacitance=2.5e-12, frequency=8e6, vdd=3.3, load=10e-6,
+                     kind="classic", swing=3.0, divider=9e6)
+
+
+@pytest.mark.parametrize("diode", dickson.DIODES)
+def test_body_on_the_anode_raises_the_output(diode):
+    # On VSS each threshold grows with its diode's cathode level, on the
+    # anode every diode drops the same, so the gap between the two grows
+    # with the stage count. The anode chain steps evenly, the VSS chain by
+    # less at every stage.
+    gaps = []
+    for stages in (2, 4):
+        vss = dataclasses.replace(CHAIN, stages=stages, diode=diode)
+        anode = dataclasses.replace(vss, diode_body="anode")
+        gaps.append(dickson.output_voltage(anode) - dickson.output_voltage(vss))
+        anode_steps = _steps(anode)
+        vss_steps = _steps(vss)
+        assert max(anode_steps) - min(anode_steps) < 1e-6
+        assert all(later < earlier for earlier, later in zip(vss_steps, vss_steps[1:]))
+        assert min(anode_steps) > max(vss_steps)
+    assert 0 < gaps[0] < gaps[1], (f"anode less VSS output {gaps[0]:.3f} V at 2 stages, "
+                                   f"{gaps[1]:.3f} V at 4")
+
+
+def _steps(pump):
+    levels = dickson.steady(pump, pump.load, dickson.process(pump)).levels
+    return [high - low for low, high in zip(levels, levels[1:])]
+
+
+# --------------------------------------------------------------------------
+# Load resistance
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pump", [
+    CHAIN,
+    dataclasses.replace(CHAIN, diode="nfet_01v8", diode_body="anode"),
+    dataclasses.replace(CHAIN, diode="nfet_01v8_lvt", load=20e-6),
+    POINT,
+    dataclasses.replace(POINT, load=30e-6),
+], ids=["g5v0d10v5-vss", "01v8-anode", "01v8_lvt-vss-20u", "cross-10u", "cross-30u"])
+def test_load_resistance_equal_to_a_current_load(pump):
+    # Hand check: at the output V that the current load I leaves, R = V / I
+    # draws the same I, so the output stays within 0.1 %
+    output = dickson.output_voltage(pump)
+    resistive = dataclasses.replace(pump, load=0.0, load_resistance=output / pump.load)
+    assert dickson.output_voltage(resistive) == pytest.approx(output, rel=1e-3)
+    assert dickson.output_current(resistive) == pytest.approx(dickson.output_current(pump),
+                                                              rel=1e-3)
+
+
+def test_load_resistance_below_the_output_resistance_of_a_classic_chain():
+    # The classic hand point at 20 uA: 2.3 + 3 x (2.15 - 20 uA / (5 MHz x
+    # 2.105263 pF)) = 2.3 + 3 x 0.25 = 3.05 V, so R = 3.05 V / 20 uA =
+    # 152.5 kOhm, about half the chain's 285 kOhm output resistance, where
+    # a plain fixed point on the output diverges
+    classic = dataclasses.replace(POINT, kind="classic", switch_drop=0.7, load=0.0,
+                                  load_resistance=152.5e3)
+    assert close(dickson.output_voltage(classic), 3.05, 1e-6)
+
+
+@pytest.mark.xfail(strict=True, raises=ModelError, reason=(
+    "the cross-coupled steady state (_cross_gains) draws its first round at the unloaded output"
+    " 3 + 3 x 2.85 = 11.55 V, which puts 59.9 uA through 192.8 kOhm, "
+    "past the 58.9 uA a stage delivers, and refuses a point that settles at 6.555 V"))
+def test_heavy_load_resistance_on_a_cross_coupled_chain():
+    # 3 + 3 x (2.8 - 34 uA / (2 x 5 MHz x 2.105263 pF)) = 6.555 V at 34 uA,
+    # so R = 6.555 V / 34 uA = 192.79 kOhm
+    resistive = dataclasses.replace(POINT, load=0.0, load_resistance=6.555 / 34e-6)
+    assert close(dickson.output_voltage(resistive), 6.555, 1e-6)
+
+
+def test_load_resistance_adds_to_the_divider():
+    # 9 MOhm and 1 MOhm in parallel are 0.9 MOhm
+    both = dataclasses.replace(POINT, divider=9e6, load_resistance=1e6)
+    single = dataclasses.replace(POINT, divider=0.9e6)
+    assert close(dickson.output_voltage(both), dickson.output_voltage(single))
+    assert close(dickson.divider_current(both, 9.0), 9.0 / 9e6 + 9.0 / 1e6)
+
+
+# --------------------------------------------------------------------------
 # Limits of the model
 # --------------------------------------------------------------------------
 
@@ -192,6 +318,8 @@ def test_load_just_inside_and_past_what_a_classic_chain_delivers():
     ("nmos_width",  0.42,    0.0,      "nmos_width"),
     ("pmos_width",  0.42,    -1.0,     "pmos_width"),
     ("length",      0.5,     0.0,      "length"),
+    ("load_resistance", 1.0, 0.0,      "load_resistance"),
+    ("load_resistance", 1.0, -1.0,     "load_resistance"),
 ])
 def test_field_just_inside_and_past_its_limit(field, inside, past, message):
     # The edge limit is half the 5 MHz period, 100 ns
@@ -207,10 +335,44 @@ def test_field_just_inside_and_past_its_limit(field, inside, past, message):
     ("wells",  "floating", "wells"),
     ("capacitance", float("nan"), "capacitance"),
     ("load",   "20u",    "load"),
+    ("load_resistance", float("nan"), "load_resistance must be a positive, finite"),
+    ("load_resistance", float("inf"), "load_resistance must be a positive, finite"),
+    ("load_resistance", "300k",       "load_resistance must be a positive, finite"),
+    ("load_resistance", True,         "load_resistance must be a positive, finite"),
+    ("diode",      "nfet_01v9", "diode must be one of nfet_g5v0d10v5, nfet_01v8, nfet_01v8_lvt"),
+    ("diode",      None,        "diode must be one of nfet_g5v0d10v5, nfet_01v8, nfet_01v8_lvt"),
+    ("diode_body", "well",      "diode_body must be one of vss, anode"),
+    ("diode_body", "VSS",       "diode_body must be one of vss, anode"),
 ])
 def test_garbled_field_is_an_error(field, value, message):
     with pytest.raises(ModelError, match=message):
         dickson.output_voltage(dataclasses.replace(POINT, **{field: value}))
+
+
+@pytest.mark.parametrize("diode, inside, past", [
+    ("nfet_g5v0d10v5", 0.5,  0.49),
+    ("nfet_01v8",      0.15, 0.14),
+    ("nfet_01v8_lvt",  0.35, 0.34),
+])
+def test_diode_length_just_inside_and_past_the_least(diode, inside, past):
+    classic = dataclasses.replace(POINT, kind="classic", diode=diode)
+    dickson.check(dataclasses.replace(classic, length=inside))
+    with pytest.raises(ModelError, match=f"length {past:g} um is below the least {inside:g} "
+                                         f"um of the diode {diode}"):
+        dickson.check(dataclasses.replace(classic, length=past))
+
+
+def test_diode_width_just_inside_and_past_the_least():
+    classic = dataclasses.replace(POINT, kind="classic", diode="nfet_01v8", length=0.15)
+    dickson.check(dataclasses.replace(classic, nmos_width=0.42))
+    with pytest.raises(ModelError, match="nmos_width 0.41 um is below the least 0.42 um"):
+        dickson.check(dataclasses.replace(classic, nmos_width=0.41))
+
+
+@pytest.mark.parametrize("field, value", [("diode", "nfet_01v8"), ("diode_body", "anode")])
+def test_cross_coupled_pump_takes_no_diode(field, value):
+    with pytest.raises(ModelError, match="describe the diodes of a classic chain"):
+        dickson.check(dataclasses.replace(POINT, **{field: value}))
 
 
 def test_unknown_corner_is_an_error():
@@ -233,6 +395,15 @@ def test_committed_figures_cover_the_lock_corners():
     assert set(netlists.lock_corners()) <= set(devices.corners())
 
 
+def test_committed_figures_hold_every_diode_at_the_lock_corners():
+    from cacboost import netlists
+    for corner in netlists.lock_corners():
+        figures = devices.process(corner)
+        assert figures.diode("nfet_g5v0d10v5") == figures.nmos
+        for diode in ("nfet_01v8", "nfet_01v8_lvt"):
+            assert figures.diode(diode) != figures.nmos, f"{corner} {diode}"
+
+
 @pytest.mark.parametrize("text, message", [
     ("{not json", "not valid JSON"),
     ("[]", "no corner table"),
@@ -250,6 +421,21 @@ def test_garbled_figures_are_an_error(tmp_path, text, message):
         devices.process("tt", _figures_file(tmp_path, text))
 
 
+@pytest.mark.parametrize("diodes, message", [
+    ({"nfet_01v9": {}},                 "diodes holds nfet_01v9; it may hold nfet_01v8, nfet_01v8_lvt"),
+    ({"nfet_g5v0d10v5": {}},            "diodes holds nfet_g5v0d10v5"),
+    ({"nfet_01v8": {"gain": 1e-4}},     "diode nfet_01v8: unreadable"),
+    ([],                                "not a table of devices"),
+])
+def test_garbled_diode_figures_are_an_error(tmp_path, diodes, message):
+    entry = {"temperature": 27, "vdd": 3.3, "top_per_width": 1e-15, "capacitance_scale": 1.0,
+             "nmos": dataclasses.asdict(FIGURES.nmos), "pmos": dataclasses.asdict(FIGURES.pmos),
+             "diodes": diodes}
+    path = _figures_file(tmp_path, json.dumps({"corners": {"tt": entry}}))
+    with pytest.raises(ModelError, match=message):
+        devices.process("tt", path)
+
+
 def test_missing_figures_are_an_error(tmp_path):
     with pytest.raises(ModelError, match="cannot read"):
         devices.process("tt", tmp_path / "absent.json")
@@ -262,6 +448,21 @@ def test_figures_file_read_back(tmp_path):
     read = devices.process("tt", path)
     assert read.nmos == FIGURES.nmos and read.pmos == FIGURES.pmos
     assert read.capacitance_scale == 1.1
+    assert read.diodes == ()
+
+
+def test_diode_figures_read_back_at_a_characterisation_corner(tmp_path):
+    # ff_cold_3v0 is not in the file and takes the figures of ff_cold_3v6
+    entry = {"temperature": -40, "vdd": 3.6, "top_per_width": 1e-15, "capacitance_scale": 1.1,
+             "nmos": dataclasses.asdict(FIGURES.nmos), "pmos": dataclasses.asdict(FIGURES.pmos),
+             "diodes": {"nfet_01v8_lvt": dataclasses.asdict(LOW),
+                        "nfet_01v8": dataclasses.asdict(THIN)}}
+    path = _figures_file(tmp_path, json.dumps({"corners": {"ff_cold_3v6": entry}}))
+    read = devices.process("ff_cold_3v0", path)
+    assert read.vdd == 3.0
+    assert read.diodes == (("nfet_01v8", THIN), ("nfet_01v8_lvt", LOW))
+    assert read.diode("nfet_01v8_lvt") == LOW
+    assert read.diode("nfet_g5v0d10v5") == FIGURES.nmos
 
 
 def test_corner_capacitance_scales_the_stage_capacitor():
