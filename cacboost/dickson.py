@@ -404,11 +404,15 @@ def _cross_gains(pump, load, figures):
 
     strength_n, strength_p = reversion_strengths(pump, figures)
 
-    current = load + divider_current(pump, pump.vdd + pump.stages * ideal)
+    # The resistances draw least at VDD and most at the unloaded output
+    least = load + divider_current(pump, pump.vdd)
+    most = load + divider_current(pump, pump.vdd + pump.stages * ideal)
+    low, high = least, most
+    current = least
+    previous = None
     gains = [max(ideal - current / (2 * pump.frequency * capacitance), 0.0)] * pump.stages
     guesses = [None] * (pump.stages + 1)
     for _ in range(ROUNDS):
-        current = load + divider_current(pump, max(pump.vdd + sum(gains), 0.0))
         transfer = current / (2 * pump.frequency)
 
         # Charge of each stage with its reversion
@@ -420,11 +424,14 @@ def _cross_gains(pump, load, figures):
             moved.append(transfer + strength_n * a ** 3 + strength_p * b ** 3)
         droops = [ideal - charge / capacitance for charge in moved]
 
+        starved = None
         if fixed_drop is not None:
-            updated = [droop - fixed_drop for droop in droops]
-            if min(updated) <= 0:
-                raise ModelError(f"an output current of {current:g} A exceeds what a stage "
-                                 f"delivers at {pump.frequency:g} Hz")
+            if min(droops) - fixed_drop <= 0:
+                starved = (f"an output current of {current:g} A exceeds what a stage "
+                           f"delivers at {pump.frequency:g} Hz")
+            else:
+                updated = _held_gains(pump, gains, droops, [fixed_drop] * pump.stages,
+                                      transfer, ideal, capacitance, figures)
         else:
             # Gap left by each transfer
             gaps = []
@@ -436,41 +443,80 @@ def _cross_gains(pump, load, figures):
                               lambda gap: drive - threshold(gap), slope, strength, series,
                               tail, guesses[k])
                 if gap is None:
-                    raise ModelError(f"an output current of {current:g} A exceeds what a "
-                                     f"stage delivers at {pump.frequency:g} Hz: the drive "
-                                     f"left at the end of a half period, {drive:.3g} V, "
-                                     f"passes too little above the "
-                                     f"{threshold(GAP_LIMIT):.3g} V threshold")
+                    starved = (f"an output current of {current:g} A exceeds what a "
+                               f"stage delivers at {pump.frequency:g} Hz: the drive "
+                               f"left at the end of a half period, {drive:.3g} V, "
+                               f"passes too little above the "
+                               f"{threshold(GAP_LIMIT):.3g} V threshold")
+                    break
                 gaps.append(gap)
-            guesses = gaps
-            losses = gaps[:pump.stages]
-            losses[-1] += gaps[-1]
+            if starved is None:
+                guesses = gaps
+                losses = gaps[:pump.stages]
+                losses[-1] += gaps[-1]
+                updated = _held_gains(pump, gains, droops, losses, transfer, ideal,
+                                      capacitance, figures)
 
-            # Newton on gain - ideal + (transfer + reversion) / C + gap with
-            # the gaps held, since the reversion grows as the cube of the gain
-            updated = []
-            for k in range(pump.stages):
-                nmos, pmos = body_biases(pump, gains, k)
-                threshold_n = figures.nmos.threshold_at(nmos)
-                threshold_p = figures.pmos.threshold_at(pmos)
-                gain = droops[k] - losses[k]
-                for _ in range(ROUNDS):
-                    a = max(gain - threshold_n, 0.0)
-                    b = max(gain - threshold_p, 0.0)
-                    reversion = strength_n * a ** 3 + strength_p * b ** 3
-                    slope = 1.0 + 3 * (strength_n * a * a + strength_p * b * b) / capacitance
-                    balance = gain - ideal + (transfer + reversion) / capacitance + losses[k]
-                    step = balance / slope
-                    gain -= step
-                    if abs(step) < CONVERGED / 10:
-                        break
-                updated.append(gain)
+        # A starved chain at the least current is refused; at a larger
+        # trial current it only bounds the search from above
+        if starved is not None:
+            if current <= least * (1 + 1e-12):
+                raise ModelError(starved)
+            high, previous = current, None
+            current = 0.5 * (low + current)
+            continue
+
+        # Secant on the current the resistances draw, kept inside its
+        # bracket. A plain fixed point contracts slowly, or not at all, once
+        # the load resistance nears the chain's output resistance.
+        residual = load + divider_current(pump, max(pump.vdd + sum(updated), 0.0)) - current
+        if residual >= 0:
+            low = current
+        else:
+            high = current
+        trial = current + residual
+        if previous is not None and residual != previous[1]:
+            trial = current - residual * (current - previous[0]) / (residual - previous[1])
+        if not low <= trial <= high:
+            trial = 0.5 * (low + high)
+        previous = (current, residual)
 
         change = max(abs(new - old) for new, old in zip(updated, gains))
         gains = updated
-        if change < CONVERGED:
+        if change < CONVERGED and abs(residual) / (2 * pump.frequency * capacitance) < CONVERGED:
             break
+        current = trial
+    else:
+        raise ModelError(f"the steady state did not settle in {ROUNDS} rounds at "
+                         f"{pump.frequency:g} Hz and {current:g} A")
     return gains, current
+
+
+def _held_gains(pump, gains, droops, losses, transfer, ideal, capacitance, figures):
+    """Stage gains with the transfer gaps held, V.
+
+    Newton on gain - ideal + (transfer + reversion) / C + gap, since the
+    reversion grows as the cube of the gain.
+    """
+    strength_n, strength_p = reversion_strengths(pump, figures)
+    updated = []
+    for k in range(pump.stages):
+        nmos, pmos = body_biases(pump, gains, k)
+        threshold_n = figures.nmos.threshold_at(nmos)
+        threshold_p = figures.pmos.threshold_at(pmos)
+        gain = droops[k] - losses[k]
+        for _ in range(ROUNDS):
+            a = max(gain - threshold_n, 0.0)
+            b = max(gain - threshold_p, 0.0)
+            reversion = strength_n * a ** 3 + strength_p * b ** 3
+            slope = 1.0 + 3 * (strength_n * a * a + strength_p * b * b) / capacitance
+            balance = gain - ideal + (transfer + reversion) / capacitance + losses[k]
+            step = balance / slope
+            gain -= step
+            if abs(step) < CONVERGED / 10:
+                break
+        updated.append(gain)
+    return updated
 
 
 def diode_drop(pump, source, figures=None):

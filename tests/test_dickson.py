@@ -258,10 +258,6 @@ def test_load_resistance_below_the_output_resistance_of_a_classic_chain():
     assert close(dickson.output_voltage(classic), 3.05, 1e-6)
 
 
-@pytest.mark.xfail(strict=True, raises=ModelError, reason=(
-    "the cross-coupled steady state (_cross_gains) draws its first round at the unloaded output"
-    " 3 + 3 x 2.85 = 11.55 V, which puts 59.9 uA through 192.8 kOhm, "
-    "past the 58.9 uA a stage delivers, and refuses a point that settles at 6.555 V"))
 def test_heavy_load_resistance_on_a_cross_coupled_chain():
     # 3 + 3 x (2.8 - 34 uA / (2 x 5 MHz x 2.105263 pF)) = 6.555 V at 34 uA,
     # so R = 6.555 V / 34 uA = 192.79 kOhm
