@@ -17,7 +17,8 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$", re.I)
 
-FIGURES = ("vout_v", "rout_ohm", "iin_a", "efficiency", "peak_ma", "t90_us")
+FIGURES = ("vout_v", "rout_ohm", "iin_a", "efficiency", "peak_ma", "peak_period_ma",
+           "t90_us")
 
 
 # --------------------------------------------------------------------------
@@ -94,19 +95,20 @@ def _model_parser(commands):
 
 
 def model_figures(pump, boost_frequency=None):
-    """The six figures of `cacboost model` for one design point."""
+    """The figures of `cacboost model` for one design point."""
     figures = dickson.process(pump)
     if boost_frequency is not None:
         boosted = boost.boost(dataclasses.replace(pump, frequency=boost_frequency), figures)
     else:
         boosted = boost.boost(pump, figures)
     return {
-        "vout_v":     dickson.output_voltage(pump, figures),
-        "rout_ohm":   dickson.output_resistance(pump, figures),
-        "iin_a":      dickson.input_current(pump, figures),
-        "efficiency": dickson.efficiency(pump, figures),
-        "peak_ma":    boosted.peak * 1e3,
-        "t90_us":     boosted.t90 * 1e6,
+        "vout_v":         dickson.output_voltage(pump, figures),
+        "rout_ohm":       dickson.output_resistance(pump, figures),
+        "iin_a":          dickson.input_current(pump, figures),
+        "efficiency":     dickson.efficiency(pump, figures),
+        "peak_ma":        boosted.peak * 1e3,
+        "peak_period_ma": boosted.period * 1e3,
+        "t90_us":         boosted.t90 * 1e6,
     }
 
 
@@ -134,11 +136,13 @@ def run_model(options):
     if options.boost_freq is not None and not options.boost_freq > 0:
         raise ModelError(f"boost frequency must be a positive number, not {options.boost_freq!r}")
     figures = model_figures(pump, options.boost_freq)
+    for warning in dickson.rating_warnings(pump):
+        print(f"cacboost model: warning: {warning}", file=sys.stderr)
     if options.json:
         print(json.dumps(figures))
     else:
         for name in FIGURES:
-            print(f"{name:<11} = {figures[name]:.6g}")
+            print(f"{name:<14} = {figures[name]:.6g}")
     return 0
 
 

@@ -718,3 +718,51 @@ def efficiency(pump, figures=None):
     if supply == 0:
         return 0.0
     return output_voltage(pump, figures) * pump.load / supply
+
+
+# --------------------------------------------------------------------------
+# Ratings of the stage devices
+# --------------------------------------------------------------------------
+
+# g5v0d10v5 kit pages, "Operating Voltages where SPICE models are valid", and
+# the high-voltage junctions (doc/pump_core.rst section 7)
+JUNCTION_RATING = 11.0   # V, a node to the substrate through its well or drain
+GATE_RATING     = 5.5    # V, gate to source of a switch
+
+
+def gate_voltage(pump, figures=None, current=None):
+    """Largest gate to source voltage of a stage switch, V.
+
+    A cross-coupled switch sees the two branches of its stage, alpha V_clk
+    plus the droop of the charge a half period moves; a diode sees its
+    drop only.
+    """
+    figures = figures or process(pump)
+    if current is None:
+        current = output_current(pump, figures)
+    if pump.kind == "classic":
+        return diode_drop(pump, pump.vdd, figures)
+    return (alpha(pump, figures) * pump.clock
+            + current / (2 * pump.frequency * node_capacitance(pump, figures)))
+
+
+def rating_warnings(pump, figures=None, highest=None):
+    """Ratings of the stage devices that the pump's predicted nodes pass.
+
+    `highest` is the highest output the pump is let reach; by default its
+    zero-load output, which a boost without regulation settles to. The
+    ratings are those of the g5v0d10v5 devices; a classic chain of 1.8 V
+    diodes is held to the same figures, not to its own.
+    """
+    figures = figures or process(pump)
+    if highest is None:
+        highest = output_at(dataclasses.replace(pump, load=0.0), 0.0, figures)
+    gate = gate_voltage(pump, figures)
+    warnings = []
+    if highest > JUNCTION_RATING:
+        warnings.append(f"the output node reaches {highest:.3f} V, past the "
+                        f"{JUNCTION_RATING:.1f} V junction rating of the stage devices")
+    if gate > GATE_RATING:
+        warnings.append(f"a stage switch sees {gate:.3f} V from gate to source, past the "
+                        f"{GATE_RATING:.1f} V gate rating of the stage devices")
+    return warnings

@@ -415,50 +415,33 @@ def driver_figures(design, spec, corners):
 # --------------------------------------------------------------------------
 
 def boost_charges(design, spec, corner, frequency, limit=boost.TRANSITION_LIMIT):
-    """Transition charges at the supply pin and outputs, up to the set point."""
+    """Transitions of the boost, with their pulses, up to the set point."""
     model = pump(design, spec, corner, frequency, 0.0)
-    charges, outputs = [], []
-    for supply, output in boost.transitions(model, corner.process):
-        charges.append(supply)
-        outputs.append(output)
-        if output >= spec.setpoint or len(outputs) >= limit:
+    steps = []
+    for step in boost.transitions(model, corner.process):
+        steps.append(step)
+        if step.output >= spec.setpoint or len(steps) >= limit:
             break
-    if len(outputs) >= boost.TRANSITION_LIMIT:
+    if len(steps) >= boost.TRANSITION_LIMIT:
         raise ModelError(f"corner {corner.name}: the boost did not reach the set point")
-    return charges, outputs
+    return steps
 
 
-def pulse_length(design, spec, corner, frequency):
-    """Time a transition's supply current lasts: its edge and three transfer constants, s."""
-    model = pump(design, spec, corner, frequency, 0.0)
-    constant = (dickson.switch_resistance(model, corner.process)
-                * dickson.node_capacitance(model, corner.process))
-    return spec.edge + 3 * constant
-
-
-def window_peak(design, spec, charges, frequency, pulse):
+def window_peak(design, spec, steps, frequency):
     """Largest 50 ns mean of the supply pin with the boost quiescent current, A.
 
-    A transition counts in a window that its current pulse reaches, so the
-    count is taken over the window widened by one pulse. The second half
-    pump of the interleaved option runs a quarter period behind the first,
-    so its equal charges fall between the first's.
+    The second half pump of the interleaved option runs a quarter period
+    behind the first, so its equal pulses fall between the first's.
     """
-    window = boost.WINDOW + pulse
-    if design.interleaved:
-        charges = list(np.repeat(charges, 2))
-        count = boost.transitions_per_window(2 * frequency, window)
-    else:
-        count = boost.transitions_per_window(frequency, window)
-    padded = list(charges) + [0.0] * max(0, count - len(charges))
-    charge, _ = boost.window_peak(padded, count)
+    half = 0.5 / frequency
+    offsets = (0.0, half / 2) if design.interleaved else (0.0,)
+    charge, _ = boost.pulse_peak(steps, half, spec.edge, offsets)
     return charge / boost.WINDOW + spec.boost_quiescent
 
 
 def boost_peak(design, spec, corner, frequency, limit=boost.TRANSITION_LIMIT):
-    charges, _ = boost_charges(design, spec, corner, frequency, limit)
-    return window_peak(design, spec, charges, frequency,
-                       pulse_length(design, spec, corner, frequency))
+    return window_peak(design, spec, boost_charges(design, spec, corner, frequency, limit),
+                       frequency)
 
 
 def boost_clock(design, spec, corners):
@@ -497,7 +480,8 @@ def boost_clock(design, spec, corners):
 
 def boost_figures(design, spec, corner, frequency):
     """Peak, time to 90 % of the set point, time to the set point and overshoot."""
-    charges, outputs = boost_charges(design, spec, corner, frequency)
+    steps = boost_charges(design, spec, corner, frequency)
+    outputs = [step.output for step in steps]
     half = 0.5 / frequency
     crossing = next(index for index, level in enumerate(outputs)
                     if level >= 0.9 * spec.setpoint)
@@ -507,8 +491,7 @@ def boost_figures(design, spec, corner, frequency):
     # Transitions that follow before the upper comparator stops the clock
     late = 1 + math.floor(design.halves * 2 * frequency * spec.comparator_delay)
     return {
-        "peak":      window_peak(design, spec, charges, frequency,
-                                 pulse_length(design, spec, corner, frequency)),
+        "peak":      window_peak(design, spec, steps, frequency),
         "t90":       crossing * half + spec.edge,
         "setpoint":  (len(outputs) - 1) * half + spec.edge,
         "overshoot": spec.upper_trip + late * packet,
@@ -594,6 +577,10 @@ def evaluate(design, spec, corners, driver=None):
             return _fail(evaluation, f"{corner.name}: highest output {figures['vout_high']:.3f} V")
         if efficiency < spec.efficiency_limit * (1 + spec.supply_share):
             return _fail(evaluation, f"{corner.name}: efficiency {efficiency * 100:.1f} %")
+        ratings = dickson.rating_warnings(pump(design, spec, corner, clock, spec.load),
+                                          corner.process, figures["vout_high"])
+        if ratings:
+            return _fail(evaluation, f"{corner.name}: {ratings[0]}")
 
         # Regulation at zero load
         idle = regulated_clock(design, spec, corner, 0.0, run)
@@ -618,6 +605,12 @@ def evaluate(design, spec, corners, driver=None):
         if spec.setpoint + spec.setpoint_error + figures["overshoot"] > spec.vout_boost_max:
             return _fail(evaluation, f"{corner.name}: boost overshoot "
                                      f"{figures['overshoot']:.3f} V")
+        ratings = dickson.rating_warnings(pump(design, spec, corner, frequency, 0.0),
+                                          corner.process,
+                                          spec.setpoint + spec.setpoint_error
+                                          + figures["overshoot"])
+        if ratings:
+            return _fail(evaluation, f"{corner.name}: boost, {ratings[0]}")
 
     # P-well taps at both ends of the boost. The drawn ratios are fixed by the
     # string, so a ratio outside its window shows as a missed row and does

@@ -3,6 +3,7 @@
 # --------------------------------------------------------------------------
 
 import dataclasses
+import math
 
 import pytest
 
@@ -57,6 +58,106 @@ def test_largest_window_in_either_order(charges, count, charge, start):
 def test_bad_window_input_is_an_error(charges, count, message):
     with pytest.raises(ModelError, match=message):
         boost.window_peak(charges, count)
+
+
+# --------------------------------------------------------------------------
+# Transfer trajectory
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gap, bend, left", [
+    # Triode: 1 / S = e^1 / 1 V + (e^1 - 1) / 2 V = 3.5774 / V
+    (1.0,  1.0,  1 / (math.e + (math.e - 1) / 2)),
+    # Edge of triode: 1 / S = 1 / 2 V + 0.5 / V
+    (2.0,  0.0,  1.0),
+    # Saturated: S = 0.5 V + 1 / (1 / 2 V + 0.5 / V)
+    (2.5,  -0.5, 1.5),
+])
+def test_gap_after_ten_nanoseconds_hand_calculation(gap, bend, left):
+    # rate 1e8 / (V s) for 10 ns, so rate x t = 1 / V
+    assert boost.gap_after(gap, bend, 1e8, 10e-9) == pytest.approx(left, rel=1e-12)
+    assert float(boost.remaining_gap(gap, bend, 1e8, 10e-9)) == pytest.approx(left,
+                                                                               rel=1e-12)
+
+
+def test_single_exponential_transfer_hand_calculation():
+    # A 1 mV gap under a 1 V bend decays as e^(-t / tau) with
+    # tau = 1 / (rate x 1 V) = 20 ns, to within 0.05 %. Scaled to end with
+    # its 1 us conduction time, the first 50 ns pass
+    # (1 - e^-2.5) / (1 - e^-50) = 91.79 % of 10 pC, a mean of 183.6 uA.
+    transfer = boost.Transfer(10e-12, 1e-3, 1.0, 1 / 20e-9)
+    steps = [boost.Transition(10e-12, 0.0, 0.0, (transfer,))]
+    charge, start = boost.pulse_peak(steps, 1e-6, 0.0)
+    expected = 10e-12 * (1 - math.exp(-2.5)) / (1 - math.exp(-50.0))
+    assert abs(expected / 50e-9 - 183.6e-6) < 0.1e-6
+    assert charge == pytest.approx(expected, rel=0.02)
+    assert start == 0
+
+
+def exponential(charge, tau=20e-9):
+    transfer = boost.Transfer(charge, 1e-3, 1.0, 1 / tau)
+    return boost.Transition(charge, 0.0, 0.0, (transfer,))
+
+
+@pytest.mark.parametrize("charges, start", [
+    ((1e-12, 5e-12, 2e-12), 1),
+    ((2e-12, 5e-12, 1e-12), 1),
+    ((5e-12, 1e-12, 2e-12), 0),
+    ((2e-12, 1e-12, 5e-12), 2),
+])
+def test_largest_pulse_window_in_either_order(charges, start):
+    # 1 MHz, so each window holds one pulse and its 91.79 %
+    steps = [exponential(charge) for charge in charges]
+    charge, found = boost.pulse_peak(steps, 0.5e-6, 0.0)
+    assert found == start
+    assert charge == pytest.approx(5e-12 * (1 - math.exp(-2.5)), rel=0.02)
+
+
+@pytest.mark.parametrize("steps, message", [
+    ([],                                                           "no transitions"),
+    ([boost.Transition(float("nan"), 0.0, 0.0, ())],               "finite"),
+    ([boost.Transition(1e-12, 0.0, 0.0,
+                       (boost.Transfer(float("inf"), 1.0, 0.0, 1e8),))], "finite"),
+])
+def test_bad_pulse_train_is_an_error(steps, message):
+    with pytest.raises(ModelError, match=message):
+        boost.pulse_peak(steps, 0.5e-6, 0.0)
+
+
+def test_pulse_train_needs_a_positive_half_period():
+    with pytest.raises(ModelError, match="half period"):
+        boost.pulse_peak([exponential(1e-12)], 0.0, 0.0)
+
+
+# --------------------------------------------------------------------------
+# Peak against the clock
+# --------------------------------------------------------------------------
+
+# Four stages of 6 pF with the kit figures at tt, from a 3.0 V clock
+SLOW_PUMP = dickson.Pump(stages=4, capacitance=6e-12, frequency=2e6, vdd=3.3, swing=3.0,
+                         divider=9e6)
+
+
+def test_halving_the_clock_halves_the_period_mean_and_keeps_the_window_peak():
+    # Below 10 MHz a transfer ends well inside 50 ns, so the window holds
+    # one transition at either clock, and its charge barely moves
+    fast = boost.boost(SLOW_PUMP)
+    slow = boost.boost(dataclasses.replace(SLOW_PUMP, frequency=1e6))
+    assert slow.period < 0.6 * fast.period
+    assert slow.peak == pytest.approx(fast.peak, rel=0.05)
+
+
+def test_window_peak_lies_between_the_period_mean_and_the_whole_transition():
+    result = boost.boost(SLOW_PUMP)
+    largest = max(result.charges)
+    assert result.period < result.peak <= largest / 50e-9 * (1 + 1e-9)
+
+
+def test_a_transfer_cut_by_its_conduction_time_moves_less():
+    # At 20 MHz the pair transfers of the first transitions cannot close
+    # their gaps in 23.5 ns, so less charge moves than at 2 MHz
+    fast = next(boost.transitions(dataclasses.replace(SLOW_PUMP, frequency=20e6)))
+    slow = next(boost.transitions(SLOW_PUMP))
+    assert fast.supply < slow.supply
 
 
 # --------------------------------------------------------------------------

@@ -163,6 +163,41 @@ def test_described_pump_option_refused_by_the_parser(capsys, arguments, message)
     assert printed.out == ""
 
 
+# --------------------------------------------------------------------------
+# Ratings and refused pumps
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd, warned", [("2.59", False), ("2.61", True)])
+def test_rating_warning_printed_beside_the_figures(capsys, vdd, warned):
+    # At zero load the hand point settles at VDD + 8.4 V
+    arguments = _replaced("--vdd", vdd)
+    arguments[arguments.index("--load") + 1] = "0"
+    assert cli.main(arguments + ["--swing", "3.0", "--json"]) == 0
+    printed = capsys.readouterr()
+    assert set(json.loads(printed.out)) == set(cli.FIGURES)
+    assert ("warning: the output node reaches" in printed.err) is warned
+    assert ("11.0 V junction rating" in printed.err) is warned
+
+
+def test_refused_pump_exits_with_the_model_message(capsys):
+    # 70 uA at 5 MHz moves 7 pC a half period, 3.3 V on 2.1 pF, past the
+    # 2.85 V a stage has
+    assert cli.main(_replaced("--load", "70u")) == 2
+    printed = capsys.readouterr()
+    assert "exceeds what a stage delivers" in printed.err
+    assert printed.out == ""
+
+
+@pytest.mark.parametrize("text", ["[limits\nboost_peak_ma = 1.0\n", ""])
+def test_size_with_a_garbled_specification_writes_nothing(tmp_path, capsys, text):
+    spec = tmp_path / "garbled.toml"
+    spec.write_text(text)
+    out = tmp_path / "out"
+    assert cli.main(["size", "--spec", str(spec), "--out", str(out)]) != 0
+    assert capsys.readouterr().err
+    assert not out.exists() or not any(out.iterdir())
+
+
 def test_installed_command_exits_non_zero_on_bad_input(root):
     result = subprocess.run([sys.executable, "-m", "cacboost"] + _replaced("--load", "20x"),
                             cwd=root, capture_output=True, text=True)

@@ -467,3 +467,36 @@ def test_corner_capacitance_scales_the_stage_capacitor():
     # VOUT = 3.0 + 3 x (2.85 - 0.05 - 0.431818) = 10.104545 V
     high = dataclasses.replace(FIGURES, capacitance_scale=1.1)
     assert close(dickson.output_voltage(POINT, high), 10.104545)
+
+
+# --------------------------------------------------------------------------
+# Ratings of the stage devices
+# --------------------------------------------------------------------------
+
+# At zero load the hand point settles at VDD + 3 x (0.95 x 3.0 V - 0.05 V),
+# VDD + 8.4 V, from a 3.0 V clock
+RATED = dataclasses.replace(POINT, load=0.0, swing=3.0)
+
+
+@pytest.mark.parametrize("vdd, warned", [(2.59, False), (2.61, True)])
+def test_junction_warning_just_under_and_just_over_the_rating(vdd, warned):
+    pump = dataclasses.replace(RATED, vdd=vdd)
+    assert close(dickson.output_voltage(pump), vdd + 8.4)
+    warnings = dickson.rating_warnings(pump)
+    assert any("11.0 V junction rating" in warning for warning in warnings) is warned
+
+
+@pytest.mark.parametrize("swing, warned", [(5.28, False), (5.30, True)])
+def test_gate_warning_just_under_and_just_over_the_rating(swing, warned):
+    # 0.95 x swing + 10 uA / (2 x 5 MHz x 2.105263 pF), that is
+    # 5.016 + 0.475 = 5.491 V and 5.035 + 0.475 = 5.510 V
+    pump = dataclasses.replace(POINT, swing=swing)
+    expected = 0.95 * swing + 10e-6 / (2 * 5e6 * NODE)
+    assert close(dickson.gate_voltage(pump), expected)
+    warnings = dickson.rating_warnings(pump)
+    assert any("5.5 V gate rating" in warning for warning in warnings) is warned
+
+
+def test_highest_output_given_replaces_the_zero_load_output():
+    pump = dataclasses.replace(RATED, vdd=2.61)
+    assert dickson.rating_warnings(pump, highest=9.4) == []

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from cacboost import optimise, parts, specification
+from cacboost import boost, optimise, parts, specification
 from cacboost.devices import ModelError
 
 
@@ -202,25 +202,52 @@ def test_unreachable_specification_names_the_rejections(spec):
 # Interleaved option
 # --------------------------------------------------------------------------
 
+def instant(charge):
+    """A transition whose one transfer passes `charge` at mid-edge."""
+    return boost.Transition(charge, 0.0, 0.0, (boost.Transfer(charge, 1.0, 0.0, math.inf),))
+
+
 def test_interleaved_window_hand_calculation(spec):
-    # Half-pump charges 1, 2 and 3 pC at 5 MHz. Alone, a 50 ns window holds
-    # floor(2 x 5 MHz x 50 ns) + 1 = 1 transition: 3 pC / 50 ns = 60 uA. The
-    # second half a quarter period later doubles the rate to 2 a window:
-    # 3 + 3 pC / 50 ns = 120 uA. Each adds the 50 uA boost allowance.
-    charges = [1e-12, 2e-12, 3e-12]
+    # Half-pump charges 1, 2 and 3 pC passing at once, at 6 MHz. Alone, the
+    # transitions are 83.3 ns apart and a 50 ns window holds one:
+    # 3 pC / 50 ns = 60 uA. The second half a quarter period later puts
+    # them 41.7 ns apart, so a window holds two: 3 + 3 pC / 50 ns = 120 uA.
+    # Each adds the 50 uA boost allowance.
+    steps = [instant(1e-12), instant(2e-12), instant(3e-12)]
     single = optimise.Design(3, 2.5e-12, 8, 16, 8e6, 25e-12, 10e6, interleaved=False)
     double = dataclasses.replace(single, interleaved=True)
-    assert optimise.window_peak(single, spec, charges, 5e6, 0.0) == pytest.approx(110e-6)
-    assert optimise.window_peak(double, spec, charges, 5e6, 0.0) == pytest.approx(170e-6)
+    assert optimise.window_peak(single, spec, steps, 6e6) == pytest.approx(110e-6)
+    assert optimise.window_peak(double, spec, steps, 6e6) == pytest.approx(170e-6)
 
 
-def test_pulse_widens_the_window(spec):
-    # Just below 10 MHz a bare window holds one transition; one of 50 ns plus
-    # a 5 ns pulse holds two
-    design = optimise.Design(3, 2.5e-12, 8, 16, 8e6, 25e-12, 10e6)
-    charges = [1e-12] * 8
-    assert optimise.window_peak(design, spec, charges, 9.9e6, 0.0) == pytest.approx(70e-6)
-    assert optimise.window_peak(design, spec, charges, 9.9e6, 5e-9) == pytest.approx(90e-6)
+def test_interleaved_window_against_a_direct_sum(spec):
+    # Near-exponential transfers of 2, 3 and 1 pC with a 20 ns time
+    # constant (gap 1 mV, bend 1 V, so rate = 1 / (20 ns x 1 V)). The
+    # direct sum adds each exponential, scaled to end with its conduction
+    # time, over a 0.1 ns grid of window starts.
+    tau = 20e-9
+    charges = (2e-12, 3e-12, 1e-12)
+    steps = [boost.Transition(charge, 0.0, 0.0,
+                              (boost.Transfer(charge, 1e-3, 1.0, 1 / tau),))
+             for charge in charges]
+    design = optimise.Design(3, 2.5e-12, 8, 16, 8e6, 25e-12, 10e6, interleaved=True)
+    frequency = 8e6
+    half = 0.5 / frequency
+    conduction = half - spec.edge / 2
+    begins = [index * half + offset + spec.edge / 2
+              for offset in (0.0, half / 2) for index in range(len(charges))]
+    weights = list(charges) * 2
+
+    def passed(time):
+        time = min(max(time, 0.0), conduction)
+        return (1 - math.exp(-time / tau)) / (1 - math.exp(-conduction / tau))
+
+    best = max(sum(weight * (passed(start + 50e-9 - begin) - passed(start - begin))
+                   for weight, begin in zip(weights, begins))
+               for start in (step * 0.1e-9 for step in range(-500, 4000)))
+    expected = best / 50e-9 + spec.boost_quiescent
+    assert optimise.window_peak(design, spec, steps, frequency) == pytest.approx(expected,
+                                                                                 rel=2e-3)
 
 
 def test_other_arrangement_is_reported(sizing):

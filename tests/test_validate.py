@@ -53,6 +53,15 @@ def test_every_pump_printed_with_its_figures(full_run):
     assert f"{summary['passed']} of 10 within 15 %" in text
 
 
+@pytest.mark.parametrize("name", ["pump10", "pump05"])
+def test_peak_against_ngspice_at_ten_and_at_two_megahertz(full_run, name):
+    # pump10 puts its transitions one window apart, pump05 runs at 2 MHz
+    _, _, summary = full_run
+    pump = next(pump for pump in summary["pumps"] if pump["name"] == name)
+    model, simulated = pump["model"]["peak_ma"], pump["ngspice"]["peak_ma"]
+    assert abs(model / simulated - 1) <= validation.TOLERANCE, pump["summary"]
+
+
 def test_every_miss_is_listed_in_pending(full_run, root):
     _, _, summary = full_run
     pending = (root / "signoff" / "pending").read_text().splitlines()
