@@ -142,11 +142,14 @@ def delivered(transfers, time, conduction):
 # Largest window of the pulse train
 # --------------------------------------------------------------------------
 
-# Window starts tried around each pulse, and golden-section steps that
-# refine the best few of them
+# Window starts first tried at every pulse, the pulses whose windows there
+# hold most, the starts tried around each of those, and the golden-section
+# steps that refine the best few of them
+SURVEY     = (-0.5, 0.0)
+CANDIDATES = 6
 STARTS     = 17
 REFINED    = 3
-REFINEMENT = 16
+REFINEMENT = 14
 
 
 class _Train:
@@ -231,34 +234,41 @@ def pulse_peak(transitions, half_period, edge, offsets=(0.0,), window=WINDOW):
             raise ModelError("a transition charge is not a finite number")
 
     train = _Train(transitions, half_period, edge, offsets)
+    band = train.bands(window + half_period + edge, half_period + window)
+    times = train.times[:train.count]
 
-    # Starts from a window before each pulse to a half period after it; a
-    # pulse lasts at most its half period and edge
+    # Survey of every pulse at a few starts, in units of the window
+    survey = times[:, None] + np.array(SURVEY)[None, :] * window + edge / 2
+    rows = np.argsort(-train.within(band, survey, window).max(axis=1),
+                      kind="stable")[:CANDIDATES]
+
+    # Starts from a window before each candidate to a half period after it;
+    # a pulse lasts at most its half period and edge
     lead = min(half_period, window)
     offsets_tried = np.concatenate((np.linspace(-window, 0.0, STARTS),
                                     np.linspace(0.0, lead, STARTS)[1:], [edge / 2, edge]))
-    band = train.bands(window + half_period + edge, half_period + window)
-    begins = train.times[:train.count, None] + offsets_tried[None, :]
-    values = train.within(band, begins, window)
+    begins = times[rows, None] + offsets_tried[None, :]
+    values = train.within(band[rows], begins, window)
 
-    # Golden section around the best few starts
-    flat = np.argsort(-values, axis=None, kind="stable")
-    rows, columns = np.unravel_index(flat[:REFINED], values.shape)
-    best, where = float(values.flat[flat[0]]), int(rows[0])
+    # Golden section around the best few starts, side by side
+    flat = np.argsort(-values, axis=None, kind="stable")[:REFINED]
+    picked, columns = np.unravel_index(flat, values.shape)
+    best, where = float(values.flat[flat[0]]), int(rows[picked[0]])
     step = offsets_tried[1] - offsets_tried[0]
+    low = begins[picked, columns] - step
+    high = begins[picked, columns] + step
+    refined = band[rows[picked]]
     ratio = (math.sqrt(5) - 1) / 2
-    for row, column in zip(rows, columns):
-        low, high = begins[row, column] - step, begins[row, column] + step
-        for _ in range(REFINEMENT):
-            first = high - ratio * (high - low)
-            second = low + ratio * (high - low)
-            pair = train.within(band[row:row + 1], np.array([[first, second]]), window)[0]
-            if pair[0] >= pair[1]:
-                high = second
-            else:
-                low = first
-            if max(pair) > best:
-                best, where = float(max(pair)), int(row)
+    for _ in range(REFINEMENT):
+        first = high - ratio * (high - low)
+        second = low + ratio * (high - low)
+        pair = train.within(refined, np.stack((first, second), axis=1), window)
+        keep_low = pair[:, 0] >= pair[:, 1]
+        high = np.where(keep_low, second, high)
+        low = np.where(keep_low, low, first)
+        top = np.unravel_index(int(np.argmax(pair)), pair.shape)
+        if pair[top] > best:
+            best, where = float(pair[top]), int(rows[picked[top[0]]])
     return best, int(train.indices[where])
 
 

@@ -460,6 +460,11 @@ def _cross_gains(pump, load, figures):
         # A starved chain at the least current is refused; at a larger
         # trial current it only bounds the search from above
         if starved is not None:
+            # Reversion taken at gains still too high may starve a chain that
+            # delivers, so the gains are halved while any reversion is left
+            if max(moved) > transfer * (1 + 1e-9):
+                gains = [gain / 2 for gain in gains]
+                continue
             if current <= least * (1 + 1e-12):
                 raise ModelError(starved)
             high, previous = current, None

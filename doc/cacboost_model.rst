@@ -11,7 +11,7 @@ stage of ``pump_stage`` and for a classic chain of diode-connected NMOS. It has 
 zero-load boost from a precharged chain.
 
 A cross-coupled stage of capacitance C per branch, with a top-node parasitic C_s, adds
-``alpha V_clk - V_sw - (I / (2 f) + q_rev) / C'`` to its input, where ``alpha = C / C'`` and
+``alpha V_clk - (I / (2 f) + q_rev) / C' - V_gap`` to its input, where ``alpha = C / C'`` and
 ``C' = C + C_s``. Each branch moves charge once a period, hence the factor 2. The term
 q_rev is the charge that one clock edge returns from the stage output to its input. While
 the phases cross, each switch is gated by the opposite node, so the PMOS of the falling node
@@ -22,10 +22,28 @@ effect of the well scheme, either the fixed ties one stage away or wells switche
 own nodes. The gains of all stages are solved together, since each stage's wells sit on a
 neighbour.
 
+V_gap is the voltage a transfer leaves across its switches at the end of a half period. The
+drive of a stage, the voltage between its two branches, starts a half period at ``alpha
+V_clk + dV`` and ends it at ``alpha V_clk - dV``, with dV the charge moved over C'. Transfer
+0 refills stage 1 from VDD through its NMOS, transfer k passes the PMOS of stage k and the
+NMOS of stage k+1 in series, and the last passes the PMOS of the last stage into the output
+capacitor. Each transfer's gap closes under a smooth square law that runs from triode
+through saturation into weak inversion, and the model finds the end gap at which the
+transfer moves its charge within the conduction time, the half period less half an edge.
+Under a heavy load the drive at the end of a half period falls towards the threshold, the
+gap grows, and the output falls faster than the plain Dickson relation says. Where even a
+saturated switch cannot move the charge before its drive reaches the threshold, the model
+refuses the load with the drive and threshold it found.
+
+The load is a current, a resistance to VSS, or both. A resistance draws as the divider
+does, so the current depends on the output it sets. The model finds that current by a
+secant search between what the resistances draw at VDD and at the unloaded output.
+
 A classic stage loses a diode drop on every diode, ``VOUT = VDD - V_d + N (alpha V_clk - V_d
-- I / (f C'))``. Each diode's body is on VSS, so its threshold grows with its source
-voltage, and the drop adds the overdrive that a square-law transfer leaves after a half
-period.
+- I / (f C'))``. The diode is nfet_g5v0d10v5, nfet_01v8 or nfet_01v8_lvt. With its body on
+VSS its threshold grows with its source voltage; with its body on its anode, in an isolated
+p-well, the threshold falls with the drop itself. The drop adds the overdrive that a
+square-law transfer leaves after a half period.
 
 The supply current is ``(N+1) I_out`` with the divider current in I_out, plus the parasitic
 charge of every rising edge (C_s and the bottom-plate parasitic at the clock swing), the
@@ -36,11 +54,31 @@ The boost is a stage-transfer model run transition by transition from every node
 with both phases low. At each transition the rising nodes step by ``alpha V_clk``, VDD
 refills the falling node of stage 1, and charge moves from each high node into the low node
 of the next stage until the two meet, until the PMOS is a threshold above its own low node,
-or until the next NMOS is a threshold below its own high node. The supply charge of a
-transition is the refill plus alpha of what leaves each high node plus the parasitics. A
-50 ns window holds ``floor(2 f x 50 ns) + 1`` transitions, and the peak is the largest sum of
-that many consecutive transition charges over 50 ns, plus the quiescent current. The boost
-time t90 is the time from the first edge to 90 % of the zero-load settled output.
+or until the next NMOS is a threshold below its own high node. Each transfer closes its gap
+S along the closed-form trajectory of its switches, with the overdrive falling volt for
+volt with the gap and rate k the switch strength over the capacitance it charges. With b
+the end overdrive less the end gap, a switch in triode (b at or above zero) follows
+``dS/dt = -k S (b + S / 2)`` and a saturated switch ``dS/dt = -k (b + S)^2 / 2``. A transfer
+that has not closed when its conduction time ends moves only what it passed by then, so a
+fast clock moves less charge a transition. A diode saturates, with b its drop.
+
+The supply current of a transition is its edge charge, the parasitics at the clock swing,
+spread evenly over the edge, plus the refill and alpha of each transfer from mid-edge on,
+each along its own trajectory. The boost peak is the largest 50 ns mean of that pulse train
+over the whole boost, plus the quiescent current. Below 10 MHz a window holds most of one
+transition, and at faster clocks it holds the tail of one and the start of the next, so the
+peak no longer jumps at the clock where the transitions come 50 ns apart. The largest
+one-period mean, two transitions over a clock period, is also given (``peak_period_ma``).
+It is the measure under which the peak falls with the clock, as in Reduction of Peak Input
+Currents during Charge Pump Boosting in Monolithically Integrated High-Voltage Generators,
+section III.B, while the 50 ns peak falls little below 10 MHz. The boost time t90 is the
+time from the first edge to 90 % of the zero-load settled output.
+
+The model warns where a predicted node passes the ratings of the g5v0d10v5 stage devices
+(``doc/pump_core.rst`` section 7). The output at zero load, which an unregulated boost
+settles to, is held to the 11.0 V junction rating, and the largest gate to source voltage of
+a cross-coupled switch, ``alpha V_clk + I / (2 f C')``, to the 5.5 V gate rating. A classic
+chain of 1.8 V diodes is held to the same figures, not to ratings of its own.
 
 The capacitances are given at tt. At another corner the stage and output capacitors are
 scaled by the MIM capacitance of that corner against tt.
@@ -70,7 +108,10 @@ suffix. The options are listed in the table below.
      - clock frequency, Hz
    * - ``--load``
      - required
-     - load current, A
+     - load current, A; 0 where ``--load-res`` is given
+   * - ``--load-res``
+     - none
+     - load resistance from the output to VSS, ohm
    * - ``--vdd``
      - required
      - supply, V
@@ -98,6 +139,9 @@ suffix. The options are listed in the table below.
    * - ``--wells``
      - fixed
      - ``fixed`` (ties one stage away) or ``switched`` (wells on their own nodes)
+   * - ``--diode``, ``--diode-body``
+     - nfet_g5v0d10v5, vss
+     - diode device of a classic chain, and its body on ``vss`` or on the ``anode``
    * - ``--corner``
      - tt
      - a lock corner of the device figures
@@ -123,11 +167,17 @@ The printed figures are listed in the table below.
      - output power over supply power
    * - ``peak_ma``
      - largest 50 ns mean of the supply current in a zero-load boost, mA
+   * - ``peak_period_ma``
+     - largest one-period mean of the supply current in the same boost, mA
    * - ``t90_us``
      - first edge to 90 % of the settled zero-load output, us
 
-A negative or zero value, an unknown suffix, a missing option, an unknown corner or a load
-past what the pump delivers gives a message naming the field and exit status 2.
+A negative or zero value, an unknown suffix, a missing option, an unknown corner or diode,
+or a load past what the pump delivers gives a message naming the field and exit status 2,
+and prints no figures. A predicted node past a rating of the stage devices (section 1) gives
+a warning on the error stream beside the figures, and the exit status stays 0.
+``cacboost size`` rejects such a design at any corner, taking the highest output the
+regulation and the boost allow in place of the zero-load output.
 
 3. Device figures
 =================
@@ -176,35 +226,35 @@ Cross-coupled chain:
      - Boost peak (mA)
      - t90 (us)
    * - tt
-     - 10.526 / 10.524, +0.0 %
-     - 127.4 / 128.8, -1.0 %
-     - 0.5088 / 0.4788, +6.3 %
+     - 10.552 / 10.524, +0.3 %
+     - 128.1 / 128.8, -0.5 %
+     - 0.5002 / 0.4788, +4.5 %
      - 18.75 / 17.76, +5.6 %
    * - ss_cold_3v0
-     - 9.840 / 9.885, -0.5 %
-     - 116.8 / 116.3, +0.4 %
-     - 0.4712 / 0.4334, +8.7 %
+     - 9.868 / 9.885, -0.2 %
+     - 117.4 / 116.3, +0.9 %
+     - 0.4629 / 0.4334, +6.8 %
      - 20.25 / 20.26, -0.0 %
    * - ss_hot_3v0
-     - 9.482 / 9.507, -0.3 %
-     - 108.9 / 110.1, -1.1 %
-     - 0.4272 / 0.4045, +5.6 %
+     - 9.533 / 9.507, +0.3 %
+     - 109.7 / 110.1, -0.4 %
+     - 0.4172 / 0.4045, +3.1 %
      - 20.00 / 18.76, +6.6 %
    * - ff_cold_3v6
-     - 11.377 / 11.377, -0.0 %
-     - 156.4 / 152.9, +2.3 %
-     - 0.6163 / 0.5831, +5.7 %
-     - 17.25 / 16.26, +6.1 %
+     - 11.391 / 11.377, +0.1 %
+     - 157.0 / 152.9, +2.7 %
+     - 0.6089 / 0.5831, +4.4 %
+     - 17.50 / 16.26, +7.7 %
    * - ff_hot_3v6
-     - 11.156 / 11.080, +0.7 %
-     - 135.9 / 139.5, -2.6 %
-     - 0.5395 / 0.5236, +3.0 %
+     - 11.185 / 11.080, +0.9 %
+     - 136.6 / 139.5, -2.1 %
+     - 0.5319 / 0.5236, +1.6 %
      - 18.01 / 15.76, +14.2 %
    * - ff_hot_3v0
-     - 9.315 / 9.327, -0.1 %
-     - 115.4 / 116.3, -0.8 %
-     - 0.4393 / 0.4151, +5.8 %
-     - 19.00 / 17.51, +8.6 %
+     - 9.356 / 9.327, +0.3 %
+     - 116.1 / 116.3, -0.1 %
+     - 0.4316 / 0.4151, +4.0 %
+     - 19.26 / 17.51, +10.0 %
 
 Classic chain:
 
@@ -219,36 +269,37 @@ Classic chain:
    * - tt
      - 5.193 / 5.066, +2.5 %
      - 83.9 / 83.4, +0.6 %
-     - 0.2025 / 0.1826, +10.9 %
+     - 0.1996 / 0.1826, +9.3 %
      - 30.50 / 33.51, -9.0 %
    * - ss_cold_3v0
      - 4.100 / 3.931, +4.3 %
      - 83.3 / 83.0, +0.4 %
-     - 0.1831 / 0.1634, +12.0 %
+     - 0.1804 / 0.1634, +10.4 %
      - 28.50 / 31.01, -8.1 %
    * - ss_hot_3v0
      - 4.060 / 3.875, +4.8 %
      - 83.4 / 82.6, +1.0 %
-     - 0.1622 / 0.1431, +13.3 %
+     - 0.1584 / 0.1431, +10.7 %
      - 29.01 / 32.51, -10.8 %
    * - ff_cold_3v6
      - 6.471 / 6.362, +1.7 %
      - 84.5 / 84.0, +0.5 %
-     - 0.2565 / 0.2321, +10.5 %
+     - 0.2541 / 0.2321, +9.5 %
      - 32.50 / 34.51, -5.8 %
    * - ff_hot_3v6
      - 6.396 / 6.259, +2.2 %
      - 84.6 / 83.9, +0.9 %
-     - 0.2269 / 0.2031, +11.7 %
+     - 0.2235 / 0.2031, +10.0 %
      - 32.00 / 35.01, -8.6 %
    * - ff_hot_3v0
      - 4.501 / 4.320, +4.2 %
      - 83.7 / 82.8, +1.1 %
-     - 0.1777 / 0.1568, +13.3 %
+     - 0.1743 / 0.1568, +11.2 %
      - 30.50 / 33.57, -9.1 %
 
-The classic peak lies 10.5 % to 13.3 % above ngspice at every corner, close to the 15 % limit.
-The stage-transfer model takes each diode transfer as complete within its half period.
+The classic peak lies 9.3 % to 11.2 % above ngspice at every corner. At 2 MHz the model's
+window holds nearly all of one transition, so most of that excess lies in the model's charge
+a transition.
 
 5. Ten generated pumps
 =====================
@@ -277,8 +328,9 @@ takes the kit corner and the device figures of the same process and temperature 
 own supply. The clock's high level is then the corner's VDD or the driver rail, whichever
 is lower. A name that does not resolve is a usage error. The figures below are at tt.
 
-A run of ``cacboost validate`` on two cores gave the errors of the model against ngspice
-listed below. ``benches/tool_speed.py`` times the command (``doc/cacboost_sizing.rst``).
+The errors of the model against ngspice at tt are listed below, from ``python3 -m cacboost
+validate --jobs 3`` on the commit that carries this document. ``benches/tool_speed.py``
+times the command (``doc/cacboost_sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -298,18 +350,18 @@ listed below. ``benches/tool_speed.py`` times the command (``doc/cacboost_sizing
      - 8
      - 1
      - 10
-     - -0.6 %
-     - -0.9 %
-     - +7.1 %
+     - -0.4 %
+     - -0.8 %
+     - +2.2 %
      - pass
    * - pump02
      - 2
      - 1
      - 16
      - 20
-     - +0.5 %
-     - -1.4 %
-     - +10.1 %
+     - +0.7 %
+     - -0.9 %
+     - +6.0 %
      - pass
    * - pump03
      - 3
@@ -318,79 +370,118 @@ listed below. ``benches/tool_speed.py`` times the command (``doc/cacboost_sizing
      - 0
      - +0.7 %
      - -4.8 %
-     - +4.2 %
+     - +2.0 %
      - pass
    * - pump04
      - 3
      - 4
      - 12
      - 40
-     - -0.7 %
-     - -0.9 %
-     - +14.3 %
+     - -0.0 %
+     - +0.0 %
+     - +0.7 %
      - pass
    * - pump05
      - 4
      - 6
      - 2
      - 20
-     - -0.6 %
-     - -0.9 %
-     - +7.4 %
+     - -0.1 %
+     - -0.7 %
+     - +2.7 %
      - pass
    * - pump06
      - 4
      - 1.5
      - 8
      - 5
-     - +0.5 %
-     - -1.9 %
-     - +1.3 %
+     - +0.6 %
+     - -1.7 %
+     - -0.6 %
      - pass
    * - pump07
      - 5
      - 3
      - 1
      - 2
-     - +1.6 %
-     - -6.3 %
-     - +5.4 %
+     - +1.7 %
+     - -6.2 %
+     - +3.0 %
      - pass
    * - pump08
      - 5
      - 2
      - 16
      - 30
-     - -0.5 %
-     - -0.2 %
-     - +8.0 %
+     - +0.1 %
+     - +0.7 %
+     - +2.8 %
      - pass
    * - pump09
      - 2
      - 5
      - 6
      - 40
-     - -0.9 %
-     - -0.6 %
-     - +8.5 %
+     - -0.2 %
+     - -0.2 %
+     - +2.9 %
      - pass
    * - pump10
      - 5
      - 8
      - 10
      - 0
-     - -0.2 %
-     - +2.9 %
-     - +131.0 %
-     - miss
+     - -0.1 %
+     - +3.0 %
+     - +7.4 %
+     - pass
 
-Nine of ten pass. pump10 misses on the peak, 4.425 mA against 1.916 mA, and stands as
-``cacboost:misses:pump10`` in ``signoff/pending``. Its clock puts the transitions exactly
-50 ns apart. The model counts two in a window there, while in simulation each transfer
-spreads over its half period, so a window holds about one transition's charge. Its charge
-per transition is also about 16 % above the simulation, so a count of one would still
-miss. The peak is high at every other pump too, by 1.3 % to 14.3 %, so the model's peak
-errs on the safe side over this range.
+All ten pass at tt. The peak lies 0.6 % below to 7.4 % above ngspice. pump10, whose
+transitions come 50 ns apart, passes at +7.4 %, where the whole-transition window of the
+earlier model gave +131.0 %.
+
+The pass counts at the six lock corners, and at the characterisation corner ff_cold_3v0
+where the driver rail is in dropout, are listed below, from ``python3 -m cacboost validate
+--corner NAME --jobs 3`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Ten pumps
+     - Extra pumps
+   * - tt
+     - 10 of 10
+     - 0 of 4
+   * - ss_cold_3v0
+     - 10 of 10
+     - 0 of 4
+   * - ss_hot_3v0
+     - 10 of 10
+     - 0 of 4
+   * - ff_cold_3v6
+     - 10 of 10
+     - 1 of 4
+   * - ff_hot_3v6
+     - 10 of 10
+     - 0 of 4
+   * - ff_hot_3v0
+     - 10 of 10
+     - 0 of 4
+   * - ff_cold_3v0
+     - 10 of 10
+     - 0 of 4
+
+The model refuses every extra pump at tt. Each draws so much that the drive left at the end
+of a half period lies below the threshold with its body bias (0.765 V against 0.921 V for
+draw02, 0.358 V against 0.563 V for draw03, 0.869 V against 0.942 V for draw05, and
+-0.375 V against 0.563 V for draw08). In ngspice they still deliver, at 3.935 V, 2.264 V
+and 1.940 V for draw02, draw03 and draw08, the last two below VDD. The model has no term
+for a chain whose stages pass charge in weak inversion or lose gain below VDD, so these
+stand as misses (``doc/records/cacboost_heavy_load.rst``). With the model refusing draw05,
+its steady run starts from the testbench's estimate and does not settle within the run's
+two windows. At ff_cold_3v6 the model accepts draw05 and passes it.
 
 6. Limits
 =========
@@ -403,8 +494,12 @@ with a case just inside and one just past it. The limits are listed below.
   bottom-plate parasitic and edge are zero or positive.
 - A given alpha lies above 0 and at most 1, and a given drop from 0 V to below the swing.
 - An edge is shorter than half the clock period.
-- A cross-coupled stage must still gain at the load, that is ``I / (2 f C')`` below
-  ``alpha V_clk`` less the switch drop, and a classic chain's output must stay above VDD.
+- A cross-coupled stage must still move its charge at the load. With a given switch drop,
+  ``I / (2 f C')`` lies below ``alpha V_clk`` less the drop. From the devices, each transfer
+  must close within its conduction time before the drive at the end of the half period,
+  ``alpha V_clk - I / (2 f C')``, passes too little above the threshold. A classic chain's
+  output must stay above VDD.
+- A load resistance is positive and finite.
 
 The cases below are outside what the model was compared with, and its figures there are
 estimates.
@@ -422,9 +517,11 @@ estimates.
 7. Speed
 ========
 
-``python3 benches/model_speed.py`` times the six figures of ``cacboost model`` over 512
-design points (N 2 to 5, C 1 pF to 8 pF, f 1 MHz to 16 MHz, loads 0 uA to 40 uA, both kinds),
-each three times with no cached steady state. On the machine of this commit the median was
-1.02 ms, the 95th percentile 3.28 ms and the slowest 5.49 ms a design point. The 396
-evaluations that the model refused, as loads past what the pump delivers, are counted in
-these times.
+``python3 benches/model_speed.py`` times the figures of ``cacboost model`` over 512 design
+points (N 2 to 5, C 1 pF to 8 pF, f 1 MHz to 16 MHz, loads 0 uA to 40 uA, both kinds), each
+three times with no cached steady state. On the machine of this commit, pinned to one core,
+the median was 4.47 ms, the 95th percentile 8.42 ms and the slowest 26.51 ms a design point,
+against the 10 ms budget. The 567 evaluations that the model refused, as loads past what the
+pump delivers, are counted in these times. The 50 ns window search over the pulse train
+takes most of the time; it surveys every transition at two window starts, searches the six
+that hold most on a finer grid, and refines the best three by golden section.

@@ -250,10 +250,10 @@ are listed in the table below.
      - Above 10 MHz the peak model falls a third short of simulation, because it overstates
        the driver charge and leaves out the refill.
      - medium (validation acceptance)
-     - Window charge counted over floor(2 f x 50 ns) + 1 transitions, each with driver
-       charge and refill (8).
-     - The window count and the largest window in ``tests/test_boost.py``, with a doubler's
-       peak against a hand calculation, the model's peak against ngspice at 2 MHz in
+     - Largest 50 ns mean of the pulse train, each transition's edge charge, refill and
+       transfers spread over their time constants (8).
+     - The largest pulse window in ``tests/test_boost.py``, with a doubler's peak and a
+       single exponential transfer against hand calculations, the model's peak against ngspice at 2 MHz in
        ``tests/test_model_ngspice.py``, and the ``cacboost validate`` pumps from 1 MHz to
        16 MHz in ``tests/test_validate.py``.
    * - R9
