@@ -125,19 +125,6 @@ def _finals(gap, bend, rate, conduction):
     return np.where(at_once, np.inf, closed)
 
 
-def delivered(transfers, time, conduction):
-    """Share of each transfer's charge passed `time` after it starts.
-
-    A transfer ends with the conduction time, so its trajectory is scaled
-    to pass the whole of its charge by then.
-    """
-    gap = np.array([transfer.gap for transfer in transfers], dtype=float)
-    bend = np.array([transfer.bend for transfer in transfers], dtype=float)
-    rate = np.array([transfer.rate for transfer in transfers], dtype=float)
-    final = _finals(gap, bend, rate, conduction)
-    return _share(gap, bend, rate, final, np.asarray(time, dtype=float), conduction)
-
-
 # --------------------------------------------------------------------------
 # Largest window of the pulse train
 # --------------------------------------------------------------------------
