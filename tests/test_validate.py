@@ -452,49 +452,38 @@ def start_conditions(case):
     return dict(entry[2:].split(")=") for entry in line.split()[1:])
 
 
+def starts_from_the_model(generated, folder):
+    """The steady run of `generated` starts from the model's stage outputs."""
+    case = validation.setup(generated, folder)
+    model = case.model
+    gains = dickson.steady(model, model.load, dickson.process(model)).levels
+    levels = [model.vdd + sum(gains[:k]) for k in range(1, generated.stages + 1)]
+    assert case.start == pytest.approx(levels, abs=1e-12)
+
+    # The deck carries them, and they are not the bench's own estimate
+    written = start_conditions(case)
+    for node, level in zip(("out1", "out2", "out3", "vout"), levels):
+        assert written[node] == f"{level:.4f}"
+    bench = netlists.StageBench(stages=generated.stages, corner=netlists.named_corner("tt"),
+                                frequency=generated.frequency,
+                                swing=validation.clock_swing(model.vdd), load=generated.load)
+    estimate = netlists._estimated_outputs(bench, netlists.read_stage(folder /
+                                                                      "pump_stage.spice"))
+    assert abs(estimate[-1] - levels[-1]) > 0.05
+
+
 @pytest.mark.xfail(strict=True, raises=validation.ModelError, reason=(
     "misses:model_start_draw05; the steady state refuses draw05 at 28.97 uA, where its end "
     "drive 0.869 V lies below the 0.942 V threshold, so this run starts from the bench estimate"))
 def test_steady_run_starts_from_the_model_outputs(tmp_path):
     generated = next(pump for pump in validation.EXTRA if pump.name == "draw05")
-    case = validation.setup(generated, tmp_path)
-    model = case.model
-    gains = dickson.steady(model, model.load, dickson.process(model)).levels
-    levels = [model.vdd + sum(gains[:k]) for k in range(1, generated.stages + 1)]
-    assert case.start == pytest.approx(levels, abs=1e-12)
-
-    # The deck carries them, and they are not the bench's own estimate
-    written = start_conditions(case)
-    for node, level in zip(("out1", "out2", "out3", "vout"), levels):
-        assert written[node] == f"{level:.4f}"
-    bench = netlists.StageBench(stages=generated.stages, corner=netlists.named_corner("tt"),
-                                frequency=generated.frequency,
-                                swing=validation.clock_swing(model.vdd), load=generated.load)
-    estimate = netlists._estimated_outputs(bench, netlists.read_stage(tmp_path /
-                                                                      "pump_stage.spice"))
-    assert abs(estimate[-1] - levels[-1]) > 0.05
+    starts_from_the_model(generated, tmp_path)
 
 
 def test_steady_run_starts_from_the_model_outputs_at_a_lighter_load(tmp_path):
     # draw05 at 20 uA, a load the model accepts
     draw05 = next(pump for pump in validation.EXTRA if pump.name == "draw05")
-    generated = dataclasses.replace(draw05, name="draw05_20ua", load=20e-6)
-    case = validation.setup(generated, tmp_path)
-    model = case.model
-    gains = dickson.steady(model, model.load, dickson.process(model)).levels
-    levels = [model.vdd + sum(gains[:k]) for k in range(1, generated.stages + 1)]
-    assert case.start == pytest.approx(levels, abs=1e-12)
-
-    # The deck carries them, and they are not the bench's own estimate
-    written = start_conditions(case)
-    for node, level in zip(("out1", "out2", "out3", "vout"), levels):
-        assert written[node] == f"{level:.4f}"
-    bench = netlists.StageBench(stages=generated.stages, corner=netlists.named_corner("tt"),
-                                frequency=generated.frequency,
-                                swing=validation.clock_swing(model.vdd), load=generated.load)
-    estimate = netlists._estimated_outputs(bench, netlists.read_stage(tmp_path /
-                                                                      "pump_stage.spice"))
-    assert abs(estimate[-1] - levels[-1]) > 0.05
+    starts_from_the_model(dataclasses.replace(draw05, name="draw05_20ua", load=20e-6), tmp_path)
 
 
 def test_steady_run_takes_the_estimate_where_the_model_refuses(tmp_path):
