@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from cacboost import boost, optimise, parts, specification
+from cacboost import boost, dickson, optimise, parts, specification
 from cacboost.devices import ModelError
 
 
@@ -248,6 +248,25 @@ def test_interleaved_window_against_a_direct_sum(spec):
     expected = best / 50e-9 + spec.boost_quiescent
     assert optimise.window_peak(design, spec, steps, frequency) == pytest.approx(expected,
                                                                                  rel=2e-3)
+
+
+# --------------------------------------------------------------------------
+# Ratings of the stage devices
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rating, name", [("JUNCTION_RATING", "junction"),
+                                          ("GATE_RATING", "gate")])
+def test_design_past_a_rating_is_rejected(spec, corners, sizing, monkeypatch, rating, name):
+    # The sized design holds its outputs below 9.4 V and its switch gates
+    # near 3 V; with each rating lowered to 3.0 V it no longer fits
+    monkeypatch.setattr(dickson, rating, 3.0)
+    evaluation = optimise.evaluate(sizing.evaluation.design, spec, corners)
+    assert not evaluation.feasible
+    assert f"{name} rating" in evaluation.failure
+
+
+def test_sized_design_within_the_ratings(spec, corners, sizing):
+    assert optimise.evaluate(sizing.evaluation.design, spec, corners).feasible
 
 
 def test_other_arrangement_is_reported(sizing):
