@@ -153,7 +153,6 @@ class _Train:
         self.times = np.zeros(count + 1)
         self.indices = np.zeros(count + 1, dtype=int)
         self.edges = np.zeros(count + 1)
-        self.supplies = np.zeros(count + 1)
         self.charges = np.zeros((count + 1, width))
         self.gaps = np.ones((count + 1, width))
         self.bends = np.zeros((count + 1, width))
@@ -162,7 +161,6 @@ class _Train:
             self.times[row] = time
             self.indices[row] = index
             self.edges[row] = transition.edge
-            self.supplies[row] = transition.supply
             for column, transfer in enumerate(transition.transfers):
                 self.charges[row, column] = transfer.charge
                 self.gaps[row, column] = transfer.gap
@@ -259,7 +257,7 @@ def pulse_peak(transitions, half_period, edge, offsets=(0.0,), window=WINDOW):
     return best, int(train.indices[where])
 
 
-def period_peak(transitions, half_period):
+def period_peak(transitions):
     """Largest charge that one clock period draws, two transitions, C."""
     supplies = [transition.supply for transition in transitions]
     if len(supplies) < 2:
@@ -306,8 +304,7 @@ def _cross_transitions(pump, figures):
 
     # Switch strengths over the capacitance each transfer charges; the
     # transfers of a fixed switch drop pass at once
-    strength_n = nmos.gain * pump.nmos_width / pump.length
-    strength_p = pmos.gain * pump.pmos_width / pump.length
+    strength_n, strength_p = dickson.switch_strengths(pump, figures)
     conduction = pump.half_period - pump.edge / 2
     if pump.switch_drop is None:
         refill_rate = strength_n / capacitance
@@ -362,8 +359,7 @@ def _cross_transitions(pump, figures):
         source = low[0]
         reverse = source if fixed else 0.0
         ceiling = min(vdd, high[0] - nmos.threshold_at(reverse))
-        refilled = ceiling > source
-        if refilled:
+        if ceiling > source:
             bend = high[0] - nmos.threshold_at(reverse) - ceiling - (vdd - ceiling)
             moved = _timed(capacitance * (ceiling - source), capacitance, vdd - source, bend,
                            refill_rate, conduction)
@@ -372,7 +368,8 @@ def _cross_transitions(pump, figures):
             pulses.append(Transfer(moved, vdd - source, bend, refill_rate))
 
         # Transfers, input to output: the PMOS stops a threshold above the
-        # stage's low node, the next NMOS a threshold below its own high node
+        # stage's low node, the next NMOS a threshold below its own high node.
+        # The bottom plate carries alpha of what leaves its top node.
         for k in range(stages):
             well = (outputs[k + 1] if k + 1 < stages else high[k]) if fixed else high[k]
             floor = low[k] + pmos.threshold_at(well - high[k])
@@ -396,6 +393,7 @@ def _cross_transitions(pump, figures):
                                    conduction)
                     high[k] -= moved / capacitance
                     low[k + 1] = sink + moved / capacitance
+                    supply += alpha * moved
                     pulses.append(Transfer(alpha * moved, gap, drive - end, pair_rate))
                 outputs[k] = low[k + 1]
             else:
@@ -406,11 +404,9 @@ def _cross_transitions(pump, figures):
                     moved = _timed(moved, series, gap, bend, last_rate, conduction)
                     high[k] -= moved / capacitance
                     output += moved / output_capacitance
+                    supply += alpha * moved
                     pulses.append(Transfer(alpha * moved, gap, bend, last_rate))
                 outputs[k] = output
-
-        # The bottom plate carries alpha of what leaves its top node
-        supply += sum(transfer.charge for transfer in pulses[1 if refilled else 0:])
         output -= drain * output
         yield Transition(supply, output, edge_charge, tuple(pulses))
 
@@ -517,7 +513,7 @@ def boost(pump, figures=None):
     steps = until(unloaded, SETTLED_SHARE * settled, figures)
 
     charge, start = pulse_peak(steps, unloaded.half_period, unloaded.edge)
-    period = period_peak(steps, unloaded.half_period)
+    period = period_peak(steps)
 
     # The transfer that crosses the target follows its edge within about
     # an edge time

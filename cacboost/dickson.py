@@ -170,20 +170,11 @@ def node_capacitance(pump, figures=None):
     return stage_capacitance(pump, figures) + top_parasitic(pump, figures)
 
 
-def switch_resistance(pump, figures=None):
-    """Series on-resistance of the NMOS and PMOS that carry a transfer, ohm."""
+def switch_strengths(pump, figures=None):
+    """k W / L of the stage NMOS and PMOS, A/V2."""
     figures = figures or process(pump)
-    drive = alpha(pump, figures) * pump.clock
-    return (figures.nmos.on_resistance(pump.nmos_width, pump.length, drive)
-            + figures.pmos.on_resistance(pump.pmos_width, pump.length, drive))
-
-
-def pair_strength(pump, figures=None):
-    """k W / L of the PMOS and the next NMOS in series, A/V2."""
-    figures = figures or process(pump)
-    nmos = figures.nmos.gain * pump.nmos_width / pump.length
-    pmos = figures.pmos.gain * pump.pmos_width / pump.length
-    return nmos * pmos / (nmos + pmos)
+    return (figures.nmos.gain * pump.nmos_width / pump.length,
+            figures.pmos.gain * pump.pmos_width / pump.length)
 
 
 # --------------------------------------------------------------------------
@@ -355,8 +346,7 @@ def _transfers(pump, gains, figures):
     """
     node = node_capacitance(pump, figures)
     output = output_capacitance(pump, figures)
-    nmos = figures.nmos.gain * pump.nmos_width / pump.length
-    pmos = figures.pmos.gain * pump.pmos_width / pump.length
+    nmos, pmos = switch_strengths(pump, figures)
     stages = pump.stages
     transfers = []
     for k in range(stages + 1):
@@ -735,7 +725,7 @@ JUNCTION_RATING = 11.0   # V, a node to the substrate through its well or drain
 GATE_RATING     = 5.5    # V, gate to source of a switch
 
 
-def gate_voltage(pump, figures=None, current=None):
+def gate_voltage(pump, figures=None):
     """Largest gate to source voltage of a stage switch, V.
 
     A cross-coupled switch sees the two branches of its stage, alpha V_clk
@@ -743,12 +733,10 @@ def gate_voltage(pump, figures=None, current=None):
     drop only.
     """
     figures = figures or process(pump)
-    if current is None:
-        current = output_current(pump, figures)
     if pump.kind == "classic":
         return diode_drop(pump, pump.vdd, figures)
-    return (alpha(pump, figures) * pump.clock
-            + current / (2 * pump.frequency * node_capacitance(pump, figures)))
+    return (alpha(pump, figures) * pump.clock + output_current(pump, figures)
+            / (2 * pump.frequency * node_capacitance(pump, figures)))
 
 
 def rating_warnings(pump, figures=None, highest=None):

@@ -5,8 +5,6 @@
 import dataclasses
 import math
 
-import numpy as np
-
 from cacboost import boost, devices, dickson, parts
 from cacboost.devices import ModelError
 
@@ -414,7 +412,7 @@ def driver_figures(design, spec, corners):
 # Boost
 # --------------------------------------------------------------------------
 
-def boost_charges(design, spec, corner, frequency, limit=boost.TRANSITION_LIMIT):
+def boost_transitions(design, spec, corner, frequency, limit=boost.TRANSITION_LIMIT):
     """Transitions of the boost, with their pulses, up to the set point."""
     model = pump(design, spec, corner, frequency, 0.0)
     steps = []
@@ -440,7 +438,7 @@ def window_peak(design, spec, steps, frequency):
 
 
 def boost_peak(design, spec, corner, frequency, limit=boost.TRANSITION_LIMIT):
-    return window_peak(design, spec, boost_charges(design, spec, corner, frequency, limit),
+    return window_peak(design, spec, boost_transitions(design, spec, corner, frequency, limit),
                        frequency)
 
 
@@ -480,7 +478,7 @@ def boost_clock(design, spec, corners):
 
 def boost_figures(design, spec, corner, frequency):
     """Peak, time to 90 % of the set point, time to the set point and overshoot."""
-    steps = boost_charges(design, spec, corner, frequency)
+    steps = boost_transitions(design, spec, corner, frequency)
     outputs = [step.output for step in steps]
     half = 0.5 / frequency
     crossing = next(index for index, level in enumerate(outputs)
