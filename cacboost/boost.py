@@ -297,7 +297,7 @@ def _cross_transitions(pump, figures):
     capacitance = dickson.node_capacitance(pump, figures)
     alpha = dickson.alpha(pump, figures)
     rise = alpha * swing
-    parasitic = (dickson.top_parasitic(pump, figures) + pump.bottom) * swing
+    parasitic = (dickson.top_parasitic(pump, figures) + dickson.bottom_parasitic(pump)) * swing
     output_capacitance = dickson.output_capacitance(pump, figures)
     series = capacitance * output_capacitance / (capacitance + output_capacitance)
     nmos, pmos = figures.nmos, figures.pmos
@@ -418,7 +418,7 @@ def _classic_transitions(pump, figures):
     capacitance = dickson.node_capacitance(pump, figures)
     alpha = dickson.alpha(pump, figures)
     rise = alpha * pump.clock
-    parasitic = (dickson.top_parasitic(pump, figures) + pump.bottom) * pump.clock
+    parasitic = (dickson.top_parasitic(pump, figures) + dickson.bottom_parasitic(pump)) * pump.clock
     output_capacitance = dickson.output_capacitance(pump, figures)
     series = capacitance * output_capacitance / (capacitance + output_capacitance)
     drain = _divider_drain(pump, output_capacitance)

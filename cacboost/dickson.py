@@ -45,6 +45,12 @@ class Pump:
     diode:              str          = devices.STAGE_DIODE
     diode_body:         str          = "vss"   # vss, or anode in an isolated p-well
     load_resistance:    float | None = None    # ohm from the output to VSS, a resistive load
+    top:                float        = 0.0    # F, top-node parasitic besides the switches
+    bleeder:            float | None = None   # ohm, each half of a stage pair's bleeder
+    bleeder_capacitance: float       = 0.0    # F, one bleeder half to the substrate
+    bled_from:          int          = 1      # first stage whose pair carries bleeders
+    string:             float | None = None   # ohm, tap string from a stage output to VSS
+    string_stage:       int          = 2      # stage whose output holds the string
 
     @property
     def clock(self):
@@ -70,7 +76,7 @@ def check(pump):
     if pump.divider is not None and not (isinstance(pump.divider, (int, float))
                                          and pump.divider > 0):
         raise ModelError(f"divider must be a positive resistance, not {pump.divider!r}")
-    for name in ("load", "quiescent", "bottom", "edge"):
+    for name in ("load", "quiescent", "bottom", "edge", "top", "bleeder_capacitance"):
         value = getattr(pump, name)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise ModelError(f"{name} must be zero or positive, not {value!r}")
@@ -87,7 +93,28 @@ def check(pump):
     if pump.wells not in WELLS:
         raise ModelError(f"wells must be one of {', '.join(WELLS)}, not {pump.wells!r}")
     _check_load_resistance(pump)
+    _check_resistive_loads(pump)
     _check_diode(pump)
+
+
+def _check_resistive_loads(pump):
+    for name in ("bleeder", "string"):
+        value = getattr(pump, name)
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                  or not math.isfinite(value) or value <= 0):
+            raise ModelError(f"{name} must be a positive, finite resistance in ohm, "
+                             f"not {value!r}")
+    for name, least in (("bled_from", 1), ("string_stage", 1)):
+        value = getattr(pump, name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise ModelError(f"{name} must be a whole number of at least {least}, "
+                             f"not {value!r}")
+    if pump.string is not None and pump.string_stage >= pump.stages:
+        raise ModelError(f"string_stage {pump.string_stage} must name a stage before the "
+                         f"last of {pump.stages}")
+    if (pump.bleeder is not None or pump.bleeder_capacitance > 0) and pump.kind != "cross":
+        raise ModelError("bleeders sit across the capacitor pairs of a cross-coupled pump; "
+                         "a classic pump takes none")
 
 
 def _check_load_resistance(pump):
@@ -153,7 +180,26 @@ def top_parasitic(pump, figures=None):
         width = pump.nmos_width + pump.pmos_width
     else:
         width = 2 * pump.nmos_width
-    return figures.top_per_width * width
+    return figures.top_per_width * width + pump.top + bleeder_share(pump)
+
+
+def bleeder_share(pump):
+    """Bleeder capacitance on each of a stage capacitor's two plates, F.
+
+    The kit puts half of a bleeder's capacitance at each end. Across a
+    series pair the top half carries one end on the top node and one on the
+    middle node, the bottom half one on the middle node and one on the
+    phase; the middle node's part splits equally between the two plates. So
+    each plate carries one half's capacitance. Where only the later stages
+    are bled, their share is spread over every stage.
+    """
+    bled = max(pump.stages - pump.bled_from + 1, 0)
+    return pump.bleeder_capacitance * bled / pump.stages
+
+
+def bottom_parasitic(pump):
+    """Parasitic of a stage capacitor's phase plate, with its bleeders, F."""
+    return pump.bottom + bleeder_share(pump)
 
 
 def alpha(pump, figures=None):
@@ -330,8 +376,9 @@ def body_biases(pump, gains, k):
 # --------------------------------------------------------------------------
 
 # Body-bias coupling between neighbouring stages converges in a few rounds
-ROUNDS     = 40
+ROUNDS     = 120
 CONVERGED  = 1e-7
+LEAST_RELAXATION = 1 / 16   # shortest step of the gains against a swing
 
 
 def _transfers(pump, gains, figures):
@@ -402,16 +449,29 @@ def _cross_gains(pump, load, figures):
     previous = None
     gains = [max(ideal - current / (2 * pump.frequency * capacitance), 0.0)] * pump.stages
     guesses = [None] * (pump.stages + 1)
+    drawn = None
+    relaxation, last_step = 1.0, None
     for _ in range(ROUNDS):
-        transfer = current / (2 * pump.frequency)
+        # Bleeders and the tap string draw from the inner stages, at the
+        # levels of the last round
+        bleeders, string = resistive_loads(pump, gains)
+        found = list(bleeders)
+        if pump.string is not None:
+            found[pump.string_stage - 1] += string
+        drawn = found if drawn is None else [(new + old) / 2 for new, old in zip(found, drawn)]
+        passing = [current + sum(drawn[k:]) for k in range(pump.stages)]
+        transfers = [through / (2 * pump.frequency) for through in passing]
 
         # Charge of each stage with its reversion
-        moved = []
+        moved, reverted = [], []
         for k in range(pump.stages):
             nmos, pmos = body_biases(pump, gains, k)
             a = max(gains[k] - figures.nmos.threshold_at(nmos), 0.0)
             b = max(gains[k] - figures.pmos.threshold_at(pmos), 0.0)
-            moved.append(transfer + strength_n * a ** 3 + strength_p * b ** 3)
+            reverted.append(strength_n * a ** 3 + strength_p * b ** 3)
+            moved.append(transfers[k] + reverted[k])
+        # The last transfer carries the output current alone
+        last = current / (2 * pump.frequency) + reverted[-1]
         droops = [ideal - charge / capacitance for charge in moved]
 
         starved = None
@@ -421,13 +481,13 @@ def _cross_gains(pump, load, figures):
                            f"delivers at {pump.frequency:g} Hz")
             else:
                 updated = _held_gains(pump, gains, droops, [fixed_drop] * pump.stages,
-                                      transfer, ideal, capacitance, figures)
+                                      transfers, ideal, capacitance, figures)
         else:
             # Gap left by each transfer
             gaps = []
             for k, (threshold, strength, series, slope) in enumerate(
                     _transfers(pump, [max(droop, 0.0) for droop in droops], figures)):
-                charge = moved[min(k, pump.stages - 1)]
+                charge = moved[k] if k < pump.stages else last
                 drive = droops[min(k, pump.stages - 1)]
                 gap = end_gap(conduction, charge / series,
                               lambda gap: drive - threshold(gap), slope, strength, series,
@@ -444,7 +504,7 @@ def _cross_gains(pump, load, figures):
                 guesses = gaps
                 losses = gaps[:pump.stages]
                 losses[-1] += gaps[-1]
-                updated = _held_gains(pump, gains, droops, losses, transfer, ideal,
+                updated = _held_gains(pump, gains, droops, losses, transfers, ideal,
                                       capacitance, figures)
 
         # A starved chain at the least current is refused; at a larger
@@ -452,7 +512,7 @@ def _cross_gains(pump, load, figures):
         if starved is not None:
             # Reversion taken at gains still too high may starve a chain that
             # delivers, so the gains are halved while any reversion is left
-            if max(moved) > transfer * (1 + 1e-9):
+            if max(reverted) > 1e-9 * transfers[-1]:
                 gains = [gain / 2 for gain in gains]
                 continue
             if current <= least * (1 + 1e-12):
@@ -473,11 +533,29 @@ def _cross_gains(pump, load, figures):
         if previous is not None and residual != previous[1]:
             trial = current - residual * (current - previous[0]) / (residual - previous[1])
         if not low <= trial <= high:
-            trial = 0.5 * (low + high)
+            if high - low < abs(residual):
+                # A bound set while the gains still moved no longer holds
+                # the root, so that side opens again for a plain step
+                if residual > 0:
+                    high = most
+                else:
+                    low = least
+                trial = min(max(current + residual, low), high)
+            else:
+                trial = 0.5 * (low + high)
         previous = (current, residual)
 
         change = max(abs(new - old) for new, old in zip(updated, gains))
-        gains = updated
+        step = [new - old for new, old in zip(updated, gains)]
+        if last_step is not None and sum(a * b for a, b in zip(step, last_step)) < 0:
+            # Near starvation the gaps turn steeply with the thresholds of
+            # the last round's body bias, and the gains swing between two
+            # states; a shorter step settles them
+            relaxation = max(relaxation / 2, LEAST_RELAXATION)
+        else:
+            relaxation = min(relaxation * 1.25, 1.0)
+        last_step = step
+        gains = [old + relaxation * move for old, move in zip(gains, step)]
         if change < CONVERGED and abs(residual) / (2 * pump.frequency * capacitance) < CONVERGED:
             break
         current = trial
@@ -487,7 +565,28 @@ def _cross_gains(pump, load, figures):
     return gains, current
 
 
-def _held_gains(pump, gains, droops, losses, transfer, ideal, capacitance, figures):
+def resistive_loads(pump, gains):
+    """Current of each stage's bleeders and of the tap string at the gains, A.
+
+    A bleeder pair runs from a top node to its phase. The top node averages
+    the stage's input and output, and the phase half the swing, so the two
+    branches of a stage draw (V_in + V_out - V_clk) / 2R together.
+    """
+    bleeders = [0.0] * pump.stages
+    level = pump.vdd
+    levels = [level]
+    for k, gain in enumerate(gains):
+        if pump.bleeder is not None and k + 1 >= pump.bled_from:
+            bleeders[k] = max(2 * level + gain - pump.clock, 0.0) / (2 * pump.bleeder)
+        level += gain
+        levels.append(level)
+    string = 0.0
+    if pump.string is not None:
+        string = max(levels[pump.string_stage], 0.0) / pump.string
+    return bleeders, string
+
+
+def _held_gains(pump, gains, droops, losses, transfers, ideal, capacitance, figures):
     """Stage gains with the transfer gaps held, V.
 
     Newton on gain - ideal + (transfer + reversion) / C + gap, since the
@@ -505,7 +604,7 @@ def _held_gains(pump, gains, droops, losses, transfer, ideal, capacitance, figur
             b = max(gain - threshold_p, 0.0)
             reversion = strength_n * a ** 3 + strength_p * b ** 3
             slope = 1.0 + 3 * (strength_n * a * a + strength_p * b * b) / capacitance
-            balance = gain - ideal + (transfer + reversion) / capacitance + losses[k]
+            balance = gain - ideal + (transfers[k] + reversion) / capacitance + losses[k]
             step = balance / slope
             gain -= step
             if abs(step) < CONVERGED / 10:
@@ -634,9 +733,11 @@ def _classic_steady(pump, load, figures):
 
 @dataclasses.dataclass(frozen=True)
 class Steady:
-    output:  float   # V
-    current: float   # A through the chain, load and divider together
-    levels:  tuple   # stage gains (cross) or node levels (classic), V
+    output:   float         # V
+    current:  float         # A through the chain, load and divider together
+    levels:   tuple         # stage gains (cross) or node levels (classic), V
+    bleeders: tuple = ()    # A drawn by each stage's bleeders
+    string:   float = 0.0   # A drawn by the tap string
 
 
 @functools.lru_cache(maxsize=4096)
@@ -644,7 +745,8 @@ def steady(pump, load, figures):
     """Steady state with `load` drawn besides the divider."""
     if pump.kind == "cross":
         gains, current = _cross_gains(pump, load, figures)
-        return Steady(pump.vdd + sum(gains), current, tuple(gains))
+        bleeders, string = resistive_loads(pump, gains)
+        return Steady(pump.vdd + sum(gains), current, tuple(gains), tuple(bleeders), string)
     levels, current = _classic_steady(pump, load, figures)
     return Steady(levels[-1], current, tuple(levels))
 
@@ -690,19 +792,32 @@ def reversion_current(pump, figures=None):
 def parasitic_current(pump, figures=None):
     """Supply current that charges the stage parasitics on each rising edge, A."""
     figures = figures or process(pump)
-    charge = (top_parasitic(pump, figures) + pump.bottom) * pump.clock
+    charge = (top_parasitic(pump, figures) + bottom_parasitic(pump)) * pump.clock
     # Every period each phase rises once; a cross-coupled stage has a
     # capacitor on each phase, a classic stage one
     rises = 2 * pump.stages if pump.kind == "cross" else pump.stages
     return rises * pump.frequency * charge
 
 
+def resistive_current(pump, figures=None):
+    """Supply current of the bleeders and the tap string, A.
+
+    Charge drawn at stage k costs k times over at the supply, the refill
+    from VDD and the k - 1 phases below it; charge drawn at the output of
+    stage k costs k + 1 times.
+    """
+    figures = figures or process(pump)
+    state = steady(pump, pump.load, figures)
+    total = sum((k + 1) * current for k, current in enumerate(state.bleeders))
+    return total + (pump.string_stage + 1) * state.string
+
+
 def input_current(pump, figures=None):
-    """Supply current: (N+1) I_out, the parasitics, reversion and I_q, A."""
+    """Supply current: (N+1) I_out, the bleeders, parasitics, reversion and I_q, A."""
     check(pump)
     figures = figures or process(pump)
     transfer = (pump.stages + 1) * output_current(pump, figures)
-    return (transfer + parasitic_current(pump, figures)
+    return (transfer + resistive_current(pump, figures) + parasitic_current(pump, figures)
             + reversion_current(pump, figures) + pump.quiescent)
 
 
