@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from cacboost import devices, dickson, netlists
+from cacboost import devices, dickson, netlists, parts, specification
 
 GENERATOR = "python3 -m cacboost.device_fit"
 
@@ -70,6 +70,23 @@ STAGE_PERIODS = 12
 # A 50 um square cap_mim_m3_1 ramped by 1 V in 1 us carries C x 1 V / 1 us
 PLATE        = 50.0
 RAMP         = 1e-6
+
+# Two complementary clock driver chains tapered by parts.TAPER from VDRV.
+# Every inverter has the PMOS/NMOS ratio of the sized driver (88.0 um over
+# 25.805 um), fingers of at most 4 um as parts.driver_area assumes, and a
+# first inverter of at least CHAIN_FIRST of NMOS. The chain depth follows
+# the width, so the fit chain and the sized one both have three inverters.
+# The load per um of last NMOS is the sized pump's phase load at tt
+# (7.10 pF on 25.805 um), which cacboost sizes for a 2.4 ns edge.
+CHAIN_RATIO   = 3.4
+CHAIN_FIRST   = 1.0         # um
+CHAIN_FINGER  = 4.0         # um
+CHAIN_NMOS    = 16.0        # um, last inverter of the fit
+CHAIN_LOAD    = 0.275e-12   # F per um of last NMOS
+CHAIN_EDGE    = 0.3e-9      # bench clock edge, as the chain's inner edges
+CHAIN_CLOCK   = 8e6
+CHAIN_SKIP    = 1           # periods before the mean
+CHAIN_PERIODS = 3
 
 
 # --------------------------------------------------------------------------
@@ -131,6 +148,63 @@ def stage_deck(corner, vdd):
               f".meas tran driver avg v(isup) from={begin:.6g} to={end:.6g}",
               ".end"]
     return netlists.Deck("\n".join(lines) + "\n", ("forward", "driver"))
+
+
+def chain_widths(nmos, pmos):
+    """NMOS and PMOS widths of a tapered chain, first inverter to last, um."""
+    widths = [(nmos, pmos)]
+    while widths[-1][0] / parts.TAPER >= CHAIN_FIRST:
+        widths.append((widths[-1][0] / parts.TAPER, widths[-1][1] / parts.TAPER))
+    return widths[::-1]
+
+
+def chain_lines(name, clock, output, nmos, pmos):
+    widths = chain_widths(nmos, pmos)
+    lines = []
+    node = clock
+    for index, (n_width, p_width) in enumerate(widths, 1):
+        drive = output if index == len(widths) else f"{name}{index}"
+        for kind, width, source in (("n", n_width, "0"), ("p", p_width, "rail")):
+            fingers = max(1, math.ceil(width / CHAIN_FINGER - 1e-9))
+            lines.append(_instance(f"X{name}{kind}{index}", drive, node, source, source, kind,
+                                   width, fingers))
+        node = drive
+    return lines
+
+
+def chain_deck(corner, swing, nmos, pmos, load, chains=2):
+    """Tapered chains from a rail of `swing` into `load` each, complementary."""
+    period = 1.0 / CHAIN_CLOCK
+    edge = CHAIN_EDGE
+    high = period / 2 - edge
+    begin, end = CHAIN_SKIP * period, CHAIN_PERIODS * period
+    lines = netlists.deck_head("tapered clock driver chains from VDRV", corner)
+    lines += [f"VDRV rail 0 {swing:g}",
+              f"VCLOCKA ina 0 PULSE(0 {swing:g} 0 {edge:g} {edge:g} {high:g} {period:g})",
+              f"VCLOCKB inb 0 PULSE({swing:g} 0 0 {edge:g} {edge:g} {high:g} {period:g})"]
+    for name in "ab"[:chains]:
+        lines += chain_lines(name, f"in{name}", f"out{name}", nmos, pmos)
+        lines.append(f"CLOAD{name} out{name} 0 {load:g}")
+    lines += [f".tran {edge / 20:.6g} {end:.6g}",
+              f".meas tran rail avg i(VDRV) from={begin:.6g} to={end:.6g}",
+              ".end"]
+    return netlists.Deck("\n".join(lines) + "\n", ("rail",))
+
+
+def chain_charge(corner, swing, nmos, pmos, load, folder, chains=2):
+    """Charge of a complementary chain pair from VDRV beyond C x V a transition, C.
+
+    One chain alone toggles each node once a period, as the pair does in one
+    transition, so a run of one chain gives the same figure.
+    """
+    figures = netlists.run_deck(chain_deck(corner, swing, nmos, pmos, load, chains), folder)
+    drawn = -figures["rail"] / CHAIN_CLOCK / chains
+    extra = drawn - load * swing
+    if not extra > 0:
+        raise netlists.SimulationError(f"{folder}: the driver chains draw no charge beyond "
+                                       f"their load ({drawn:.4g} C a transition against "
+                                       f"{load * swing:.4g} C)")
+    return extra
 
 
 def capacitor_deck(corner):
@@ -209,7 +283,14 @@ def fit_corner(job):
         raise netlists.SimulationError(f"{name}: the stage run gives no top-node parasitic "
                                        f"({extra:.4g} C a rise against {reversion:.4g} C "
                                        f"of reversion)")
+
+    # Driver chains at the VDRV swing of the default specification
+    swing = min(corner.vdd, specification.load().driver_rail)
+    pmos = CHAIN_RATIO * CHAIN_NMOS
+    charge = chain_charge(corner, swing, CHAIN_NMOS, pmos, CHAIN_LOAD * CHAIN_NMOS,
+                          folder / "chains")
     entry = {"temperature": corner.temp, "vdd": corner.vdd, "top_per_width": top,
+             "driver_per_width": charge / (CHAIN_NMOS + pmos) / swing,
              "plate_capacitance": capacitance(corner, folder / "capacitor")}
     for label, device in SWITCHES.items():
         entry[label] = dataclasses.asdict(fitted[device])

@@ -95,6 +95,7 @@ class Process:
     top_per_width: float   # F per um of switch width on a stage top node
     capacitance_scale: float = 1.0   # MIM capacitance against tt
     diodes:        tuple = ()        # (device, Transistor) of the 1.8 V diodes
+    driver_per_width: float = math.nan   # F per um of last-inverter width, driver chains
 
     def diode(self, device):
         """Figures of a classic chain's diode device."""
@@ -149,16 +150,18 @@ def _process(corner, path, stamp):
     where = f"{path}, corner {corner}"
     try:
         top = float(entry["top_per_width"])
+        driver = float(entry["driver_per_width"])
         scale = float(entry["capacitance_scale"])
         temperature = float(entry["temperature"])
         vdd = float(entry["vdd"])
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"{where}: unreadable corner figures ({error})") from None
-    if top <= 0 or scale <= 0:
-        raise ModelError(f"{where}: top_per_width and capacitance_scale must be positive")
+    if not (top > 0 and driver > 0 and scale > 0):
+        raise ModelError(f"{where}: top_per_width, driver_per_width and capacitance_scale "
+                         f"must be positive")
     return Process(corner, temperature, vdd, _transistor(entry.get("nmos"), f"{where}, nmos"),
                    _transistor(entry.get("pmos"), f"{where}, pmos"), top, scale,
-                   _diodes(entry.get("diodes", {}), where))
+                   _diodes(entry.get("diodes", {}), where), driver)
 
 
 def _diodes(table, where):

@@ -196,7 +196,7 @@ def driver_sizes(design, spec, corners):
 
 def driver_charge(design, nmos, pmos, corner):
     """Charge of all chains of one transition, C."""
-    return design.halves * parts.driver_charge(nmos + pmos, corner.process.top_per_width,
+    return design.halves * parts.driver_charge(nmos + pmos, corner.process.driver_per_width,
                                                corner.swing)
 
 

@@ -49,7 +49,6 @@ RING_WIDTH           = 1.5         # a VSS ring and its clearance around an arra
 
 # Clock driver chains
 TAPER                = 4.0
-CROWBAR_SHARE        = 0.2         # short-circuit charge for equal input and output edges
 DRIVER_AREA_PER_WIDTH = 1.0        # um2 a um of device width, fingers at 4 um
 DRIVER_GROUP_AREA    = 150.0       # wells and rings of one chain
 
@@ -201,12 +200,14 @@ def edge_time(load, width, transistor, swing, length):
 def driver_charge(width, per_width, swing):
     """Charge that both chains draw from VDRV on one transition, C.
 
-    Every node of a tapered chain toggles on a transition. Across the two
-    complementary chains as many nodes rise as fall, so one chain's node
-    capacitance is charged once from the rail, with the crowbar share.
+    `per_width` is the corner's fitted driver_per_width: the charge of both
+    chains beyond the phase load's C x V, per um of last-inverter NMOS and
+    PMOS width and per volt of swing, with every node and the crowbar.
     """
-    nodes = width * per_width * TAPER / (TAPER - 1)
-    return nodes * swing * (1 + CROWBAR_SHARE)
+    if not per_width > 0:
+        raise ModelError(f"the driver charge per width must be positive, not {per_width!r}; "
+                         f"python3 -m cacboost.device_fit fits it")
+    return width * per_width * swing
 
 
 def driver_area(width):

@@ -74,5 +74,6 @@ def test_committed_figures_match_a_fresh_fit(tmp_path):
             assert getattr(getattr(fresh, kind), field) == pytest.approx(
                 getattr(getattr(committed, kind), field), rel=0.01), f"{kind} {field}"
     assert fresh.top_per_width == pytest.approx(committed.top_per_width, rel=0.01)
+    assert fresh.driver_per_width == pytest.approx(committed.driver_per_width, rel=0.01)
     assert fresh.capacitance_scale == pytest.approx(1.0, rel=1e-9)
     assert "cacboost.device_fit" in json.loads(out.read_text())["generated_by"]

@@ -149,8 +149,19 @@ def test_driver_width_meets_its_edge_exactly():
 
 
 def test_driver_charge_hand_calculation():
-    # 100 um of last inverter: 100 x 1.25 fF x 4/3 x 3.0 V x 1.2 = 0.6 pC
-    assert parts.driver_charge(100.0, 1.25e-15, 3.0) == pytest.approx(0.6e-12)
+    # 100 um of last inverter at 3.3 fF/um: 100 x 3.3 fF x 3.0 V = 0.99 pC
+    assert parts.driver_charge(100.0, 3.3e-15, 3.0) == pytest.approx(0.99e-12)
+
+
+@pytest.mark.parametrize("per_width", [0.0, -3.3e-15, math.nan, CORNER.driver_per_width])
+def test_driver_charge_refuses_an_unfitted_figure(per_width):
+    # A Process built without the figure carries NaN
+    with pytest.raises(ModelError, match="device_fit"):
+        parts.driver_charge(100.0, per_width, 3.0)
+
+
+def test_driver_charge_takes_the_least_positive_figure():
+    assert parts.driver_charge(100.0, 1e-30, 3.0) == pytest.approx(3e-28)
 
 
 def test_edge_refuses_a_swing_without_drive():
