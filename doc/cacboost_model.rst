@@ -193,9 +193,57 @@ figures below.
   input to output with 1 ns edges at 8 MHz. It is the driver charge above the forwarded
   charge, less the model's own reversion at 1 ns.
 - The MIM capacitance against tt, from a 50 um square cap_mim_m3_1 charged by a ramp.
+- The clock driver charge per um of last-inverter NMOS and PMOS width per volt of swing,
+  from two complementary chains tapered by 4 on the 3.0 V driver rail. Each inverter has
+  3.4 times as much PMOS as NMOS width, L 0.5 um and fingers of at most 4 um. The last
+  inverter has 16 um of NMOS into 4.4 pF, the sized pump's phase load per um, and the first
+  keeps at least 1 um, which gives three inverters as in the sized chain. A bench clock of
+  8 MHz with 0.3 ns edges drives them for three periods. The figure is the mean rail
+  current over the last two periods, less the load's C x V, per transition.
 
 ``tests/test_model_ngspice.py`` fits tt again and holds the committed figures to it within
-1 %.
+1 %. The fit of every lock corner takes about 5 s with three corners at once.
+
+The driver figures are listed in the table below, from ``python3 -m cacboost.device_fit
+--jobs 3``. Each row gives the charge of the sized last inverter (25.805 um NMOS, 88.0 um
+PMOS) at 3.0 V from the figure, and from ngspice on one chain of that size into the
+corner's phase load of three 2.366 pF stage capacitors, the run of
+``tests/test_driver_charge.py::test_figure_matches_one_chain_of_the_sized_stage``, which
+holds the two within 10 %. The same test file holds the tt figure within 30 % of a hand
+calculation of the sized chain's gate, overlap and drain junction capacitance, 1.191 pC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Figure, fF/um
+     - Sized chain, pC
+     - ngspice, pC
+   * - tt
+     - 3.301
+     - 1.127
+     - 1.120
+   * - ss_cold_3v0
+     - 3.162
+     - 1.080
+     - 1.076
+   * - ss_hot_3v0
+     - 3.330
+     - 1.137
+     - 1.130
+   * - ff_cold_3v6
+     - 3.328
+     - 1.136
+     - 1.125
+   * - ff_hot_3v6
+     - 3.532
+     - 1.206
+     - 1.188
+   * - ff_hot_3v0
+     - 3.532
+     - 1.206
+     - 1.188
 
 4. Comparison with ngspice
 ==========================

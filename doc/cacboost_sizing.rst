@@ -80,8 +80,9 @@ that gives each figure.
        the step-input square-law relation.
      - plan 5.2
    * - driver charge
-     - Node capacitance of a chain tapered by 4, charged once a transition at the swing,
-       with a crowbar share of a fifth. At most 6 pC a transition.
+     - The last inverters' NMOS and PMOS width times the swing times the corner's fitted
+       charge per um and volt of two chains tapered by 4 (``cacboost/device_figures.json``,
+       ``doc/cacboost_model.rst`` section 3). At most 6 pC a transition.
      - finding R21
    * - VDRV decoupling
      - The charge of one transition (phase load and driver) over a 0.3 V droop. It sits
@@ -312,12 +313,12 @@ ss_hot_3v0 and f_boost 9.883 MHz at ff_cold_3v6. The rows are listed in the tabl
      - met
    * - noload_supply_current
      - 40 uA
-     - 27.1 uA
-     - ff_cold_3v6
+     - 27.3 uA
+     - ff_hot_3v6
      - met
    * - efficiency
      - 25 %
-     - 43.4 %
+     - 41.8 %
      - ff_hot_3v6
      - met
    * - area
@@ -357,9 +358,12 @@ The steady state, the supply current, the boost peak and t90 come from the model
 ten generated pumps. The oscillator, the clock driver, the VDRV decoupling, the off-state
 decay and the area are hand models in ``cacboost.parts``. Each has a hand calculation or a
 second integration at one point in ``tests/test_parts.py``, and the stage area lies within
-5 % of the drawn ``pump_stage``. No simulation of the block has checked them yet. The tap
-figures of section 2.1 rest on the dips of the envelope run, and the sizing does not
-compare them with the run of the drawn cell in ``doc/records/pump_core_attempt3.rst``. The
-driver charge of 0.85 pC a transition lies well under the plan's budget of about 4 pC, so
-the efficiency lies above the plan's estimate by the same token. The wells phase of the
-sequence is not modelled, so t90 and the peak hold the boost alone.
+5 % of the drawn ``pump_stage``. The driver charge per um is fitted to ngspice runs of kit
+inverter chains, and ``tests/test_driver_charge.py`` holds it to a chain of the sized last
+inverter and to a hand calculation. No simulation of the block has checked these models
+yet. The tap figures of section 2.1 rest on the dips of the envelope run, and the sizing
+does not compare them with the run of the drawn cell in
+``doc/records/pump_core_attempt3.rst``. The driver charge of 1.21 pC a transition at
+ff_hot_3v6 lies well under the plan's budget of about 4 pC, so the efficiency lies above
+the plan's estimate by the same token. The wells phase of the sequence is not modelled,
+so t90 and the peak hold the boost alone.
