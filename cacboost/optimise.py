@@ -2,10 +2,12 @@
 # optimise.py    least-area pump sizing over the specification corners
 # --------------------------------------------------------------------------
 
+import concurrent.futures
 import dataclasses
 import math
+import os
 
-from cacboost import boost, devices, dickson, parts
+from cacboost import boost, devices, dickson, parts, resistors
 from cacboost.devices import ModelError
 
 LENGTH = devices.LENGTH
@@ -15,6 +17,9 @@ GRID   = 0.005
 
 # Stage capacitance searched for the headroom, F at tt
 CAPACITANCE_RANGE = (0.2e-12, 20e-12)
+
+# Stage capacitance at which the bleeder's scaling with 1 / C is taken, F
+REFERENCE_CAPACITANCE = 1e-12
 
 # Lowest clock that the regulation search tries, Hz
 LOWEST_CLOCK = 1e3
@@ -89,6 +94,7 @@ class Corner:
     vdd:        float
     swing:      float
     strength:   float   # oscillator clock per unit W/L of its PMOS, Hz
+    resistance: float   # res_xhigh_po body at the corner over its value at 25 C
 
 
 def corner_table(spec):
@@ -98,7 +104,8 @@ def corner_table(spec):
         vdd = process.vdd
         strength = parts.oscillator_frequency(1.0, process, vdd, spec.timing_capacitance,
                                               spec.hysteresis_share)
-        table[name] = Corner(name, process, vdd, min(vdd, spec.driver_rail), strength)
+        table[name] = Corner(name, process, vdd, min(vdd, spec.driver_rail), strength,
+                             resistors.temperature_factor(process.temperature))
     return table
 
 
@@ -111,15 +118,34 @@ def fastest(corners):
 
 
 def pump(design, spec, corner, frequency, load):
-    """The model pump of one half (or the whole) at a corner."""
+    """The model pump of one half (or the whole) at a corner.
+
+    The bleeders, the divider and the tap string carry the kit's body
+    temperature terms, which ngspice leaves out; their capacitance is the
+    extracted one and does not move with temperature.
+    """
     halves = design.halves
-    return dickson.Pump(stages=design.stages, capacitance=design.capacitance / halves,
+    capacitance = design.capacitance / halves
+    factor = corner.resistance
+    plates = parts.plate_parasitics(capacitance, True, spec.stage_units)
+    return dickson.Pump(stages=design.stages, capacitance=capacitance,
                         frequency=frequency, vdd=corner.vdd, load=load / halves,
                         swing=corner.swing, edge=spec.edge,
                         output_capacitance=design.output_capacitance / halves,
-                        divider=spec.divider * halves, wells="fixed", corner=corner.name,
-                        nmos_width=design.nmos_width / halves,
-                        pmos_width=design.pmos_width / halves, length=LENGTH)
+                        divider=spec.divider * halves * factor, wells="fixed",
+                        corner=corner.name, nmos_width=design.nmos_width / halves,
+                        pmos_width=design.pmos_width / halves, length=LENGTH,
+                        top=plates[0], bottom=plates[1],
+                        bleeder=design.bleeder * factor,
+                        bleeder_capacitance=bleeder_capacitance(design),
+                        bled_from=1 if spec.first_stage_series else 2,
+                        string=spec.string_resistance * halves * factor,
+                        string_stage=string_stage(spec) - 1)
+
+
+def bleeder_capacitance(design):
+    """Extracted capacitance of one bleeder half to the substrate, F."""
+    return resistors.capacitance(resistors.drawn_length(design.bleeder))
 
 
 def clock_at(frequency, reference, corner):
@@ -152,41 +178,37 @@ def regulated_clock(design, spec, corner, load, highest):
     return parts.bracket(reaches, LOWEST_CLOCK, highest, 1.0005, BISECTIONS)[1]
 
 
-def bleeder_current(design, spec, corner):
-    """Supply current that the bleeders of the series stages cost, A."""
-    step = (spec.setpoint - corner.vdd) / design.stages
-    total = 0.0
-    for k in range(2, design.stages + 1):
-        node = corner.vdd + (k - 1) * step
-        # Two branches of two halves each; charge drawn at stage k costs k
-        # times over at the supply
-        total += k * 2 * node / (2 * design.bleeder)
-    return total
-
-
 def supply_current(design, spec, corner, frequency, load, driver_charge):
+    """The chain with its bleeders and tap string, the quiescent and the driver, A."""
     model = pump(design, spec, corner, frequency, load)
     chain = dickson.input_current(model, corner.process) * design.halves
-    return (chain + spec.run_quiescent + bleeder_current(design, spec, corner)
-            + tap_supply(design, spec, corner) + 2 * frequency * driver_charge)
+    return chain + spec.run_quiescent + 2 * frequency * driver_charge
 
 
 # --------------------------------------------------------------------------
 # Clock driver
 # --------------------------------------------------------------------------
 
-def phase_load(design, corner):
-    """Capacitance on one phase output: a stage capacitor of every stage, F."""
-    return design.stages * design.capacitance / design.halves * corner.process.capacitance_scale
+def phase_load(design, spec, corner):
+    """Capacitance on one phase output, F.
+
+    A stage capacitor of every stage with its plate and bleeder parasitics;
+    the top node's parasitic sits in series with the capacitor and is taken
+    whole, which errs high.
+    """
+    model = pump(design, spec, corner, 1e6, 0.0)
+    each = (dickson.stage_capacitance(model, corner.process)
+            + dickson.bottom_parasitic(model))
+    return design.stages * each
 
 
 def driver_sizes(design, spec, corners):
     """Last-inverter NMOS and PMOS widths that meet the edge at every corner, um."""
     # A 3 ns ramp of the bench clock rises from 10 % to 90 % in 80 % of it
     edge = 0.8 * spec.edge
-    nmos = max(parts.driver_width(phase_load(design, corner), edge, corner.process.nmos,
+    nmos = max(parts.driver_width(phase_load(design, spec, corner), edge, corner.process.nmos,
                                   corner.swing, LENGTH) for corner in corners.values())
-    pmos = max(parts.driver_width(phase_load(design, corner), edge, corner.process.pmos,
+    pmos = max(parts.driver_width(phase_load(design, spec, corner), edge, corner.process.pmos,
                                   corner.swing, LENGTH) for corner in corners.values())
 
     # Widths go up to the kit's 5 nm grid, as drawn; the exact width would
@@ -212,13 +234,16 @@ def decay_start(design, spec, corner):
 
 
 def least_bleeder(design, spec, corners):
+    """Least bleeder half at 25 C that holds R14 at every corner's temperature, ohm."""
     need = 0.0
     for corner in corners.values():
         output, node = decay_start(design, spec, corner)
         scale = corner.process.capacitance_scale
+        factor = corner.resistance
         need = max(need, parts.least_bleeder(
             spec.gate_off_max, design.capacitance * scale,
-            design.output_capacitance * scale, spec.divider, output, node))
+            design.output_capacitance * scale, spec.divider * factor, output, node)
+            / factor)
     return need
 
 
@@ -227,8 +252,9 @@ def gate_off(design, spec, corner):
     # stage outputs in off and does not enter the decay
     output, node = decay_start(design, spec, corner)
     scale = corner.process.capacitance_scale
-    return parts.off_decay(design.bleeder, design.capacitance * scale,
-                           design.output_capacitance * scale, spec.divider,
+    factor = corner.resistance
+    return parts.off_decay(design.bleeder * factor, design.capacitance * scale,
+                           design.output_capacitance * scale, spec.divider * factor,
                            output, node).worst()[0]
 
 
@@ -299,7 +325,7 @@ def tap_supply(design, spec, corner):
     level = stage_input(design, corner.vdd, spec.setpoint, top)
     # The string hangs on the output of stage top - 1, which costs top times
     # over at the supply, as a bleeder does
-    return top * parts.string_current(level, spec.string_resistance)
+    return top * parts.string_current(level, spec.string_resistance * corner.resistance)
 
 
 def tap_points(design, spec, corner, figures, stage):
@@ -353,20 +379,30 @@ def tap_figures(design, spec, corners, figures):
 # Area
 # --------------------------------------------------------------------------
 
+def stage_pairs(design, spec):
+    """Whether each stage's capacitor is a series pair, from stage 1.
+
+    Stage 1 sees VDD only and may stack its MIM layers in parallel; with
+    first_stage_series it is the same series pair as the others, so that
+    one stage cell serves every stage.
+    """
+    return [spec.first_stage_series or k > 1 for k in range(1, design.stages + 1)]
+
+
 def area(design, spec, driver):
     """Area of every part, um2, by part."""
     halves = design.halves
     capacitance = design.capacitance / halves
     nmos, pmos = design.nmos_width / halves, design.pmos_width / halves
 
-    # Stage 1 sees VDD only and stacks its MIM layers in parallel
-    series = [k > 1 for k in range(1, design.stages + 1)]
-    stages = halves * sum(parts.stage_area(capacitance, pair, nmos, pmos, LENGTH)
+    series = stage_pairs(design, spec)
+    units = spec.stage_units
+    stages = halves * sum(parts.stage_area(capacitance, pair, nmos, pmos, LENGTH, units)
                           for pair in series)
-    stage_plates = halves * sum(2 * parts.capacitor_footprint(capacitance, pair)[2]
+    stage_plates = halves * sum(2 * parts.capacitor_footprint(capacitance, pair, units)[2]
                                 for pair in series)
     output = parts.capacitor_footprint(design.output_capacitance, True)[2]
-    bleeders = halves * (design.stages - 1) * 4 * parts.resistor_area(design.bleeder)
+    bleeders = halves * sum(series) * 4 * parts.resistor_area(design.bleeder)
     divider = parts.resistor_area(spec.divider)
 
     # One well-bias cell serves both halves, so its string counts once; its
@@ -402,7 +438,7 @@ def area(design, spec, driver):
 def driver_figures(design, spec, corners):
     """Driver widths, and the VDRV decoupling that holds the rail's droop, F."""
     nmos, pmos = driver_sizes(design, spec, corners)
-    decoupling = max((phase_load(design, corner) * corner.swing
+    decoupling = max((phase_load(design, spec, corner) * corner.swing
                       + driver_charge(design, nmos, pmos, corner) / design.halves)
                      / spec.rail_droop for corner in corners.values())
     return {"nmos": nmos, "pmos": pmos, "decoupling": decoupling}
@@ -639,10 +675,26 @@ def headroom_met(design, spec, corners):
                for corner in corners.values())
 
 
-def least_capacitance(design, spec, corners):
-    """Least stage capacitance with the headroom at every corner, F, or None."""
+def bleeder_product(design, spec, corners):
+    """Least bleeder half times the stage capacitance, ohm F.
+
+    The last stage's nodes decay with 2 R C against VOUT's fixed decay, so
+    the least bleeder that holds R14 scales as 1 / C.
+    """
+    trial = dataclasses.replace(design, capacitance=REFERENCE_CAPACITANCE)
+    return least_bleeder(trial, spec, corners) * REFERENCE_CAPACITANCE
+
+
+def least_capacitance(design, spec, corners, product=None):
+    """Least stage capacitance with the headroom at every corner, F, or None.
+
+    With `product` each trial carries its own least bleeder, whose current
+    and capacitance load the stages.
+    """
     def meets(capacitance):
-        return headroom_met(dataclasses.replace(design, capacitance=capacitance), spec, corners)
+        bleeder = design.bleeder if product is None else product / capacitance
+        return headroom_met(dataclasses.replace(design, capacitance=capacitance,
+                                                bleeder=bleeder), spec, corners)
 
     low, high = CAPACITANCE_RANGE
     if not meets(high):
@@ -656,25 +708,28 @@ def candidates(spec, corners, interleaved):
     low, high = spec.frequency_range
     found = []
     for stages in spec.stages:
+        # The well-bias cell has taps for one stage count only
+        if stages != string_stage(spec):
+            continue
         for nmos in spec.nmos_widths:
             for run in spec.run_frequencies:
                 if not all(low <= clock_at(run, reference, corner) <= high
                            for corner in corners.values()):
                     continue
-                base = Design(stages, CAPACITANCE_RANGE[1], nmos, nmos * spec.pmos_ratio,
-                              run, spec.output_capacitances[0], 1e6, interleaved)
-                least = least_capacitance(base, spec, corners)
-                if least is None:
-                    continue
-                for step in spec.capacitance_steps:
-                    for output in spec.output_capacitances:
-                        design = dataclasses.replace(base, capacitance=least * step,
-                                                     output_capacitance=output)
-                        try:
-                            bleeder = least_bleeder(design, spec, corners)
-                        except ModelError:
-                            continue
-                        design = dataclasses.replace(design, bleeder=bleeder)
+                for output in spec.output_capacitances:
+                    base = Design(stages, CAPACITANCE_RANGE[1], nmos, nmos * spec.pmos_ratio,
+                                  run, output, 1e6, interleaved)
+                    try:
+                        product = bleeder_product(base, spec, corners)
+                    except ModelError:
+                        continue
+                    least = least_capacitance(base, spec, corners, product)
+                    if least is None:
+                        continue
+                    for step in spec.capacitance_steps:
+                        capacitance = least * step
+                        design = dataclasses.replace(base, capacitance=capacitance,
+                                                     bleeder=product / capacitance)
                         driver = driver_figures(design, spec, corners)
                         found.append((area(design, spec, driver)["total"], design, driver))
     # Ties in area go to the fewer stages, then the narrower switches
@@ -788,7 +843,7 @@ def constraints_of(evaluation, spec, corners):
     gate = worst({name: values["gate_off"] for name, values in figures.items()}, "max")
     edges = {}
     for corner in corners.values():
-        load = phase_load(design, corner)
+        load = phase_load(design, spec, corner)
         edges[corner.name] = max(
             parts.edge_time(load, driver["nmos"], corner.process.nmos, corner.swing, LENGTH),
             parts.edge_time(load, driver["pmos"], corner.process.pmos, corner.swing, LENGTH))
@@ -825,9 +880,11 @@ def parameters_of(evaluation, spec, corners):
     boost_slow = clock_at(evaluation.boost_clock, fast, slow)
     release_aspect = run_aspect * (1 - boost_slow / design.run_frequency)
     halves = design.halves
-    series = parts.plate_area(2 * design.capacitance / halves)
-    parallel = parts.plate_area(design.capacitance / halves / 2)
+    series = parts.plate_area(2 * design.capacitance / halves, spec.stage_units)
+    parallel = parts.plate_area(design.capacitance / halves / 2, spec.stage_units)
     output = parts.plate_area(2 * design.output_capacitance)
+    first = {} if spec.first_stage_series else {"first_mim_units": parallel[0],
+                                                "first_mim_side":  parallel[1]}
     setpoint_time = max(figures["setpoint"] for figures in evaluation.corners.values())
     parameters = {
         "stages":            design.stages,
@@ -835,8 +892,7 @@ def parameters_of(evaluation, spec, corners):
         "stage_cap":         design.capacitance / halves,
         "stage_mim_units":   series[0],
         "stage_mim_side":    series[1],
-        "first_mim_units":   parallel[0],
-        "first_mim_side":    parallel[1],
+        **first,
         "nmos_w":            design.nmos_width / halves,
         "pmos_w":            design.pmos_width / halves,
         "switch_l":          LENGTH,
@@ -844,7 +900,7 @@ def parameters_of(evaluation, spec, corners):
         "out_mim_units":     output[0],
         "out_mim_side":      output[1],
         "bleeder_r":         design.bleeder,
-        "bleeder_l":         design.bleeder / parts.RESISTOR_SHEET * parts.RESISTOR_WIDTH,
+        "bleeder_l":         resistors.drawn_length(design.bleeder),
         "divider_r":         spec.divider,
         "f_run":             design.run_frequency,
         "f_boost":           evaluation.boost_clock,
@@ -890,8 +946,12 @@ def neighbours_of(evaluation, spec, corners):
         named = f"{value * scale:g} {unit}"
         trial = dataclasses.replace(design, **{field: value})
         if field == "stages":
-            least = least_capacitance(dataclasses.replace(trial, capacitance=CAPACITANCE_RANGE[1]),
-                                      spec, corners)
+            try:
+                product = bleeder_product(trial, spec, corners)
+            except ModelError as error:
+                found[label] = f"{named}: {error}"
+                continue
+            least = least_capacitance(trial, spec, corners, product)
             if least is None:
                 found[label] = (f"{named}: no stage capacitance up to "
                                 f"{CAPACITANCE_RANGE[1] * 1e12:g} pF gives the headroom")
@@ -906,23 +966,31 @@ def neighbours_of(evaluation, spec, corners):
         found[label] = f"{named}: " + (result.failure or "meets every row with "
                                        f"{result.area['total']:.0f} um2")
     # The stage capacitance is a multiple of the least that gives the headroom
-    least = least_capacitance(dataclasses.replace(design, capacitance=CAPACITANCE_RANGE[1]),
-                              spec, corners)
+    least = least_capacitance(design, spec, corners, bleeder_product(design, spec, corners))
     found["capacitance"] = (f"{least * 1e12:.3f} pF, the least with the headroom, "
                             f"times {design.capacitance / least:.3g}")
     return found
 
 
+def searches(spec):
+    """The chosen arrangement's search and the other's, side by side where two
+    cores are free."""
+    arrangements = (spec.interleaved, not spec.interleaved)
+    if len(os.sched_getaffinity(0)) < 2:
+        return tuple(search(spec, interleaved) for interleaved in arrangements)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        return tuple(pool.map(search, (spec, spec), arrangements))
+
+
 def size(spec):
     """The least-area sizing of the specification, and the other pump arrangement."""
     corners = corner_table(spec)
-    chosen = search(spec, spec.interleaved)
+    chosen, other = searches(spec)
     if chosen.best is None:
         reasons = ", ".join(f"{count} on {reason}" for reason, count in
                             sorted(chosen.rejections.items(), key=lambda item: -item[1]))
         raise SizingError(f"no design of {chosen.candidates} meets the specification; "
                           f"{chosen.evaluated} evaluated, rejected {reasons}")
-    other = search(spec, not spec.interleaved)
     evaluation = chosen.best
     return Sizing(spec, evaluation, parameters_of(evaluation, spec, corners),
                   rows_of(evaluation, spec), constraints_of(evaluation, spec, corners),

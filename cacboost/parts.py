@@ -5,6 +5,7 @@
 import dataclasses
 import math
 
+from cacboost import resistors
 from cacboost.devices import ModelError
 
 # --------------------------------------------------------------------------
@@ -15,9 +16,14 @@ from cacboost.devices import ModelError
 MIM_AREA_CAPACITANCE = 2.0e-15     # F/um2
 MIM_EDGE_GROWTH      = 0.15        # um
 
+# MIM plate parasitics of the extracted pump_stage, per um2 of a series
+# pair's footprint: the met3 bottom plate to the substrate, and the top
+# node's wiring beyond the devices
+MIM_BOTTOM_PER_AREA  = 12.4e-18    # F/um2
+MIM_TOP_PER_AREA     = 0.0         # F/um2
+
 # res_xhigh_po at its narrowest fixed width
-RESISTOR_SHEET       = 2000.0      # ohm/sq
-RESISTOR_WIDTH       = 0.35        # um (rpm.1b)
+RESISTOR_WIDTH       = resistors.WIDTH   # um (rpm.1b)
 RESISTOR_SPACING     = 0.48        # um, poly.9
 RESISTOR_HEAD        = 2.30        # um a segment end, slot licon of 2.0 um (licon.1c)
 RESISTOR_SEGMENT     = 100.0       # um, longest body of one segment
@@ -57,14 +63,29 @@ DRIVER_GROUP_AREA    = 150.0       # wells and rings of one chain
 # Capacitors
 # --------------------------------------------------------------------------
 
-def plate_area(capacitance):
-    """Drawn area of one MIM layer of `capacitance`, um2."""
+def plate_area(capacitance, units=None):
+    """Units and unit side of one MIM layer of `capacitance`, (count, um).
+
+    By default the layer is an array of units of at most UNIT_SIDE; with
+    `units` it is that many equal units of whatever side it takes.
+    """
     if not capacitance > 0:
         raise ModelError(f"a MIM capacitance must be positive, not {capacitance!r}")
-    units = math.ceil(capacitance / (MIM_AREA_CAPACITANCE
-                                     * (UNIT_SIDE + MIM_EDGE_GROWTH) ** 2) - 1e-9)
+    if units is None:
+        units = math.ceil(capacitance / (MIM_AREA_CAPACITANCE
+                                         * (UNIT_SIDE + MIM_EDGE_GROWTH) ** 2) - 1e-9)
+    elif isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ModelError(f"a MIM unit count must be a whole number of at least 1, "
+                         f"not {units!r}")
     side = math.sqrt(capacitance / units / MIM_AREA_CAPACITANCE) - MIM_EDGE_GROWTH
     return units, side
+
+
+def plate_parasitics(capacitance, series, units=None):
+    """Top-node and phase-plate parasitics of one stage capacitor, (F, F)."""
+    units, side = plate_area(2 * capacitance if series else capacitance / 2, units)
+    plate = units * side * side
+    return plate * MIM_TOP_PER_AREA, plate * MIM_BOTTOM_PER_AREA
 
 
 def unit_footprint(side):
@@ -74,14 +95,14 @@ def unit_footprint(side):
     return width, height
 
 
-def capacitor_footprint(capacitance, series):
+def capacitor_footprint(capacitance, series, units=None):
     """Units, unit side and footprint of a stacked MIM capacitor, um2.
 
     A series pair stacks cap_mim_m3_1 under cap_mim_m3_2, each twice the
     capacitance; a parallel pair stacks two layers of half each.
     """
     layer = 2 * capacitance if series else capacitance / 2
-    units, side = plate_area(layer)
+    units, side = plate_area(layer, units)
     width, height = unit_footprint(side)
     return units, side, units * width * height
 
@@ -108,9 +129,9 @@ def switch_channel(nmos_width, pmos_width, length):
     return max(nmos, pmos) + CHANNEL_MARGIN, height
 
 
-def stage_area(capacitance, series, nmos_width, pmos_width, length):
+def stage_area(capacitance, series, nmos_width, pmos_width, length, units=None):
     """One stage: its two branch capacitors in a row beside the channel, um2."""
-    units, side, _ = capacitor_footprint(capacitance, series)
+    units, side, _ = capacitor_footprint(capacitance, series, units)
     unit_width, unit_height = unit_footprint(side)
     channel_width, channel_height = switch_channel(nmos_width, pmos_width, length)
     # The units of each branch stack north of one another
@@ -127,7 +148,7 @@ def resistor_area(resistance):
     """res_xhigh_po of `resistance` in segments inside one rpm region, um2."""
     if not resistance > 0:
         raise ModelError(f"a resistance must be positive, not {resistance!r}")
-    length = resistance / RESISTOR_SHEET * RESISTOR_WIDTH
+    length = resistors.drawn_length(resistance)
     segments = max(1, math.ceil(length / RESISTOR_SEGMENT - 1e-9))
     body = length / segments
     return segments * (RESISTOR_WIDTH + RESISTOR_SPACING) * (body + 2 * RESISTOR_HEAD)

@@ -104,7 +104,9 @@ AREA_PARTS = (
 
 def parameter_table(sizing):
     """Every parameter as (name, unit, scale, description), the taps last."""
-    table = list(PARAMETERS)
+    # A stage 1 drawn as the others' series pair has no parallel plates
+    table = [entry for entry in PARAMETERS
+             if entry[0] in sizing.parameters or not entry[0].startswith("first_mim")]
     taps = sizing.evaluation.taps
     if not taps:
         return table

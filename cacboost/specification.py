@@ -31,6 +31,7 @@ FIELDS = (
     ("block",       "edge_ns",               "edge",                 1e-9,   NUMBER, "positive"),
     ("block",       "divider_mohm",          "divider",              1e6,    NUMBER, "positive"),
     ("block",       "interleaved",           "interleaved",          None,   FLAG,   None),
+    ("block",       "first_stage_series",    "first_stage_series",   None,   FLAG,   None),
     ("block",       "corners",               "corners",              None,   NAMES,  None),
     ("limits",      "vout_min_v",            "vout_min",             1.0,    NUMBER, "positive"),
     ("limits",      "vout_max_v",            "vout_max",             1.0,    NUMBER, "positive"),
@@ -72,6 +73,7 @@ FIELDS = (
     ("search",      "nmos_width_um",         "nmos_widths",          1.0,    NUMBERS, "positive"),
     ("search",      "pmos_ratio",            "pmos_ratio",           1.0,    NUMBER, "positive"),
     ("search",      "capacitance_steps",     "capacitance_steps",    1.0,    NUMBERS, "one"),
+    ("search",      "stage_units",           "stage_units",          None,   WHOLE,  "positive"),
     ("search",      "output_capacitance_pf", "output_capacitances",  1e-12,  NUMBERS, "positive"),
     ("search",      "run_frequency_mhz",     "run_frequencies",      1e6,    NUMBERS, "positive"),
     ("search",      "frequency_range_mhz",   "frequency_range",      1e6,    NUMBERS, "positive"),
@@ -89,6 +91,9 @@ TESTS = {
 # Every field in SI units under its attribute name, and the file it came from
 Specification = dataclasses.make_dataclass(
     "Specification", [name for _, _, name, *_ in FIELDS] + ["source"], frozen=True)
+
+# Named as this module's own, so that a sizing's worker processes can take it
+Specification.__module__ = __name__
 
 
 # --------------------------------------------------------------------------

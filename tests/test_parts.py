@@ -51,9 +51,13 @@ def test_capacitor_refuses_no_capacitance():
 
 
 def test_resistor_area_hand_calculation():
-    # 20 MOhm at 2 kOhm/sq and 0.35 um: 3500 um in 35 segments of 100 um,
-    # each 0.83 um of pitch and 104.6 um long with its heads
-    assert parts.resistor_area(20e6) == pytest.approx(35 * 0.83 * 104.6, rel=1e-9)
+    # 20 MOhm at 2 kOhm/sq over the kit's 0.2712 um effective width of a
+    # 0.35 um resistor, less 224 ohm of heads: 2711.5 um in 28 segments of
+    # 96.84 um, each 0.83 um of pitch and 4.6 um of heads longer
+    length = (20e6 - 2 * 188.2 / (0.271152 + 1.41)) * 0.271152 / 2000 + 0.0592
+    assert length == pytest.approx(2711.5, abs=0.1)
+    assert parts.resistor_area(20e6) == pytest.approx(
+        28 * 0.83 * (round(length, 2) / 28 + 4.6), rel=1e-9)
 
 
 def test_resistor_refuses_negative():
