@@ -28,7 +28,10 @@ LENGTH_GRID    = 0.01      # um
 # Body temperature terms of the model card, resbody. ngspice applies none
 # of them, because the body is an expression of its terminal voltages, so
 # the sizing and the temperature variant of the benches apply them here.
-TC1            = -1.47e-3 - 5e-7 * SHEET   # 1/K
+# The card's tc1 follows the sheet of the passive corner.
+TC1_BASE       = -1.47e-3                   # 1/K
+TC1_SHEET      = 5e-7                       # 1/K per ohm/sq
+TC1            = TC1_BASE - TC1_SHEET * SHEET
 TC2            = 2.7e-6                     # 1/K2
 TNOM           = 25.0                       # C
 
@@ -41,9 +44,11 @@ EDGE_CAPACITANCE = 55e-18     # F/um of each long edge, Magic's extraction
 
 
 def _check_width(width):
-    if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > WIDTH_LOSS:
-        raise ModelError(f"a res_xhigh_po width must be a number above {WIDTH_LOSS} um, "
-                         f"not {width!r}")
+    # The crowding term is fitted down to the narrowest fixed width, and
+    # under about 0.096 um it gives a negative effective width
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not width >= WIDTH:
+        raise ModelError(f"a res_xhigh_po width must be a number of at least {WIDTH} um, "
+                         f"the kit's narrowest, not {width!r}")
 
 
 def effective_width(width=WIDTH):
@@ -76,13 +81,20 @@ def drawn_length(value, width=WIDTH):
     return round(length / LENGTH_GRID) * LENGTH_GRID
 
 
-def temperature_factor(temperature):
-    """Body resistance at `temperature` C over that at 25 C, from tc1 and tc2."""
+def temperature_factor(temperature, sheet=SHEET):
+    """Body resistance at `temperature` C over that at 25 C, from tc1 and tc2.
+
+    `sheet` is the body's ohm/sq at the passive corner, which sets tc1.
+    """
     if isinstance(temperature, bool) or not isinstance(temperature, (int, float)) \
             or not math.isfinite(temperature):
         raise ModelError(f"a temperature must be a finite number in C, not {temperature!r}")
+    if isinstance(sheet, bool) or not isinstance(sheet, (int, float)) \
+            or not math.isfinite(sheet) or not sheet > 0:
+        raise ModelError(f"a sheet resistance must be a positive number in ohm/sq, "
+                         f"not {sheet!r}")
     rise = temperature - TNOM
-    return 1.0 + TC1 * rise + TC2 * rise * rise
+    return 1.0 + (TC1_BASE - TC1_SHEET * sheet) * rise + TC2 * rise * rise
 
 
 def capacitance(length, width=WIDTH, extracted=True):
