@@ -5,7 +5,9 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -16,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 from cacboost import netlists, soa  # noqa: E402
-from pumpbench import junctions, sequence  # noqa: E402
+from pumpbench import junctions, sequence, temperature  # noqa: E402
 
 RUNS    = ROOT / "build" / "sim" / "sequence"
 RECORDS = ROOT / "doc" / "records"
@@ -27,6 +29,9 @@ RAIL_CORNER = "ff_hot_3v6"
 
 # R14 limit on the stage-3 gates with EN low
 OFF_GATE_LIMIT = 5.0
+
+# Label of a run on the netlists restored to the corner temperature
+RESTORED = "restored"
 
 TITLES = {
     "fixed":     "fixed ties one stage away",
@@ -58,6 +63,18 @@ def attempt_netlist(number, folder):
     return _export(folder, "well_bias")
 
 
+def chosen_netlist(folder):
+    """The chosen well_bias attempt, exported into `folder`, and its number."""
+    folder.mkdir(parents=True, exist_ok=True)
+    written = subprocess.run([sys.executable, str(ROOT / "xschem" / "well_bias.py"),
+                              "--out", str(folder)], check=True, capture_output=True, text=True)
+    match = re.match(r"well_bias\.py: attempt (\d+),", written.stdout)
+    if not match:
+        raise netlists.SimulationError(f"xschem/well_bias.py named no attempt: "
+                                       f"{written.stdout.strip()!r}")
+    return int(match.group(1)), _export(folder, "well_bias")
+
+
 def _export(folder, cell):
     home = pathlib.Path.home() / ".xschem"
     home.mkdir(parents=True, exist_ok=True)
@@ -77,9 +94,13 @@ def bench_of(option, corner, folder):
     return sequence.SequenceBench(corner=corner, wells=option)
 
 
-def run_all(jobs, folder, netlist=sequence.CORE_NETLIST, corners=None, options=None,
-            rail=True, step_check=None):
-    """Sequence results by (option, corner name, swing label)."""
+def sequence_runs(folder, netlist=sequence.CORE_NETLIST, corners=None, options=None,
+                  rail=True, step_check=None, restore=False):
+    """Bench, run folder and core netlist of each run, by (option, corner name, label).
+
+    With `restore`, each option also runs on the netlists restored to the
+    temperature of each hot and cold corner.
+    """
     lock = netlists.lock_corners()
     corners = corners or list(lock)
     options = options or list(LEGACY)
@@ -97,21 +118,46 @@ def run_all(jobs, folder, netlist=sequence.CORE_NETLIST, corners=None, options=N
         benches[("envelope", RAIL_CORNER, "full")] = sequence.SequenceBench(
             corner=lock[RAIL_CORNER], wells="envelope", swing=vdd)
 
+    runs = {key: (bench, folder / "_".join(key), netlist) for key, bench in benches.items()}
+    if restore:
+        for option in options:
+            for name in corners:
+                if temperature.restorable(lock[name]):
+                    key = (option, name, RESTORED)
+                    path = folder / "_".join(key)
+                    bench, core = temperature.restored_bench(
+                        benches[(option, name, "rail")], netlist, path)
+                    runs[key] = (bench, path, core)
+    return runs
+
+
+def run_all(jobs, folder, netlist=sequence.CORE_NETLIST, corners=None, options=None,
+            rail=True, step_check=None, restore=False):
+    """Sequence results by (option, corner name, label)."""
+    runs = sequence_runs(folder, netlist, corners, options, rail, step_check, restore)
+    return run_pool(runs, jobs)
+
+
+def run_pool(runs, jobs):
+    """Each run of `runs`, `jobs` at a time, as results and failures by key."""
     results, failures = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
-        for key, bench in benches.items():
-            path = pathlib.Path(folder) / "_".join(key)
-            futures[pool.submit(_timed, bench, path, netlist)] = key
+        futures = {pool.submit(_timed, bench, path, netlist): key
+                   for key, (bench, path, netlist) in runs.items()}
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
+            label = " ".join(map(_label, key))
             try:
                 results[key] = future.result()
-                print(f"{' '.join(key):<32} {results[key][1]:6.1f} s", flush=True)
+                print(f"{label:<32} {results[key][1]:6.1f} s", flush=True)
             except (netlists.SimulationError, ValueError) as error:
                 failures[key] = str(error)
-                print(f"{' '.join(key):<32} FAILED {error}", flush=True)
+                print(f"{label:<32} FAILED {error}", flush=True)
     return results, failures
+
+
+def _label(part):
+    return f"{part / 1e6:g}M" if isinstance(part, float) else str(part)
 
 
 def _timed(bench, folder, netlist):
@@ -288,6 +334,9 @@ def record(results, wells, corners, command):
         lines += envelope_sections(results, corners)
     if wells in ATTEMPTS:
         lines += attempt_sections(results, wells, corners)
+    if any((wells, name, RESTORED) in results for name in corners):
+        number = 1 + sum(bool(re.match(r"\d+\. ", line)) for line in lines)
+        lines += temperature_section(results, wells, corners, number)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -460,18 +509,120 @@ def write_records(results, corners, folder, command):
 
 
 # --------------------------------------------------------------------------
+# Temperature variant
+# --------------------------------------------------------------------------
+
+def _run_name(label):
+    return "plain" if label in ("rail", "plain") else label
+
+
+def least_margin(result):
+    """Least soa margin over every mode of a run, V."""
+    return min(result.safety[mode].soa_margin_v for mode in result.bench.modes)
+
+
+def temperature_rows(results, wells, corners):
+    rows = []
+    for name in corners:
+        for label in ("rail", RESTORED):
+            if (wells, name, label) not in results:
+                continue
+            result, seconds = results[(wells, name, label)]
+            figures = result.figures
+            factor = (f"{temperature.corner_factor(result.bench.corner):.3f}"
+                      if label == RESTORED else "")
+            rows.append([name, _run_name(label), factor,
+                         f"{(figures['boost_end'] - result.bench.clock_start) * 1e6:.1f}",
+                         f"{figures['t90'] * 1e6:.1f}", f"{figures['vout_settled']:.3f}",
+                         f"{figures['vout_min_step']:.3f}", f"{figures['gate3_off']:.3f}",
+                         _volts(least_margin(result)),
+                         _volts(result.safety["off"].soa_margin_v), f"{seconds:.0f}"])
+    header = ["corner", "run", "factor", "boost us", "t90 us", "VOUT settled",
+              "VOUT min step", "stage-3 gate off", "least margin", "off margin", "run s"]
+    return header, rows
+
+
+def temperature_section(results, wells, corners, number):
+    title = f"{number}. Temperature variant"
+    return [title, "-" * len(title), "",
+            "ngspice reads the res_xhigh_po body at its 25 C value at every temperature. At",
+            "each corner where the kit's factor moves the body by more than 1 %, the same",
+            "deck also runs on copies of the core and well-bias netlists with every",
+            "res_xhigh_po body scaled by that factor (``pumpbench.temperature``), with the",
+            "bench divider scaled alike. The longer or shorter bodies also move the model's",
+            "area capacitance, which the silicon does not. The least margin is over all",
+            "modes.", "",
+            rst_table(*temperature_rows(results, wells, corners)), ""]
+
+
+def greatest(plain, restored):
+    """Greatest figure over the corners, restored where a corner has one.
+
+    `plain` and `restored` map corner names to figures; gives (figure, name).
+    """
+    if not plain:
+        raise ValueError("no plain figures to pick from")
+    unknown = set(restored) - set(plain)
+    if unknown:
+        raise ValueError(f"restored figures of corners with no plain run: "
+                         f"{', '.join(sorted(unknown))}")
+    chosen = {name: restored.get(name, figure) for name, figure in plain.items()}
+    name = max(chosen, key=chosen.get)
+    return chosen[name], name
+
+
+# --------------------------------------------------------------------------
 # Off-state bleeder attempts
 # --------------------------------------------------------------------------
 
 def core_variant(resistance, folder):
-    """pump_core exported with bleeder halves of `resistance`, in `folder`."""
+    """pump_core exported with bleeder halves of `resistance`, in `folder`.
+
+    With no resistance the generator's own bleeder is drawn.
+    """
     folder.mkdir(parents=True, exist_ok=True)
+    bleeder = [] if resistance is None else ["--bleeder", repr(resistance)]
     subprocess.run([sys.executable, str(ROOT / "xschem" / "pump_core.py"), "--out", str(folder),
-                    "--bleeder", repr(resistance)], check=True, capture_output=True, text=True)
+                    *bleeder], check=True, capture_output=True, text=True)
     return _export(folder, "pump_core")
 
 
-def bleeder_record(attempts, corners, command):
+def bleeder_runs(values, corners, folder, restore=False):
+    """Bench, run folder and core netlist of each off-state run.
+
+    Keys are (bleeder ohm, corner name, run). With `restore`, each hot and
+    cold corner also runs restored, and the chosen well-bias attempt runs
+    on the drawn core under the key "chosen"; the attempt's number is
+    given with the runs.
+    """
+    lock = netlists.lock_corners()
+    folder = pathlib.Path(folder)
+    runs, attempt = {}, None
+    for resistance in values:
+        variant = folder / f"bleeder_{resistance / 1e6:g}M"
+        netlist = core_variant(resistance, variant)
+        for name in corners:
+            bench = sequence.SequenceBench(corner=lock[name], wells="fixed")
+            runs[(resistance, name, "plain")] = (bench, variant / name, netlist)
+    if restore:
+        chosen = folder / "chosen"
+        netlist = core_variant(None, chosen)
+        attempt, cell = chosen_netlist(chosen)
+        for name in corners:
+            bench = sequence.SequenceBench(corner=lock[name], wells="well_bias",
+                                           well_netlist=cell)
+            runs[("chosen", name, "plain")] = (bench, chosen / name, netlist)
+        for (label, name, _), (bench, path, netlist) in list(runs.items()):
+            if temperature.restorable(bench.corner):
+                restored_path = path.parent / f"{name}_{RESTORED}"
+                restored_bench, core = temperature.restored_bench(bench, netlist, restored_path)
+                runs[(label, name, RESTORED)] = (restored_bench, restored_path, core)
+    # The chosen cell's runs take four times as long, so they start first
+    runs = dict(sorted(runs.items(), key=lambda item: item[0][0] != "chosen"))
+    return runs, attempt
+
+
+def bleeder_record(values, results, corners, command):
     title = "Pump core off state, bleeder attempts"
     lines = [title, "=" * len(title), "",
              f"Generated by ``benches/pump_core_sequence.py`` from the run ``{command}``.",
@@ -483,31 +634,150 @@ def bleeder_record(attempts, corners, command):
     from cacboost import parts
     header = ["bleeder MOhm", *corners, "worst", "area um2"]
     rows = []
-    for resistance, results in attempts:
-        gates = [results[(name)].figures["gate3_off"] for name in corners]
+    for resistance in values:
+        gates = [results[(resistance, name, "plain")][0].figures["gate3_off"]
+                 for name in corners]
         rows.append([f"{resistance / 1e6:g}", *[f"{gate:.2f}" for gate in gates],
                      f"{max(gates):.2f}", f"{12 * parts.resistor_area(resistance):,.0f}"])
     lines += [rst_table(header, rows)]
     return "\n".join(lines).rstrip() + "\n"
 
 
-def run_bleeders(values, corners, jobs, folder):
+def _gates(results, label, corners, run):
+    return {name: results[(label, name, run)][0].figures["gate3_off"] for name in corners
+            if (label, name, run) in results}
+
+
+def factor_rows(corners):
     lock = netlists.lock_corners()
-    attempts = []
+    rows = []
+    for name in corners:
+        corner = lock[name]
+        factor = temperature.corner_factor(corner)
+        rows.append([name, f"{corner.temp:g}", corner.res,
+                     f"{temperature.SHEETS[corner.res]:g}", f"{factor:.3f}",
+                     RESTORED if temperature.restorable(corner) else "plain only"])
+    return ["corner", "temp C", "res", "sheet ohm/sq", "body factor", "runs"], rows
+
+
+def bleeder_temperature_rows(values, results, corners):
+    rows = []
     for resistance in values:
-        variant = folder / f"bleeder_{resistance / 1e6:g}M"
-        netlist = core_variant(resistance, variant)
-        benches = {name: sequence.SequenceBench(corner=lock[name], wells="fixed")
-                   for name in corners}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {name: pool.submit(sequence.run, bench, variant / name, netlist)
-                       for name, bench in benches.items()}
-            results = {name: future.result() for name, future in futures.items()}
-        for name in corners:
-            print(f"bleeder {resistance / 1e6:g} MOhm {name:<12} gate3_off "
-                  f"{results[name].figures['gate3_off']:.3f} V", flush=True)
-        attempts.append((resistance, results))
-    return attempts
+        plain = _gates(results, resistance, corners, "plain")
+        restored = _gates(results, resistance, corners, RESTORED)
+        for run, gates in (("plain", plain), (RESTORED, restored)):
+            worst = greatest(plain, {} if run == "plain" else restored)
+            rows.append([f"{resistance / 1e6:g}", run,
+                         *[f"{gates[name]:.2f}" if name in gates else "" for name in corners],
+                         f"{worst[0]:.2f} {worst[1]}"])
+    return ["bleeder MOhm", "run", *corners, "worst"], rows
+
+
+def off_time_constant(result):
+    """Time constant of VOUT over the off mode, from its two ends, s."""
+    start, end = result.figures["vout_end_step"], result.figures["vout_end_off"]
+    if not 0 < end < start:
+        raise ValueError(f"VOUT went from {start:.3f} V to {end:.3f} V over the off mode, "
+                         f"not a decay")
+    return result.figures["off_length"] / math.log(start / end)
+
+
+def chosen_rows(results, corners):
+    rows = []
+    for name in corners:
+        for run in ("plain", RESTORED):
+            if ("chosen", name, run) not in results:
+                continue
+            result, seconds = results[("chosen", name, run)]
+            off = result.safety["off"]
+            gate = off.classes["gate"]
+            rows.append([name, run, f"{result.figures['gate3_off']:.3f}",
+                         _volts(off.soa_margin_v), _volts(gate.value if gate else None),
+                         gate.device if gate else "", f"{result.figures['vout_end_off']:.3f}",
+                         f"{off_time_constant(result) * 1e6:.0f}",
+                         _charge(result.well_charge["off"].value, False),
+                         f"{cell_current(result, 'off') * 1e6:.2f}",
+                         _volts(least_margin(result)), f"{seconds:.0f}"])
+    header = ["corner", "run", "stage-3 gate off", "off margin", "off gate margin",
+              "gate device", "VOUT end off", "VOUT tau us", "off well charge",
+              "cell supply off uA", "least margin", "run s"]
+    return header, rows
+
+
+def decay_rows(results, corners):
+    """Off-mode time constant of VOUT, restored against plain, beside the body factor."""
+    rows = []
+    for name in corners:
+        if ("chosen", name, RESTORED) not in results:
+            continue
+        plain = off_time_constant(results[("chosen", name, "plain")][0])
+        result = results[("chosen", name, RESTORED)][0]
+        restored = off_time_constant(result)
+        rows.append([name, f"{temperature.corner_factor(result.bench.corner):.3f}",
+                     f"{plain * 1e6:.0f}", f"{restored * 1e6:.0f}", f"{restored / plain:.3f}"])
+    return ["corner", "body factor", "plain tau us", "restored tau us", "ratio"], rows
+
+
+def largest_change(values, results, corners):
+    """Largest move of the stage-3 gate figure from plain to restored, as text."""
+    moves = []
+    for label in [*values, "chosen"]:
+        plain = _gates(results, label, corners, "plain")
+        for name, gate in _gates(results, label, corners, RESTORED).items():
+            moves.append((abs(gate - plain[name]), gate - plain[name], label, name))
+    if not moves:
+        raise ValueError("no restored run to compare")
+    _, move, label, name = max(moves)
+    what = "the chosen well bias" if label == "chosen" else f"{label / 1e6:g} MOhm bleeders"
+    return f"{move:+.3f} V, with {what} at {name}"
+
+
+def bleeder_temperature_record(values, results, corners, attempt, command):
+    title = "Pump core off state at temperature"
+    lines = [title, "=" * len(title), "",
+             f"Generated by ``benches/pump_core_sequence.py`` from the run ``{command}``.",
+             "ngspice reads the res_xhigh_po body at its 25 C value at every temperature,",
+             "since the body is an expression of its terminal voltages. Each run below is",
+             "made plain and, at the hot and cold corners, on copies of the netlists with",
+             "every res_xhigh_po body scaled to the kit's tc1 and tc2 at the corner",
+             "(``pumpbench.temperature``). The bench divider, which stands for the",
+             "res_xhigh_po feedback divider, is scaled alike. The longer or shorter bodies",
+             "also move the model's area capacitance by about the same factor, which the",
+             "silicon does not. The heads keep the coefficients that ngspice applies to them.",
+             "",
+             "1. Body factor", "--------------", "",
+             "The body factor is the resistance at the corner's temperature over that at",
+             "25 C. The kit's tc1 follows the sheet of the passive corner. A restored run is",
+             f"made where the factor departs from 1 by more than "
+             f"{temperature.RESTORE_LEAST * 100:g} %.", "",
+             rst_table(*factor_rows(corners)), "",
+             "2. Bleeder attempts", "-------------------", "",
+             "Each attempt exports ``pump_core`` with every bleeder half at the resistance",
+             "given (``xschem/pump_core.py --bleeder``) and runs the sequence with the fixed",
+             "ties. The figure is the largest voltage in V from a stage-3 gate to either",
+             f"diffusion in the off mode, against the {OFF_GATE_LIMIT:g} V of plan R14. The worst of a",
+             "restored row takes the plain figure where a corner has no restored run.", "",
+             rst_table(*bleeder_temperature_rows(values, results, corners)), ""]
+    if any(key[0] == "chosen" for key in results):
+        lines += ["3. Chosen well bias", "-------------------", "",
+                  "The drawn ``pump_core`` with the chosen well-bias cell",
+                  f"(``xschem/well_bias.py`` attempt {attempt}) in the off mode. Margins are the",
+                  "least to the kit rating in V. The off gate margin is that of the gate class",
+                  "alone, and the least margin is over all modes. A current the cell draws from",
+                  "the output of stage k counts k + 1 times in its supply current. The VOUT",
+                  "time constant is the off mode's length over the log of VOUT at its start",
+                  "over VOUT at its end.", "",
+                  rst_table(*chosen_rows(results, corners)), "",
+                  "In the off mode VOUT discharges mainly through the bench divider, which the",
+                  "restored run scales with the bodies, so its time constant should follow the",
+                  "body factor. The ratio below compares them.", "",
+                  rst_table(*decay_rows(results, corners)), ""]
+    number = 4 if any(key[0] == "chosen" for key in results) else 3
+    title = f"{number}. Largest change"
+    lines += [title, "-" * len(title), "",
+              "The largest move of the stage-3 gate figure from a plain run to its restored",
+              f"run is {largest_change(values, results, corners)}.", ""]
+    return "\n".join(lines).rstrip() + "\n"
 
 
 # --------------------------------------------------------------------------
@@ -523,6 +793,9 @@ def main(argv=None):
                         help="also run this attempt at tt with the time step at one edge")
     parser.add_argument("--bleeders", nargs="+", type=float, metavar="OHM",
                         help="off-state attempts with these bleeder halves, fixed ties")
+    parser.add_argument("--restore-temperature", action="store_true",
+                        help="also run the hot and cold corners on netlists with every "
+                             "res_xhigh_po body scaled to the corner temperature")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
     parser.add_argument("--records", default=str(RECORDS), help="folder of the records")
@@ -539,13 +812,25 @@ def main(argv=None):
     if runs.exists():
         shutil.rmtree(runs)
     command = " ".join([COMMAND] + (argv if argv is not None else sys.argv[1:]))
+    restore = arguments.restore_temperature
 
     if arguments.bleeders:
-        attempts = run_bleeders(arguments.bleeders, corners, arguments.jobs, runs)
-        text = bleeder_record(attempts, corners, command)
+        planned, attempt = bleeder_runs(arguments.bleeders, corners, runs, restore)
+        results, failures = run_pool(planned, arguments.jobs)
+        for key, error in failures.items():
+            print(f"error: {' '.join(map(_label, key))}: {error}", file=sys.stderr)
+        if failures:
+            return 1
+        if restore:
+            text = bleeder_temperature_record(arguments.bleeders, results, corners, attempt,
+                                              command)
+            name = "pump_core_bleeders_temperature.rst"
+        else:
+            text = bleeder_record(arguments.bleeders, results, corners, command)
+            name = "pump_core_bleeders.rst"
         print(text)
         if not arguments.no_records:
-            path = pathlib.Path(arguments.records) / "pump_core_bleeders.rst"
+            path = pathlib.Path(arguments.records) / name
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(f"wrote {path}")
@@ -556,7 +841,7 @@ def main(argv=None):
         parser.error("--step-check needs its attempt among --wells and tt among --corners")
     results, failures = run_all(arguments.jobs, runs, corners=corners, options=options,
                                 rail=RAIL_CORNER in corners and "envelope" in options,
-                                step_check=arguments.step_check)
+                                step_check=arguments.step_check, restore=restore)
     for key, error in failures.items():
         print(f"error: {' '.join(key)}: {error}", file=sys.stderr)
     for wells in options:

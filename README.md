@@ -64,16 +64,19 @@ the `well_bias` cell and three earlier well options, and writes one record for e
 `doc/records/`. Each corner is one generated ngspice deck of `benches/pumpbench/sequence.py`,
 run on one thread, two at a time by default. Every deck holds the well junctions that
 `make junctions` reads from the drawn stage (`benches/pumpbench/junctions.py`). With
-`--bleeders` it reruns the fixed ties with other bleeder values for the off state. The
-safe-operating figure of every run comes from `cacboost.soa`, which reads the devices from
-the exported schematic netlists. `doc/pump_core.rst` gives the core, the well-bias cell,
-the testbench and the results. The tests import `pumpbench` and run the sequence at three
-corners in CI.
+`--bleeders` it reruns the fixed ties with other bleeder values for the off state. With
+`--restore-temperature` the hot and cold corners also run on copies of the netlists whose
+res_xhigh_po bodies are scaled to the kit's temperature coefficients, which ngspice does not
+apply to them (`benches/pumpbench/temperature.py`). The safe-operating figure of every run
+comes from `cacboost.soa`, which reads the devices from the exported schematic netlists.
+`doc/pump_core.rst` gives the core, the well-bias cell, the testbench and the results. The
+tests import `pumpbench` and run the sequence at three corners in CI.
 
 ```
 python3 benches/pump_core_sequence.py [--corners NAME ...] [--wells OPTION ...] [--jobs N]
                                       [--step-check ATTEMPT]
 python3 benches/pump_core_sequence.py --bleeders OHM ... [--corners NAME ...]
+                                      [--restore-temperature]
 ```
 
 ## 4. Sign-off
