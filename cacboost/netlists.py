@@ -12,7 +12,7 @@ import subprocess
 import tempfile
 import tomllib
 
-from cacboost import devices
+from cacboost import devices, resistors
 from cacboost.schematic import DEVICES, NetlistError, read_cell
 
 ROOT          = pathlib.Path(__file__).resolve().parent.parent
@@ -34,6 +34,7 @@ PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES     = ("nom", "low", "high")
 WELL_SCHEMES = ("fixed", "switched")
 STARTS       = ("regulation", "rest", "precharged")
+BLEEDERS     = ("ideal", "kit")
 
 # Auxiliary well switches, small against the stage devices, with the
 # diffusion extent that the schematic uses for ad, as, pd and ps
@@ -337,7 +338,8 @@ class ClockedBench:
 
 @dataclasses.dataclass(frozen=True)
 class StageBench(ClockedBench):
-    bleeder:            float  = 50e6
+    bleeder:            float  = 50e6      # ohm, each half of a stage pair
+    bleeders:           str    = "ideal"   # or kit, res_xhigh_po_0p35 on VSS
     wells:              str    = "fixed"
     start_outputs:      tuple  = ()
     body_windows:       tuple  = ()
@@ -346,10 +348,25 @@ class StageBench(ClockedBench):
     def windows(self):
         return super().windows() + [window[1:] for window in self.body_windows]
 
+    def bleeder_length(self):
+        """Drawn length of a kit bleeder half, um."""
+        try:
+            return resistors.drawn_length(self.bleeder)
+        except devices.ModelError as error:
+            raise NetlistError(f"kit bleeders: {error}") from None
+
     def check(self):
         super().check()
         if self.wells not in WELL_SCHEMES:
             raise NetlistError(f"wells must be one of {', '.join(WELL_SCHEMES)}")
+        if self.bleeders not in BLEEDERS:
+            raise NetlistError(f"bleeders must be one of {', '.join(BLEEDERS)}, "
+                               f"not {self.bleeders!r}")
+        if self.bleeders == "kit":
+            self.bleeder_length()
+        elif not (isinstance(self.bleeder, (int, float)) and 0 < self.bleeder < math.inf):
+            raise NetlistError(f"bleeder must be a positive, finite resistance, "
+                               f"not {self.bleeder!r}")
         if self.start_outputs and len(self.start_outputs) != self.stages:
             raise NetlistError("start_outputs needs one voltage per stage")
         if self.start != "regulation" and self.start_outputs:
@@ -643,13 +660,7 @@ def stage_bench(bench=StageBench(), netlist=STAGE_NETLIST, cells=None):
         lines.append(f"X{k} {ports} pump_stage")
     lines.append("")
 
-    # Bleeder stand-ins on the series middle nodes
-    for k, nodes in enumerate(stage_nodes, start=1):
-        for branch in "AB":
-            middle = nodes["M" + branch]
-            lines += [f"RTOP{branch}{k} {nodes[branch]} {middle} {bench.bleeder:.6g}",
-                      f"RBOT{branch}{k} {middle} {nodes['CK' + branch]} {bench.bleeder:.6g}"]
-    lines.append("")
+    lines += bleeder_lines(bench, stage_nodes) + [""]
 
     # Well switches
     for k, nodes in enumerate(stage_nodes, start=1):
@@ -672,6 +683,27 @@ def stage_bench(bench=StageBench(), netlist=STAGE_NETLIST, cells=None):
     analysis, more = _analysis_lines(bench)
     lines += analysis
     return Deck("\n".join(lines) + "\n", measures + more, stage_nodes, devices)
+
+
+def bleeder_lines(bench, stage_nodes):
+    """A bleeder across each half of each stage's series pair.
+
+    Ideal stand-ins by default; kit bleeders are res_xhigh_po_0p35 of the
+    drawn length for the bench's resistance at 25 C, on the substrate.
+    """
+    lines = []
+    for k, nodes in enumerate(stage_nodes, start=1):
+        for branch in "AB":
+            middle = nodes["M" + branch]
+            halves = (("TOP", nodes[branch], middle), ("BOT", middle, nodes["CK" + branch]))
+            for half, upper, lower in halves:
+                if bench.bleeders == "kit":
+                    lines.append(f"XR{half}{branch}{k} {upper} {lower} {nodes['VSS']} "
+                                 f"sky130_fd_pr__res_xhigh_po_0p35 "
+                                 f"L={bench.bleeder_length():.2f} mult=1")
+                else:
+                    lines.append(f"R{half}{branch}{k} {upper} {lower} {bench.bleeder:.6g}")
+    return lines
 
 
 def _output_lines(bench):

@@ -14,7 +14,7 @@ import shutil
 import sys
 import time
 
-from cacboost import boost, devices, dickson, netlists
+from cacboost import boost, devices, dickson, netlists, resistors
 from cacboost.devices import ModelError
 
 # A figure passes within 15 % of ngspice
@@ -152,10 +152,12 @@ class Generated:
     nmos_width:         float = 8.0    # um
     pmos_width:         float = 16.0   # um
     output_capacitance: float = 40e-12
+    bleeder:            float | None = None   # ohm, kit bleeders; None for the stand-ins
 
     def line(self):
+        kit = "" if self.bleeder is None else f"  kit bleeders {self.bleeder * 1e-6:g} MOhm"
         return (f"{self.name}  N {self.stages}  C {self.capacitance * 1e12:g} pF  "
-                f"f {self.frequency * 1e-6:g} MHz  load {self.load * 1e6:g} uA")
+                f"f {self.frequency * 1e-6:g} MHz  load {self.load * 1e6:g} uA{kit}")
 
 
 # Spread over 2 to 5 stages, 1 pF to 8 pF, 1 MHz to 16 MHz and 0 uA to
@@ -263,12 +265,24 @@ class Setup:
     generated: Generated
     model:     dickson.Pump
     steady:    netlists.Deck
-    boost:     netlists.Deck
+    boost:     netlists.Deck | None   # None where only the steady run is set up
     windows:   tuple   # the two output windows of the steady run, s
     periods:   int     # clock periods of the steady run
     reach:     int     # transitions of the boost run
     tail:      float   # start of the boost run's last quarter, s
     start:     tuple   # stage outputs the steady run starts from, V; empty for the estimate
+    bench:     netlists.StageBench | None = None   # the steady run's bench
+    cell:      pathlib.Path | None = None          # the generated stage cell
+
+
+def bleeder_fields(generated):
+    """Kit bleeder fields of the model pump; none for the ideal stand-ins."""
+    if generated.bleeder is None:
+        return {}
+    length = resistors.drawn_length(generated.bleeder)
+    return {"bleeder": generated.bleeder,
+            "bleeder_capacitance": resistors.capacitance(length, extracted=False),
+            "bled_from": 1}
 
 
 def model_pump(generated, stage, bench, corner=CORNER):
@@ -280,11 +294,22 @@ def model_pump(generated, stage, bench, corner=CORNER):
                         output_capacitance=bench.output_capacitance,
                         divider=2 * bench.divider, wells=bench.wells, corner=corner,
                         nmos_width=stage.device("MN1").w, pmos_width=stage.device("MP1").w,
-                        length=stage.device("MN1").l)
+                        length=stage.device("MN1").l, **bleeder_fields(generated))
 
 
-def setup(generated, folder, corner=CORNER):
-    """Stage cell, decks and model of one generated pump at a corner."""
+def base_bench(generated, lock):
+    """The block's clock at a kit corner, with kit bleeders where the pump names them."""
+    bleeders = {}
+    if generated.bleeder is not None:
+        bleeders = {"bleeder": generated.bleeder, "bleeders": "kit"}
+    return netlists.StageBench(stages=generated.stages, corner=lock,
+                               frequency=generated.frequency, edge=CLOCK_EDGE,
+                               swing=clock_swing(lock.vdd),
+                               output_capacitance=generated.output_capacitance, **bleeders)
+
+
+def steady_setup(generated, folder, corner=CORNER):
+    """Stage cell, model and steady deck of one generated pump, without the boost run."""
     lock = netlists.named_corner(corner)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -292,10 +317,8 @@ def setup(generated, folder, corner=CORNER):
     cell.write_text(netlists.stage_cell(generated.capacitance, generated.nmos_width,
                                         generated.pmos_width))
     stage = netlists.read_stage(cell)
-    base = netlists.StageBench(stages=generated.stages, corner=lock,
-                               frequency=generated.frequency, edge=CLOCK_EDGE,
-                               swing=clock_swing(lock.vdd),
-                               output_capacitance=generated.output_capacitance)
+    base = base_bench(generated, lock)
+    base.check()
     model = model_pump(generated, stage, base, corner)
     frequency = generated.frequency
 
@@ -310,6 +333,15 @@ def setup(generated, folder, corner=CORNER):
     steady = dataclasses.replace(base, load=generated.load, stop=bounds[2],
                                  start_outputs=start, output_windows=windows,
                                  supply_window=windows[1])
+    return Setup(generated, model, netlists.stage_bench(steady, cell), None, windows,
+                 lead + 2 * window, 0, math.nan, start, steady, cell)
+
+
+def setup(generated, folder, corner=CORNER):
+    """Stage cell, decks and model of one generated pump at a corner."""
+    case = steady_setup(generated, folder, corner)
+    model = case.model
+    frequency = generated.frequency
 
     # Zero-load boost at the pump's own frequency
     boosted = boost.boost(model)
@@ -317,13 +349,12 @@ def setup(generated, folder, corner=CORNER):
     reach = max(BOOST_REACH * (boosted.start + count), BOOST_LEAST)
     half = model.half_period
     tail = CLOCK_START + math.floor(TAIL_SHARE * reach) * half
+    base = base_bench(generated, case.bench.corner)
     boosting = dataclasses.replace(base, load=0.0, start="precharged",
                                    clock_start=CLOCK_START, stop=CLOCK_START + reach * half,
                                    peak=True, peak_tail=tail)
-
-    return Setup(generated, model, netlists.stage_bench(steady, cell),
-                 netlists.stage_bench(boosting, cell), windows, lead + 2 * window, reach,
-                 tail, start)
+    return dataclasses.replace(case, boost=netlists.stage_bench(boosting, case.cell),
+                               reach=reach, tail=tail)
 
 
 def start_outputs(model):
@@ -342,6 +373,11 @@ def start_outputs(model):
 
 def steady_figures(setup, figures):
     """Settled output and supply current of the steady run."""
+    return settled_output(setup, figures), figures["iin"]
+
+
+def settled_output(setup, figures):
+    """Output of the steady run's second window, once the two windows agree."""
     last = setup.generated.stages
     early = figures[f"out{last}_mean_0"]
     late = figures[f"out{last}_mean_1"]
@@ -351,7 +387,7 @@ def steady_figures(setup, figures):
         raise RunError(f"steady output not settled: {early:.4f} V from {begin * 1e6:.4g} us "
                        f"and {late:.4f} V from {middle * 1e6:.4g} us to {end * 1e6:.4g} us, "
                        f"{drift * 100:.2f} % apart against the {DRIFT * 100:g} % limit")
-    return late, figures["iin"]
+    return late
 
 
 def boost_figure(setup, figures):
@@ -536,7 +572,8 @@ def _record(outcome, extra):
     generated = outcome.generated
     return {"name": generated.name, "extra": extra, "stages": generated.stages,
             "capacitance": generated.capacitance, "frequency": generated.frequency,
-            "load": generated.load, "model": outcome.model, "ngspice": outcome.ngspice,
+            "load": generated.load, "bleeder": generated.bleeder, "model": outcome.model,
+            "ngspice": outcome.ngspice,
             "passed": outcome.passed, "summary": outcome.summary(),
             "seconds": dict(outcome.seconds)}
 
