@@ -315,6 +315,12 @@ times as many transitions as the end of the model's peak window, and its largest
 not start in the last quarter. A pump passes when its output, supply current and peak are
 all within 15 %. The list is fixed in ``cacboost/validation.py``.
 
+Each half of every stage's series pair carries a bleeder. The ten pumps take ideal 50 MOhm
+stand-ins, which draw almost nothing and add no capacitance. A generated pump given a
+bleeder resistance takes kit bleeders instead, a res_xhigh_po_0p35 of the drawn length for
+that resistance on VSS, and its model takes the same resistance with the kit model's area
+capacitance of that length. The sized chain of ``tests/test_sizing_ngspice.py`` is run so.
+
 Four extra pumps from a random draw, draw02, draw03, draw05 and draw08, all with heavy
 loads, run beside the ten. They are printed and recorded in ``validate.json`` with a flag
 that marks them as extra, but the pass count and the exit status take the ten only. A pump
