@@ -11,7 +11,7 @@ import stat
 
 import pytest
 
-from cacboost import boost, dickson, netlists, validation
+from cacboost import boost, dickson, netlists, resistors, validation
 from cacboost.schematic import NetlistError
 
 
@@ -493,3 +493,85 @@ def test_steady_run_takes_the_estimate_where_the_model_refuses(tmp_path):
         dickson.output_voltage(case.model)
     assert case.start == ()
     assert set(start_conditions(case)) >= {"out1", "vout"}
+
+
+# --------------------------------------------------------------------------
+# Kit bleeders
+# --------------------------------------------------------------------------
+
+# The default sizing's bleeder half, near 11.1 MOhm: (11.12 MOhm less both
+# heads of 224 ohm) x 0.2712 um / 2000 ohm + 0.059 um = 1507.7 um drawn
+BLEEDER        = 11.12e6
+BLEEDER_LENGTH = 1507.7
+KIT_PUMP       = dataclasses.replace(validation.PUMPS[2], name="pump03_kit", bleeder=BLEEDER)
+
+
+def kit_bench(tmp_path, **fields):
+    cell = tmp_path / "pump_stage.spice"
+    cell.write_text(netlists.stage_cell(2e-12))
+    bench = netlists.StageBench(**dict(dict(bleeder=BLEEDER, bleeders="kit"), **fields))
+    return netlists.stage_bench(bench, cell).text
+
+
+def test_stand_ins_stay_by_default(tmp_path):
+    case = validation.setup(validation.PUMPS[0], tmp_path)
+    for deck in (case.steady, case.boost):
+        assert "RTOPA1 a1 ma1 5e+07" in deck.text
+        assert "res_xhigh_po" not in deck.text
+
+
+def test_kit_bleeders_across_both_halves_of_every_stage(tmp_path):
+    lines = [line.split() for line in kit_bench(tmp_path).splitlines()
+             if "res_xhigh_po_0p35" in line]
+    assert len(lines) == 4 * netlists.StageBench.stages
+    assert lines[0][:4] == ["XRTOPA1", "a1", "ma1", "0"]
+    assert lines[1][:4] == ["XRBOTA1", "ma1", "phase1", "0"]
+    assert lines[-1][:4] == ["XRBOTB3", "mb3", "phase2", "0"]
+    for line in lines:
+        assert line[4] == "sky130_fd_pr__res_xhigh_po_0p35"
+        assert float(line[5].removeprefix("L=")) == pytest.approx(BLEEDER_LENGTH, abs=0.1)
+    assert not any(line.startswith(("RTOP", "RBOT")) for line in kit_bench(tmp_path)
+                   .splitlines())
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"bleeder": -1.0},                          "resistance must be a number above"),
+    ({"bleeder": "11e6"},                        "resistance must be a number above"),
+    ({"bleeder": None},                          "resistance must be a number above"),
+    ({"bleeder": resistors.heads()},             "resistance must be a number above"),
+    ({"bleeders": "nokit"},                      "bleeders must be one of"),
+    ({"bleeder": 0.0, "bleeders": "ideal"},      "positive, finite resistance"),
+])
+def test_garbled_bleeder_is_refused(tmp_path, fields, message):
+    with pytest.raises(NetlistError, match=message):
+        kit_bench(tmp_path, **fields)
+
+
+def test_kit_bleeder_just_above_its_heads_is_drawn(tmp_path):
+    assert "res_xhigh_po_0p35" in kit_bench(tmp_path, bleeder=resistors.heads() * 1.01)
+
+
+def test_generated_pump_with_a_garbled_bleeder_is_refused(tmp_path):
+    with pytest.raises(NetlistError):
+        validation.setup(dataclasses.replace(KIT_PUMP, bleeder=-1.0), tmp_path)
+
+
+# These need dickson.Pump with its bleeder fields
+def test_generated_pump_carries_kit_bleeders_to_both_decks(tmp_path):
+    case = validation.setup(KIT_PUMP, tmp_path)
+    for deck in (case.steady, case.boost):
+        assert deck.text.count("sky130_fd_pr__res_xhigh_po_0p35") == 4 * KIT_PUMP.stages
+
+
+def test_model_takes_the_kit_bleeders(tmp_path):
+    model = validation.setup(KIT_PUMP, tmp_path).model
+    length = resistors.drawn_length(BLEEDER)
+    assert model.bleeder == BLEEDER and model.bled_from == 1
+    assert model.bleeder_capacitance == resistors.capacitance(length, extracted=False)
+    # By hand, 0.2712 um x (1507.7 + 2.08) um x 0.106 fF/um2
+    assert model.bleeder_capacitance == pytest.approx(43.4e-15, rel=0.01)
+
+
+def test_model_without_kit_bleeders_has_none(tmp_path):
+    model = validation.setup(validation.PUMPS[2], tmp_path).model
+    assert model.bleeder is None and model.bleeder_capacitance == 0.0
