@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from cacboost import devices, dickson, netlists, parts, specification
+from cacboost import devices, dickson, netlists, parts, resistors, specification
 
 GENERATOR = "python3 -m cacboost.device_fit"
 
@@ -66,6 +66,10 @@ STAGE_CLOCK  = 8e6
 STAGE_CAP    = 2.5e-12
 STAGE_SKIP   = 8
 STAGE_PERIODS = 12
+
+# A 1000 um res_xhigh_po_0p35 at 0.1 V, well inside its voltage terms
+RESISTOR_LENGTH  = 1000.0
+RESISTOR_VOLTAGE = 0.1
 
 # A 50 um square cap_mim_m3_1 ramped by 1 V in 1 us carries C x 1 V / 1 us
 PLATE        = 50.0
@@ -217,6 +221,29 @@ def capacitor_deck(corner):
     return netlists.Deck("\n".join(lines) + "\n", ("charging",))
 
 
+def resistor_deck(corner):
+    lines = netlists.deck_head("res_xhigh_po_0p35 at a low voltage", corner)
+    lines += [f"VR r 0 {RESISTOR_VOLTAGE:g}",
+              f"XR r 0 0 sky130_fd_pr__res_xhigh_po_0p35 L={RESISTOR_LENGTH:g} mult=1",
+              f".dc VR {RESISTOR_VOLTAGE / 2:g} {RESISTOR_VOLTAGE:g} {RESISTOR_VOLTAGE / 2:g}",
+              f".meas dc current find i(VR) at={RESISTOR_VOLTAGE:g}",
+              ".end"]
+    return netlists.Deck("\n".join(lines) + "\n", ("current",))
+
+
+def resistor_scale(corner, folder):
+    """res_xhigh_po at the corner's passives over the kit's nominal sheet.
+
+    ngspice gives the body no temperature term, so the run reads the sheet
+    of the corner's passive section alone.
+    """
+    figures = netlists.run_deck(resistor_deck(corner), folder)
+    current = abs(figures["current"])
+    if not current > 0:
+        raise netlists.SimulationError(f"{folder}: the resistor run carries no current")
+    return RESISTOR_VOLTAGE / current / resistors.resistance(RESISTOR_LENGTH)
+
+
 def capacitance(corner, folder):
     """Capacitance of the test plate at a corner, F."""
     figures = netlists.run_deck(capacitor_deck(corner), folder)
@@ -291,6 +318,7 @@ def fit_corner(job):
                           folder / "chains")
     entry = {"temperature": corner.temp, "vdd": corner.vdd, "top_per_width": top,
              "driver_per_width": charge / (CHAIN_NMOS + pmos) / swing,
+             "resistor_scale": resistor_scale(corner, folder / "resistor"),
              "plate_capacitance": capacitance(corner, folder / "capacitor")}
     for label, device in SWITCHES.items():
         entry[label] = dataclasses.asdict(fitted[device])

@@ -96,6 +96,7 @@ class Process:
     capacitance_scale: float = 1.0   # MIM capacitance against tt
     diodes:        tuple = ()        # (device, Transistor) of the 1.8 V diodes
     driver_per_width: float = math.nan   # F per um of last-inverter width, driver chains
+    resistor_scale: float = 1.0      # res_xhigh_po against its nominal sheet, before temperature
 
     def diode(self, device):
         """Figures of a classic chain's diode device."""
@@ -152,16 +153,18 @@ def _process(corner, path, stamp):
         top = float(entry["top_per_width"])
         driver = float(entry["driver_per_width"])
         scale = float(entry["capacitance_scale"])
+        sheet = float(entry["resistor_scale"])
         temperature = float(entry["temperature"])
         vdd = float(entry["vdd"])
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"{where}: unreadable corner figures ({error})") from None
-    if not (top > 0 and driver > 0 and scale > 0):
-        raise ModelError(f"{where}: top_per_width, driver_per_width and capacitance_scale "
-                         f"must be positive")
+    for name, value in (("top_per_width", top), ("driver_per_width", driver),
+                        ("capacitance_scale", scale), ("resistor_scale", sheet)):
+        if not value > 0:
+            raise ModelError(f"{where}: {name} must be positive, not {value!r}")
     return Process(corner, temperature, vdd, _transistor(entry.get("nmos"), f"{where}, nmos"),
                    _transistor(entry.get("pmos"), f"{where}, pmos"), top, scale,
-                   _diodes(entry.get("diodes", {}), where), driver)
+                   _diodes(entry.get("diodes", {}), where), driver, sheet)
 
 
 def _diodes(table, where):

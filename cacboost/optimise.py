@@ -81,6 +81,7 @@ class Design:
     output_capacitance: float   # F at tt
     bleeder:            float   # ohm, each half of a series stage pair
     interleaved:        bool = False
+    divider:            float = 9e6   # ohm, feedback divider from VOUT to VSS
 
     @property
     def halves(self):
@@ -94,7 +95,7 @@ class Corner:
     vdd:        float
     swing:      float
     strength:   float   # oscillator clock per unit W/L of its PMOS, Hz
-    resistance: float   # res_xhigh_po body at the corner over its value at 25 C
+    resistance: float   # res_xhigh_po at the corner's passives and temperature over nominal
 
 
 def corner_table(spec):
@@ -104,8 +105,10 @@ def corner_table(spec):
         vdd = process.vdd
         strength = parts.oscillator_frequency(1.0, process, vdd, spec.timing_capacitance,
                                               spec.hysteresis_share)
-        table[name] = Corner(name, process, vdd, min(vdd, spec.driver_rail), strength,
-                             resistors.temperature_factor(process.temperature))
+        sheet = process.resistor_scale
+        factor = sheet * resistors.temperature_factor(process.temperature,
+                                                      sheet * resistors.SHEET)
+        table[name] = Corner(name, process, vdd, min(vdd, spec.driver_rail), strength, factor)
     return table
 
 
@@ -132,7 +135,7 @@ def pump(design, spec, corner, frequency, load):
                         frequency=frequency, vdd=corner.vdd, load=load / halves,
                         swing=corner.swing, edge=spec.edge,
                         output_capacitance=design.output_capacitance / halves,
-                        divider=spec.divider * halves * factor, wells="fixed",
+                        divider=design.divider * halves * factor, wells="fixed",
                         corner=corner.name, nmos_width=design.nmos_width / halves,
                         pmos_width=design.pmos_width / halves, length=LENGTH,
                         top=plates[0], bottom=plates[1],
@@ -242,7 +245,7 @@ def least_bleeder(design, spec, corners):
         factor = corner.resistance
         need = max(need, parts.least_bleeder(
             spec.gate_off_max, design.capacitance * scale,
-            design.output_capacitance * scale, spec.divider * factor, output, node)
+            design.output_capacitance * scale, design.divider * factor, output, node)
             / factor)
     return need
 
@@ -254,7 +257,7 @@ def gate_off(design, spec, corner):
     scale = corner.process.capacitance_scale
     factor = corner.resistance
     return parts.off_decay(design.bleeder * factor, design.capacitance * scale,
-                           design.output_capacitance * scale, spec.divider * factor,
+                           design.output_capacitance * scale, design.divider * factor,
                            output, node).worst()[0]
 
 
@@ -403,7 +406,7 @@ def area(design, spec, driver):
                                 for pair in series)
     output = parts.capacitor_footprint(design.output_capacitance, True)[2]
     bleeders = halves * sum(series) * 4 * parts.resistor_area(design.bleeder)
-    divider = parts.resistor_area(spec.divider)
+    divider = parts.resistor_area(design.divider)
 
     # One well-bias cell serves both halves, so its string counts once; its
     # allowance holds the ring
@@ -719,19 +722,33 @@ def candidates(spec, corners, interleaved):
                 for output in spec.output_capacitances:
                     base = Design(stages, CAPACITANCE_RANGE[1], nmos, nmos * spec.pmos_ratio,
                                   run, output, 1e6, interleaved)
-                    try:
-                        product = bleeder_product(base, spec, corners)
-                    except ModelError:
+                    products = {}
+                    for divider in spec.dividers:
+                        try:
+                            products[divider] = bleeder_product(
+                                dataclasses.replace(base, divider=divider), spec, corners)
+                        except ModelError:
+                            continue
+                    if not products:
                         continue
-                    least = least_capacitance(base, spec, corners, product)
+
+                    # The longest bleeder, with the slowest divider, loads the
+                    # stages most at the run clock, so its least capacitance
+                    # serves every divider; the evaluation checks each
+                    divider = max(products, key=products.get)
+                    least = least_capacitance(dataclasses.replace(base, divider=divider),
+                                              spec, corners, products[divider])
                     if least is None:
                         continue
-                    for step in spec.capacitance_steps:
-                        capacitance = least * step
-                        design = dataclasses.replace(base, capacitance=capacitance,
-                                                     bleeder=product / capacitance)
-                        driver = driver_figures(design, spec, corners)
-                        found.append((area(design, spec, driver)["total"], design, driver))
+                    for divider, product in products.items():
+                        for step in spec.capacitance_steps:
+                            capacitance = least * step
+                            design = dataclasses.replace(base, capacitance=capacitance,
+                                                         bleeder=product / capacitance,
+                                                         divider=divider)
+                            driver = driver_figures(design, spec, corners)
+                            found.append((area(design, spec, driver)["total"], design,
+                                          driver))
     # Ties in area go to the fewer stages, then the narrower switches
     found.sort(key=lambda entry: (entry[0], entry[1].stages, entry[1].nmos_width,
                                   entry[1].capacitance, entry[1].output_capacitance))
@@ -901,7 +918,8 @@ def parameters_of(evaluation, spec, corners):
         "out_mim_side":      output[1],
         "bleeder_r":         design.bleeder,
         "bleeder_l":         resistors.drawn_length(design.bleeder),
-        "divider_r":         spec.divider,
+        "divider_r":         design.divider,
+        "divider_l":         resistors.drawn_length(design.divider),
         "f_run":             design.run_frequency,
         "f_boost":           evaluation.boost_clock,
         "t1_w":              boost_aspect * spec.oscillator_length,

@@ -16,11 +16,13 @@ from cacboost.devices import ModelError
 MIM_AREA_CAPACITANCE = 2.0e-15     # F/um2
 MIM_EDGE_GROWTH      = 0.15        # um
 
-# MIM plate parasitics of the extracted pump_stage, per um2 of a series
-# pair's footprint: the met3 bottom plate to the substrate, and the top
-# node's wiring beyond the devices
-MIM_BOTTOM_PER_AREA  = 12.4e-18    # F/um2
-MIM_TOP_PER_AREA     = 0.0         # F/um2
+# MIM plate parasitics of the extracted pump_stage at 48.49 um plates, per
+# um2 of one plate: the met3 bottom plate and its pad to VSS, 16.8 aF/um2,
+# and the top node's wiring beyond the devices, 7.7 aF/um2, each with half
+# of the middle node's 3.3 aF/um2 to VSS. The bottom figure holds an edge
+# part, so it holds only near that plate size.
+MIM_BOTTOM_PER_AREA  = 18.4e-18    # F/um2
+MIM_TOP_PER_AREA     = 9.3e-18     # F/um2
 
 # res_xhigh_po at its narrowest fixed width
 RESISTOR_WIDTH       = resistors.WIDTH   # um (rpm.1b)

@@ -29,7 +29,6 @@ FIELDS = (
     ("block",       "load_ua",               "load",                 1e-6,   NUMBER, "positive"),
     ("block",       "driver_rail_v",         "driver_rail",          1.0,    NUMBER, "positive"),
     ("block",       "edge_ns",               "edge",                 1e-9,   NUMBER, "positive"),
-    ("block",       "divider_mohm",          "divider",              1e6,    NUMBER, "positive"),
     ("block",       "interleaved",           "interleaved",          None,   FLAG,   None),
     ("block",       "first_stage_series",    "first_stage_series",   None,   FLAG,   None),
     ("block",       "corners",               "corners",              None,   NAMES,  None),
@@ -75,6 +74,7 @@ FIELDS = (
     ("search",      "capacitance_steps",     "capacitance_steps",    1.0,    NUMBERS, "one"),
     ("search",      "stage_units",           "stage_units",          None,   WHOLE,  "positive"),
     ("search",      "output_capacitance_pf", "output_capacitances",  1e-12,  NUMBERS, "positive"),
+    ("search",      "divider_mohm",          "dividers",             1e6,    NUMBERS, "positive"),
     ("search",      "run_frequency_mhz",     "run_frequencies",      1e6,    NUMBERS, "positive"),
     ("search",      "frequency_range_mhz",   "frequency_range",      1e6,    NUMBERS, "positive"),
 )

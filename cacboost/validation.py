@@ -153,6 +153,7 @@ class Generated:
     pmos_width:         float = 16.0   # um
     output_capacitance: float = 40e-12
     bleeder:            float | None = None   # ohm, kit bleeders; None for the stand-ins
+    divider:            float | None = None   # ohm, VOUT to VSS; None for the bench's 9 MOhm
 
     def line(self):
         kit = "" if self.bleeder is None else f"  kit bleeders {self.bleeder * 1e-6:g} MOhm"
@@ -275,12 +276,17 @@ class Setup:
     cell:      pathlib.Path | None = None          # the generated stage cell
 
 
-def bleeder_fields(generated):
-    """Kit bleeder fields of the model pump; none for the ideal stand-ins."""
+def bleeder_fields(generated, corner=CORNER):
+    """Kit bleeder fields of the model pump; none for the ideal stand-ins.
+
+    ngspice takes the corner's resistor sheet and leaves out the body's
+    temperature terms, so the model's bleeder takes the sheet alone.
+    """
     if generated.bleeder is None:
         return {}
     length = resistors.drawn_length(generated.bleeder)
-    return {"bleeder": generated.bleeder,
+    sheet = devices.process(corner).resistor_scale
+    return {"bleeder": generated.bleeder * sheet,
             "bleeder_capacitance": resistors.capacitance(length, extracted=False),
             "bled_from": 1}
 
@@ -294,7 +300,7 @@ def model_pump(generated, stage, bench, corner=CORNER):
                         output_capacitance=bench.output_capacitance,
                         divider=2 * bench.divider, wells=bench.wells, corner=corner,
                         nmos_width=stage.device("MN1").w, pmos_width=stage.device("MP1").w,
-                        length=stage.device("MN1").l, **bleeder_fields(generated))
+                        length=stage.device("MN1").l, **bleeder_fields(generated, corner))
 
 
 def base_bench(generated, lock):
@@ -302,6 +308,8 @@ def base_bench(generated, lock):
     bleeders = {}
     if generated.bleeder is not None:
         bleeders = {"bleeder": generated.bleeder, "bleeders": "kit"}
+    if generated.divider is not None:
+        bleeders["divider"] = generated.divider / 2
     return netlists.StageBench(stages=generated.stages, corner=lock,
                                frequency=generated.frequency, edge=CLOCK_EDGE,
                                swing=clock_swing(lock.vdd),

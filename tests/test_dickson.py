@@ -406,12 +406,12 @@ def test_committed_figures_hold_every_diode_at_the_lock_corners():
     ('{"corners": {}}', "no figures for corner 'tt'"),
     ('{"corners": {"tt": {"temperature": 27, "vdd": 3.3}}}', "top_per_width"),
     ('{"corners": {"tt": {"temperature": 27, "vdd": 3.3, "top_per_width": 1e-15,'
-     ' "driver_per_width": 3e-15, "capacitance_scale": 1.0, "nmos": {"gain": 1e-4},'
+     ' "driver_per_width": 3e-15, "resistor_scale": 1.0, "capacitance_scale": 1.0, "nmos": {"gain": 1e-4},'
      ' "pmos": {}}}}', "nmos"),
     ('{"corners": {"tt": {"temperature": 27, "vdd": 3.3, "top_per_width": -1e-15,'
-     ' "driver_per_width": 3e-15, "capacitance_scale": 1.0}}}', "positive"),
+     ' "driver_per_width": 3e-15, "resistor_scale": 1.0, "capacitance_scale": 1.0}}}', "positive"),
     ('{"corners": {"tt": {"temperature": 27, "vdd": 3.3, "top_per_width": 1e-15,'
-     ' "driver_per_width": 3e-15, "capacitance_scale": 0}}}', "positive"),
+     ' "driver_per_width": 3e-15, "resistor_scale": 1.0, "capacitance_scale": 0}}}', "positive"),
 ])
 def test_garbled_figures_are_an_error(tmp_path, text, message):
     with pytest.raises(ModelError, match=message):
@@ -426,7 +426,7 @@ def test_garbled_figures_are_an_error(tmp_path, text, message):
 ])
 def test_garbled_diode_figures_are_an_error(tmp_path, diodes, message):
     entry = {"temperature": 27, "vdd": 3.3, "top_per_width": 1e-15, "driver_per_width": 3e-15,
-             "capacitance_scale": 1.0,
+             "resistor_scale": 1.0, "capacitance_scale": 1.0,
              "nmos": dataclasses.asdict(FIGURES.nmos), "pmos": dataclasses.asdict(FIGURES.pmos),
              "diodes": diodes}
     path = _figures_file(tmp_path, json.dumps({"corners": {"tt": entry}}))
@@ -441,7 +441,7 @@ def test_missing_figures_are_an_error(tmp_path):
 
 def test_figures_file_read_back(tmp_path):
     entry = {"temperature": 27, "vdd": 3.3, "top_per_width": 1e-15, "driver_per_width": 3e-15,
-             "capacitance_scale": 1.1,
+             "resistor_scale": 1.0, "capacitance_scale": 1.1,
              "nmos": dataclasses.asdict(FIGURES.nmos), "pmos": dataclasses.asdict(FIGURES.pmos)}
     path = _figures_file(tmp_path, json.dumps({"corners": {"tt": entry}}))
     read = devices.process("tt", path)
@@ -454,7 +454,7 @@ def test_figures_file_read_back(tmp_path):
 def test_diode_figures_read_back_at_a_characterisation_corner(tmp_path):
     # ff_cold_3v0 is not in the file and takes the figures of ff_cold_3v6
     entry = {"temperature": -40, "vdd": 3.6, "top_per_width": 1e-15, "driver_per_width": 3e-15,
-             "capacitance_scale": 1.1,
+             "resistor_scale": 1.0, "capacitance_scale": 1.1,
              "nmos": dataclasses.asdict(FIGURES.nmos), "pmos": dataclasses.asdict(FIGURES.pmos),
              "diodes": {"nfet_01v8_lvt": dataclasses.asdict(LOW),
                         "nfet_01v8": dataclasses.asdict(THIN)}}

@@ -80,7 +80,8 @@ def test_size_writes_the_files(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, status, message", [
-    ("divider_mohm        = 9.0", "divider_mohm        = \"9meg\"", 2, "block.divider_mohm"),
+    ("divider_mohm        = [9.0,", "divider_mohm        = [\"9meg\",", 2,
+     "search.divider_mohm"),
     ("area_um2            = 120000.0\n", "", 2, "limits.area_um2: field missing"),
     ("area_um2            = 120000.0", "area_um2            = 40000.0", 1, "no design"),
 ])

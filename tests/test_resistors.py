@@ -176,3 +176,37 @@ def test_drawn_lengths_give_their_resistance_in_ngspice(tmp_path):
     figures = netlists.run_deck(deck, tmp_path)
     for name, value in values.items():
         assert figures[f"{name}_ohm"] == pytest.approx(value, rel=0.01), name
+
+
+# --------------------------------------------------------------------------
+# Corner sheet from the device fit
+# --------------------------------------------------------------------------
+
+def test_committed_sheet_follows_the_passive_corners():
+    # The lock's slow corners take the high resistors, 2300 ohm/sq, and the
+    # fast ones the low, 1700 ohm/sq (sky130 parameters_res_high and _low)
+    from cacboost import devices
+    for name, corner in netlists.lock_corners().items():
+        expected = {"nom": 1.0, "high": 1.15, "low": 0.85}[corner.res]
+        assert devices.process(name).resistor_scale == pytest.approx(expected, rel=1e-3), name
+
+
+@pytest.mark.parametrize("value, message", [
+    (None,  "unreadable corner figures .*resistor_scale"),
+    ("two", "unreadable corner figures"),
+    (0.0,   "resistor_scale must be positive"),
+    (-1.0,  "resistor_scale must be positive"),
+])
+def test_missing_or_garbled_sheet_is_an_error(tmp_path, value, message):
+    import json
+    from cacboost import devices
+    table = json.loads(devices.FIGURES.read_text())
+    entry = table["corners"]["tt"]
+    if value is None:
+        del entry["resistor_scale"]
+    else:
+        entry["resistor_scale"] = value
+    path = tmp_path / "device_figures.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(ModelError, match=message):
+        devices.process("tt", path)

@@ -52,7 +52,7 @@ def test_default_reads_in_si_units():
     spec = specification.load()
     assert spec.load == pytest.approx(20e-6)
     assert spec.edge == pytest.approx(3e-9)
-    assert spec.divider == pytest.approx(9e6)
+    assert spec.dividers == pytest.approx((9e6, 12e6, 15e6))
     assert spec.frequency_range == pytest.approx((1e6, 16e6))
     assert "default" in spec.source
 

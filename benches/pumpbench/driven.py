@@ -85,14 +85,11 @@ def sized_pump(sizing, name, frequency, load):
     design = sizing.evaluation.design
     if design.interleaved:
         raise NetlistError("the sizing is interleaved; these benches run one chain")
-    if sizing.spec.divider != 2 * netlists.StageBench.divider:
-        raise NetlistError(f"the benches hold a {2 * netlists.StageBench.divider:g} ohm "
-                           f"divider, the sizing {sizing.spec.divider:g} ohm")
     return validation.Generated(name, stages=design.stages, capacitance=design.capacitance,
                                 frequency=frequency, load=load,
                                 nmos_width=design.nmos_width, pmos_width=design.pmos_width,
                                 output_capacitance=design.output_capacitance,
-                                bleeder=design.bleeder)
+                                bleeder=design.bleeder, divider=design.divider)
 
 
 def steady_output(generated, folder, corner):
@@ -352,13 +349,19 @@ def sizing_parts(sizing, corner_name):
     figures = sizing.evaluation.corners[corner_name]
     clock = figures["load_clock"]
     model = optimise.pump(design, spec, corner, clock, spec.load)
-    found = {"chain":     dickson.input_current(model, corner.process)
+    state = dickson.steady(model, model.load, corner.process)
+    bleeders = sum((k + 1) * current for k, current in enumerate(state.bleeders))
+    string = (model.string_stage + 1) * state.string
+
+    # The model's chain current holds the bleeders and the tap string; the
+    # bleeders are shown apart as well, the string as the taps
+    found = {"chain":     (dickson.input_current(model, corner.process) - string)
                           * design.halves,
              "driver":    2 * clock * figures["driver_charge"],
-             "bleeders":  optimise.bleeder_current(design, spec, corner),
              "quiescent": spec.run_quiescent,
-             "taps":      optimise.tap_supply(design, spec, corner)}
+             "taps":      string * design.halves}
     found["other"] = figures["load_supply"] - sum(found.values())
+    found["bleeders"] = bleeders * design.halves
     return found
 
 
