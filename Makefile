@@ -15,6 +15,8 @@ LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice)
 JUNCTIONS  := $(BUILD)/junctions/pump_core_junctions.spice
 KIT_DIODES := $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/models_diodes.spice
+SIZING     := $(BUILD)/sizing/pump_params.json
+GENERATOR  := xschem/pump_sizing.py cacboost/netlists.py cacboost/resistors.py
 
 export PDK_ROOT PDK
 
@@ -50,14 +52,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 $(BUILD)/xschem/pump_core.spice: xschem/pump_stage.sch xschem/pump_stage.sym \
                                  xschem/output_cap.sch xschem/output_cap.sym
 
-# The core schematic is written by its generator
-xschem/pump_core.sch xschem/pump_core.sym &: xschem/pump_core.py xschem/pump_stage.sym \
-                                            xschem/output_cap.sym
-	$(PYTHON) xschem/pump_core.py
+# The stage, output capacitor and core schematics are written by their
+# generators from the sizing
+xschem/pump_stage.sch: xschem/pump_stage.py $(GENERATOR) $(SIZING)
+	$(PYTHON) xschem/pump_stage.py --sizing $(SIZING)
+
+xschem/output_cap.sch: xschem/output_cap.py $(GENERATOR) $(SIZING)
+	$(PYTHON) xschem/output_cap.py --sizing $(SIZING)
+
+xschem/pump_core.sch xschem/pump_core.sym &: xschem/pump_core.py $(GENERATOR) $(SIZING) \
+                                            xschem/pump_stage.sym xschem/output_cap.sym
+	$(PYTHON) xschem/pump_core.py --sizing $(SIZING)
 
 # The well-bias schematic is written by its generator, from the attempt it
 # names as chosen
-xschem/well_bias.sch xschem/well_bias.sym &: xschem/well_bias.py xschem/pump_core.py
+xschem/well_bias.sch xschem/well_bias.sym &: xschem/well_bias.py xschem/pump_core.py \
+                                            $(GENERATOR)
 	$(PYTHON) xschem/well_bias.py
 
 # --------------------------------------------------------------------------
@@ -74,10 +84,11 @@ $(BUILD)/gds/%.gds: $(BUILD)/xschem/%.spice layout/%.py layout/*.py cacboost/sch
 # Sizing
 # --------------------------------------------------------------------------
 
-sizing: $(BUILD)/sizing/pump_params.spice
+sizing: $(SIZING)
 
-$(BUILD)/sizing/pump_params.spice: cacboost/*.py cacboost/specification.toml cacboost/device_figures.json
-	$(PYTHON) -m cacboost size --out $(dir $@)
+$(BUILD)/sizing/pump_params.spice $(SIZING) &: cacboost/*.py cacboost/specification.toml \
+                                               cacboost/device_figures.json
+	$(PYTHON) -m cacboost size --out $(BUILD)/sizing
 
 # --------------------------------------------------------------------------
 # Well junctions
@@ -89,7 +100,7 @@ junctions: $(JUNCTIONS)
 
 $(JUNCTIONS): $(BUILD)/gds/pump_stage.gds benches/pumpbench/junctions.py $(KIT_DIODES)
 	@mkdir -p $(dir $@)
-	PYTHONPATH=$(CURDIR)/benches $(PYTHON) -m pumpbench.junctions --gds $< --out $@
+	PYTHONPATH=$(CURDIR):$(CURDIR)/benches $(PYTHON) -m pumpbench.junctions --gds $< --out $@
 
 # --------------------------------------------------------------------------
 # Extracted netlists

@@ -3,16 +3,22 @@
 # --------------------------------------------------------------------------
 
 import importlib.util
+import json
 import shlex
+import subprocess
 
 import pytest
 
-from cacboost import netlists
+import pump_sizing
+from cacboost import netlists, resistors
 from conftest import ROOT
 
 CORE_NETLIST   = ROOT / "build" / "xschem" / "pump_core.spice"
 OUTPUT_NETLIST = ROOT / "build" / "xschem" / "output_cap.spice"
 GENERATOR      = ROOT / "xschem" / "pump_core.py"
+GENERATORS     = {"pump_core":  ("pump_core.sch", "pump_core.sym"),
+                  "pump_stage": ("pump_stage.sch",),
+                  "output_cap": ("output_cap.sch",)}
 
 CORE_PORTS = ["VDD", "VSS", "PH1", "PH2", "VOUT", "VMID", "OUT1", "OUT2",
               "A1", "B1", "A2", "B2", "A3", "B3",
@@ -23,10 +29,6 @@ BLEEDER_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 UPPER_MIM     = "sky130_fd_pr__cap_mim_m3_2"
 LOWER_MIM     = "sky130_fd_pr__cap_mim_m3_1"
 
-# Output capacitor, about 40 pF of 49.8 um units
-UNIT_SIDE          = 49.8
-UNITS              = 16
-OUTPUT_CAPACITANCE = 40e-12
 
 
 # --------------------------------------------------------------------------
@@ -83,12 +85,22 @@ def core():
     return read_netlist(CORE_NETLIST)
 
 
-@pytest.fixture(scope="module")
-def generator():
-    spec = importlib.util.spec_from_file_location("pump_core_generator", GENERATOR)
+def load_generator(cell):
+    # By path, since layout/pump_stage.py holds the module name pump_stage
+    spec = importlib.util.spec_from_file_location(f"{cell}_generator",
+                                                  ROOT / "xschem" / f"{cell}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="module")
+def generator():
+    return load_generator("pump_core")
+
+
+def sizing_values(*keys):
+    return pump_sizing.load(pump_sizing.SIZING, keys)
 
 
 def stage_ports(core, instance):
@@ -170,14 +182,18 @@ def test_output_cap_connections(core):
 
 
 def test_output_capacitance(core):
+    values = sizing_values("out_cap", "out_mim_units", "out_mim_side")
+    side = round(values["out_mim_side"] / netlists.PLATE_GRID) * netlists.PLATE_GRID
     halves = []
     for nodes, _, parameters in elements(core["output_cap"]).values():
-        assert float(parameters["W"]) == UNIT_SIDE and float(parameters["L"]) == UNIT_SIDE
-        assert int(parameters["m"]) == UNITS
-        side = UNIT_SIDE + netlists.MIM_EDGE_GROWTH
-        halves.append(UNITS * netlists.MIM_AREA_CAPACITANCE * side * side)
+        assert float(parameters["W"]) == pytest.approx(side)
+        assert float(parameters["L"]) == pytest.approx(side)
+        assert int(parameters["m"]) == values["out_mim_units"]
+        grown = float(parameters["W"]) + netlists.MIM_EDGE_GROWTH
+        halves.append(int(parameters["m"]) * netlists.MIM_AREA_CAPACITANCE * grown * grown)
     series = 1 / sum(1 / half for half in halves)
-    assert series == pytest.approx(OUTPUT_CAPACITANCE, rel=0.01)
+    share = netlists.PLATE_GRID / (side + netlists.MIM_EDGE_GROWTH)
+    assert series == pytest.approx(values["out_cap"], rel=share)
 
 
 # --------------------------------------------------------------------------
@@ -209,14 +225,119 @@ def test_bleeders_share_one_length_and_sit_on_vss(core, generator):
     assert {len(nodes) for nodes, _ in found.values()} == {3}
     lengths = {float(parameters["L"]) for _, parameters in found.values()}
     assert len(lengths) == 1
-    assert lengths.pop() == pytest.approx(generator.bleeder_length())
+    assert lengths.pop() == pytest.approx(generator.bleeder_length(generator.sizing()))
 
 
-def test_committed_schematic_is_the_generator_output(generator, tmp_path):
-    generator.main(["--out", str(tmp_path)])
-    for name in ("pump_core.sch", "pump_core.sym"):
-        assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), (
-            f"xschem/{name} is not what xschem/pump_core.py writes; run it")
+# --------------------------------------------------------------------------
+# Generators
+# --------------------------------------------------------------------------
+
+def committed(name):
+    """A schematic as the branch's last commit holds it."""
+    found = subprocess.run(["git", "-C", str(ROOT), "show", f"HEAD:xschem/{name}"],
+                           capture_output=True, text=True)
+    if found.returncode:
+        pytest.fail(f"git holds no committed xschem/{name}: {found.stderr.strip()}")
+    return found.stdout
+
+
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_committed_schematic_is_the_generator_output(cell, tmp_path):
+    # make rewrites the working copies from the sizing, so the commit is
+    # compared as well
+    if not pump_sizing.SIZING.is_file():
+        pytest.fail(f"{pump_sizing.SIZING} is missing; make sizing writes it")
+    assert load_generator(cell).main(["--out", str(tmp_path)]) == 0
+    for name in GENERATORS[cell]:
+        written = (tmp_path / name).read_text()
+        assert written == (ROOT / "xschem" / name).read_text(), (
+            f"xschem/{name} is not what xschem/{cell}.py writes; run it")
+        assert written == committed(name), (
+            f"the committed xschem/{name} is not what xschem/{cell}.py writes from "
+            f"the sizing; commit the generator output")
+
+
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_schematic_names_its_generator_and_sizing(cell):
+    text = (ROOT / "xschem" / GENERATORS[cell][0]).read_text()
+    assert f"generated by xschem/{cell}.py from build/sizing/pump_params.json" in text
+
+
+def changed_sizing(folder, key, value):
+    table = json.loads(pump_sizing.SIZING.read_text()) if pump_sizing.SIZING.is_file() \
+        else pytest.fail(f"{pump_sizing.SIZING} is missing; make sizing writes it")
+    if value is None:
+        del table["parameters"][key]
+    else:
+        table["parameters"][key] = value
+    path = folder / "pump_params.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+@pytest.mark.parametrize("cell", GENERATORS)
+@pytest.mark.parametrize("key, value, message", [
+    ("stages",          4,      "stages is 4; the drawn core has 3"),
+    ("stages",          2,      "stages is 2; the drawn core has 3"),
+    ("halves",          2,      "halves is 2; the drawn core has 1"),
+    ("halves",          None,   "no halves in the parameters"),
+    ("stages",          "3",    "stages is '3', not a number"),
+    ("halves",          True,   "halves is True, not a number"),
+])
+def test_generator_refuses_a_core_it_cannot_draw(cell, key, value, message, tmp_path, capsys):
+    sizing = changed_sizing(tmp_path, key, value)
+    assert load_generator(cell).main(["--sizing", str(sizing), "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.sch"))
+
+
+@pytest.mark.parametrize("cell, key, value, message", [
+    ("pump_stage", "stage_mim_units", 2,     "stage_mim_units is 2; pump_stage draws one"),
+    ("pump_stage", "stage_mim_units", 1.5,   "stage_mim_units is 1.5, not a whole count"),
+    ("pump_stage", "stage_mim_side",  None,  "no stage_mim_side in the parameters"),
+    ("pump_stage", "nmos_w",          "4",   "nmos_w is '4', not a number"),
+    ("pump_stage", "pmos_w",          0.0,   "pmos_w is 0.0 um, not a positive size"),
+    ("pump_stage", "switch_l",        None,  "no switch_l in the parameters"),
+    ("pump_stage", "stage_mim_side",  0.9,   "below the least plate of 1 um"),
+    ("output_cap", "out_mim_units",   0,     "out_mim_units is 0, not a whole count"),
+    ("output_cap", "out_mim_side",    "x",   "out_mim_side is 'x', not a number"),
+    ("pump_core",  "bleeder_r",       None,  "no bleeder_r in the parameters"),
+    ("pump_core",  "bleeder_r",       -1.0,  "bleeder_r is -1.0 ohm, not a positive resistance"),
+    ("pump_core",  "bleeder_r",       100.0, "above its heads"),
+])
+def test_generator_refuses_sizes_it_cannot_draw(cell, key, value, message, tmp_path, capsys):
+    sizing = changed_sizing(tmp_path, key, value)
+    assert load_generator(cell).main(["--sizing", str(sizing), "--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.sch"))
+
+
+def test_generators_refuse_a_missing_or_garbled_sizing(tmp_path, capsys):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"parameters": {"stages": 3,')
+    for cell in GENERATORS:
+        generator = load_generator(cell)
+        assert generator.main(["--sizing", str(tmp_path / "none.json"),
+                               "--out", str(tmp_path)]) == 1
+        assert "no sizing at" in capsys.readouterr().err
+        assert generator.main(["--sizing", str(garbled), "--out", str(tmp_path)]) == 1
+        assert "not JSON" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.sch"))
+
+
+def test_stage_fingers_are_at_most_four_um(tmp_path):
+    stage = load_generator("pump_stage")
+    for width, fingers in ((4.0, 1), (4.005, 2), (8.0, 2), (8.005, 3), (0.42, 1)):
+        sizing = changed_sizing(tmp_path, "nmos_w", width)
+        assert stage.sizes(sizing)["nmos"] == (width, fingers)
+
+
+def test_bleeder_option_stands_in_for_the_sizing(generator, tmp_path):
+    assert generator.main(["--sizing", str(tmp_path / "none.json"), "--out", str(tmp_path),
+                           "--bleeder", "12.5e6"]) == 0
+    text = (tmp_path / "pump_core.sch").read_text()
+    assert "from --bleeder 1.25e+07" in text
+    assert text.count(f"L={resistors.drawn_length(12.5e6):.2f}") == 12
 
 
 # --------------------------------------------------------------------------
@@ -224,16 +345,18 @@ def test_committed_schematic_is_the_generator_output(generator, tmp_path):
 # --------------------------------------------------------------------------
 
 def test_bleeder_length_gives_its_resistance(generator, tmp_path):
+    resistance = generator.sizing()
     corner = netlists.Corner("tt", 3.3, 27.0)
     lines = netlists.deck_head("one bleeder half", corner)
     lines += ["VTEST end 0 1",
-              f"XR1 end 0 0 {BLEEDER_MODEL} L={generator.bleeder_length():.2f} mult=1 m=1",
+              f"XR1 end 0 0 {BLEEDER_MODEL} L={generator.bleeder_length(resistance):.2f} "
+              f"mult=1 m=1",
               ".control", "op",
               "let resistance = -v(end) / i(VTEST)",
               "print resistance", ".endc", ".end"]
     figures = netlists.run_deck(netlists.Deck("\n".join(lines) + "\n", ("resistance",)),
                                 tmp_path)
-    assert figures["resistance"] == pytest.approx(generator.BLEEDER, rel=1e-3)
+    assert figures["resistance"] == pytest.approx(resistance, rel=1e-3)
 
 
 def test_core_reaches_an_operating_point(tmp_path):

@@ -12,6 +12,8 @@ if str(HERE) not in sys.path:
 
 import pump_core  # noqa: E402
 
+from cacboost import resistors  # noqa: E402
+
 # One chosen attempt is committed as xschem/well_bias.sch; each attempt is
 # written into a build folder by benches/pump_core_sequence.py --wells.
 CHOSEN   = 3
@@ -31,7 +33,7 @@ SENSE_LENGTH  = 2.0      # um, comparator pair and mirror, for matching
 SENSE_WIDTH   = 2.0      # um
 
 # Resistor segments of res_xhigh_po_0p35, length from the kit model at
-# nominal passives (xschem/pump_core.py). Each attempt names its own. The
+# nominal passives (cacboost.resistors). Each attempt names its own. The
 # comparator bias takes tap segments in attempt 1 and divider segments
 # where it is off after the wells phase.
 SEGMENTS_A_RESISTOR = 3
@@ -77,8 +79,8 @@ RES  = "sky130_fd_pr/res_xhigh_po_0p35.sym"
 
 
 def segment_length(resistance):
-    """Drawn length of a res_xhigh_po_0p35 segment, from pump_core.py."""
-    return pump_core.bleeder_length(resistance)
+    """Drawn length of a res_xhigh_po_0p35 segment, um."""
+    return resistors.drawn_length(resistance)
 
 
 # --------------------------------------------------------------------------

@@ -18,11 +18,10 @@ for folder in ("layout", "xschem"):
 
 import hv_nmos     # noqa: E402
 import hv_pmos     # noqa: E402
-import pump_core   # noqa: E402
 import pump_stage  # noqa: E402
 import tech        # noqa: E402
 
-from cacboost import parts  # noqa: E402
+from cacboost import parts, resistors  # noqa: E402
 
 STAGE_CELL = "pump_stage"
 CORE_CELL  = "pump_core_junctions"
@@ -501,14 +500,14 @@ def provisional_area(netlist, cell):
     wells = _wells_of(devices, path, cell)
     layout = db.Layout()
     layout.dbu = 0.001
-    resistors = nmos = 0.0
+    resistor_area = nmos = 0.0
     for index, device in enumerate(devices):
         if device.model == "res_xhigh_po_0p35":
             try:
                 length = device.number("l")
             except schematic.NetlistError as error:
                 raise JunctionError(str(error)) from None
-            resistors += parts.resistor_area(pump_core.bleeder_resistance(length)) * device.count
+            resistor_area += parts.resistor_area(resistors.resistance(length)) * device.count
         elif device.model == ISOLATED_NMOS:
             if device.nodes["b"] not in GROUND_NETS:
                 raise JunctionError(f"{device.where}: {device.path} sits in an isolated "
@@ -519,7 +518,7 @@ def provisional_area(netlist, cell):
             raise JunctionError(f"{device.where}: {device.path} is {device.model}, which "
                                 f"the estimate does not draw")
     n_wells = sum(shape.area for shape in wells.n_wells.values())
-    return CellArea(resistors, nmos, n_wells, str(path))
+    return CellArea(resistor_area, nmos, n_wells, str(path))
 
 
 # --------------------------------------------------------------------------
