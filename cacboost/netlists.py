@@ -87,8 +87,8 @@ def read_stage(path=STAGE_NETLIST):
 # Generated stage cell
 # --------------------------------------------------------------------------
 
-# Switch fingers of at most 4 um, as pump_stage draws its 8 um and 16 um
-# devices; MIM plate sides on a 0.01 um grid and at least capm.1 wide
+# Switch fingers of at most 4 um, as pump_stage draws them; MIM plate sides
+# on a 0.01 um grid and at least capm.1 wide
 FINGER_WIDTH    = 4.0
 PLATE_GRID      = 0.01
 PLATE_LEAST     = 1.0

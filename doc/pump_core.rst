@@ -13,9 +13,11 @@ wells and the stage nodes of each stage are ports, and the ``well_bias`` cell of
 sits beside the core and biases them. No cell of the core holds an ideal element.
 
 The schematic ``xschem/pump_core.sch`` and its symbol are written by
-``xschem/pump_core.py``, which carries the bleeder resistance as one constant.
-``xschem/output_cap.sch`` is hand-written. The instances of the core are listed in the
-table below.
+``xschem/pump_core.py``, and ``xschem/output_cap.sch`` by ``xschem/output_cap.py``, both
+from the sizing ``build/sizing/pump_params.json``, as is the stage
+(``doc/pump_stage.rst``). ``make netlists`` reruns the three whenever the sizing changes,
+and ``tests/test_one_source.py`` compares the exported netlists with it. The instances of
+the core are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -76,20 +78,24 @@ The ports of the core are listed in the table below.
 3. Output capacitor and bleeders
 ================================
 
-``output_cap`` puts 16 units of cap_mim_m3_2 over 16 units of cap_mim_m3_1, each unit
-49.8 um square like the stage plates, with the two layers joined at MID. Each layer gives
-79.84 pF at the kit's nominal density, so the pair gives 39.92 pF with each MIM at half of
-VOUT. The testbench divider ties MID to VOUT/2, as the feedback divider will.
+``output_cap`` puts out_mim_units units of cap_mim_m3_2 over as many of cap_mim_m3_1, each
+unit out_mim_side square, with the two layers joined at MID. At the committed sizing that
+is 10 units of 49.85 um, 50.00 pF a layer at the kit's nominal density, so the pair gives
+25.00 pF with each MIM at half of VOUT. The testbench divider ties MID to VOUT/2, as the
+feedback divider will.
 
-Every bleeder half is 12.5 MOhm, a res_xhigh_po_0p35 of L = 1694.73 um. The length comes
+Every bleeder half is the sizing's bleeder_r, 11.12 MOhm at the committed sizing, a
+res_xhigh_po_0p35 of L = 1507.98 um. ``cacboost.resistors.drawn_length`` gives the length
 from the kit model's body, width and head terms, and a one-resistor run at tt checks it
-(``tests/test_core_schematic.py``). The value is the least of the attempts in
-``doc/records/pump_core_bleeders.rst`` that holds every stage-3 gate at 5.0 V or less in
-the off mode at the six lock corners with the fixed ties (finding R14). The next lower
-attempt, 10 MOhm, reaches 5.13 V at ff_cold_3v6. The record gives the area of the twelve
-halves for each attempt. At 12.5 MOhm they take 22,795 um2, close to the plan's 25,000 um2
-for every resistor of the block, so the divider and the well taps are left little room. The hand model of ``cacboost`` asks for 10.54 MOhm for the same
-rule, so it sits about 20 % short of the core runs. A one-resistor ngspice run gave
+(``tests/test_core_schematic.py``). The sizing's own bleeder_l is still the body length of
+its area estimate, 1946.44 um, and is not drawn; ``tests/test_one_source.py`` holds the
+difference as a listed miss. ``xschem/pump_core.py
+--bleeder`` writes the core with another resistance, for the attempts of
+``doc/records/pump_core_bleeders.rst``. Those were run on the core as first drawn, with
+8 um and 16 um switches, 49.8 um stage plates and a 39.92 pF output capacitor. There
+12.5 MOhm was the least attempt that held every stage-3 gate at 5.0 V or less in the off
+mode at the six lock corners with the fixed ties (finding R14), and 10 MOhm reached 5.13 V
+at ff_cold_3v6. The record gives the area of the twelve halves for each attempt. A one-resistor ngspice run gave
 the same resistance at 25 C, 27 C and 100 C, since the kit's res_xhigh_po body is an
 expression of its terminal voltages and ngspice applies no temperature coefficient to it.
 In these runs the bleeders therefore move with the res corner of the lock but not with
@@ -104,7 +110,8 @@ core testbench adds them from one file, ``build/junctions/pump_core_junctions.sp
 The reader takes the isolated p-well as the deep n-well less the n-well, the tub as the
 deep n-well merged with the n-well wall that touches it, and the PMOS n-well as the
 n-well clear of the deep n-well. The three stages are drawn alike and carry the figures
-listed in the table below, from the GDS of this tree.
+listed in the table below, which ``make junctions`` printed for the stage at the committed
+sizing.
 
 .. list-table::
    :header-rows: 1
@@ -116,16 +123,16 @@ listed in the table below, from the GDS of this tree.
      - Perimeter um
    * - p-well PWk to deep n-well
      - ``sky130_fd_pr__model__parasitic__diode_pw2dn``
-     - 86.3744
-     - 37.2
+     - 71.8592
+     - 33.96
    * - substrate to deep n-well and wall
      - ``sky130_fd_pr__model__parasitic__diode_ps2dn``
-     - 156.1344
-     - 50.0
+     - 136.4352
+     - 46.76
    * - substrate to PMOS n-well NWk
      - ``sky130_fd_pr__model__parasitic__diode_pd2nw``, the nearest kit model
-     - 106.3392
-     - 42.16
+     - 79.2528
+     - 35.68
 
 The combined library of the kit holds no ps2nw. Its pd2nw ("Nwell to isolated Pwell") was
 converted from the same nwdiode model and carries the ngspice library's ps2nw figures except
@@ -151,7 +158,7 @@ less its capacitive current (ngspice's id less capcur), integrated over each mod
 period in the clocked modes. Each n+ diffusion in an isolated p-well is also the emitter of
 a parasitic NPN with the deep n-well as collector, the structure of the kit's npn_05v5. The
 testbench scores it with a shadow ``sky130_fd_pr__npn_05v5_W1p00L1p00`` of the diffusion's
-area (its ad or as, 1.16 um2 on each stage node and 4.64 um2 on each stage input), which
+area (its ad or as, 1.16 um2 on each stage node and 2.32 um2 on each stage input), which
 sees copies of the three node voltages through controlled sources and so does not load the
 core. The charge it reports is its collector transport current, ic plus cqbc.
 
@@ -339,6 +346,10 @@ The body pin of res_xhigh_po has no rating on its page and is not scored.
 
 8. Results
 ==========
+
+The results of sections 8 and 9 were run on the core as first drawn, with 8 um and 16 um
+switches, 49.8 um stage plates, a 39.92 pF output capacitor and 12.5 MOhm bleeder halves,
+and have not all been run again at the committed sizing.
 
 8.1 Choice of the well bias
 ---------------------------

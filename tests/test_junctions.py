@@ -23,7 +23,8 @@ KIT = {
 }
 EMISSION = 1.0791
 
-# Drawn stage, area um2 and perimeter um, as the equivalence decks use them
+# Junction sizes of the model equivalence decks, area um2 and perimeter um,
+# those of the stage as first drawn with 8 um and 16 um switches
 DRAWN = {"pw2dn": (86.3744, 37.2), "ps2dn": (156.1344, 50.0), "nw2ps": (106.3392, 42.16)}
 
 
@@ -69,33 +70,71 @@ TUB_CASE = {"dnwell": [(0, 0, 10, 10)], "nwell": wall(0, 0, 10, 10) + [(20, 0, 2
 # Well reader
 # --------------------------------------------------------------------------
 
-# Hand measure of the drawn stage from the generators' dimensions, um.
-# NMOS, nf 2 of 4 um by 0.5 um: diffusion 3 x 0.31 + 2 x 0.5 = 1.93 long; the
-#   cell runs from the gate pad at -(0.20 + 0.40) = -0.60 to the hvi at
-#   1.93 + 0.18 = 2.11, so 2.71 wide, and from the source strap at
-#   -(0.30 + 0.32) = -0.62 to the drain strap at 4 + 0.80 + 0.32 = 5.12, so
-#   5.74 high. The pair is 2 x 2.71 + 1.00 = 6.42 wide.
-# Tub: p-well = pair + 2 x (0.50 body clearance + 0.41 tap + 0.70 wall
-#   clearance) = 9.64 x 8.96 = 86.37 um2, perimeter 37.20 um. The deep n-well
-#   reaches 1.60 - 0.50 = 1.10 further: 11.84 x 11.16 = 132.13 um2,
-#   perimeter 2 x (11.84 + 11.16) = 46.00 um. The wall adds 0.50 outside it:
-#   12.84 x 12.16 = 156.13 um2, perimeter 50.00 um.
-# PMOS, nf 4 of 4 um by 0.5 um: 5 x 0.31 + 4 x 0.5 = 3.55 long, from -0.60
-#   to the finger n-well at 3.55 + 0.40 = 3.95, so 4.55 wide and 5.74 high;
-#   the pair is 2 x 4.55 + 1.00 = 10.10 wide. n-well = pair + 2 x (0.50 tie
-#   clearance + 0.41 tap + 0.40 margin) = 12.72 x 8.36 = 106.34 um2,
-#   perimeter 42.16 um.
-HAND = {
-    "deep":   (11.84 * 11.16, 2 * (11.84 + 11.16)),
-    "p_well": (9.64 * 8.96,   2 * (9.64 + 8.96)),
-    "tub":    (12.84 * 12.16, 2 * (12.84 + 12.16)),
-    "n_well": (12.72 * 8.36,  2 * (12.72 + 8.36)),
-}
+# Hand measure of the drawn stage from the generators' dimensions, um, for
+# switches of nf fingers of f um by L um.
+# A switch cell runs across x from the gate pad at -(0.20 + 0.40) = -0.60 to
+#   the end of its diffusion, (nf + 1) x 0.31 + nf x L, plus the hvi margin
+#   of 0.18 (NMOS) or the finger n-well margin of 0.40 (PMOS). Across y it
+#   runs from the source strap at -(0.30 + 0.32) = -0.62 to the drain strap
+#   at f + 0.80 + 0.32. A pair is two cells with 1.00 between them.
+# Tub: p-well = NMOS pair + 2 x (0.50 body clearance + 0.41 tap + 0.70 wall
+#   clearance) each way. The deep n-well reaches 1.60 - 0.50 = 1.10 further
+#   and the wall 0.50 beyond it.
+# n-well = PMOS pair + 2 x (0.50 tie clearance + 0.41 tap + 0.40 margin).
+# At 4 um NMOS in one finger and 8 um PMOS in two, L 0.5 um: the NMOS cell
+#   is 0.60 + 1.12 + 0.18 = 1.90 by 5.74, the pair 4.80 wide, the p-well
+#   8.02 x 8.96 = 71.86 um2 with 33.96 um of perimeter, the deep n-well
+#   10.22 x 11.16 = 114.06 um2 and 42.76 um, the tub 11.22 x 12.16 =
+#   136.44 um2 and 46.76 um. The PMOS cell is 0.60 + 1.93 + 0.40 = 2.93 by
+#   5.74, the pair 6.86 wide, the n-well 9.48 x 8.36 = 79.25 um2 and
+#   35.68 um. make junctions gave the same four from the drawn stage.
+def rectangle(width, height):
+    return width * height, 2 * (width + height)
 
 
-def test_drawn_wells_match_the_hand_measure(stage_gds):
+def hand_measure(netlist):
+    cell = schematic.read_cell(netlist, "pump_stage")
+    pairs = {}
+    for model, margin in (("nfet_g5v0d10v5", 0.18), ("pfet_g5v0d10v5", 0.40)):
+        devices = cell.of_model(model)
+        assert len({(device.w, device.l, device.nf) for device in devices}) == 1, model
+        device = devices[0]
+        width = 0.60 + (device.nf + 1) * 0.31 + device.nf * device.l + margin
+        height = 0.62 + device.finger_w + 0.80 + 0.32
+        pairs[model] = (2 * width + 1.00, height)
+    nmos_width, nmos_height = pairs["nfet_g5v0d10v5"]
+    pmos_width, pmos_height = pairs["pfet_g5v0d10v5"]
+    tub_margin, well_margin = 2 * (0.50 + 0.41 + 0.70), 2 * (0.50 + 0.41 + 0.40)
+    p_well = (nmos_width + tub_margin, nmos_height + tub_margin)
+    deep = (p_well[0] + 2 * 1.10, p_well[1] + 2 * 1.10)
+    return {
+        "deep":   rectangle(*deep),
+        "p_well": rectangle(*p_well),
+        "tub":    rectangle(deep[0] + 2 * 0.50, deep[1] + 2 * 0.50),
+        "n_well": rectangle(pmos_width + well_margin, pmos_height + well_margin),
+    }
+
+
+def test_hand_measure_at_the_sizing_switches(tmp_path):
+    netlist = tmp_path / "pump_stage.spice"
+    mos = ("sky130_fd_pr__{kind}fet_g5v0d10v5 W={width} L=0.5 nf={fingers}")
+    netlist.write_text("\n".join([
+        ".subckt pump_stage IN OUT CKA CKB A B MA MB PW NW VSS",
+        "XMN1 A B IN PW " + mos.format(kind="n", width=4, fingers=1),
+        "XMN2 B A IN PW " + mos.format(kind="n", width=4, fingers=1),
+        "XMP1 A B OUT NW " + mos.format(kind="p", width=8, fingers=2),
+        "XMP2 B A OUT NW " + mos.format(kind="p", width=8, fingers=2),
+        ".ends"]) + "\n")
+    found = hand_measure(netlist)
+    assert found["p_well"] == pytest.approx((8.02 * 8.96, 33.96))
+    assert found["deep"] == pytest.approx((10.22 * 11.16, 42.76))
+    assert found["tub"] == pytest.approx((11.22 * 12.16, 46.76))
+    assert found["n_well"] == pytest.approx((9.48 * 8.36, 35.68))
+
+
+def test_drawn_wells_match_the_hand_measure(stage_gds, stage_netlist):
     wells = junctions.stage_wells(stage_gds)
-    for name, (area, perimeter) in HAND.items():
+    for name, (area, perimeter) in hand_measure(stage_netlist).items():
         found = getattr(wells, name)
         assert found.area == pytest.approx(area, rel=0.01), name
         assert found.perimeter == pytest.approx(perimeter, rel=0.01), name
@@ -299,15 +338,15 @@ def test_kit_subcircuit_stalls_on_the_same_ramp(tmp_path):
     assert "timestep too small" in (tmp_path / "bench.log").read_text().lower()
 
 
-def hand_current(name, volts, kelvin):
-    """Ideal diode current of a drawn junction at the card's tref, A."""
+def hand_current(name, size, volts, kelvin):
+    """Ideal diode current of a junction of (area, perimeter) at the card's tref, A."""
     _, js, jsw = KIT[name]
-    area, perimeter = DRAWN[name]
+    area, perimeter = size
     thermal = 1.380649e-23 * kelvin / 1.602176634e-19
     return (js * area + jsw * perimeter) * math.expm1(volts / (EMISSION * thermal))
 
 
-def test_junction_file_conducts_forward(tmp_path, stage_gds):
+def test_junction_file_conducts_forward(tmp_path, stage_gds, stage_netlist):
     # At the cards' tref of 30 C the saturation currents are the cards' own.
     # Stage 1 holds its p-well, stage 2 its tub and stage 3 its n-well 0.7 V
     # forward; every other junction is at 0 V.
@@ -325,9 +364,11 @@ def test_junction_file_conducts_forward(tmp_path, stage_gds):
     figures = run_deck(Deck("\n".join(lines) + "\n", ("p_well", "tub", "n_well")), tmp_path)
 
     kelvin = 30.0 + 273.15
+    hand = hand_measure(stage_netlist)
     for figure, name in (("p_well", "pw2dn"), ("tub", "ps2dn"), ("n_well", "nw2ps")):
+        expected = hand_current(name, hand[figure], 0.7, kelvin)
         assert figures[figure] > 1e-6, figure
-        assert figures[figure] == pytest.approx(hand_current(name, 0.7, kelvin), rel=0.01), figure
+        assert figures[figure] == pytest.approx(expected, rel=0.01), figure
 
 
 # --------------------------------------------------------------------------
@@ -371,14 +412,16 @@ def test_subcircuit_needs_a_stage():
         junctions.junction_subcircuit("pump_core_junctions", UNEQUAL, stages=0)
 
 
-def test_command_line_writes_the_file(tmp_path, stage_gds, capsys):
+def test_command_line_writes_the_file(tmp_path, stage_gds, stage_netlist, capsys):
     out = tmp_path / "junctions" / "pump_core_junctions.spice"
     assert junctions.main(["--gds", str(stage_gds), "--out", str(out)]) == 0
     text = out.read_text()
     assert text.startswith("* pump_core_junctions.spice")
     assert ".model junction_nw2ps_side d" in text and ".ends pump_core_junctions" in text
-    assert "DPWB1   PW1  DN1  junction_pw2dn_bottom area=86.3744" in text
-    assert "86.3744" in capsys.readouterr().out
+    area = junctions.stage_wells(stage_gds).p_well.area
+    assert area == pytest.approx(hand_measure(stage_netlist)["p_well"][0], rel=0.01)
+    assert f"DPWB1   PW1  DN1  junction_pw2dn_bottom area={area:.10g}" in text
+    assert f"{area:.4f}" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("arguments", [[], ["--gds", "stage.gds"],

@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 import tech
+from cacboost import schematic
 
 PORTS = ["IN", "OUT", "CKA", "CKB", "A", "B", "MA", "MB", "PW", "NW", "VSS"]
 
@@ -148,26 +149,41 @@ def test_ports_are_labelled_on_metal(stage_layout):
     assert all(found.values()), found
 
 
-def test_gate_and_plate_areas_follow_the_netlist(stage_layout):
+def drawn_sizes(netlist):
+    """Gate area of the switches and plate area of each MIM layer in the netlist, um2."""
+    cell = schematic.read_cell(netlist, "pump_stage")
+    gates = sum(device.w * device.l for device in cell.devices
+                if device.model.endswith("fet_g5v0d10v5"))
+    plates = {model: sum(device.w * device.l for device in cell.of_model(model))
+              for model in ("cap_mim_m3_1", "cap_mim_m3_2")}
+    return gates, plates
+
+
+def test_gate_and_plate_areas_follow_the_netlist(stage_layout, stage_netlist):
     top = stage_layout.cell("pump_stage")
-    # Two NMOS of 8 um x 0.5 um and two PMOS of 16 um x 0.5 um
-    gates = area(top, stage_layout, "poly", "diff")
-    assert gates == pytest.approx(2 * 8 * 0.5 + 2 * 16 * 0.5, rel=1e-3)
-    # Two plates of 49.8 um x 49.8 um on each MIM layer
-    assert area(top, stage_layout, "capm") == pytest.approx(2 * 49.8 * 49.8, rel=1e-3)
-    assert area(top, stage_layout, "cap2m") == pytest.approx(2 * 49.8 * 49.8, rel=1e-3)
+    gates, plates = drawn_sizes(stage_netlist)
+    assert area(top, stage_layout, "poly", "diff") == pytest.approx(gates, rel=1e-3)
+    assert area(top, stage_layout, "capm") == pytest.approx(plates["cap_mim_m3_1"], rel=1e-3)
+    assert area(top, stage_layout, "cap2m") == pytest.approx(plates["cap_mim_m3_2"], rel=1e-3)
 
 
 def test_changed_width_reaches_the_layout(root, stage_netlist, tmp_path):
+    # Each NMOS 2 um wider in the same fingers
+    cell = schematic.read_cell(stage_netlist, "pump_stage")
+    nmos = cell.device("MN1")
+    old, new = f"W={nmos.w:g} nf={nmos.nf}", f"W={nmos.w + 2:g} nf={nmos.nf}"
+    lines = [line.replace(old, new) if line.startswith("XMN") else line
+             for line in stage_netlist.read_text().splitlines()]
     wider = tmp_path / "pump_stage.spice"
-    wider.write_text(stage_netlist.read_text().replace("W=8 nf=2", "W=10 nf=2"))
+    wider.write_text("\n".join(lines) + "\n")
+    gates, _ = drawn_sizes(wider)
+    assert gates == pytest.approx(drawn_sizes(stage_netlist)[0] + 2 * 2 * nmos.l)
     out = tmp_path / "pump_stage.gds"
     run = generate(root, wider, out)
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(out))
-    gates = area(layout.cell("pump_stage"), layout, "poly", "diff")
-    assert gates == pytest.approx(2 * 10 * 0.5 + 2 * 16 * 0.5, rel=1e-3)
+    assert area(layout.cell("pump_stage"), layout, "poly", "diff") == pytest.approx(gates, rel=1e-3)
 
 
 # --------------------------------------------------------------------------

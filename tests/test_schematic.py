@@ -2,8 +2,11 @@
 # test_schematic.py    schematic netlist reader
 # --------------------------------------------------------------------------
 
+import math
+
 import pytest
 
+import pump_sizing
 from cacboost import schematic
 from cacboost.schematic import NetlistError, read_cell
 
@@ -16,10 +19,14 @@ def test_stage_sizes(stage_netlist):
     cell = read_cell(stage_netlist, "pump_stage")
     assert cell.ports == ["IN", "OUT", "CKA", "CKB", "A", "B", "MA", "MB", "PW", "NW", "VSS"]
 
+    # The switches are those of the sizing, in fingers of at most 4 um
+    sized = pump_sizing.load(pump_sizing.SIZING, ("nmos_w", "pmos_w", "switch_l"))
     nmos = cell.of_model("nfet_g5v0d10v5")
     pmos = cell.of_model("pfet_g5v0d10v5")
-    assert [(m.w, m.l, m.nf) for m in nmos] == [(8.0, 0.5, 2)] * 2
-    assert [(m.w, m.l, m.nf) for m in pmos] == [(16.0, 0.5, 4)] * 2
+    for devices, width in ((nmos, sized["nmos_w"]), (pmos, sized["pmos_w"])):
+        fingers = math.ceil(width / 4.0 - 1e-9)
+        assert [(m.w, m.l, m.nf) for m in devices] == \
+            [(pytest.approx(width, abs=0.0025), pytest.approx(sized["switch_l"]), fingers)] * 2
     assert cell.device("MN1").nodes == {"d": "A", "g": "B", "s": "IN", "b": "PW"}
     assert cell.device("MP2").nodes == {"d": "B", "g": "A", "s": "OUT", "b": "NW"}
 

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import exported
 
-from cacboost import netlists
+from cacboost import netlists, resistors
 from pumpbench import sequence
 from cacboost.schematic import NetlistError
 
@@ -150,10 +150,9 @@ def tap_strings(well_bias):
 
 
 def test_tap_current_matches_the_tap_resistance(sequences):
-    import pump_core
     import well_bias
     result = sequences[("well_bias", "tt")]
-    segment = pump_core.bleeder_resistance(
+    segment = resistors.resistance(
         well_bias.segment_length(well_bias.ATTEMPT[well_bias.CHOSEN]["tap"]))
     for node, segments in tap_strings(well_bias).items():
         measured = result.figures[f"i{node}_well_run"]

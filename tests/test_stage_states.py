@@ -5,8 +5,6 @@
 import dataclasses
 import re
 
-import pytest
-
 from cacboost import netlists
 
 # --------------------------------------------------------------------------
@@ -31,13 +29,14 @@ START_OUTPUTS = (6.563, 9.827, 13.090)
 # --------------------------------------------------------------------------
 
 # Stage output levels of the same chain started from rest and run for 80 us
-# at tt, 3.3 V, zero load. test_normal_operation_from_rest holds them.
-LEVELS = (5.97, 8.70, 11.27)
+# at tt, 3.3 V, zero load, the means over its last 2 us, with the stage at
+# the committed sizing. test_normal_operation_from_rest holds them.
+LEVELS = (6.16, 9.07, 11.86)
 
-# From rest each stage output stays within 0.17 V of its level, and each A
-# and B node falls 0.35 V below its stage input and swings 3.35 V. In the
-# locked state out1 spreads over 1.9 V to 2.9 V and A of stage 2 falls 1.2 V
-# to 1.7 V below its input.
+# From rest each stage output stays within 0.16 V of its level, and each A
+# and B node falls at most 0.33 V below its stage input and swings 3.46 V to
+# 3.48 V. On the stage as first drawn, in the locked state out1 spread over
+# 1.9 V to 2.9 V and A of stage 2 fell 1.2 V to 1.7 V below its input.
 OUTPUT_BAND = 0.4
 UNDERSHOOT  = 0.5
 SWING_BAND  = 0.3
@@ -107,11 +106,9 @@ def test_normal_operation_from_rest(tmp_path):
     check_normal_operation(*run_chain(tmp_path, start="rest"))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss misses:zero_load_lock: started at zero load near "
-                          "regulation with 5 ns edges, the chain locks with A and B of "
-                          "every stage offset from each other and stays locked for at "
-                          "least 80 us")
+# The chain as first drawn, with 8 um and 16 um switches, locked from this
+# start with A and B of every stage offset from each other for at least
+# 80 us. At the committed sizing it runs as it does from rest.
 def test_normal_operation_after_zero_load_start_near_regulation(tmp_path):
     check_normal_operation(*run_chain(tmp_path, start="regulation",
                                       start_outputs=START_OUTPUTS))

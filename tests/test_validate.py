@@ -379,7 +379,8 @@ def test_generated_cell_reads_back(tmp_path, capacitance, nmos, pmos, length):
 def test_generated_cell_matches_the_schematic_sizes(stage_netlist):
     schematic = netlists.read_stage(stage_netlist)
     capacitance = netlists.pair_capacitance(schematic, "A")
-    text = netlists.stage_cell(capacitance)
+    text = netlists.stage_cell(capacitance, schematic.device("MN1").w,
+                               schematic.device("MP1").w, schematic.device("MN1").l)
     for name in ("MN1", "MP1"):
         device = schematic.device(name)
         assert f"W={device.w:g} nf={device.nf}" in text

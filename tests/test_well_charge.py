@@ -8,8 +8,7 @@ import klayout.db as db
 import pytest
 
 import hv_nmos
-import pump_core
-from cacboost import parts, soa
+from cacboost import parts, resistors, schematic, soa
 from cacboost.netlists import ROOT, Corner, Deck, deck_head, run_deck
 from pumpbench import junctions, sequence
 from pumpbench.junctions import ForwardCharge, JunctionError
@@ -237,22 +236,32 @@ def test_all_zero_window_names_no_diode(read):
 # NPN shadows of the core
 # --------------------------------------------------------------------------
 
-# Two NMOS of W 8 um and nf 2 a stage, drains on A and B, sources on the
-# stage input, with the kit's diffusion formulas
-WIDTH, FINGERS = 8.0, 2
-DRAIN  = int((FINGERS + 1) / 2) * WIDTH / FINGERS * 0.29     # 1.16 um2
-SOURCE = int((FINGERS + 2) / 2) * WIDTH / FINGERS * 0.29     # 2.32 um2
+def diffusion_areas(width, fingers):
+    """Drain and source area of one NMOS by the kit's formulas, um2."""
+    drain = int((fingers + 1) / 2) * width / fingers * 0.29
+    source = int((fingers + 2) / 2) * width / fingers * 0.29
+    return drain, source
 
 
-def test_core_emitters_match_the_hand_areas(core_netlist):
+def test_diffusion_areas_by_hand():
+    # 8 um in two fingers: one drain and two sources of 4 um x 0.29 um;
+    # 4 um in one finger: one of each
+    assert diffusion_areas(8.0, 2) == pytest.approx((1.16, 2.32))
+    assert diffusion_areas(4.0, 1) == pytest.approx((1.16, 1.16))
+
+
+def test_core_emitters_match_the_hand_areas(core_netlist, stage_netlist):
+    # Two NMOS a stage, drains on A and B, sources on the stage input
+    nmos = schematic.read_cell(stage_netlist, "pump_stage").device("MN1")
+    drain, source = diffusion_areas(nmos.w, nmos.nf)
     connections = sequence.core_connections(sequence.SequenceBench(wells="selectors"))
     found = junctions.emitters(core_netlist, "pump_core", "xcore", connections)
     expected = {}
     for k in range(1, sequence.STAGES + 1):
         nodes = sequence.stage_nodes(k)
-        expected[(nodes["PW"], nodes["A"])] = DRAIN
-        expected[(nodes["PW"], nodes["B"])] = DRAIN
-        expected[(nodes["PW"], nodes["IN"])] = 2 * SOURCE
+        expected[(nodes["PW"], nodes["A"])] = drain
+        expected[(nodes["PW"], nodes["B"])] = drain
+        expected[(nodes["PW"], nodes["IN"])] = 2 * source
     assert set(found) == set(expected)
     for node, area in expected.items():
         assert found[node] == pytest.approx(area, rel=0.01), node
@@ -263,7 +272,7 @@ def test_core_emitters_match_the_hand_areas(core_netlist):
 # above the base, and steps 0.5 V below it at 4.5 us.
 EMITTER     = 1.0
 COLLECTOR   = EMITTER + FORWARD + 3.0
-SHADOW_AREA = 2 * SOURCE
+SHADOW_AREA = 2 * diffusion_areas(8.0, 2)[1]
 SHADOW_WINDOWS = (soa.Window("forward", 0.5e-6, 3.5e-6),
                   soa.Window("zero",    3.5e-6, 4.5e-6),
                   soa.Window("reverse", 4.7e-6, STOP))
@@ -356,7 +365,7 @@ def cell_netlist(cases):
 
 
 def test_resistor_area_matches_the_hand_figure(cell_netlist):
-    resistance = pump_core.bleeder_resistance(SEGMENT_LENGTH)
+    resistance = resistors.resistance(SEGMENT_LENGTH)
     assert resistance == pytest.approx(SEGMENT_OHMS, rel=1e-4)
     area = junctions.provisional_area(cell_netlist, CELL)
     assert area.resistors == pytest.approx(parts.resistor_area(resistance), rel=1e-9)
