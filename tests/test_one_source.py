@@ -211,6 +211,10 @@ def bleeders(folder, values):
 # Well-bias tap string
 # --------------------------------------------------------------------------
 
+def ends(device):
+    return device.nodes["r0"], device.nodes["r1"]
+
+
 def tap_string(devices, top="out2"):
     """The resistor string from `top`: its nodes in order and each node's share.
 
@@ -218,7 +222,6 @@ def tap_string(devices, top="out2"):
     fraction of the top voltage a node holds with the bottom switched to VSS.
     """
     string = [device for device in devices if device.model == RESISTOR]
-    ends = lambda device: (device.nodes["r0"], device.nodes["r1"])  # noqa: E731
     nodes, drops, used = [top], [], set()
     while True:
         onward = [device for device in string
@@ -301,10 +304,12 @@ def test_drawn_part_follows_the_sizing(part):
                    "of cacboost.resistors.drawn_length(bleeder_r) that pump_core draws")
 def test_sizing_bleeder_length_is_the_drawn_length():
     values = sized()
-    for path, device in bleeder_lengths(NETLISTS).items():
-        assert device.number("l") == pytest.approx(values["bleeder_l"], abs=resistors.LENGTH_GRID), (
-            f"{path}: drawn L {device.number('l'):.2f} um, sizing bleeder_l "
-            f"{values['bleeder_l']:.2f} um")
+    found = bleeder_lengths(NETLISTS)
+    assert found, "no bleeder in the core"
+    for path, device in found.items():
+        drawn = device.number("l")
+        assert drawn == pytest.approx(values["bleeder_l"], abs=resistors.LENGTH_GRID), (
+            f"{path}: drawn L {drawn:.2f} um, sizing bleeder_l {values['bleeder_l']:.2f} um")
 
 
 # --------------------------------------------------------------------------
@@ -363,6 +368,17 @@ def test_changed_finger_count_and_units_fail(copied):
     assert any(row.startswith("pump_stage xtop.xmp1 nf") for row in stage_found)
     assert any(row.startswith("output_cap xtop.xc1 units") for row in output_found)
     assert any(row.startswith("output_cap series capacitance") for row in output_found)
+
+
+@pytest.mark.parametrize("offset, holds", [(0.1, True), (0.5, False)])
+def test_tap_segment_just_inside_and_just_past(copied, offset, holds):
+    # 0.1 um more of the bottom segment adds 0.74 kOhm, within the 2.1 kOhm
+    # and 1e-4 of ratio allowed; 0.5 um adds 3.7 kOhm and 1.6e-4 of ratio
+    change(copied / "well_bias.spice", "XRTPWC1", "L", lambda old: old + offset)
+    found = misses("taps", copied)
+    assert (not found) == holds, "\n".join(found)
+    if not holds:
+        assert any(row.startswith("PW2 tap ratio") for row in found)
 
 
 def test_a_doubled_tap_segment_fails(copied):

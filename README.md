@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | exports the schematic netlists with xschem, writes the GDS of each drawn cell, sizes the pump with `cacboost size` and writes the well junctions of the drawn stage, all into `build/` |
+| `make` | sizes the pump with `cacboost size`, writes the stage, output capacitor and core schematics from that sizing, exports the schematic netlists with xschem, writes the GDS of each drawn cell and the well junctions of the drawn stage, all into `build/` but the schematics |
 | `make check` | installs the Python package with its test extras, extracts each drawn cell with `signoff extract` for the project's own benches, then runs the tests with pytest |
 
 The tools below must be on PATH. `make` and the tests stop with an error naming any that is
@@ -99,7 +99,7 @@ committed.
 | path | content |
 |---|---|
 | `cacboost/` | the sizing tool, its device figures and its bench generator |
-| `xschem/` | schematics, symbols and `xschemrc` |
+| `xschem/` | schematics, symbols, `xschemrc` and the generators that write the stage, output capacitor, core and well-bias schematics |
 | `layout/` | layout primitives and cell generators in klayout.db |
 | `rules/` | own KLayout rule decks, where the kit's decks fall short, and their runner |
 | `benches/` | `pumpbench`, the pump core testbench generators that the tests import, and the sequence runs, characterisation, model comparison and tool speed scripts, run outside CI |
