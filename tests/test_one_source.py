@@ -299,9 +299,6 @@ def test_drawn_part_follows_the_sizing(part):
     assert not found, "\n".join(found)
 
 
-@pytest.mark.xfail(strict=True, reason="the sizing's bleeder_l is the body length of its "
-                   "area estimate, bleeder_r over the sheet at 0.35 um, not the drawn length "
-                   "of cacboost.resistors.drawn_length(bleeder_r) that pump_core draws")
 def test_sizing_bleeder_length_is_the_drawn_length():
     values = sized()
     found = bleeder_lengths(NETLISTS)
