@@ -33,7 +33,7 @@ def sampled(job):
     """Settled output of the sized chain at zero load at one corner and clock share."""
     sizing, corner, share, folder = job
     clock = sizing.evaluation.corners[corner]["noload_clock"] * share
-    generated = driven.sized_pump(sizing, f"noload_{corner}_{share:g}", clock, 0.0)
+    generated = driven.sized_pump(sizing, f"noload_{corner}_{share:g}", clock, 0.0, corner)
     began = time.monotonic()
     output, _ = driven.steady_output(generated, folder / generated.name, corner)
     return corner, share, clock, output, time.monotonic() - began
@@ -44,7 +44,8 @@ def noload_search(sizing, corner, folder):
     spec = sizing.spec
 
     def output_at(frequency):
-        generated = driven.sized_pump(sizing, f"noload_{frequency:.0f}", frequency, 0.0)
+        generated = driven.sized_pump(sizing, f"noload_{frequency:.0f}", frequency, 0.0,
+                                      corner)
         output, _ = driven.steady_output(generated, folder / generated.name, corner)
         print(f"  {frequency * 1e-3:9.2f} kHz  {output:.4f} V", flush=True)
         return driven.Driven(frequency, output, 0.0, 0.0, 0.0, ())
@@ -59,7 +60,8 @@ def load_search(sizing, corner, folder):
     spec, driver = sizing.spec, sizing.evaluation.driver
 
     def output_at(frequency):
-        generated = driven.sized_pump(sizing, f"load_{frequency:.0f}", frequency, spec.load)
+        generated = driven.sized_pump(sizing, f"load_{frequency:.0f}", frequency, spec.load,
+                                      corner)
         result = driven.driven_run(generated, folder / generated.name, corner,
                                    driver["nmos"], driver["pmos"])
         print(f"  {frequency * 1e-6:9.4f} MHz  {result.output:.4f} V  "

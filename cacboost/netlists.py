@@ -341,6 +341,10 @@ class StageBench(ClockedBench):
     bleeder:            float  = 50e6      # ohm, each half of a stage pair
     bleeders:           str    = "ideal"   # or kit, res_xhigh_po_0p35 on VSS
     wells:              str    = "fixed"
+    plate_top:          float  = 0.0       # F, each top node to VSS beyond the cell
+    plate_bottom:       float  = 0.0       # F, each stage capacitor's phase plate to VSS
+    bleeder_edge:       float  = 0.0       # F, each bleeder half's fringe, half at each end
+    string:             float | None = None   # ohm, tap string from OUT2 to VSS
     start_outputs:      tuple  = ()
     body_windows:       tuple  = ()
     start_values:       bool   = False
@@ -367,6 +371,17 @@ class StageBench(ClockedBench):
         elif not (isinstance(self.bleeder, (int, float)) and 0 < self.bleeder < math.inf):
             raise NetlistError(f"bleeder must be a positive, finite resistance, "
                                f"not {self.bleeder!r}")
+        for name in ("plate_top", "plate_bottom", "bleeder_edge"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and 0 <= value < math.inf):
+                raise NetlistError(f"{name} must be zero or a positive capacitance, "
+                                   f"not {value!r}")
+        if self.string is not None:
+            if not (isinstance(self.string, (int, float)) and 0 < self.string < math.inf):
+                raise NetlistError(f"string must be a positive, finite resistance, "
+                                   f"not {self.string!r}")
+            if self.stages < 3:
+                raise NetlistError("the tap string hangs on OUT2, which needs three stages")
         if self.start_outputs and len(self.start_outputs) != self.stages:
             raise NetlistError("start_outputs needs one voltage per stage")
         if self.start != "regulation" and self.start_outputs:
@@ -661,6 +676,7 @@ def stage_bench(bench=StageBench(), netlist=STAGE_NETLIST, cells=None):
     lines.append("")
 
     lines += bleeder_lines(bench, stage_nodes) + [""]
+    lines += parasitic_lines(bench, stage_nodes) + [""]
 
     # Well switches
     for k, nodes in enumerate(stage_nodes, start=1):
@@ -703,6 +719,31 @@ def bleeder_lines(bench, stage_nodes):
                                  f"L={bench.bleeder_length():.2f} mult=1")
                 else:
                     lines.append(f"R{half}{branch}{k} {upper} {lower} {bench.bleeder:.6g}")
+    return lines
+
+
+def parasitic_lines(bench, stage_nodes):
+    """Lumped stand-ins of what the extraction adds to a drawn core.
+
+    Each plate parasitic sits on its node, each bleeder fringe half at each
+    end of its bleeder half, and the tap string hangs on OUT2 as a resistor.
+    """
+    lines = []
+    for k, nodes in enumerate(stage_nodes, start=1):
+        for branch in "AB":
+            node, middle, clock = nodes[branch], nodes["M" + branch], nodes["CK" + branch]
+            if bench.plate_top:
+                lines.append(f"CTOP{branch}{k} {node} 0 {bench.plate_top:.6g}")
+            if bench.plate_bottom:
+                lines.append(f"CBOT{branch}{k} {clock} 0 {bench.plate_bottom:.6g}")
+            if bench.bleeder_edge:
+                # Two bleeder halves end on the middle node, one each on the others
+                for label, end, share in (("A", node, 0.5), ("M", middle, 1.0),
+                                          ("K", clock, 0.5)):
+                    lines.append(f"CEDGE{label}{branch}{k} {end} 0 "
+                                 f"{share * bench.bleeder_edge:.6g}")
+    if bench.string is not None:
+        lines.append(f"RSTRING {stage_nodes[1]['OUT']} 0 {bench.string:.6g}")
     return lines
 
 

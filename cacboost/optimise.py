@@ -812,6 +812,7 @@ class Sizing:
     neighbours:   dict
     search:       Search
     alternative:  object = None
+    other_search: Search | None = None
 
 
 def rows_of(evaluation, spec):
@@ -1017,4 +1018,5 @@ def size(spec):
                                         parameters_of(other.best, spec, corners),
                                         rows_of(other.best, spec),
                                         constraints_of(other.best, spec, corners),
-                                        {}, other))
+                                        {}, other),
+                  other)

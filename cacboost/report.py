@@ -236,7 +236,12 @@ def report_text(sizing):
     lines += ["5. Other arrangement", "====================", ""]
     other = sizing.alternative
     if other is None:
-        lines += ["No design of the other arrangement meets the specification.", ""]
+        searched = sizing.other_search
+        reasons = ", ".join(f"{count} on {reason}" for reason, count in
+                            sorted(searched.rejections.items(), key=lambda item: -item[1]))
+        lines += [f"No design of the other arrangement meets the specification. Of its "
+                  f"{searched.candidates} candidates, {searched.evaluated} were evaluated "
+                  f"and rejected, {reasons}.", ""]
     else:
         mine, theirs = ("interleaved", "single") if design.interleaved else \
             ("single", "interleaved")

@@ -154,6 +154,10 @@ class Generated:
     output_capacitance: float = 40e-12
     bleeder:            float | None = None   # ohm, kit bleeders; None for the stand-ins
     divider:            float | None = None   # ohm, VOUT to VSS; None for the bench's 9 MOhm
+    plate_top:          float = 0.0           # F, extraction stand-ins (StageBench)
+    plate_bottom:       float = 0.0           # F
+    bleeder_edge:       float = 0.0           # F, each bleeder half
+    string:             float | None = None   # ohm, tap string from OUT2 to VSS
 
     def line(self):
         kit = "" if self.bleeder is None else f"  kit bleeders {self.bleeder * 1e-6:g} MOhm"
@@ -287,8 +291,17 @@ def bleeder_fields(generated, corner=CORNER):
     length = resistors.drawn_length(generated.bleeder)
     sheet = devices.process(corner).resistor_scale
     return {"bleeder": generated.bleeder * sheet,
-            "bleeder_capacitance": resistors.capacitance(length, extracted=False),
+            "bleeder_capacitance": (resistors.capacitance(length, extracted=False)
+                                    + generated.bleeder_edge),
             "bled_from": 1}
+
+
+def parasitic_fields(generated):
+    """Extraction stand-ins of the model pump, as the bench carries them."""
+    fields = {"top": generated.plate_top, "bottom": generated.plate_bottom}
+    if generated.string is not None:
+        fields.update(string=generated.string, string_stage=2)
+    return fields
 
 
 def model_pump(generated, stage, bench, corner=CORNER):
@@ -300,7 +313,8 @@ def model_pump(generated, stage, bench, corner=CORNER):
                         output_capacitance=bench.output_capacitance,
                         divider=2 * bench.divider, wells=bench.wells, corner=corner,
                         nmos_width=stage.device("MN1").w, pmos_width=stage.device("MP1").w,
-                        length=stage.device("MN1").l, **bleeder_fields(generated, corner))
+                        length=stage.device("MN1").l, **bleeder_fields(generated, corner),
+                        **parasitic_fields(generated))
 
 
 def base_bench(generated, lock):
@@ -310,6 +324,8 @@ def base_bench(generated, lock):
         bleeders = {"bleeder": generated.bleeder, "bleeders": "kit"}
     if generated.divider is not None:
         bleeders["divider"] = generated.divider / 2
+    bleeders.update(plate_top=generated.plate_top, plate_bottom=generated.plate_bottom,
+                    bleeder_edge=generated.bleeder_edge, string=generated.string)
     return netlists.StageBench(stages=generated.stages, corner=lock,
                                frequency=generated.frequency, edge=CLOCK_EDGE,
                                swing=clock_swing(lock.vdd),

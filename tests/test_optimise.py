@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from cacboost import boost, dickson, optimise, parts, specification
+from cacboost import boost, dickson, optimise, parts, report, specification
 from cacboost.devices import ModelError
 
 
@@ -103,12 +103,16 @@ def test_bleeder_holds_the_gates_hand_calculation(spec, sizing, corners):
     # Finding R14: with the clocks off from 9.4 V, VOUT decays through the
     # divider over the output pair and the last stage's nodes through the
     # bleeders; their gap on the stage-3 gates stays within 5.0 V
+    # At ss_cold_3v0 the high resistors' 2300 ohm/sq and their body terms
+    # at -40 C, tc1 = -1.47e-3 - 5e-7 x 2300, move both resistors alike
     design = sizing.evaluation.design
     corner = corners["ss_cold_3v0"]
     scale = corner.process.capacitance_scale
+    factor = 1.15 * (1 + (-1.47e-3 - 5e-7 * 2300) * -65 + 2.7e-6 * 65 ** 2)
+    assert corner.resistance == pytest.approx(factor, rel=1e-5)
     node = 3.0 + 2 * (9.4 - 3.0) / 3
-    output_constant = 9e6 * design.output_capacitance * scale
-    node_constant = 2 * design.bleeder * design.capacitance * scale
+    output_constant = design.divider * factor * design.output_capacitance * scale
+    node_constant = 2 * design.bleeder * factor * design.capacitance * scale
     times = [step * 1e-7 for step in range(20000)]
     gap = max(9.4 * math.exp(-time / output_constant) - node * math.exp(-time / node_constant)
               for time in times)
@@ -270,9 +274,18 @@ def test_sized_design_within_the_ratings(spec, corners, sizing):
 
 
 def test_other_arrangement_is_reported(sizing):
-    assert sizing.alternative is not None
-    assert sizing.alternative.evaluation.design.interleaved != \
-        sizing.evaluation.design.interleaved
+    # Sized like the chosen one; where none of its points meets the
+    # specification, the report names what rejected them
+    assert sizing.other_search is not None
+    if sizing.alternative is not None:
+        assert sizing.alternative.evaluation.design.interleaved != \
+            sizing.evaluation.design.interleaved
+        return
+    assert sizing.other_search.best is None
+    text = report.report_text(sizing)
+    assert "No design of the other arrangement" in text
+    for reason in sizing.other_search.rejections:
+        assert f"on {reason}" in text
 
 
 # --------------------------------------------------------------------------
@@ -281,24 +294,33 @@ def test_other_arrangement_is_reported(sizing):
 
 def test_tap_string_current_and_area_hand_calculation(spec, corners):
     # Three stages at ff_cold_3v6 regulated at 9.0 V: OUT2 = 3.6 + 2 x 5.4 / 3
-    # = 7.2 V on 21 MOhm is 0.342857 uA, costing 3 times over: 1.028571 uA
+    # = 7.2 V on 21 MOhm, at the low resistors' 1700 ohm/sq and their body
+    # terms at -40 C a factor of 0.98788, costing 3 times over: 1.041195 uA
     design = optimise.Design(3, 2.5e-12, 4, 8, 8e6, 25e-12, 10.5e6)
     corner = corners["ff_cold_3v6"]
+    factor = 0.85 * (1 + (-1.47e-3 - 5e-7 * 1700) * -65 + 2.7e-6 * 65 ** 2)
+    assert factor == pytest.approx(0.98788, abs=1e-5)
     assert optimise.tap_supply(design, spec, corner) == pytest.approx(
-        3 * 7.2 / 21e6, rel=1e-12)
-    assert optimise.tap_supply(design, spec, corner) == pytest.approx(1.028571e-6, abs=1e-12)
+        3 * 7.2 / (21e6 * factor), rel=1e-5)
+    assert optimise.tap_supply(design, spec, corner) == pytest.approx(1.041195e-6, abs=1e-11)
 
-    # It is part of the supply current
-    open_string = dataclasses.replace(spec, string_resistance=1e30)
-    step = (optimise.supply_current(design, spec, corner, 1e6, 0.0, 0.0)
-            - optimise.supply_current(design, open_string, corner, 1e6, 0.0, 0.0))
-    assert step == pytest.approx(1.028571e-6, abs=1e-12)
+    # It loads the chain at OUT2, three times over at the supply, at the
+    # model's own OUT2
+    model = optimise.pump(design, spec, corner, 1e6, 0.0)
+    state = dickson.steady(model, 0.0, corner.process)
+    assert state.string == pytest.approx((3.6 + sum(state.levels[:2])) / (21e6 * factor),
+                                         rel=1e-9)
+    bleeders = sum((k + 1) * current for k, current in enumerate(state.bleeders))
+    assert dickson.resistive_current(model, corner.process) == pytest.approx(
+        bleeders + 3 * state.string, rel=1e-12)
+    assert dickson.input_current(model, corner.process) < optimise.supply_current(
+        design, spec, corner, 1e6, 0.0, 0.0)
 
-    # 21 MOhm at 2 kOhm/sq and 0.35 um: 3675 um in 37 segments, each 0.83 um
-    # of pitch and 4.6 um of heads beyond its body
+    # 21 MOhm over the kit's 0.2712 um effective width, less 224 ohm of
+    # heads: 2847.0 um in 29 segments, each 0.83 um of pitch and 4.6 um of
+    # heads beyond its body
     area = optimise.area(design, spec, optimise.driver_figures(design, spec, corners))
-    assert area["taps"] == pytest.approx(0.83 * (3675 + 37 * 4.6), rel=1e-12)
-    assert area["taps"] == pytest.approx(3191.516, abs=1e-3)
+    assert area["taps"] == pytest.approx(0.83 * (2847.0 + 29 * 4.6), rel=1e-4)
     assert sum(value for part, value in area.items() if part != "total") == \
         pytest.approx(area["total"], rel=1e-12)
 
@@ -354,7 +376,10 @@ def test_tap_rows_of_the_default_sizing_hand_calculation(spec, sizing, corners):
     # Each row reports its state against its limit, met or not
     for name in ("pw2_tap_body", "pw2_tap_forward", "pw3_tap_body", "pw3_tap_forward"):
         assert rows[name].met == (rows[name].value <= rows[name].limit)
-    assert rows["tap_current"].value == pytest.approx(3 * 7.2 / 21e6, rel=1e-12)
+    # Most at ff_hot_3v6: the low resistors at 125 C, 0.85 x 0.795
+    factor = 0.85 * (1 + (-1.47e-3 - 5e-7 * 1700) * 100 + 2.7e-6 * 100 ** 2)
+    assert rows["tap_current"].corner == "ff_hot_3v6"
+    assert rows["tap_current"].value == pytest.approx(3 * 7.2 / (21e6 * factor), rel=1e-5)
 
 
 def _with_dip(spec, table, corner, stage, value):
@@ -415,7 +440,7 @@ def test_pw2_dip_just_inside_and_past(spec, sizing, corners):
 
 def test_tap_current_just_inside_and_past(spec, sizing, corners):
     design = sizing.evaluation.design
-    current = 3 * 7.2 / 21e6
+    current = max(optimise.tap_supply(design, spec, corner) for corner in corners.values())
     _, past = _tap_rows(design, dataclasses.replace(spec, tap_current_max=current * (1 - 1e-6)),
                         corners)
     _, inside = _tap_rows(design, dataclasses.replace(spec,

@@ -80,7 +80,7 @@ def test_stage_area_against_the_drawn_cell(root, stage_netlist):
     stage = netlists.read_stage(stage_netlist)
     model = parts.stage_area(netlists.pair_capacitance(stage, "A"), True,
                              stage.device("MN1").w, stage.device("MP1").w,
-                             stage.device("MN1").l)
+                             stage.device("MN1").l, units=1)
     assert model == pytest.approx(drawn, rel=0.05), f"model {model:.0f} um2, drawn {drawn:.0f} um2"
 
 

@@ -202,8 +202,9 @@ def test_efficiency_refuses_a_zero_supply():
 def test_sizing_parts_add_up_to_its_supply(default_sizing):
     parts = driven.sizing_parts(default_sizing, "ff_hot_3v6")
     total = default_sizing.evaluation.corners["ff_hot_3v6"]["load_supply"]
-    # The bleeders are part of the chain's current and are shown apart
-    summed = sum(value for name, value in parts.items() if name != "bleeders")
+    # The bleeders and the tap string are part of the chain's current and
+    # are shown apart
+    summed = sum(value for name, value in parts.items() if name not in ("bleeders", "taps"))
     assert summed == pytest.approx(total)
     assert abs(parts["other"]) <= 1e-3 * total
     assert 0 < parts["bleeders"] < parts["chain"]

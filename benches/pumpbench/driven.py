@@ -80,16 +80,35 @@ def _fingers(width):
 # Sized chain
 # --------------------------------------------------------------------------
 
-def sized_pump(sizing, name, frequency, load):
-    """The sized chain with its kit bleeders, as a generated pump."""
-    design = sizing.evaluation.design
+def sized_pump(sizing, name, frequency, load, corner):
+    """The sized chain with its kit bleeders, as a generated pump at `corner`.
+
+    The bench carries what the sizing counts beyond the kit models: the
+    plate parasitics and bleeder fringe of the extracted stage as lumped
+    capacitors, and the tap string. ngspice gives the kit bleeders the
+    corner's sheet but no temperature term, so their length carries the
+    temperature factor, as the temperature variant of the core benches
+    does; the ideal divider and string carry the whole factor.
+    """
+    spec, design = sizing.spec, sizing.evaluation.design
     if design.interleaved:
         raise NetlistError("the sizing is interleaved; these benches run one chain")
-    return validation.Generated(name, stages=design.stages, capacitance=design.capacitance,
-                                frequency=frequency, load=load,
-                                nmos_width=design.nmos_width, pmos_width=design.pmos_width,
-                                output_capacitance=design.output_capacitance,
-                                bleeder=design.bleeder, divider=design.divider)
+    table = optimise.corner_table(spec)
+    if corner not in table:
+        raise NetlistError(f"corner {corner!r} is not one of the sizing's corners")
+    factor = table[corner].resistance
+    sheet = table[corner].process.resistor_scale
+    length = resistors.drawn_length(design.bleeder)
+    top, bottom = parts.plate_parasitics(design.capacitance, True, spec.stage_units)
+    return validation.Generated(
+        name, stages=design.stages, capacitance=design.capacitance,
+        frequency=frequency, load=load, nmos_width=design.nmos_width,
+        pmos_width=design.pmos_width, output_capacitance=design.output_capacitance,
+        bleeder=design.bleeder * factor / sheet, divider=design.divider * factor,
+        plate_top=top, plate_bottom=bottom,
+        bleeder_edge=(resistors.capacitance(length)
+                      - resistors.capacitance(length, extracted=False)),
+        string=spec.string_resistance * factor)
 
 
 def steady_output(generated, folder, corner):
@@ -353,15 +372,14 @@ def sizing_parts(sizing, corner_name):
     bleeders = sum((k + 1) * current for k, current in enumerate(state.bleeders))
     string = (model.string_stage + 1) * state.string
 
-    # The model's chain current holds the bleeders and the tap string; the
-    # bleeders are shown apart as well, the string as the taps
-    found = {"chain":     (dickson.input_current(model, corner.process) - string)
-                          * design.halves,
+    # The model's chain current holds the bleeders and the tap string,
+    # which are shown apart as well
+    found = {"chain":     dickson.input_current(model, corner.process) * design.halves,
              "driver":    2 * clock * figures["driver_charge"],
-             "quiescent": spec.run_quiescent,
-             "taps":      string * design.halves}
+             "quiescent": spec.run_quiescent}
     found["other"] = figures["load_supply"] - sum(found.values())
     found["bleeders"] = bleeders * design.halves
+    found["taps"] = string * design.halves
     return found
 
 
@@ -383,7 +401,6 @@ def measured_parts(sizing, corner_name, samples):
             "driver":    part("driver"),
             "bleeders":  part("bleeder_cost"),
             "quiescent": spec.run_quiescent,
-            "taps":      optimise.tap_supply(design, spec, corner),
             "clock":     part("frequency")}
 
 
@@ -391,7 +408,8 @@ def driven_efficiency(sizing, corner_name, found):
     """Efficiency of the measured parts: the VDD pin and rail with the allowances."""
     spec = sizing.spec
     vdd = optimise.corner_table(spec)[corner_name].vdd
-    currents = {name: found[name] for name in ("chain", "driver", "quiescent", "taps")}
+    # The chain holds the tap string, as the sizing's does
+    currents = {name: found[name] for name in ("chain", "driver", "quiescent")}
     return efficiency(spec.setpoint, spec.load, vdd, currents)
 
 
