@@ -56,9 +56,6 @@ def test_regulated_clock_gives_the_set_point(default_sizing, outcomes):
         f"{output:.3f} V at the regulated clock"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss cacboost:misses:sized_supply_tt: the model counts the "
-                          "lumped plate and bleeder-fringe charge above what ngspice draws")
 def test_supply_current_at_the_load(default_sizing, outcomes):
     outcome = outcomes["sized_load"]
     spec = default_sizing.spec
@@ -146,10 +143,6 @@ def test_efficiency_on_the_transistor_driver(default_sizing, driven_search):
         f"ngspice {result * 100:.2f} % against the sizing's {sized * 100:.2f} %"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss cacboost:misses:driven_phases: with the lumped "
-                          "phase-plate capacitors the driven chain draws 7 % less than the "
-                          "chain on the phase sources")
 def test_driven_chain_current_matches_the_phase_sources(default_sizing, driven_search):
     # The same chain at the last clock of the search on the bench's phase
     # sources, whose supply current counts the phases while pulled up

@@ -422,7 +422,7 @@ def split_lines(sizing, corner_name, found):
         lines.append(f"{name:<11}{value}{sized[name] * 1e6:>12.2f}")
     result = driven_efficiency(sizing, corner_name, found)
     figure = sizing.evaluation.corners[corner_name]["efficiency"]
-    lines += ["the ngspice chain holds its bleeders, the sizing's chain does not",
+    lines += ["both chains hold their bleeders and tap string, shown apart as well",
               f"clock ngspice {found['clock'] * 1e-6:.4f} MHz, sizing "
               f"{sizing.evaluation.corners[corner_name]['load_clock'] * 1e-6:.4f} MHz",
               f"efficiency ngspice {result * 100:.2f} %, sizing {figure * 100:.2f} %, "
