@@ -37,7 +37,20 @@ refuses the load with the drive and threshold it found.
 
 The load is a current, a resistance to VSS, or both. A resistance draws as the divider
 does, so the current depends on the output it sets. The model finds that current by a
-secant search between what the resistances draw at VDD and at the unloaded output.
+secant search between what the resistances draw at VDD and at the unloaded output. A bound
+of that search set while the gains still moved is opened again once the secant step falls
+outside a bracket narrower than its residual.
+
+Bleeders and a tap string load the inner stages. The two bleeder pairs of stage k run from
+its top nodes, which average the stage's input and output, to the phases, which average
+half the swing, so together they draw (V_in + V_out - V_clk) / 2R. That current passes
+every stage up to k, and each bleeder half's capacitance sits on both plates of its stage
+capacitor, lowering alpha and adding to the parasitic charge. A tap string from the output
+of stage k draws that output over its resistance through stages 1 to k. The loads are taken
+at the gains of the last round. Near starvation the gains can swing between two states
+from one round to the next, as the thresholds follow the last round's body bias, so a step
+whose direction turns against the last one is halved, down to a sixteenth, and grows again
+while the direction holds. The steady state takes up to 120 rounds.
 
 A classic stage loses a diode drop on every diode, ``VOUT = VDD - V_d + N (alpha V_clk - V_d
 - I / (f C'))``. The diode is nfet_g5v0d10v5, nfet_01v8 or nfet_01v8_lvt. With its body on
@@ -45,9 +58,11 @@ VSS its threshold grows with its source voltage; with its body on its anode, in 
 p-well, the threshold falls with the drop itself. The drop adds the overdrive that a
 square-law transfer leaves after a half period.
 
-The supply current is ``(N+1) I_out`` with the divider current in I_out, plus the parasitic
-charge of every rising edge (C_s and the bottom-plate parasitic at the clock swing), the
-reversion charge of every edge, and the quiescent current. The efficiency is the output
+The supply current is ``(N+1) I_out`` with the divider current in I_out, plus k times the
+current drawn at stage k by its bleeders and k + 1 times a tap string's at the output of
+stage k, the parasitic charge of every rising edge (C_s and the bottom-plate parasitic at
+the clock swing, each with its bleeders' share), the reversion charge of every edge, and
+the quiescent current. The efficiency is the output
 power over VDD times that current.
 
 The boost is a stage-transfer model run transition by transition from every node at VDD
@@ -366,8 +381,11 @@ all within 15 %. The list is fixed in ``cacboost/validation.py``.
 Each half of every stage's series pair carries a bleeder. The ten pumps take ideal 50 MOhm
 stand-ins, which draw almost nothing and add no capacitance. A generated pump given a
 bleeder resistance takes kit bleeders instead, a res_xhigh_po_0p35 of the drawn length for
-that resistance on VSS, and its model takes the same resistance with the kit model's area
-capacitance of that length. The sized chain of ``tests/test_sizing_ngspice.py`` is run so.
+that resistance on VSS, and its model takes the same resistance at the corner's resistor
+sheet with the kit model's area capacitance of that length. The sized chain of
+``tests/test_sizing_ngspice.py`` is run so, with lumped capacitors for the plate
+parasitics and the bleeder fringe of the extracted stage and a resistor for the tap
+string, at the corner's resistors (``cacboost sizing`` datasheet, section 2.2).
 
 Four extra pumps from a random draw, draw02, draw03, draw05 and draw08, all with heavy
 loads, run beside the ten. They are printed and recorded in ``validate.json`` with a flag

@@ -13,13 +13,16 @@ timer, and it checks the p-well taps of the drawn well-bias cell. It writes a si
 report, a table of figures per corner and the parameter files that the schematics and
 testbenches read.
 
-The search runs over a fixed grid of N, NMOS width (PMOS twice as wide), f_run and output
-capacitor. For each N, width and f_run it finds by bisection the least stage capacitance
-whose open-loop output clears the set point at every corner, then tries that value times
-each capacitance step. For each point it sets the least bleeder and the narrowest driver
-that hold their constraints, and counts the area. The points are sorted by area and
+The search runs over a fixed grid of N, NMOS width (PMOS twice as wide), f_run, output
+capacitor and feedback divider. The stage count is the one that the well-bias cell's tap
+string serves. For each width, f_run and output capacitor it finds by bisection the least
+stage capacitance whose open-loop output clears the set point at every corner, with the
+bleeders that each trial capacitance needs loading its stages, then tries that value times
+each capacitance step with each divider. For each point it sets the least bleeder and the
+narrowest driver that hold their constraints, and counts the area. The points are sorted by area and
 evaluated in full at every corner in that order, and the first that meets every constraint
-is the sizing. It is therefore the least-area point of the grid. The search draws no
+is the sizing. It is therefore the least-area point of the grid. The chosen and the
+other arrangement are searched side by side where two cores are free. The search draws no
 random number, so the same specification gives the same sizing
 (``tests/test_optimise.py::test_sizing_is_repeatable``).
 
@@ -54,8 +57,10 @@ that gives each figure.
      - plan 6
    * - efficiency
      - Set point times 20 uA over VDD times the supply current at the regulated clock. The
-       supply current is the model's chain current, the run quiescent allowance, the
-       bleeder and tap string currents and the driver charge twice a period.
+       supply current is the model's chain current, the run quiescent allowance and the
+       driver charge twice a period. The chain current holds the bleeders and the tap
+       string as loads on the stages where they sit (section 2.2) and the charge of the
+       plate and bleeder parasitics on every rising phase.
      - ``cacboost.dickson``, plan 6, finding R21
    * - noload_supply_current
      - The same supply current at the clock that regulates zero load against the divider.
@@ -76,8 +81,8 @@ that gives each figure.
      - plan 6
    * - edges
      - The last inverter of each phase chain moves the phase load (one stage capacitor of
-       every stage) from 10 % to 90 % within 80 % of 3 ns, as the bench's 3 ns ramp does, by
-       the step-input square-law relation.
+       every stage with its phase-plate and bleeder parasitics) from 10 % to 90 % within
+       80 % of 3 ns, as the bench's 3 ns ramp does, by the step-input square-law relation.
      - plan 5.2
    * - driver charge
      - The last inverters' NMOS and PMOS width times the swing times the corner's fitted
@@ -91,19 +96,20 @@ that gives each figure.
    * - gate_off
      - With the clocks stopped from 9.4 V, VOUT decays through the divider across the output
        pair and the last stage's nodes through the bleeders (2 R C). Their gap on the last
-       stage's gates stays within 5.0 V.
+       stage's gates stays within 5.0 V. Both resistors move alike with the corner, so the
+       least bleeder scales as 1 / C.
      - finding R14
    * - pw2_tap_body, pw3_tap_body, pw2_tap_forward, pw3_tap_forward, tap_current
      - The body rating and the dip limit of each p-well tap at both ends of the boost, and
        the supply current of the tap string, as section 2.1 gives them.
      - finding R17, plan 1.2
    * - area
-     - Stages as drawn in ``layout/pump_stage.py`` (MIM units of at most 50 um a side with
-       their margins, the switch channel, the outer ring), with stage 1's layers in
-       parallel; the output capacitor; res_xhigh_po bleeders, tap string and divider at
-       0.35 um in segments of 100 um; driver chains; decoupling beyond the MIM arrays; the
-       allowances of the well-bias cell and of the regulator, sequencer and bias; rings;
-       routing.
+     - Stages as drawn in ``layout/pump_stage.py`` (one MIM unit a branch of whatever side
+       it takes, with its margins, the switch channel, the outer ring), every stage a series
+       pair; the output capacitor in units of at most 50 um; res_xhigh_po bleeders on every
+       stage, tap string and divider at 0.35 um in segments of 100 um of their drawn length;
+       driver chains; decoupling beyond the MIM arrays; the allowances of the well-bias cell
+       and of the regulator, sequencer and bias; rings; routing.
      - finding R11
 
 The oscillator follows plan section 5.3. Its clock is the saturation current of the PMOS
@@ -206,6 +212,51 @@ of the window. A first string of seven segments put PW2 at 1/7, outside that win
 0.059 V, so the drawn string has nine. PW3 lies inside its window at both ends, nearest to
 the body rating in regulation at ff_cold_3v6. The string costs 1.03 uA at the supply at
 ff_cold_3v6 and takes 3,192 um2.
+
+2.2 What the drawn parts add
+----------------------------
+
+The sizing counts what the drawn parts carry beyond the kit models of the switches and
+capacitors. The terms are listed in the table below with their source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Term
+     - Effect in the sizing
+     - Source
+   * - bleeder current
+     - Each stage's two bleeder pairs draw (V_in + V_out - V_clk) / 2R from its top nodes,
+       a load on that stage and every stage before it, costing k times over at the supply
+       for stage k
+     - ``cacboost.dickson.resistive_loads``
+   * - tap string
+     - OUT2 over the string's resistance, a load on stages 1 and 2, costing 3 times over
+     - well-bias cell, attempt 3
+   * - bleeder capacitance
+     - Each bleeder half's area term of the kit model and the fringe of its two long edges,
+       55 aF/um each in Magic's extraction; one half's worth on each plate of its stage
+       capacitor, so it lowers alpha and adds to the phase load
+     - ``cacboost.resistors.capacitance``
+   * - plate parasitics
+     - 18.4 aF/um2 of plate on the phase plate and 9.3 aF/um2 on the top node, from the
+       extracted pump_stage at 48.49 um plates
+     - ``cacboost.parts``
+   * - resistor length
+     - Every res_xhigh_po length comes from the kit's effective width, 0.2712 um at a
+       drawn 0.35 um, and its heads, on the 0.01 um grid
+     - ``cacboost.resistors.drawn_length``
+   * - resistor corner
+     - Each corner's bleeders, divider and tap string take the sheet of its passive section,
+       2300 ohm/sq at the slow corners and 1700 ohm/sq at the fast, and the body's tc1 and
+       tc2 at its temperature, which ngspice leaves out. The factor over nominal is 1.359 at
+       ss_cold_3v0, 0.880 at ss_hot_3v0, 0.988 at ff_cold_3v6 and 0.676 at the hot fast
+       corners.
+     - ``device_figures.json`` resistor_scale, ``cacboost.resistors.temperature_factor``
+   * - driver charge
+     - The corner's fitted charge per um of last-inverter width and volt
+     - ``cacboost.device_fit``
 
 3. Specification
 ================

@@ -11,7 +11,7 @@ import stat
 
 import pytest
 
-from cacboost import boost, dickson, netlists, resistors, validation
+from cacboost import boost, devices, dickson, netlists, resistors, validation
 from cacboost.schematic import NetlistError
 
 
@@ -567,7 +567,10 @@ def test_generated_pump_carries_kit_bleeders_to_both_decks(tmp_path):
 def test_model_takes_the_kit_bleeders(tmp_path):
     model = validation.setup(KIT_PUMP, tmp_path).model
     length = resistors.drawn_length(BLEEDER)
-    assert model.bleeder == BLEEDER and model.bled_from == 1
+    # At tt's nominal sheet, as fitted
+    assert model.bleeder == pytest.approx(BLEEDER * devices.process("tt").resistor_scale,
+                                          rel=1e-12)
+    assert model.bled_from == 1
     assert model.bleeder_capacitance == resistors.capacitance(length, extracted=False)
     # By hand, 0.2712 um x (1507.7 + 2.08) um x 0.106 fF/um2
     assert model.bleeder_capacitance == pytest.approx(43.4e-15, rel=0.01)

@@ -352,11 +352,11 @@ CELL = "provisional_cell"
 
 # Bleeder segment of L 100 um: weff = 0.35 - 0.056 - 0.0672 x 0.34 = 0.2712 um,
 # heads 2 x 188.2 / (0.2712 + 1.41) = 223.9 ohm, so 2000 x 99.94 / 0.2712 +
-# 223.9 = 737.38 kOhm. Drawn at 2000 ohm/sq and 0.35 um, 129.04 um of body in
-# two segments of 64.52 um: 2 x (0.35 + 0.48) x (64.52 + 2 x 2.30) = 114.74 um2.
+# 223.9 = 737.38 kOhm. Drawn as it is, one segment of 100 um:
+# (0.35 + 0.48) x (100 + 2 x 2.30) = 86.82 um2.
 SEGMENT_LENGTH = 100.0      # um
 SEGMENT_OHMS   = 737.38e3   # ohm
-SEGMENT_AREA   = 114.74     # um2
+SEGMENT_AREA   = 86.818     # um2
 
 
 @pytest.fixture
