@@ -331,7 +331,7 @@ def test_tap_ratios_are_those_of_the_drawn_string(spec):
     assert optimise.tap_ratio(spec, 2) == pytest.approx(1 / 9, rel=1e-12)
     assert optimise.tap_ratio(spec, 3) == pytest.approx(3 / 9, rel=1e-12)
     assert optimise.tap_dips(spec, optimise.corner_table(spec)["tt"], 2) == \
-        {"start": 1.55, "end": 0.52}
+        {"start": 2.05, "end": 0.62}
 
 
 def test_stage_count_the_cell_does_not_serve_is_rejected(spec, corners):
@@ -357,14 +357,19 @@ def test_tap_rows_of_the_default_sizing_hand_calculation(spec, sizing, corners):
     assert sizing.parameters["pw2_tap_ratio"] == pytest.approx(1 / 9, rel=1e-12)
     assert sizing.parameters["pw3_tap_ratio"] == pytest.approx(3 / 9, rel=1e-12)
 
-    # PW2 at the start of the boost at ss_hot_3v0: OUT1 and OUT2 both at the
-    # precharge level P, so the p-well sits P / 9 against nodes 1.82 V below P
-    level = optimise.precharged_input(corners["ss_hot_3v0"])
+    # PW2 at the start of the boost at ff_hot_3v0: OUT1 and OUT2 both at the
+    # precharge level P, so the p-well sits P / 9 against nodes 2.32 V below
+    # P, which lies below VSS, so no ratio holds it
+    level = optimise.precharged_input(corners["ff_hot_3v0"])
     forward = rows["pw2_tap_forward"]
-    assert forward.corner == "ss_hot_3v0"
-    assert forward.value == pytest.approx(level / 9 - (level - 1.82), abs=1e-12)
-    assert sizing.evaluation.taps[2]["window"][1] == pytest.approx(1 - 1.82 / level,
+    assert forward.corner == "ff_hot_3v0"
+    assert forward.value == pytest.approx(level / 9 - (level - 2.32), abs=1e-12)
+    # The window's greatest ratio is the least over the corners, at
+    # ss_hot_3v0, whose nodes fall 2.20 V below its lower precharge
+    hot = optimise.precharged_input(corners["ss_hot_3v0"])
+    assert sizing.evaluation.taps[2]["window"][1] == pytest.approx(1 - 2.20 / hot,
                                                                     rel=1e-12)
+    assert sizing.evaluation.taps[2]["window"][1] < 0 and not forward.met
 
     # PW3 body in regulation at ff_cold_3v6: 6/9 of OUT2 at the highest output
     figures = sizing.evaluation.corners["ff_cold_3v6"]
@@ -425,11 +430,14 @@ def test_tap_dip_just_inside_and_past(spec, sizing, corners):
 
 def test_pw2_dip_just_inside_and_past(spec, sizing, corners):
     # PW2 follows OUT2, so at the start of the boost it meets the stage-2
-    # nodes where the dip is 8/9 of the precharge level. ff_hot_3v0 is set
-    # well inside so that ss_hot_3v0 alone decides.
+    # nodes where the dip is 8/9 of the precharge level. The other corners
+    # are set well inside so that ss_hot_3v0 alone decides.
     design = sizing.evaluation.design
     limit = 8 / 9 * optimise.precharged_input(corners["ss_hot_3v0"])
-    base = _with_dip(spec, "tap_dips_start", "ff_hot_3v0", 2, 1.0)
+    base = spec
+    for name in corners:
+        if name != "ss_hot_3v0":
+            base = _with_dip(base, "tap_dips_start", name, 2, 1.0)
     _, past = _tap_rows(design, _with_dip(base, "tap_dips_start", "ss_hot_3v0", 2,
                                           limit * (1 + 1e-6)), corners)
     _, inside = _tap_rows(design, _with_dip(base, "tap_dips_start", "ss_hot_3v0", 2,
