@@ -32,8 +32,8 @@ MISSES = {
                            "of the run",
     ("well_bias", "body"): "listed miss misses:core_body_well_bias: the n-well selectors of "
                            "the well-bias cell pick among next-stage nodes that are not yet "
-                           "in order on the first edges of the boost, and the stage-3 n-well "
-                           "lags its own selector in the run",
+                           "in order on the first edges of the boost, and the cell's own GUP "
+                           "selector lags in the run",
 }
 
 # R14 limit on the stage-3 gates in the off mode, below the 5.5 V rating
