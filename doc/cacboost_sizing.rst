@@ -165,9 +165,9 @@ for two taps, is rejected, as the cell has no tap for it.
 The dip is an estimate, not a model figure, because the model merges each stage output
 with the node of the next stage and so has no node below a stage input. The specification
 gives it per corner and per tap from section 4 of the envelope record
-``doc/records/pump_core_envelope.rst``, the run
-``python3 benches/pump_core_sequence.py --step-check attempt3 --jobs 5`` with the well
-junctions of the drawn stage. It takes the boost mode for the start of the boost and the
+``doc/records/pump_core_envelope.rst``, the run ``python3 benches/pump_core_sequence.py
+--step-check attempt3 --restore-temperature --jobs 4 --runs build/sim/sequence18b`` with
+the well junctions of the drawn stage at the sizing. It takes the boost mode for the start of the boost and the
 larger of the run and step modes for regulation.
 
 While EN is high the string draws OUT2 / R from the stage-2 output, with R = 21 MOhm, the
@@ -196,22 +196,25 @@ negative value is reverse bias.
    * - PW2
      - OUT1
      - 1/9
-     - 0.004 to 0.114
-     - 4.70 V, ff_cold_3v6, met
-     - -0.006 V, ss_hot_3v0, met
+     - empty, 0.001 to -0.071
+     - 4.68 V, ff_cold_3v6, met
+     - 0.391 V, ff_hot_3v0, missed
    * - PW3
      - OUT2
      - 3/9
-     - 0.263 to 0.479
-     - 4.98 V, ff_cold_3v6, met
-     - -0.299 V, ss_hot_3v0, met
+     - 0.258 to 0.391
+     - 4.94 V, ff_cold_3v6, met
+     - -0.119 V, ss_hot_3v0, met
 
-PW2 comes nearest to its dip limit at the start of the boost at ss_hot_3v0, where the
-stage-2 nodes fall 1.82 V below the precharge level of 2.054 V and set the greatest ratio
-of the window. A first string of seven segments put PW2 at 1/7, outside that window by
-0.059 V, so the drawn string has nine. PW3 lies inside its window at both ends, nearest to
-the body rating in regulation at ff_cold_3v6. The string costs 1.03 uA at the supply at
-ff_cold_3v6 and takes 3,192 um2.
+On the core at the sizing the stage-2 nodes fall 1.94 V to 2.44 V below the precharge
+level at the start of the boost, and at ss_hot_3v0 the 2.20 V dip lies below VSS, so no
+ratio keeps PW2 below them and its window is empty. The drawn 1/9 lies 0.391 V forward at
+ff_hot_3v0 and the row is missed (``misses:pw2_tap_window``). On the core as first drawn,
+2.48 pF pairs with the same switches, the dip was 1.82 V at ss_hot_3v0 and the window ran
+up to 0.114, which is why the string has nine segments. PW3 lies inside its window at both
+ends, nearest to the body rating in regulation at ff_cold_3v6. The string costs 1.52 uA
+at the supply at ff_hot_3v6, where the low resistors at 125 C take it to 0.676 of its
+value, and takes 2,474 um2.
 
 2.2 What the drawn parts add
 ----------------------------
@@ -324,9 +327,10 @@ points rejected by each constraint.
 ==========
 
 The ``make sizing`` run (``python3 -m cacboost size --out build/sizing/``) on the default
-specification gives three stages of 2.366 pF a branch, NMOS 4 um and PMOS 8 um, a 25 pF
-output capacitor and 11.12 MOhm bleeder halves, on 94,591 um2. f_run is 8 MHz at
-ss_hot_3v0 and f_boost 9.883 MHz at ff_cold_3v6. The rows are listed in the table below.
+specification gives three stages of 3.574 pF a branch, one 59.63 um unit a layer, NMOS
+8 um and PMOS 16 um, a 25 pF output capacitor, 9.82 MOhm bleeder halves and a 12 MOhm
+divider, on 109,605 um2. f_run is 7 MHz at ss_hot_3v0 and f_boost 4.938 MHz at
+ff_cold_3v6. The rows are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -339,69 +343,167 @@ ss_hot_3v0 and f_boost 9.883 MHz at ff_cold_3v6. The rows are listed in the tabl
      - State
    * - vout_min
      - 8.6 V
-     - 8.636 V
+     - 8.620 V
      - ss_hot_3v0
      - met
    * - vout_max
      - 9.4 V
-     - 9.262 V
+     - 9.278 V
      - ff_cold_3v6
      - met
    * - vout_boost_max
      - 9.4 V
-     - 9.389 V
+     - 9.321 V
      - ff_cold_3v6
      - met
    * - boost_peak_current
      - 1.0 mA
-     - 0.488 mA
+     - 0.775 mA
      - ff_cold_3v6
      - met
    * - boost_time
      - 500 us
-     - 2.98 us
+     - 4.46 us
      - ss_hot_3v0
      - met
    * - noload_supply_current
      - 40 uA
-     - 27.3 uA
-     - ff_hot_3v6
+     - 37.8 uA
+     - ff_hot_3v0
      - met
    * - efficiency
      - 25 %
-     - 41.8 %
+     - 31.4 %
      - ff_hot_3v6
      - met
    * - area
      - 120,000 um2
-     - 94,591 um2
+     - 109,605 um2
      - all
      - met
    * - ripple (stretch)
      - 100 mV
-     - 105 mV
+     - 136 mV
      - ff_cold_3v6
      - missed
 
-Three constraints bind. The output capacitor is held by vout_min at ss_hot_3v0, since
-20 pF gives 8.589 V there. The bleeders are held by the 5.0 V gate limit of finding R14,
-and the stage capacitance sits at 1.3 times the least for the headroom, where the smaller
-bleeders that a larger capacitance allows save more area than the capacitors cost. The
-boost clock is held by the boost overshoot, which sits 11 mV inside 9.4 V at that clock,
-and the peak there is 0.488 mA. The interleaved arrangement meets every row on
-100,268 um2 with 89.0 mV of ripple. It is not chosen, as it takes more area.
+The no-load supply binds. At ff_hot_3v0 the low resistors at 125 C draw 1.48 times their
+nominal current, and the clock that holds 9.0 V against the divider, the bleeders and the
+tap string runs at 627 kHz, so the parasitic and driver charge of every transition add to
+the 18 uA allowance. With the 9 MOhm divider no point of the grid kept this row within its
+5 % margin (39.9 uA at the best), so the divider is a search variable, and 12 MOhm is the
+least that holds it. The output capacitor is held by vout_min, since 20 pF gives 8.596 V
+at tt. The boost clock is held by the boost overshoot. Above about 5 MHz at ff_cold_3v6 two
+charge packets pass within the comparator delay and the overshoot grows from 0.221 V to
+0.333 V, past 9.4 V, while the peak stays near 0.775 mA, one transition to a window. No
+point of the interleaved arrangement meets every row: of its 720 points, 631 fail on
+area.
 
-The sized chain was run in ngspice at tt with kit devices and the block's clock
-(``tests/test_sizing_ngspice.py``). At 20 uA on the clock that the sizing gives for 9.0 V,
-4.20 MHz, it settled at 9.01 V, and the model's supply current lay 0.5 % below the
-simulation's. In a zero-load boost at the boost clock of tt, 7.23 MHz, its peak was
-0.400 mA against the sizing's 0.401 mA for the chain alone.
+The sized chain was run in ngspice with kit devices, its kit bleeders, the tap string and
+lumped stand-ins for the extracted plate and bleeder-fringe capacitance
+(``tests/test_sizing_ngspice.py``). The figures are listed in the table below.
 
-``benches/tool_speed.py`` under ``taskset -c 0,1`` gave a median of 14.1 s for
-``cacboost size`` over three runs and 19.6 s for ``cacboost validate`` with two workers,
-against budgets of 60 s and 10 minutes.
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
 
-6. Limits of the models
+   * - Check
+     - ngspice
+     - Sizing
+   * - output at tt, 20 uA, at the sizing's 3.344 MHz
+     - within 2 % of 9.0 V
+     - 9.0 V
+   * - no-load clock at tt, output at 0.85 and 1.15 times 310.8 kHz
+     - 8.953 V and 9.442 V
+     - 9.0 V at 310.8 kHz
+   * - no-load clock at ff_hot_3v0, the same at 627.3 kHz
+     - 8.963 V and 9.343 V
+     - 9.0 V at 627.3 kHz
+   * - efficiency at ff_hot_3v6, 20 uA, on a transistor driver
+     - 32.0 % at 3.455 MHz
+     - 31.4 % at 3.621 MHz
+
+At both no-load corners the two runs bracket 9.0 V, so the clock that holds it lies within
+15 % of the sizing's. The efficiency run counts the VDD pin and the driver rail with the
+same quiescent allowance as the sizing.
+
+6. One design
+=============
+
+The drawn core and the sizing are one design. For each part the core follows the sizing,
+or the sizing holds the constraint that made the drawn value necessary, as the table
+below gives. ``tests/test_one_source.py`` reads every part that the sizing sets from the
+exported netlists and compares it with ``build/sizing/pump_params.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 46
+
+   * - Part
+     - Choice
+     - Reason
+   * - stage switches
+     - the sizing keeps 8 um and 16 um
+     - the tap dips were run at that width; at 4 um, which the grid first chose, the
+       stage-2 nodes fell 3.00 V below the precharge in the boost at tt against 2.05 V at
+       8 um (``doc/records/cacboost_drawn_core.rst``)
+   * - stage capacitor
+     - the core follows the sizing, ``xschem/pump_stage.py``
+     - the stage cell draws one MIM unit a branch, so the sizing holds one unit and lets
+       it grow past the 50 um of the arrays; the kit sets no largest MIM (capm.12 is N/A)
+   * - stage 1
+     - the sizing gains the constraint, a series pair like the others
+     - one ``pump_stage`` cell serves every stage, with one layout, one signoff and one set
+       of well junctions; the parallel stage 1 of the plan would save about 6,700 um2 of
+       stage and 4,600 um2 of bleeders
+   * - output capacitor
+     - the core follows the sizing, ``xschem/output_cap.py``
+     -
+   * - bleeders
+     - the core follows the sizing, ``xschem/pump_core.py``
+     - bleeder_l is the drawn length of ``cacboost.resistors``
+   * - tap string
+     - the sizing checks the drawn string of the well-bias cell
+     - the ratios belong to the cell's attempt 3
+   * - divider, T1 to T4, C2, driver
+     - the sizing sets them; none is drawn yet
+     - the oscillator, divider and clock-driver work takes them from the sizing
+
+The core's figures by the tool and by its testbenches stand side by side in the table
+below. The tool's figures come from the ``make sizing`` run and those of the sequence
+testbench from ``doc/records/pump_core_attempt3.rst``, the run
+``python3 benches/pump_core_sequence.py --step-check attempt3 --restore-temperature
+--jobs 4 --runs build/sim/sequence18b``, at a 2 MHz boost clock and an 8 MHz run clock
+from ideal phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Tool
+     - Testbench
+   * - area of the block
+     - 109,605 um2
+     - not laid out
+   * - area of one pump_stage
+     - 10,067 um2
+     - 10,048 um2 drawn
+   * - efficiency at ff_hot_3v6, 20 uA
+     - 31.4 %
+     - 32.0 % (sized chain on a transistor driver)
+   * - stage-3 gates in the off mode, largest
+     - 4.998 V at ss_cold_3v0
+     - 3.777 V at ff_cold_3v6
+   * - t90, largest
+     - 4.46 us at ss_hot_3v0, the boost alone at 2.69 MHz
+     - 18.1 us at ss_cold_3v0 from EN, with a 9.1 us wells phase and a 2 MHz boost
+
+The off-state model starts the decay at 9.4 V with the last stage's nodes at their
+shared-droop level and leaves out the well-bias cell, so it holds the bleeders about
+1.2 V more tightly than the testbench does.
+
+7. Limits of the models
 =======================
 
 The steady state, the supply current, the boost peak and t90 come from the model that
@@ -411,10 +513,12 @@ decay and the area are hand models in ``cacboost.parts``. Each has a hand calcul
 second integration at one point in ``tests/test_parts.py``, and the stage area lies within
 5 % of the drawn ``pump_stage``. The driver charge per um is fitted to ngspice runs of kit
 inverter chains, and ``tests/test_driver_charge.py`` holds it to a chain of the sized last
-inverter and to a hand calculation. No simulation of the block has checked these models
-yet. The tap figures of section 2.1 rest on the dips of the envelope run, and the sizing
-does not compare them with the run of the drawn cell in
-``doc/records/pump_core_attempt3.rst``. The driver charge of 1.21 pC a transition at
-ff_hot_3v6 lies well under the plan's budget of about 4 pC, so the efficiency lies above
-the plan's estimate by the same token. The wells phase of the sequence is not modelled,
-so t90 and the peak hold the boost alone.
+inverter and to a hand calculation. The plate parasitics are those of the extracted stage
+at 48.49 um plates, taken per um2 of plate, and the bleeder fringe is Magic's edge term;
+both enter the ngspice runs of section 5 as lumped capacitors, not as an extraction of the
+core. The tap figures of section 2.1 rest on the dips of the envelope run, which depend on
+the stage capacitance and switches that the sizing chooses, while the sizing takes them as
+fixed. The resistor corners carry the kit's tc1 and tc2, which ngspice leaves out, so a
+plain run at a hot or cold corner differs from the sizing there; the temperature variant
+of the core benches (``benches/pumpbench/temperature.py``) restores them. The wells phase
+of the sequence is not modelled, so t90 and the peak hold the boost alone.
