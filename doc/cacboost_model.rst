@@ -591,9 +591,11 @@ estimates.
 
 ``python3 benches/model_speed.py`` times the figures of ``cacboost model`` over 512 design
 points (N 2 to 5, C 1 pF to 8 pF, f 1 MHz to 16 MHz, loads 0 uA to 40 uA, both kinds), each
-three times with no cached steady state. On the machine of this commit, pinned to one core,
-the median was 4.47 ms, the 95th percentile 8.42 ms and the slowest 26.51 ms a design point,
-against the 10 ms budget. The 567 evaluations that the model refused, as loads past what the
-pump delivers, are counted in these times. The 50 ns window search over the pulse train
+three times with no cached steady state. On the machine of this commit, pinned to one core
+while a clean-clone CI ran on two others, the median was 8.63 ms, the 95th percentile
+17.93 ms and the slowest 63.07 ms a design point, against the 10 ms budget. The 456
+evaluations that the model refused, as loads past what the pump delivers, are counted in
+these times. The steady state's shorter steps near starvation take most of the rise over
+the earlier 4.47 ms, which was measured on an idle machine and is not directly comparable. The 50 ns window search over the pulse train
 takes most of the time; it surveys every transition at two window starts, searches the six
 that hold most on a finer grid, and refines the best three by golden section.

@@ -427,6 +427,11 @@ At both no-load corners the two runs bracket 9.0 V, so the clock that holds it l
 15 % of the sizing's. The efficiency run counts the VDD pin and the driver rail with the
 same quiescent allowance as the sizing.
 
+``benches/tool_speed.py`` under ``taskset -c 2,3``, with a clean-clone CI on two other
+cores, gave a median of 19.9 s for ``cacboost size`` over three runs and 27.2 s for
+``cacboost validate`` with two workers, against budgets of 60 s and 10 minutes. The chosen
+and the other arrangement are searched in two processes.
+
 6. One design
 =============
 
