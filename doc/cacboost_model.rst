@@ -514,7 +514,9 @@ earlier model gave +131.0 %.
 
 The pass counts at the six lock corners, and at the characterisation corner ff_cold_3v0
 where the driver rail is in dropout, are listed below, from ``python3 -m cacboost validate
---corner NAME --jobs 3`` on the same commit.
+--corner NAME --jobs 3`` on the same commit. After the steady state gained the resistive
+stage loads and the shorter steps near starvation, the same command at the five other lock
+corners and at ff_cold_3v0, and ``benches/tool_speed.py`` at tt, gave the same counts.
 
 .. list-table::
    :header-rows: 1
