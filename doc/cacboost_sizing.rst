@@ -279,7 +279,8 @@ that names the field, and nothing is written.
    * - Section
      - Content
    * - ``block``
-     - set point, load, driver rail, edge, divider, the interleaved choice and the corners
+     - set point, load, driver rail, edge, the interleaved choice, whether stage 1 is a
+       series pair like the others, and the corners
    * - ``limits``
      - the specification rows
    * - ``margins``
@@ -295,8 +296,8 @@ that names the field, and nothing is written.
    * - ``oscillator``
      - C2, the Schmitt window as a share of VDD and the length of T1 to T4
    * - ``search``
-     - the grid of N, NMOS width, PMOS ratio, capacitance steps, output capacitors and
-       f_run, and the clock range
+     - the grid of N, NMOS width, PMOS ratio, capacitance steps, MIM units a stage branch,
+       output capacitors, dividers and f_run, and the clock range
 
 4. Command and outputs
 ======================
