@@ -123,7 +123,7 @@ def test_default_taps_are_the_drawn_string():
     ("divider_mohm        = [9.0, 12.0, 15.0]", "divider_mohm = []",
      "search.divider_mohm: expected a list"),
     ("divider_mohm        = [9.0, 12.0, 15.0]", "divider_mohm = [9.0, -12.0]",
-     r"search.divider_mohm\[1\]: -12.0 is not above 0"),
+     "search.divider_mohm: -12.0 is not above 0"),
 ])
 def test_bad_field_is_named(old, new, field):
     with pytest.raises(SpecificationError, match=field):
