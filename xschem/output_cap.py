@@ -2,7 +2,6 @@
 # output_cap.py    writes the output_cap schematic from the sizing
 # --------------------------------------------------------------------------
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,7 +10,6 @@ if str(HERE) not in sys.path:
     sys.path.insert(0, str(HERE))
 
 import pump_sizing  # noqa: E402
-from pump_sizing import SizingError  # noqa: E402
 
 from cacboost import netlists  # noqa: E402
 
@@ -77,22 +75,11 @@ def schematic(drawn, source):
 # --------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the output_cap schematic from the sizing.")
-    parser.add_argument("--sizing", default=str(pump_sizing.SIZING),
-                        help="pump_params.json of cacboost size")
-    parser.add_argument("--out", default=str(HERE), help="folder to write into")
-    arguments = parser.parse_args(argv)
+    def summary(drawn):
+        return (f"{drawn['units']} units of {drawn['side']:.2f} um a layer, "
+                f"{layer_capacitance(drawn) / 2 * 1e12:.2f} pF in series")
 
-    try:
-        drawn = sizes(arguments.sizing)
-    except SizingError as error:
-        return pump_sizing.fail(SCRIPT, error)
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "output_cap.sch").write_text(schematic(drawn, pump_sizing.shown(arguments.sizing)))
-    print(f"output_cap.py: {drawn['units']} units of {drawn['side']:.2f} um a layer, "
-          f"{layer_capacitance(drawn) / 2 * 1e12:.2f} pF in series")
-    return 0
+    return pump_sizing.generate(argv, SCRIPT, "output_cap", sizes, schematic, summary)
 
 
 if __name__ == "__main__":

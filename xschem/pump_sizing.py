@@ -2,12 +2,14 @@
 # pump_sizing.py    sizing values for the schematic generators
 # --------------------------------------------------------------------------
 
+import argparse
 import json
 import math
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 
 # The generators run as scripts, and this tree's cacboost must come ahead
 # of any installed copy
@@ -100,3 +102,21 @@ def fail(script, error):
     """Report a refused sizing the way the generators' command lines do."""
     print(f"{script}: error: {error}", file=sys.stderr)
     return 1
+
+
+def generate(argv, script, cell, sizes, schematic, summary):
+    """Command line of a cell generator: read the sizing, write the schematic."""
+    parser = argparse.ArgumentParser(description=f"Write the {cell} schematic from the sizing.")
+    parser.add_argument("--sizing", default=str(SIZING), help="pump_params.json of cacboost size")
+    parser.add_argument("--out", default=str(HERE), help="folder to write into")
+    arguments = parser.parse_args(argv)
+
+    try:
+        drawn = sizes(arguments.sizing)
+    except SizingError as error:
+        return fail(script, error)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{cell}.sch").write_text(schematic(drawn, shown(arguments.sizing)))
+    print(f"{cell}.py: {summary(drawn)}")
+    return 0

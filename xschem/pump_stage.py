@@ -2,7 +2,6 @@
 # pump_stage.py    writes the pump_stage schematic from the sizing
 # --------------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -131,23 +130,12 @@ def schematic(drawn, source):
 # --------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the pump_stage schematic from the sizing.")
-    parser.add_argument("--sizing", default=str(pump_sizing.SIZING),
-                        help="pump_params.json of cacboost size")
-    parser.add_argument("--out", default=str(HERE), help="folder to write into")
-    arguments = parser.parse_args(argv)
+    def summary(drawn):
+        return (f"NMOS {drawn['nmos'][0]:g} um nf {drawn['nmos'][1]}, "
+                f"PMOS {drawn['pmos'][0]:g} um nf {drawn['pmos'][1]}, L {drawn['length']:g} um, "
+                f"plates {drawn['side']:.2f} um")
 
-    try:
-        drawn = sizes(arguments.sizing)
-    except SizingError as error:
-        return pump_sizing.fail(SCRIPT, error)
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "pump_stage.sch").write_text(schematic(drawn, pump_sizing.shown(arguments.sizing)))
-    print(f"pump_stage.py: NMOS {drawn['nmos'][0]:g} um nf {drawn['nmos'][1]}, "
-          f"PMOS {drawn['pmos'][0]:g} um nf {drawn['pmos'][1]}, L {drawn['length']:g} um, "
-          f"plates {drawn['side']:.2f} um")
-    return 0
+    return pump_sizing.generate(argv, SCRIPT, "pump_stage", sizes, schematic, summary)
 
 
 if __name__ == "__main__":
