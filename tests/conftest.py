@@ -2,6 +2,8 @@
 # conftest.py    shared paths for the cacboost tests
 # --------------------------------------------------------------------------
 
+import os
+import stat
 import sys
 from pathlib import Path
 
@@ -48,3 +50,14 @@ def core_netlist():
 def default_sizing():
     from cacboost import optimise, specification
     return optimise.size(specification.load())
+
+
+def stand_in(tmp_path, printed):
+    """An ngspice on PATH that prints `printed` for every deck and runs nothing."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    lines = "".join(f"{name} = {value}\n" for name, value in printed.items())
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{lines}END\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"

@@ -9,6 +9,8 @@ import stat
 
 import pytest
 
+from conftest import stand_in
+
 from cacboost import netlists, validation
 from cacboost.schematic import NetlistError
 from pumpbench import driven
@@ -105,17 +107,6 @@ PRINTED = dict({f"out{k}_mean_{window}": level for k, level in ((1, 5.4), (2, 7.
                 for window in (0, 1)},
                ivdd=-22.5e-6, irail=-91.5e-6, ipull=70.5e-6,
                **{f"vbleed_{branch}{k}": 0.5 * k for k in (1, 2, 3) for branch in "ab"})
-
-
-def stand_in(tmp_path, printed):
-    """An ngspice on PATH that prints `printed` for every deck and runs nothing."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    lines = "".join(f"{name} = {value}\n" for name, value in printed.items())
-    script.write_text(f"#!/bin/sh\ncat <<'END'\n{lines}END\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
 def test_driven_run_reads_its_figures(tmp_path, monkeypatch):

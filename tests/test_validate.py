@@ -11,6 +11,8 @@ import stat
 
 import pytest
 
+from conftest import stand_in
+
 from cacboost import boost, devices, dickson, netlists, resistors, validation
 from cacboost.schematic import NetlistError
 
@@ -123,17 +125,6 @@ def test_eight_of_ten_is_the_least_that_passes():
 PRINTED = {"out1_mean_0": "5.6", "out2_mean_0": "7.86", "out1_mean_1": "5.6",
            "out2_mean_1": "7.86", "iin": "3.48e-05", "idd_peak": "9.8e-04",
            "idd_peak_tail": "1.0e-04"}
-
-
-def stand_in(tmp_path, printed):
-    """An ngspice on PATH that prints `printed` for every deck and runs nothing."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    lines = "".join(f"{name} = {value}\n" for name, value in printed.items())
-    script.write_text(f"#!/bin/sh\ncat <<'END'\n{lines}END\n")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
 @pytest.mark.parametrize("change, reason", [
