@@ -21,7 +21,8 @@ sizing of other than three stages, of pump halves, or of more than one MIM unit 
 ``make netlists`` reruns it whenever the sizing changes, and
 ``tests/test_one_source.py`` compares the exported netlists with the sizing.
 
-The devices are listed in the table below, with the sizes of the committed schematic. Every
+The devices are listed in the table below, with the sizes of the committed schematic. The
+series pair gives the sizing's 3.574 pF a branch at tt (``build/sizing/report.rst``). Every
 size is read from the schematic by the layout generator.
 
 .. list-table::
@@ -35,19 +36,19 @@ size is read from the schematic by the layout generator.
    * - MN1, MN2
      - nfet_g5v0d10v5
      - IN to A (gate B), IN to B (gate A), body PW
-     - W 4 um in 1 finger, L 0.5 um
+     - W 8 um in 2 fingers, L 0.5 um
    * - MP1, MP2
      - pfet_g5v0d10v5
      - A to OUT (gate B), B to OUT (gate A), body NW
-     - W 8 um in 2 fingers, L 0.5 um
+     - W 16 um in 4 fingers, L 0.5 um
    * - CA1, CB1
      - cap_mim_m3_1
      - top plate MA or MB, bottom plate CKA or CKB
-     - 48.49 um x 48.49 um
+     - 59.63 um x 59.63 um
    * - CA2, CB2
      - cap_mim_m3_2
      - top plate A or B, bottom plate MA or MB
-     - 48.49 um x 48.49 um
+     - 59.63 um x 59.63 um
 
 2. Ports
 ========
@@ -93,35 +94,39 @@ The ports are listed in the table below. Each is labelled on metal in the top ce
 (``hv_nmos``, ``hv_pmos``, ``mim_cap``, ``guard_ring``). The two MIM footprints sit west
 and east of a central channel. The NMOS pair sits in an isolated p-well inside deep n-well,
 and the PMOS pair sits in its own n-well. Each well has a p+ ring to VSS, and one outer p+
-ring to VSS encloses the whole cell. At the sizes of section 1 the cell measures 130.965 um
-by 55.24 um, 7234.5 um2, which ``signoff run signoff/pump.toml --only drc,lvs,pex`` reports
-as pump_stage.area_um2.
+ring to VSS encloses the whole cell. At the sizes of section 1 the cell takes 10,048 um2,
+which ``signoff run signoff/pump.toml --only drc,lvs,pex`` reports as pump_stage.area_um2.
+The sizing's stage-area model gives 10,067 um2 for the same sizes
+(``doc/cacboost_sizing.rst`` section 6).
 
 The n+ ties in the n-well wall of the NMOS tub are joined to the n-well ties of the PMOS
 pair by a met2 line east of the channel, so the deep n-well sits on NW. The well-bias cell
 (``doc/pump_core.rst`` section 5) holds NW at or above the stage's nodes, and the p-well to
 deep n-well junction then stays reverse biased whenever the n-well bias holds. The wall was
 first tied to OUT. The stage output rises last while the p-well above it is biased from
-elsewhere, and in the core sequence records (``doc/pump_core.rst``, section 6) that tie set
-the worst body figure of the power and boost modes. The schematic has no deep n-well
-terminal, so its netlist is unchanged, and LVS still matches with the wall ties on NW.
+elsewhere, and in the core sequence runs of the stage as first drawn
+(``doc/pump_core.rst`` section 6) that tie set the worst body figure of the power and boost
+modes. The schematic has no deep n-well terminal, so its netlist is unchanged, and LVS
+still matches with the wall ties on NW.
 
 4. Sign-off
 ===========
 
 ``signoff run signoff/pump.toml`` holds the cell to the kit's KLayout deck and Magic's full
-rules, matches it against the schematic with sizes, and extracts it. All three pass in
-``.ci/run``. The kit's decks hold hvdifftap.18 and hvdifftap.20 short of the kit's 0.43 um,
-so ``rules/hv_spacing.drc`` checks them on the cell in ``make check``.
+rules, matches it against the schematic with sizes, and extracts it. At the sizes of
+section 1 all three pass in ``signoff run signoff/pump.toml --only drc,lvs,pex``. The
+kit's decks hold hvdifftap.18 and hvdifftap.20 short of the kit's 0.43 um, so
+``rules/hv_spacing.drc`` checks them on the cell in ``make check``.
 
 The capacitances that Magic's extraction adds around the MIM pairs are listed in the table
 below, from the ``Cw`` lines of ``build/extracted/pump_stage.spice`` that ``make extracted``
-wrote for the stage at the committed sizing. Each is also given per um2 of one plate,
-48.49 um squared or 2351.28 um2. The met3 bottom plate reaches 0.14 um beyond capm and
-carries its pad, so the clock figure holds an edge term as well as an area term. The two
-plate-to-plate figures are Magic's met4 over met3 and met5 over met4 overlap across the
-whole plate. They stand in parallel with the MIM devices, which the kit's model already
-counts in full, so they overstate the pair by about 4 %.
+(``signoff extract signoff/pump.toml pump_stage``) wrote for the stage at the sizes of
+section 1. Each is also given per um2 of one plate, 59.63 um squared or 3555.74 um2. The
+met3 bottom plate reaches 0.14 um beyond capm and carries its pad, so the clock figure
+holds an edge term as well as an area term. The two plate-to-plate figures are Magic's met4
+over met3 and met5 over met4 overlap across the whole plate. They stand in parallel with
+the MIM devices, which the kit's model already counts in full, so they overstate the pair
+by about 4 %.
 
 .. list-table::
    :header-rows: 1
@@ -132,58 +137,66 @@ counts in full, so they overstate the pair by about 4 %.
      - fF
      - aF/um2 of plate
    * - CKA to VSS, bottom plate A
-     - Cw22
-     - 39.55
-     - 16.82
+     - Cw23
+     - 56.84
+     - 15.99
    * - CKB to VSS, bottom plate B
-     - Cw26
-     - 39.40
-     - 16.76
+     - Cw29
+     - 56.59
+     - 15.91
    * - A to every net but MA
      - Cw0 to Cw3, Cw5 to Cw9
-     - 17.47
-     - 7.43
+     - 22.55
+     - 6.34
    * - B to every net but MB
      - Cw0, Cw10 to Cw13, Cw15 to Cw18
-     - 18.92
-     - 8.05
+     - 23.81
+     - 6.70
    * - A to VSS, within the above
      - Cw9
-     - 9.47
-     - 4.03
+     - 11.07
+     - 3.11
    * - B to VSS, within the above
      - Cw18
-     - 10.21
-     - 4.34
+     - 11.78
+     - 3.31
    * - MA and MB to VSS
-     - Cw32, Cw35
-     - 7.67, 7.64
-     - 3.26, 3.25
+     - Cw38, Cw42
+     - 9.34, 9.31
+     - 2.63, 2.62
    * - CKA to MA and CKB to MB, beside cap_mim_m3_1
-     - Cw19, Cw23
-     - 200.97, 201.05
-     - 85.47, 85.51
+     - Cw19, Cw25
+     - 302.91, 302.99
+     - 85.19, 85.21
    * - A to MA and B to MB, beside cap_mim_m3_2
      - Cw4, Cw14
-     - 164.23, 164.31
-     - 69.85, 69.88
+     - 247.28, 247.35
+     - 69.54, 69.56
 
 The clock figure was checked by hand from the ngspice style of the kit's Magic technology
-file. Over 48.77 um of met3 a side, 12.37 aF/um2 of area and 40.99 aF/um of edge give
-29.42 fF and 8.00 fF, 37.4 fF together, 5 % below the extracted 39.55 fF, which also counts
+file. Over 59.91 um of met3 a side, 12.37 aF/um2 of area and 40.99 aF/um of edge give
+44.40 fF and 9.82 fF, 54.2 fF together, 5 % below the extracted 56.84 fF, which also counts
 the pad and its neck.
+
+The sizing takes its plate parasitics per um2 from an earlier extraction of the stage at
+48.49 um plates (``cacboost/parts.py``). The plate edges and the wiring weigh less on the
+larger plate, so at 59.63 um the figures per um2 of the bottom and the top node both lie
+below the sizing's.
 
 5. Characterisation
 ===================
 
-The figures of this section were run on the stage as first drawn, with 8 um NMOS, 16 um
-PMOS and 49.8 um plates, and have not been run again at the sizes of section 1. Three
-stages in a chain were run at each lock corner, with a 20 uA load, 8 MHz complementary
-clocks with 5 ns edges and no gap, the fixed well ties of the plan, and a 40 pF series MIM
-output capacitor. Each chain ran once on the schematic and once on the netlist that
-``signoff extract`` gives for the cell. The settled mean outputs are listed in the table
-below, from ``python3 benches/stage_corners.py`` on the commit that carries this document.
-The drift column is the change of the mean between the last two 2 us windows.
+Three stages in a chain were run at each lock corner, with a 20 uA load, 8 MHz
+complementary clocks with 5 ns edges and no gap, the fixed well ties of the plan, and a
+40 pF series MIM output capacitor. Each chain ran once on the schematic and once on the
+netlist that ``signoff extract`` gives for the cell. The settled mean outputs are listed in
+the table below, from ``python3 benches/stage_corners.py`` at commit ec2c5c8. The drift
+column is the change of the mean between the last two 2 us windows.
+
+That run was made on the stage as first drawn, with the switches of section 1 but 49.8 um
+plates (2.48 pF a branch), and has not been made again at the 59.63 um plates of the
+committed sizing. The sequence records of ``doc/pump_core.rst`` cover the whole core at
+that sizing but not this chain.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +249,11 @@ described in sections 4 and 5 of ``doc/design_review.rst``.
 - ``misses:fixed_well_ties``: the fixed well ties of the plan forward-bias stage bodies at
   rest and during the boost.
 
-A third, ``misses:zero_load_lock``, no longer fails. At zero load with 5 ns edges the chain
-as first drawn locked when started above its settled level. At the committed sizing the
-same start, 6.563 V, 9.827 V and 13.090 V, settles in 16 us at the levels of the start
-from rest, 6.17 V, 9.08 V and 11.86 V, and an 80 us run stays there
-(``tests/test_stage_states.py``).
+A third, ``misses:zero_load_lock``, has been dropped, since the chain no longer locks. At
+zero load with 5 ns edges the chain as first drawn locked when started above its settled
+level, at 6.563 V, 9.827 V and 13.090 V. ``tests/test_stage_states.py`` starts the chain
+at the committed sizing from those levels and from rest, and holds each stage output within
+0.4 V of the levels of a start from rest, and each stage node to a normal swing, over 14 us
+to 16 us. Both cases pass at the committed sizing. The levels in the test, 6.16 V, 9.07 V
+and 11.86 V, are the means of an 80 us run from rest on the stage with 4 um and 8 um
+switches and 48.49 um plates, and were not taken again.
