@@ -30,12 +30,13 @@ START_OUTPUTS = (6.563, 9.827, 13.090)
 
 # Stage output levels of the same chain started from rest and run for 80 us
 # at tt, 3.3 V, zero load, the means over its last 2 us, with the stage at
-# the committed sizing. test_normal_operation_from_rest holds them.
-LEVELS = (6.16, 9.07, 11.86)
+# the committed sizing (8 um and 16 um switches, 59.63 um plates); a 16 us
+# run gives the same to 1 mV. test_normal_operation_from_rest holds them.
+LEVELS = (6.09, 8.94, 11.64)
 
-# From rest each stage output stays within 0.16 V of its level, and each A
-# and B node falls at most 0.33 V below its stage input and swings 3.46 V to
-# 3.48 V. On the stage as first drawn, in the locked state out1 spread over
+# From rest each stage output stays within 0.18 V of its level, and each A
+# and B node falls at most 0.33 V below its stage input and swings 3.41 V to
+# 3.45 V. On the stage as first drawn, in the locked state out1 spread over
 # 1.9 V to 2.9 V and A of stage 2 fell 1.2 V to 1.7 V below its input.
 OUTPUT_BAND = 0.4
 UNDERSHOOT  = 0.5
