@@ -140,8 +140,7 @@ assertion, is marked as an expected failure and stands in ``signoff/pending`` un
      - The exported ``pump_core`` holds three ``pump_stage`` instances with stage 2 on the
        swapped phases, the ``output_cap`` of the sizing's 25 pF on VOUT, VMID and VSS,
        twelve bleeders of one length across the pair halves with their bodies on VSS, no
-       multiplier on an
-       own subcircuit and no element other than instances. The committed schematic is the
+       multiplier on an own subcircuit and no element other than instances. The committed schematic is the
        generator's output, one bleeder gives its resistance in ngspice, and the core reaches
        an operating point.
      - passes
