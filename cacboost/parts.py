@@ -20,7 +20,8 @@ MIM_EDGE_GROWTH      = 0.15        # um
 # um2 of one plate: the met3 bottom plate and its pad to VSS, 16.8 aF/um2,
 # and the top node's wiring beyond the devices, 7.7 aF/um2, each with half
 # of the middle node's 3.3 aF/um2 to VSS. The bottom figure holds an edge
-# part, so it holds only near that plate size.
+# part, so it holds only near that plate size; at the sizing's 59.63 um
+# plates the extraction gives 16.0 and 6.5 aF/um2, so these err high.
 MIM_BOTTOM_PER_AREA  = 18.4e-18    # F/um2
 MIM_TOP_PER_AREA     = 9.3e-18     # F/um2
 
