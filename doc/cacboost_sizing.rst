@@ -412,8 +412,14 @@ lumped stand-ins for the extracted plate and bleeder-fringe capacitance
      - ngspice
      - Sizing
    * - output at tt, 20 uA, at the sizing's 3.344 MHz
-     - within 2 % of 9.0 V
+     - 9.035 V
      - 9.0 V
+   * - supply current of the chain there
+     - 115.2 uA
+     - 120.5 uA
+   * - boost peak of the chain at tt, 3.612 MHz
+     - 0.619 mA
+     - 0.669 mA
    * - no-load clock at tt, output at 0.85 and 1.15 times 310.8 kHz
      - 8.953 V and 9.442 V
      - 9.0 V at 310.8 kHz
