@@ -449,16 +449,14 @@ def _cross_gains(pump, load, figures):
     previous = None
     gains = [max(ideal - current / (2 * pump.frequency * capacitance), 0.0)] * pump.stages
     guesses = [None] * (pump.stages + 1)
-    drawn = None
     relaxation, last_step = 1.0, None
     for _ in range(ROUNDS):
         # Bleeders and the tap string draw from the inner stages, at the
         # levels of the last round
         bleeders, string = resistive_loads(pump, gains)
-        found = list(bleeders)
+        drawn = list(bleeders)
         if pump.string is not None:
-            found[pump.string_stage - 1] += string
-        drawn = found if drawn is None else [(new + old) / 2 for new, old in zip(found, drawn)]
+            drawn[pump.string_stage - 1] += string
         passing = [current + sum(drawn[k:]) for k in range(pump.stages)]
         transfers = [through / (2 * pump.frequency) for through in passing]
 

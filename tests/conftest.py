@@ -61,3 +61,18 @@ def stand_in(tmp_path, printed):
     script.write_text(f"#!/bin/sh\ncat <<'END'\n{lines}END\n")
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def figures_with(tmp_path, key, value):
+    """A copy of the device figures with tt's `key` set to `value`, or left out for None."""
+    import json
+    from cacboost import devices
+    table = json.loads(devices.FIGURES.read_text())
+    entry = table["corners"]["tt"]
+    if value is None:
+        del entry[key]
+    else:
+        entry[key] = value
+    path = tmp_path / "device_figures.json"
+    path.write_text(json.dumps(table))
+    return path

@@ -2,16 +2,17 @@
 # test_driver_charge.py    fitted driver chain charge against ngspice and hand work
 # --------------------------------------------------------------------------
 
-import json
 import math
 
 import pytest
 
+from conftest import figures_with
+
 from cacboost import device_fit, devices, netlists, parts
 from cacboost.devices import ModelError
 
-# Last inverter and phase load at tt of the pump that cacboost size gives on
-# the default specification: three stages of 2.366 pF
+# A fixed chain for the checks: the last inverter and phase load at tt of an
+# earlier default sizing, three stages of 2.366 pF
 NMOS       = 25.805
 PMOS       = 88.0
 PHASE_LOAD = 3 * 2.3657e-12
@@ -163,15 +164,7 @@ def test_committed_figures_hold_the_driver_charge_at_every_lock_corner():
 
 
 def _garbled(tmp_path, value):
-    table = json.loads(devices.FIGURES.read_text())
-    entry = table["corners"]["tt"]
-    if value is None:
-        del entry["driver_per_width"]
-    else:
-        entry["driver_per_width"] = value
-    path = tmp_path / "device_figures.json"
-    path.write_text(json.dumps(table))
-    return path
+    return figures_with(tmp_path, "driver_per_width", value)
 
 
 @pytest.mark.parametrize("value, message", [

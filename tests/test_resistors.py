@@ -6,6 +6,8 @@ import math
 
 import pytest
 
+from conftest import figures_with
+
 from cacboost import netlists, resistors
 from cacboost.devices import ModelError
 
@@ -198,15 +200,6 @@ def test_committed_sheet_follows_the_passive_corners():
     (-1.0,  "resistor_scale must be positive"),
 ])
 def test_missing_or_garbled_sheet_is_an_error(tmp_path, value, message):
-    import json
     from cacboost import devices
-    table = json.loads(devices.FIGURES.read_text())
-    entry = table["corners"]["tt"]
-    if value is None:
-        del entry["resistor_scale"]
-    else:
-        entry["resistor_scale"] = value
-    path = tmp_path / "device_figures.json"
-    path.write_text(json.dumps(table))
     with pytest.raises(ModelError, match=message):
-        devices.process("tt", path)
+        devices.process("tt", figures_with(tmp_path, "resistor_scale", value))

@@ -29,10 +29,9 @@ PORTS = ["VDD", "VSS", "PH1", "PH2", "VOUT", "VMID", "OUT1", "OUT2",
 # Bleeder length from the sizing
 # --------------------------------------------------------------------------
 
-# The sizing's bleeder_l is still the body length of its area estimate,
-# bleeder_r over the sheet without the kit's width loss, crowding and
-# heads. The drawn length comes from bleeder_r by the kit model until the
-# sizing writes that length itself.
+# The length comes from bleeder_r by the function that writes the sizing's
+# bleeder_l, so that an --bleeder attempt gets its length the same way;
+# tests/test_one_source.py holds the two equal.
 
 def bleeder_length(resistance):
     """Drawn length of a bleeder half of `resistance` ohm, um."""
