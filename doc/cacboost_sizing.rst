@@ -388,6 +388,12 @@ ff_cold_3v6. The rows are listed in the table below.
      - ff_cold_3v6
      - missed
 
+The boost time and the boost timer t_boost are model figures. The model's time share
+comes from the chain of the model datasheet (``doc/cacboost_model.rst`` section 4) and has
+not been checked on the sized core, which boosts more slowly than the model at every lock
+corner. At ss_cold_3v0 and ss_hot_3v0 the core reaches the set point after t_boost, so
+t_boost is not yet beyond the slowest boost.
+
 The no-load supply binds. At ff_hot_3v0 the low resistors at 125 C draw 1.48 times their
 nominal current, and the clock that holds 9.0 V against the divider, the bleeders and the
 tap string runs at 627 kHz, so the parasitic and driver charge of every transition add to

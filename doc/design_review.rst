@@ -329,7 +329,8 @@ are listed in the table below.
      - A wells phase runs the rail generator with the main phases held low until a
        comparator finds every rail in its window; it counts in t90 and the peak (1.2, 4).
      - The ``well_bias`` cell holds the phases low until its latch finds VDRV good and the
-       outputs precharged, from VREF ratios (``tests/test_well_bias_cell.py`` against the
+       outputs precharged, once EN has risen after the supply (``doc/pump_core.rst``
+       section 5), from VREF ratios (``tests/test_well_bias_cell.py`` against the
        hand figures 2.700 V and 0.750 V). The sequence testbench runs the wells phase from
        power-up at the lock corners (``tests/test_sequence.py``,
        ``doc/records/pump_core_attempt3.rst``). The n-wells are precharged and then follow

@@ -251,7 +251,7 @@ are listed in the table below.
      - a PMOS-input comparator finds VDRV good (VDRV times 4/9 above VREF, 2.700 V), a
        second finds the outputs precharged (VMID above 5/8 of VREF, VOUT above 1.500 V); the
        two set a latch that asserts WELLS_OK and turns the comparator bias and the dividers
-       off, and EN low resets it (R16, R19)
+       off, and EN low resets it (R16, R19), once EN has risen after the supply
 
 The ports are listed in the table below.
 
@@ -264,7 +264,10 @@ The ports are listed in the table below.
    * - VDD, VSS
      - supply and substrate
    * - EN
-     - enable at VDD; low resets the latch and opens the tap switches
+     - enable at VDD. EN must stay low until VDD is within 3.0 V to 3.6 V, because the
+       latch can power up set when EN rises with the supply. WELLS_OK is then high before
+       VDRV is good and the outputs are precharged, which was seen with EN tied to VDD. Low
+       resets the latch and opens the tap switches.
    * - VREF, VDRV
      - bandgap reference, 1.2 V, and the driver rail of plan section 5.2
    * - OUT1, OUT2, VOUT, VMID
