@@ -251,7 +251,7 @@ are listed in the table below.
      - a PMOS-input comparator finds VDRV good (VDRV times 4/9 above VREF, 2.700 V), a
        second finds the outputs precharged (VMID above 5/8 of VREF, VOUT above 1.500 V); the
        two set a latch that asserts WELLS_OK and turns the comparator bias and the dividers
-       off, and EN low resets it (R16, R19), once EN has risen after the supply
+       off, and EN low resets it (R16, R19); this holds once EN has risen after the supply
 
 The ports are listed in the table below.
 
